@@ -1,0 +1,5 @@
+# funl_meas: the measurement code's own tests (known answers, both orders of every worst, garbled inputs).
+TESTS += test-meas
+.PHONY: test-meas
+test-meas:
+	$(PYTHON) -m pytest -q tests/test_meas.py
