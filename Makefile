@@ -15,7 +15,7 @@ BUILD += $(NET)
 
 include $(wildcard mk/*.mk)
 
-.PHONY: all xschem test demo clean
+.PHONY: all xschem test own-tests signoff demo clean
 all: $(BUILD)
 xschem: $(NET)
 
@@ -24,7 +24,26 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem gave no .subckt for $*"; rm -f $@; exit 1; }
 
-test: all $(TESTS)
+# make test: build from source, the project's own tests, then signoff run on each configuration in signoff/
+# (SIGNOFF PASS, or OPEN with every failure on signoff/pending), and the pending list printed.
+test: all
+	$(MAKE) own-tests
+	$(MAKE) signoff
+
+own-tests: $(TESTS)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: all
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
+	echo "---- signoff/pending: not met yet, or not built yet ----"; \
+	grep -v '^\s*\(#\|$$\)' signoff/pending || true; \
+	exit $$rc
+
+# make demo: the whole circuit at tt (the trim bench: search on transistors and logic), then NF and power.
+demo: all
+	signoff sim signoff/funl.toml trim --corner tt
+	signoff sim signoff/funl.toml nf --corner tt
+	signoff sim signoff/funl.toml power --corner tt
 
 clean:
 	rm -rf build

@@ -2,4 +2,4 @@
 TESTS += test-meas
 .PHONY: test-meas
 test-meas:
-	$(PYTHON) -m pytest -q tests/test_meas.py
+	$(PYTHON) -m pytest -q tests/test_meas.py tests/test_trim_bench.py

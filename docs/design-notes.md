@@ -1,0 +1,52 @@
+# Funl design notes
+
+Each design failure met on the way, with its cause and its fix. Figures are from the scratch and bench runs named
+beside them (schematic, estimated wire loads; the corner named).
+
+## RF path (funl_core, funl_esd, funl_bank, funl_bias)
+
+1. **S21 of -2 dB at the first run (tt, scratch core).** Cause: the drain tank was sized as if C1 in series with
+   C2 were a small part of it (2.6 pF and 8.5 pF, 3.7 pF in all with the bank): with Ld = 2 nH it resonated at
+   1.85 GHz and D saw about 24 ohm at f0. Fix: the tank is 8.4 pF at f0 and the divider carries most of it
+   (C1 9.4 pF, C2 22.5 pF now), the bank the rest.
+2. **Input resonance low (X = +29 ohm at the antenna port, S11 -6.8 dB at 1.25 GHz; tt).** Cause: Ct was set from
+   the plan's 0.31 pF, which assumed a larger gm; with gm 28 mS the gate network needs Ct near 0.25 pF. Then the
+   real Cp (pad 90 fF estimate + clamps + route, 221 fF) moved it again (+13 ohm). Fix: Ct trimmed in two steps
+   by the gate-source capacitor, to R'S 37 ohm, X +3 ohm at tt.
+3. **A pfet 12 times weaker than its size (funl_bias, tt).** Cause: pfet_01v8 at W 4, nf 4, L 1 (1 um fingers)
+   falls in a model bin with a negative Nfactor ("Nfactor = -0.75 is negative"): 0.1 uA where four single
+   fingers give 1.2 uA. The same family failed outright at W 1, L 2.6 ("Vsat ... not positive") and at W 6.72,
+   nf 8, L 2 ("u0 ... not positive"). Fix: mirror units are single fingers at kit-binned sizes repeated with
+   mult (4/0.5, 1.35/0.5); every warning of the operating point is read after a change.
+4. **PMOS mirror out of headroom (PB at 0.33 V; tt).** Cause: sky130's pfet_01v8 |VT| is near 1 V at L 1; 1/1
+   units needed |VGS| 1.46 V for 9 uA, leaving MN1 in triode. Fix: 4/0.5 units (12.5 uA at |VGS| 1.16 V) and an
+   input diode four times wider (MN0 at 0.85 V), so PB sits at 0.64 V (tt) and 0.34 V (ss_cold, 1.62 V).
+5. **I_D 16% low with the replica ratio (5.5 mA for 6.5 mA; tt).** Cause: the one-finger replica is diode
+   connected at VDS 1 V while M1 sits at VDS 0.45 V under the cascode; with DIBL the current ratio is about 31,
+   not 36 (now 42, not 48). Fix: the replica's feed was raised (base 141.9 uA, code 8 at 0.88 of its ratio
+   value); I_D is 6.8 mA at tt, 6.9 at ss_hot, 7.7 at ff_cold.
+6. **S11 -7.2 dB at ss_hot and S21 11.7 dB at ss_hot.** Cause: the gate-source capacitor was a MIM (72% of Ct),
+   so the input resonance moved with the MIM corners (+/-11.5%): X = +17 ohm at ss, -18 ohm at ff_cold; and gm
+   falls 23% from 27 to 105 C at constant current, so R'S sagged to 27 ohm and S21 with it (review R9). Fix: the
+   capacitor became an inverted nfet (35 um x 0.5), which tracks Cox with Cgs; M1 widened from 72 to 96 um (gm
+   36 mS at tt, 29 at ss_hot); the output divider's ratio lowered from 3.2 to 2.4 (load at D about 580 ohm,
+   loaded Q about 9). Now S11 <= -10.8 dB and the best S21 >= 14.7 dB at every corner (sp, four corners).
+7. **Tank centre moved the wrong way.** Cause: a fixed 0.45 pF was added to move the tt centre up the code range;
+   more capacitance lowers f0, so the best code fell from 2.5 to 1.5. Fix: the divider's unit shrank instead
+   (30.6 um), taking 0.45 pF out: the tt centre is between codes 3 and 4 and ss_hot and ff_cold keep a code to
+   spare at their ends (best codes 1 and 6).
+
+## Benches and measurement
+
+8. **Vectors lost between analyses (ngspice control language).** Cause: a vector made with `let` belongs to the
+   plot that is current, and each .ac makes a new one: the code number and VDD's value vanished inside the
+   loop. Fix: they are copied into control variables (`set k = $&code`) before the next analysis.
+9. **The nf bench chose code 7 at tt.** Cause: in `let better = g > $gb`, ngspice read `>` as output
+   redirection, so every code looked better. Fix: the relational operator `gt`.
+10. **A source resistor at 290 K.** Cause: in ngspice 45 an instance `temp=` on a resistor gave its noise at
+    temp + 300.15 K (317 K for temp=16.85), whatever the circuit's temperature, so NF would read about 0.4 dB
+    high. Fix: the nf bench makes the source and load resistors noiseless (noisy=0) and adds the source's own
+    4 k T0 Rs at T0 = 290 K in funl_meas.nf_post; its test checks both forms on a divider worked by hand.
+11. **Tone amplitude 0.3% low.** Cause: integrating the linearly interpolated transient loses about (w h)^2/12
+    of the amplitude at step h (0.29907 for 0.3 V at 25 ps steps). Fix: a least-squares fit of DC, the tone and
+    five harmonics on the raw samples, exact on ngspice's own steps.
