@@ -50,3 +50,20 @@ beside them (schematic, estimated wire loads; the corner named).
 11. **Tone amplitude 0.3% low.** Cause: integrating the linearly interpolated transient loses about (w h)^2/12
     of the amplitude at step h (0.29907 for 0.3 V at 25 ps steps). Fix: a least-squares fit of DC, the tone and
     five harmonics on the raw samples, exact on ngspice's own steps.
+
+## Trim logic (rtl/funl_trim.sv) and its library
+
+12. **SWAP left high after DONE.** Cause: a decided "worse" ended the search at cycle 12 of the code's slot,
+    while SWAP was still held for the second strobe. Fix: a stop flag, and the search ends at the slot's end,
+    with SAMPLE, SWAP and STROBE already low.
+13. **An abort broke the timing rules.** Cause: on ENCAL low before DONE, CODE went back to TC on the same edge
+    as SAMPLE fell (the sample could catch the new code), and SWAP fell with STROBE high. Fix: a one-cycle-late
+    select flop (CODE follows TC one edge after SAMPLE falls) and SWAP held while STROBE is high.
+14. **vlnggen made a hidden library and still exited 0.** Cause: it names the library after the first argument
+    ending in ".v", and every source ends in ".sv". Fix: mk/cosim.mk links the wrapper as funl_trim_cosim.v in
+    the build folder and fails when no library appears.
+15. **Verilator rejected a comment.** Cause: a comment line that starts with the tool's name is read as a
+    pragma. Fix: the comment is reworded.
+16. **False alarms from the logic tests' monitor (the monitor, not the design).** Cause: forked automatic tasks
+    in Icarus saw already-updated arguments ("CODE jumped 1 -> 1"). Fix: the monitor has no forks and checks
+    unknown outputs with a reduction XOR.
