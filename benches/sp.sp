@@ -74,6 +74,5 @@ foreach b2 0 1
     end
   end
 end
-echo "sp_done = 1"
 .endc
 .end

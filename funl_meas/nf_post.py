@@ -5,7 +5,8 @@ referred to the source EMF) and nf_code.dat (one line, the code the deck chose).
 resistor and the load noiseless (noisy=0), so inoise holds only the circuit's own noise at the corner's
 temperature, and the source's own contribution is 4 k T0 Rs with T0 = 290 K whatever that temperature:
 nf_db = 10log10(1 + inoise^2 / (4 k 290 K 50 ohm)) at 1.2276 GHz (the point within 1 kHz).
-(An instance temp= on a resistor does not give 290 K noise in ngspice 45: see docs/design-notes.md.)
+(An instance temp= on a resistor does not give 290 K noise in ngspice 45: Funl design notes, "Benches and
+measurement".)
 It prints nothing and exits 1 if a file is missing, short or garbled.
 """
 import os

@@ -1,4 +1,4 @@
-// funl_trim: the Funl tank-trim search (shared/architecture.md, "Trim search"; design review R6, R8, R11).
+// funl_trim: the Funl tank-trim search (Funl architecture, "Trim search"; Funl design review, R6, R8, R11).
 //
 // A -30 dBm tone is at RFIN. More power at RFOUT gives a LOWER detector level DETI. The sample SMP holds DETI of
 // the best code so far. SWAP = 0 puts DETI on the comparator's + input and SMP on its - input; SWAP = 1 the

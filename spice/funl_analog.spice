@@ -12,11 +12,12 @@ xesd  RFIN VDD VSS funl_esd
 * noise current costs < 0.1 dB; RB x Cdc = 1 us sets the settling time after EN (trim procedure).
 xrb   VG RFIN VSS sky130_fd_pr__res_high_po W=0.69 L=19.1 mult=1 m=1
 xcore RFIN S D RFOUT VCAS VDD VSS funl_core
-* Ls 0.72 nH (Q 12: 0.46 ohm): Rin = gm Ls / Ct = 70 ohm at the gate plane, R'S 34 ohm at the antenna port.
+* Ls 0.72 nH (Q 12: 0.46 ohm): Rin = gm Ls / Ct at the gate plane maps to R'S 37 ohm at the antenna port at tt
+* (32 at ss_hot, where gm is lowest).
 lls   S s_l 0.72n
 rls   s_l VSS 0.46
-* Ld 2 nH (Q 12: 1.29 ohm): w0 Ld = 15.4 ohm, 185 ohm in parallel at f0; with the divider's 900 ohm the
-* tank's loaded Q is near 10 and the load at D stays under 900 ohm (review R1).
+* Ld 2 nH (Q 12: 1.29 ohm): w0 Ld = 15.4 ohm, 185 ohm in parallel at f0; with the divider's 580 ohm the
+* tank's loaded Q is about 9 and the load at D stays under 900 ohm (review R1).
 lld   VDD d_l 2n
 rld   d_l D 1.29
 xbank D B0A B1A B2A VDD VSS funl_bank

@@ -257,11 +257,11 @@ C {devices/lab_pin.sym} 3020 -330 0 1 {name=lMPBt lab=VDD}
 C {devices/lab_pin.sym} 2980 -300 0 0 {name=lMPBg lab=PB}
 C {devices/lab_pin.sym} 3020 -270 0 1 {name=lMPBs lab=VBD}
 C {devices/lab_pin.sym} 3020 -300 0 1 {name=lMPBb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MB L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MB L=0.5 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MB: VBD diode, 1/1: matches the detector device's L} 3040 40 0 0 0.2 0.2 {}
+T {MB: VBD diode, 32 um (8 x 4 um) at L 0.5: the replica of the detector device (funl_det MD, 16/0.5) and its bias mirror, so the detector draws a set multiple of 5 uA} 3040 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3020 -30 0 1 {name=lMBt lab=VBD}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=lMBg lab=VBD}
 C {devices/lab_pin.sym} 3020 30 0 1 {name=lMBs lab=VSS}

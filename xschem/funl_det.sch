@@ -1,0 +1,169 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {funl_det: square-law power detector with RC filter and two source followers} -400 -900 0 0 0.6 0.6 {}
+T {Ports: IN VBD ENCAL DETI DET VDD VSS. IN is RFOUT (about 25 ohm). VBD: gate of a diode nfet_01v8 W 32 L 0.5 (twice MD)
+carrying 5 uA in funl_bias, so MD carries 2.5 uA. More RF power gives a LOWER DETI. ENCAL low: no current at all.
+DETI drives funl_sh and funl_cmp; DET drives the pin (2 pF pad and probe). About 33 uA from VDD at tt.
+DETI = VDD - IR(1 + dI/I) + VSG(MF1): 1.03 V (ss_hot, 40 mV tone) to 1.61 V (ff_cold, no tone), the range of the
+pfet_01v8_lvt switches and the nfet preamp of funl_cmp.} -400 -850 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -380 -660 0 0 {name=p1 lab=IN}
+C {devices/ipin.sym} -380 -630 0 0 {name=p2 lab=VBD}
+C {devices/ipin.sym} -380 -600 0 0 {name=p3 lab=ENCAL}
+C {devices/opin.sym} -380 -570 0 0 {name=p4 lab=DETI}
+C {devices/opin.sym} -380 -540 0 0 {name=p5 lab=DET}
+C {devices/iopin.sym} -380 -510 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -380 -480 0 0 {name=p7 lab=VSS}
+T {Enable: ENB inverter, VBD switch, pull-downs} 0 -720 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MI1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MI1/MI2: minimum inverter, ENCAL to ENB (static)} 40 -660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -630 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 lab=ENCAL}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l3 lab=ENB}
+C {devices/lab_pin.sym} 20 -600 0 1 {name=l4 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MI2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l5 lab=ENB}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l6 lab=ENCAL}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MSW W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MSW: passes VBD (about 0.56 V) to VBI when ENCAL is high;
+gates only, no DC current: 1 um is plenty} 440 -470 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 -430 0 1 {name=l9 lab=VBI}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l10 lab=ENCAL}
+C {devices/lab_pin.sym} 420 -370 0 1 {name=l11 lab=VBD}
+C {devices/lab_pin.sym} 420 -400 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MPD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MPD: ENCAL low pulls VBI to VSS: MD, MB off} 840 -470 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 -430 0 1 {name=l13 lab=VBI}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l14 lab=ENB}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=CVB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {CVB: 0.2 pF holds VBI against the RF that leaks back through RB} 1240 -470 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 -430 0 1 {name=l17 lab=VBI}
+C {devices/lab_pin.sym} 1200 -370 0 1 {name=l18 lab=VSS}
+T {Detector and RC filter} 0 -130 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {CC: 72 fF against about 40 fF at G: 0.64 of RFOUT reaches the gate, 40 mV peak for the
+-30 dBm tone at the best code at tt (62 mV at RFOUT) = 0.9 nVT of MD (n about 1.75: nVT 45 mV at 27 C);
+25 fF of load on RFOUT} 40 -70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 -30 0 1 {name=l19 lab=IN}
+C {devices/lab_pin.sym} 0 30 0 1 {name=l20 lab=G}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RB W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+T {RB: 60 kohm (>= 50 k at res low): gate bias from VBI; far above the 1 kohm of CC + Cg at f0;
+RB (CC + Cg) = 12 ns, so the gate's rectified DC settles inside a code} 440 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 -30 0 1 {name=l21 lab=VBI}
+C {devices/lab_pin.sym} 400 30 0 1 {name=l22 lab=G}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l23 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MD W=16 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MD: detector, 16/0.5 at 2.5 uA (weak inversion, W/L 32): the mean current rises
+about 15% for 40 mV peak at the gate (tt), 7% at ss_hot; L 0.5 keeps fT well above f0} 840 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l24 lab=D}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l25 lab=G}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l27 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RL W=0.35 L=340 model=res_high_po spiceprefix=X mult=1}
+T {RL: 340 kohm load, IR 0.89 V at tt (0.95 ss_hot, 0.92 ss_cold): the largest drop that keeps DETI
+under VDD - 0.25 V at ss_cold with no tone; the 1 dB step is 0.206 x dI/I x IR: 29 mV tt, 14 ss_hot} 1240 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 -30 0 1 {name=l28 lab=VDD}
+C {devices/lab_pin.sym} 1200 30 0 1 {name=l29 lab=D}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CD model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+T {CD: 8 fF; with the parasitics at D (about 40 fF) the first pole, 12 ns with RL} 1640 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1600 -30 0 1 {name=l31 lab=D}
+C {devices/lab_pin.sym} 1600 30 0 1 {name=l32 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=R2 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+T {R2: 200 kohm, second pole with C2 (4 ns): carrier ripple at DETI under 1 mV pp} 2040 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2000 -30 0 1 {name=l33 lab=D}
+C {devices/lab_pin.sym} 2000 30 0 1 {name=l34 lab=F}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l35 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+T {C2: 18 fF; the whole filter settles to 0.2 mV in 110 ns (tt) to 170 ns (ss_cold, 70 mV)} 2440 -70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2400 -30 0 1 {name=l36 lab=F}
+C {devices/lab_pin.sym} 2400 30 0 1 {name=l37 lab=VSS}
+T {Follower bias and followers} 0 270 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MB W=16 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MB: copy of MD, 2.5 uA into the PMOS diode} 40 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l38 lab=PB}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l39 lab=VBI}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l40 lab=VSS}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l41 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPB W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MPB: PMOS diode, 2/1 (one finger, a clean model bin)} 440 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l42 lab=VDD}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l43 lab=PB}
+C {devices/lab_pin.sym} 420 430 0 1 {name=l44 lab=PB}
+C {devices/lab_pin.sym} 420 400 0 1 {name=l45 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPE W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MPE: ENCAL low pulls PB to VDD: MS1, MS2 off} 840 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l46 lab=VDD}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l47 lab=ENCAL}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l48 lab=PB}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l49 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MS1 W=24 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MS1: 12 x MPB (4 fingers of 6 um), about 25 uA into DETI: gm of MF1 about 0.15 mS,
+so C_H (1.15 pF) tracks in 8 ns; slews 20 mV/ns} 1240 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l50 lab=VDD}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l51 lab=PB}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l52 lab=DETI}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=l53 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=MF1 W=6 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MF1: PMOS follower (lvt, own well tied to its source: gain near 1) shifts F up by
+VSG 0.47 V (tt) to 0.67 V (ss_cold) into the comparator's range; no signal current} 1640 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=l54 lab=DETI}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l55 lab=F}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=l56 lab=VSS}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=l57 lab=DETI}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MS2 W=6 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MS2: 3 x MPB, about 6 uA into DET} 2040 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2020 370 0 1 {name=l58 lab=VDD}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l59 lab=PB}
+C {devices/lab_pin.sym} 2020 430 0 1 {name=l60 lab=DET}
+C {devices/lab_pin.sym} 2020 400 0 1 {name=l61 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 400 0 0 {name=MF2 W=1.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MF2: quarter of MF1 at a quarter of the current (same VSG): DET tracks DETI; its own
+follower keeps the pin's 2 pF off the filter and off DETI (review R6)} 2440 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 370 0 1 {name=l62 lab=DET}
+C {devices/lab_pin.sym} 2380 400 0 0 {name=l63 lab=F}
+C {devices/lab_pin.sym} 2420 430 0 1 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 2420 400 0 1 {name=l65 lab=DET}
