@@ -67,3 +67,12 @@ beside them (schematic, estimated wire loads; the corner named).
 16. **False alarms from the logic tests' monitor (the monitor, not the design).** Cause: forked automatic tasks
     in Icarus saw already-updated arguments ("CODE jumped 1 -> 1"). Fix: the monitor has no forks and checks
     unknown outputs with a reduction XOR.
+
+## Integration
+
+17. **The search stopped 1.06 dB short of the best code at tt (trim bench, first whole-circuit run).** Cause:
+    funl_bias's VBD came from a 1/1 diode, while the detector was designed around a 32/0.5 replica of its own
+    device; with the wrong bias, DETI moved only about 2 mV over 4 dB of RF power, under the 4 mV of carrier
+    and strobe ripple on DETI, so code 3 (1.06 dB better than code 2) tied and code 4 read worse. Fix: VBD's
+    diode is the 32/0.5 replica (8 x 4 um) at 5 uA; the search then ends on the best code (trim, tt: code 3,
+    loss 0 dB, tone gain 15.69 dB).
