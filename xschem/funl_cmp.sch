@@ -9,8 +9,8 @@ T {Ports: INA INB SWAP STROBE CMP VDD VSS. INA is DETI (a follower, a few kohm),
 SWAP = 0: INA on the + input (P), INB on the - input (M); SWAP = 1 the reverse. CMP = 1 when P > M.
 STROBE high evaluates, low resets; the SR latch keeps the decision while STROBE is low. CMP drives a kit buf_2.
 The preamp takes the StrongARM's kickback, so the decision does not depend on the unequal source impedances
-of DETI and SMP, and it sets the latch's input level near VDD - 0.3 V whatever DETI is (1.0 to 1.7 V).
-The preamp has no enable (no such port): it draws 8 to 17 uA while VDD is up.} -400 -950 0 0 0.3 0.3 {}
+of DETI and SMP, and it sets the latch's input level 0.2 to 0.6 V below VDD whatever DETI is (0.85 to 1.65 V).
+The preamp has no enable (no such port): it draws 4 to 16 uA while VDD is up.} -400 -950 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -380 -760 0 0 {name=p1 lab=INA}
 C {devices/ipin.sym} -380 -730 0 0 {name=p2 lab=INB}
 C {devices/ipin.sym} -380 -700 0 0 {name=p3 lab=SWAP}
@@ -71,19 +71,19 @@ C {devices/lab_pin.sym} 820 -430 0 1 {name=l21 lab=INB}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l22 lab=SWB}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l23 lab=P}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l24 lab=VDD}
-T {Preamp (always on): gain 5.2 (ss_hot) to 6.2 (ff_cold)} 1200 -760 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -500 0 0 {name=MA1 W=24 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {Preamp (always on): gain 3.8 at 0.9 V in (ss_hot) to 11 at 1.6 V in (ff_cold)} 1200 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -500 0 0 {name=MA1 W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MA1/MA2: input pair, W.L 24 um2 each (4 x 6/1) for sigma(dVT) about 1 mV (kit: 3.356 mV um per
-device); near weak inversion at 4 to 8 uA a side, gm about 0.1 mS. Their sources follow the gates,
-so the input capacitance that the crossbar swaps onto SMP is small} 1240 -460 0 0 0.2 0.2 {}
+T {MA1/MA2: input pair, W.L 8 um2 each (2 x 4/1): sigma(dVT) 1.7 mV for the pair (kit: 3.356 mV um per
+device). Not larger: the crossbar swaps this pair's input capacitance (40 fF at INA) between DETI and SMP,
+so each swap moves SMP 6.7% of DETI - SMP toward DETI; 24/1 gave sigma_os 1.4 mV but 17% a swap} 1240 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -530 0 1 {name=l25 lab=AN}
 C {devices/lab_pin.sym} 1180 -500 0 0 {name=l26 lab=P}
 C {devices/lab_pin.sym} 1220 -470 0 1 {name=l27 lab=S}
 C {devices/lab_pin.sym} 1220 -500 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -500 0 0 {name=MA2 W=24 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -500 0 0 {name=MA2 W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -92,17 +92,17 @@ C {devices/lab_pin.sym} 1780 -500 0 0 {name=l30 lab=M}
 C {devices/lab_pin.sym} 1820 -470 0 1 {name=l31 lab=S}
 C {devices/lab_pin.sym} 1820 -500 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 -300 0 0 {name=RT W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
-T {RT: 60 kohm tail (no bias port): 8 uA at DETI 1.0 V (ss_hot) to 17 uA at 1.7 V (ff_cold)} 1540 -260 0 0 0.2 0.2 {}
+T {RT: 60 kohm tail (no bias port): 4 uA at DETI 0.9 V (ss_hot) to 16 uA at 1.6 V (ff_cold)} 1540 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 -330 0 1 {name=l33 lab=S}
 C {devices/lab_pin.sym} 1500 -270 0 1 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l35 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=RAN W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
-T {RAN/RAP: 60 kohm loads: gain gm R about 6, outputs 0.25 to 0.5 V below VDD (a good StrongARM input
-level at every corner); mismatch 0.45% each (kit: 2.06% um), 0.3 mV at the input} 1540 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=RAN W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
+T {RAN/RAP: 90 kohm loads, outputs 0.2 to 0.6 V below VDD (a good StrongARM input level at every corner);
+with the 24/1 pair, 60 kohm gave sigma_os 1.76 mV and a 0.7 mV mean at ss_hot, 90 kohm 1.37 mV and 0 (30 seeds)} 1540 -780 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 -730 0 1 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 1500 -670 0 1 {name=l37 lab=AN}
 C {devices/lab_pin.sym} 1480 -700 0 0 {name=l38 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2100 -700 0 0 {name=RAP W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 -700 0 0 {name=RAP W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -730 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 2100 -670 0 1 {name=l40 lab=AP}
 C {devices/lab_pin.sym} 2080 -700 0 0 {name=l41 lab=VSS}
@@ -111,7 +111,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MT W=2 L=0.15 nf=1 mult=1 model=n
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MT: clocked tail, 2/0.15: decision 1.1 ns at ss_cold with 2 mV in} 40 340 0 0 0.2 0.2 {}
+T {MT: clocked tail, 2/0.15: decision 0.8 to 1.0 ns at ss_cold (10 mV in)} 40 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l42 lab=T}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l43 lab=STROBE}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l44 lab=VSS}

@@ -24,16 +24,18 @@ cb inb 0 2p
 xc ina inb swa str cmp vdd 0 funl_cmp
 xbo cmp 0 0 vdd vdd cmpo sky130_fd_sc_hd__buf_2
 .ic v(cmp)=0
-.save v(str) v(cmp) i(vdd)
+.save v(str) v(cmp) v(vdd) i(vdd)
 .control
 set num_threads=1
 tran 10p 190n 0 10p
+let hvv = v(vdd)[0]/2
+set hv = $&hvv
 * strobes rise at 5, 25, 45, ... ns; INA > INB at the strobes of 25, 65, 105, 145 ns
-meas tran ts1 when v(str)={vdd/2} rise=4
-meas tran tc1 when v(cmp)={vdd/2} rise=2
-meas tran ts2 when v(str)={vdd/2} rise=5
-meas tran tc2 when v(cmp)={vdd/2} fall=2
-meas tran nr when v(cmp)={vdd/2} rise=4
+meas tran ts1 when v(str)=$hv rise=4
+meas tran tc1 when v(cmp)=$hv rise=2
+meas tran ts2 when v(str)=$hv rise=5
+meas tran tc2 when v(cmp)=$hv fall=2
+meas tran nr when v(cmp)=$hv rise=4
 meas tran idd avg i(vdd) from=100n to=180n
 let dr = (tc1 - ts1)*1e9
 let df = (tc2 - ts2)*1e9

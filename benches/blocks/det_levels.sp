@@ -6,7 +6,7 @@
 * funl_bias must carry. 2 pF on DET. ENCAL falls at 800 ns to show the off current.
 .include ../../build/dev/header_tt.spice
 .include ../../build/xschem/funl_det.spice
-* AMP: RFOUT's peak at the best code, from detcomp's .ac (about 62 mV at tt, 66 ss_hot, 58 ss_cold, 70 ff_cold)
+* AMP: RFOUT's peak at the best code, |S21| x 10 mV from detcomp's .ac: 62 mV tt, 54 ss_hot, 66 ss_cold, 74 ff_cold
 .param amp = 62m
 .param f0 = 1.2276e9
 vdd vdd 0 {vdd}
