@@ -1,10 +1,10 @@
 * detcomp: detector step at the best tank code, and the comparator's input offset (one mismatch sample a run)
 * Part 1, the whole macro (spice/funl_analog.spice) on the sp bench's board: .ac of the eight tank codes at f0,
 * the code of highest |S21| set, then a transient with the -30 dBm tone (20 mV peak EMF behind 50 ohm) and, from
-* T1 on, -31 dBm (17.83 mV). DETI is averaged over 40 whole carrier cycles before T1 and before T2;
+* T1 = 300 ns on, -31 dBm (17.83 mV). DETI is averaged over 40 whole carrier cycles before T1 and before 600 ns;
 * det_step_mv = DETI(-31 dBm) - DETI(-30 dBm) (more power gives a lower DETI, so the step is positive).
 * Part 2, a second funl_cmp with its own mismatch draw: INB is the SMP of a second funl_sh that samples the part-1
-* DETI level (through 6.8 kohm, the DETI follower's output resistance) and then holds; INA is that level plus a
+* DETI level (through 6.8 kohm, about the DETI follower's 5 to 7 kohm) and then holds; INA is that level plus a
 * ramp from -12 to +12 mV (0.2 mV a strobe), through 6.8 kohm; SWAP = 0; STROBE at 50 MHz from a 50 ohm source
 * with 0.2 ns edges through a kit buf_2, as in the macro. offset_mv = v(INA) - v(SMP) just before the strobe
 * whose decision first sets CMP (signed: CMP = 1 when INA > INB + offset).

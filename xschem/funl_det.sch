@@ -6,10 +6,11 @@ S {}
 E {}
 T {funl_det: square-law power detector with RC filter and two source followers} -400 -900 0 0 0.6 0.6 {}
 T {Ports: IN VBD ENCAL DETI DET VDD VSS. IN is RFOUT (about 25 ohm). VBD: gate of a diode nfet_01v8 W 32 L 0.5 (twice MD)
-carrying 5 uA in funl_bias, so MD carries 2.5 uA. More RF power gives a LOWER DETI. ENCAL low: no current at all.
-DETI drives funl_sh and funl_cmp; DET drives the pin (2 pF pad and probe). About 33 uA from VDD at tt.
-DETI = VDD - IR(1 + dI/I) + VSG(MF1): 1.03 V (ss_hot, 40 mV tone) to 1.61 V (ff_cold, no tone), the range of the
-pfet_01v8_lvt switches and the nfet preamp of funl_cmp.} -400 -850 0 0 0.3 0.3 {}
+carrying 5 uA in funl_bias, so MD carries 2.5 uA. More RF power gives a LOWER DETI. ENCAL low: 0.03 to 0.2 uA.
+DETI drives funl_sh and funl_cmp; DET drives the pin (2 pF pad and probe). 30 to 34 uA from VDD.
+DETI = VDD - IR(1 + dI/I) + VSG(MF1): 0.92 V (ss_hot) to 1.22 V (ff_cold) with the -30 dBm tone at the best code
+(detcomp), up to 1.61 V with no tone (ff_cold): the range of funl_sh's and funl_cmp's pfet_01v8_lvt switches and
+of the nfet preamp. 1 dB step at -30 dBm (detcomp): 18 mV ss_hot, 31 tt, 46 ss_cold, 50 ff_cold.} -400 -850 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -380 -660 0 0 {name=p1 lab=IN}
 C {devices/ipin.sym} -380 -630 0 0 {name=p2 lab=VBD}
 C {devices/ipin.sym} -380 -600 0 0 {name=p3 lab=ENCAL}
@@ -82,8 +83,8 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l25 lab=G}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l27 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RL W=0.35 L=340 model=res_high_po spiceprefix=X mult=1}
-T {RL: 340 kohm load, IR 0.89 V at tt (0.95 ss_hot, 0.92 ss_cold): the largest drop that keeps DETI
-under VDD - 0.25 V at ss_cold with no tone; the 1 dB step is 0.206 x dI/I x IR: 29 mV tt, 14 ss_hot} 1240 40 0 0 0.2 0.2 {}
+T {RL: 340 kohm load (325 ohm/sq), IR 0.91 V at tt: the largest drop that keeps DETI under VDD - 0.25 V
+at ss_cold with no tone; the 1 dB step is 0.206 x dI/I x IR, 18 mV at ss_hot (the least)} 1240 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l29 lab=D}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 lab=VSS}
@@ -92,12 +93,12 @@ T {CD: 8 fF; with the parasitics at D (about 40 fF) the first pole, 12 ns with R
 C {devices/lab_pin.sym} 1600 -30 0 1 {name=l31 lab=D}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=R2 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-T {R2: 200 kohm, second pole with C2 (4 ns): carrier ripple at DETI under 1 mV pp} 2040 40 0 0 0.2 0.2 {}
+T {R2: 200 kohm, second pole with C2 (4 ns): carrier ripple at DETI 0.2 to 1.1 mV pp} 2040 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2000 -30 0 1 {name=l33 lab=D}
 C {devices/lab_pin.sym} 2000 30 0 1 {name=l34 lab=F}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l35 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-T {C2: 18 fF; the whole filter settles to 0.2 mV in 110 ns (tt) to 170 ns (ss_cold, 70 mV)} 2440 -70 0 0 0.2 0.2 {}
+T {C2: 18 fF; 160 ns after a 1 dB step DETI is within 0.03 mV (tt) to 0.35 mV (ss_cold) of its end value} 2440 -70 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 -30 0 1 {name=l36 lab=F}
 C {devices/lab_pin.sym} 2400 30 0 1 {name=l37 lab=VSS}
 T {Follower bias and followers} 0 270 0 0 0.4 0.4 {}
@@ -132,8 +133,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MS1 W=24 L=1 nf=4 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MS1: 12 x MPB (4 fingers of 6 um), about 25 uA into DETI: gm of MF1 about 0.15 mS,
-so C_H (1.15 pF) tracks in 8 ns; slews 20 mV/ns} 1240 440 0 0 0.2 0.2 {}
+T {MS1: 12 x MPB (4 fingers of 6 um), 22 uA into DETI (tt): gm of MF1 0.19 mS (5.3 kohm), so C_H (1.15 pF)
+tracks with tau 9 to 14 ns; 1/4 of this current left 1.9 to 2.9 mV after the first 60 ns sample} 1240 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l50 lab=VDD}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l51 lab=PB}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l52 lab=DETI}
@@ -152,7 +153,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MS2 W=6 L=1 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MS2: 3 x MPB, about 6 uA into DET} 2040 440 0 0 0.2 0.2 {}
+T {MS2: 3 x MPB, 5.6 uA into DET (tt)} 2040 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020 370 0 1 {name=l58 lab=VDD}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l59 lab=PB}
 C {devices/lab_pin.sym} 2020 430 0 1 {name=l60 lab=DET}

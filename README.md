@@ -31,7 +31,36 @@ Pins: VDD VSS RFIN RFOUT DET IREF TCLK RST_N EN ENCAL BT[3:0] TC[2:0] CODE[2:0] 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from run **C1**: `bash .ci/run` (so `make test`, then `signoff run signoff/funl.toml`) on
+a clean clone of commit 121f414, 2026-12-23, with an empty HOME, on an 8-core machine (2074 s). All come from the
+**schematic** (xschem leaves and the hand-SPICE top, junction areas, estimated wire loads, lumped coils); none yet
+from an extracted layout or the model. Verdict: **SIGNOFF OPEN**, not signed off: every row that has a bench is
+met at every corner, and the rest stand on signoff/pending.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | from |
+|---|---|---|---|---|---|---|
+| S21 at 1.2276 GHz at the code the search chose | >= 12 dB | 15.64 | 14.52 | 16.33 | 16.51 | schematic, C1 |
+| noise figure at the best code (290 K source) | <= 4.5 dB | 1.59 | 1.94 | 1.25 | 1.33 | schematic, C1 |
+| worst S11, 1.21-1.25 GHz, all eight codes | <= -8 dB | -13.89 | -10.81 | -12.81 | -17.25 | schematic, C1 |
+| S21 below the best of the eight codes after the search | <= 1 dB | 0.00 | 0.00 | 0.00 | 0.00 | schematic, C1 |
+| comparator offset over the 1 dB detector step: the larger of \|mean +/- 3 sigma\| (30 samples) | within +/- 1 step | 0.20 | 0.34 | 0.13 | 0.14 | schematic, C1 |
+| whole circuit: tone gain after the search, ENCAL low | >= 12 dB | 15.69 | 14.50 | 16.33 | 16.51 | schematic, C1 |
+| least mu, 0.1-6 GHz, all codes | >= 1 | 1.00008 | 1.00007 | 1.00007 | 1.00009 | schematic, C1 |
+| supply power, every block on (tt only) | <= 17 mW | 11.75 | - | - | - | schematic, C1 |
+| stretch: noise figure at tt | <= 3.0 dB | 1.59 | - | - | - | schematic, C1 |
+
+Corners (locked): tt 1.8 V 27 C; ss_hot 1.62 V 105 C, res/cap high; ss_cold 1.62 V -40 C, high; ff_cold 1.98 V
+-40 C, low. The search chose code 3 at tt, 1 at ss_hot and ss_cold, 6 at ff_cold, the best of the eight each time;
+DONE rose 1.35 to 2.95 us after RST_N's release. The planted fault (Ls typed as 7.2 nH) was caught by the s11 row
+at all four corners (-5.2 to -3.6 dB).
+
+Not measured yet (on signoff/pending): input 1-dB compression and IIP3 and the model's S21 agreement (the model is
+not built), the logic's Verilator bench around the model, the OpenROAD flow of the trim logic, the drawn core.
+A scratch transient at -22 dBm (not a committed bench) showed 0.34 dB of gain compression at ss_cold and 0.22 dB
+at ff_cold; that is no substitute for the p1db row.
+
+The project's own tests in the same run: 465 Icarus cases of the trim logic, 0 failed; the logic synthesises to
+97 sky130_fd_sc_hd cells (at most 200); the d_cosim smoke test passed; 75 tests of the measurement code passed.
 
 ## Use
 

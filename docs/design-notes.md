@@ -68,6 +68,41 @@ beside them (schematic, estimated wire loads; the corner named).
     in Icarus saw already-updated arguments ("CODE jumped 1 -> 1"). Fix: the monitor has no forks and checks
     unknown outputs with a reduction XOR.
 
+## Detector, sample and comparator (funl_det, funl_sh, funl_cmp)
+
+18. **Detector load four times too short.** Cause: res_high_po was taken as about 2 kohm/sq; the kit's is about
+    325 ohm/sq. Fix: RL is 340 um long at W 0.35 (340 kohm).
+19. **DETI near VDD.** Cause: a pfet_01v8 follower's |VT| of about 1 V lifted DETI almost to the rail. Fix:
+    pfet_01v8_lvt followers with their bodies tied to their sources.
+20. **An NMOS follower (low DETI) needed a PMOS-input comparator, which matches worse** (sigma dV at W*L 8 um2:
+    nfet 1.8 mV, pfet 3.3, pfet_lvt 4.9). Fix: DETI kept high (0.85 to 1.65 V), an nfet preamp, lvt pfet
+    switches in the sample and the crossbar (review R7).
+21. **First sample 2.9 mV short.** Cause: a 1/0.5 follower at 7 uA (21 kohm) was too slow for the hold
+    capacitor. Fix: MF1 6/0.35 at 22 uA, C_H 1.15 pF.
+22. **Filter time constant 50 to 60 ns.** Cause: C2 loaded D, and the gate bias sat behind a large RB. Fix:
+    CD 8 fF, C2 18 fF, R2 200 kohm, RB 60 kohm.
+23. **Hold step up to 1.9 mV at ff_cold.** Cause: a half-size dummy cancels too little charge when the source is
+    a follower. Fix: the dummy at 0.62 of the switch.
+24. **A StrongARM straight on DETI and SMP gave 2.5 to over 12 mV of systematic offset.** Cause: their source
+    impedances differ, so the latch's kickback lands unequally; input RC filters did not cure it, and isolation
+    switches let the floating gates drop 0.95 V and double-fire CMP at ff_cold. Fix: a resistively loaded preamp
+    in front of the latch.
+25. **Decision 2.3 ns with outputs stuck near mid-rail at ss_cold.** Cause: the pfet_01v8 cross-coupled pair's
+    |VT| is about 1.1 V. Fix: lvt pfets in the latch.
+26. **CMP glitch at ff_cold.** Cause: high-threshold buffer inverters fired on the common-mode dip of both latch
+    outputs. Fix: low-threshold first inverters.
+27. **About 5 mV of hysteresis.** Cause: the SR latch loaded the two latch outputs unequally, by its state. Fix:
+    equal buffer inverters between them.
+28. **Comparator offset at ss_hot: sigma 1.76 mV, mean 0.7 mV.** Cause: 60 kohm preamp loads. Fix: 90 kohm
+    (sigma 1.37 mV, mean 0, 30 seeds).
+29. **The crossbar moved 15 to 17% of (DETI - SMP) onto C_H at each swap.** Cause: 110 fF of preamp input
+    capacitance (24/1 pair). Fix: an 8/1 pair (40 fF): 4.4% a swap, sigma 2.2 mV. What is left stands on the
+    pending list (sample drift).
+30. **Detector gate swing over 1 nVT.** Cause: RFOUT is about 62 mV at tt, and a 162 fF Cc put 50 mV on the
+    gate. Fix: Cc 72 fF (40 mV; n is about 1.75 for this device, so nVT is about 45 mV at 27 C).
+31. **A mismatch seed that did nothing (scratch runs).** Cause: an `.option seed=N` after the header's own
+    `.option seed=1` has no effect. Fix: scratch mismatch runs drop the header's line; signoff sets the seed itself.
+
 ## Integration
 
 17. **The search stopped 1.06 dB short of the best code at tt (trim bench, first whole-circuit run).** Cause:
