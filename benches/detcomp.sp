@@ -11,32 +11,19 @@
 * Prints det_step_mv, offset_mv, offset_steps = offset_mv / det_step_mv. Any failed measure stops the run
 * (quit 1) before a figure is printed.
 .include $ROOT/spice/funl_analog.spice
-.param w0 = 7.7133e9
+.include $ROOT/benches/board.spice
 .param f0 = 1.2276e9
 * ton: tone on (part 1) or off (part 2); vlev: part 2's input level, set from part 1's DETI
 .param ton = 1
 .param vlev = 1.3
-xdut vdd_c 0 rfin rfout det iref en encal bt0 bt1 bt2 bt3 b0 b1 b2 sample swap strobe cmp funl_analog
 
-* ---- board (as benches/sp.sp) ----
+* ---- board: benches/board.spice, and here the ports' sources and the controls ----
 * the tone: -30 dBm until T1 = 300 ns, then -31 dBm (EMF peak 20 mV, 17.83 mV); AC 2 V for the code scan
 btone s0 0 v = ton * (time < 300n ? 20m : 17.83m) * sin(2*3.14159265358979*f0*time)
 vs1 s1 s0 dc 0 ac 2
 rs1 s1 p1 50
-cdc p1 n1 100p
-llg n1 n2 33n
-rlg n2 n3 {w0*33n/30}
-llb n3 n4 1n
-rlb n4 rfin {w0*1n/30}
 vs2 s2 0 dc 0
 rs2 s2 p2 50
-vmo p2 rfout dc 0
-vsup vdd_b 0 {vdd}
-lbd vdd_b vdd_m 1n
-rbd vdd_m vdd_c {w0*1n/30}
-iref 0 iref 100u
-rref iref 0 1meg
-cdet det 0 2p
 * static controls through 1 kohm (EN, ENCAL high; bias trim code 8; the logic's outputs parked low)
 ven ven_s 0 {vdd}
 ren ven_s en 1k
@@ -64,17 +51,17 @@ cinb inb_s 0 10f
 * SAMPLE high from 10 ns to 150 ns (a kit buf_2 and inv_2 as in the macro), then the sample holds
 vsmp2 smp2_s 0 pwl(0 0 10n 0 10.2n {vdd} 150n {vdd} 150.2n 0)
 rsmp2 smp2_s smp2_in 50
-xbs2 smp2_in 0 0 vdd_c vdd_c sa2 sky130_fd_sc_hd__buf_2
-xis2 smp2_in 0 0 vdd_c vdd_c sb2 sky130_fd_sc_hd__inv_2
-xsh2 inb_s sa2 sb2 smp2 vdd_c 0 funl_sh
+xbs2 smp2_in vss_c vss_c vdd_c vdd_c sa2 sky130_fd_sc_hd__buf_2
+xis2 smp2_in vss_c vss_c vdd_c vdd_c sb2 sky130_fd_sc_hd__inv_2
+xsh2 inb_s sa2 sb2 smp2 vdd_c vss_c funl_sh
 * SWAP = 0 and STROBE (50 MHz, first rising edge at 205 ns) through kit buf_2s
 vsw2 sw2_in 0 0
-xbw2 sw2_in 0 0 vdd_c vdd_c swp2 sky130_fd_sc_hd__buf_2
+xbw2 sw2_in vss_c vss_c vdd_c vdd_c swp2 sky130_fd_sc_hd__buf_2
 vst2 st2_s 0 pulse(0 {vdd} 205n 0.2n 0.2n 9.8n 20n)
 rst2 st2_s st2_in 50
-xbt2 st2_in 0 0 vdd_c vdd_c stb2 sky130_fd_sc_hd__buf_2
-xcmp2 ina2 smp2 swp2 stb2 cmp2 vdd_c 0 funl_cmp
-xbc2 cmp2 0 0 vdd_c vdd_c cmpo2 sky130_fd_sc_hd__buf_2
+xbt2 st2_in vss_c vss_c vdd_c vdd_c stb2 sky130_fd_sc_hd__buf_2
+xcmp2 ina2 smp2 swp2 stb2 cmp2 vdd_c vss_c funl_cmp
+xbc2 cmp2 vss_c vss_c vdd_c vdd_c cmpo2 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1

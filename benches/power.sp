@@ -3,28 +3,14 @@
 * the comparator clocked at 50 MHz. Supply power is VDD's, averaged over 160 ns (8 comparator cycles) after
 * 100 ns of settling from the operating point. IREF's 100 uA comes from the bench's reference, not from VDD.
 .include $ROOT/spice/funl_analog.spice
-.param w0 = 7.7133e9
-xdut vdd_c 0 rfin rfout det iref en encal bt0 bt1 bt2 bt3 b0 b1 b2 sample swap strobe cmp funl_analog
+.include $ROOT/benches/board.spice
 
-* ---- board ----
+* ---- board: benches/board.spice, and here the ports' sources and the controls ----
 * -30 dBm available at the antenna port: 20 mV peak EMF behind 50 ohm
 vs1 s1 0 dc 0 sin(0 20m 1.2276e9)
 rs1 s1 p1 50
-cdc p1 n1 100p
-llg n1 n2 33n
-rlg n2 n3 {w0*33n/30}
-llb n3 n4 1n
-rlb n4 rfin {w0*1n/30}
 vs2 s2 0 dc 0
 rs2 s2 p2 50
-* RFOUT is DC-free behind C1; p2 is the port node.
-vmo p2 rfout dc 0
-vsup vdd_b 0 {vdd}
-lbd vdd_b vdd_m 1n
-rbd vdd_m vdd_c {w0*1n/30}
-iref 0 iref 100u
-rref iref 0 1meg
-cdet det 0 2p
 * static controls through 1 kohm (EN, ENCAL high; bias trim code 8; the logic's outputs parked low)
 ven ven_s 0 {vdd}
 ren ven_s en 1k
@@ -45,7 +31,7 @@ rswap swap_s swap 50
 vstrobe strobe_s 0 pulse(0 {vdd} 5n 0.2n 0.2n 9.8n 20n)
 rstrobe strobe_s strobe 50
 
-.save v(vdd_b) i(vsup)
+.save v(vdd_b) i(vsup) v(xdut.vcas) v(xdut.xcore.n1) v(xdut.s) v(xdut.vg)
 .control
 set num_threads=1
 tran 5p 260n 0 20p
@@ -57,5 +43,13 @@ if pavg le 0
 end
 let p_mw = pavg*1e3
 echo "p_mw = $&p_mw"
+* the cascode's bias and M1's drain-source voltage (review S6), averaged over the same window
+let vds1_v = v(xdut.xcore.n1) - v(xdut.s)
+meas tran vcas avg v(xdut.vcas) from=100n to=260n
+meas tran vds1 avg vds1_v from=100n to=260n
+meas tran vgate avg v(xdut.vg) from=100n to=260n
+echo "vcas_v = $&vcas"
+echo "vds1_v = $&vds1"
+echo "vg_v = $&vgate"
 .endc
 .end

@@ -5,27 +5,13 @@
 * (funl_meas.sp_post) turns the port voltages into S11, S21, S12, S22, mu and the figures.
 * Writes sp_band_K.dat (1.21..1.25 GHz, 1.6 MHz steps, f0 on the grid) and sp_wide_K.dat (0.1..6 GHz, 50 a decade).
 .include $ROOT/spice/funl_analog.spice
-.param w0 = 7.7133e9
-xdut vdd_c 0 rfin rfout det iref en encal bt0 bt1 bt2 bt3 b0 b1 b2 sample swap strobe cmp funl_analog
+.include $ROOT/benches/board.spice
 
-* ---- board ----
+* ---- board: benches/board.spice, and here the ports' sources and the controls ----
 vs1 s1 0 dc 0 ac 2
 rs1 s1 p1 50
-cdc p1 n1 100p
-llg n1 n2 33n
-rlg n2 n3 {w0*33n/30}
-llb n3 n4 1n
-rlb n4 rfin {w0*1n/30}
 vs2 s2 0 dc 0 ac 0
 rs2 s2 p2 50
-* RFOUT is DC-free behind C1; p2 is the port node.
-vmo p2 rfout dc 0
-vsup vdd_b 0 {vdd}
-lbd vdd_b vdd_m 1n
-rbd vdd_m vdd_c {w0*1n/30}
-iref 0 iref 100u
-rref iref 0 1meg
-cdet det 0 2p
 * static controls through 1 kohm (EN, ENCAL high; bias trim code 8; the logic's outputs parked low)
 ven ven_s 0 {vdd}
 ren ven_s en 1k
@@ -41,6 +27,10 @@ vb2 b2 0 0
 vsample sample 0 0
 vswap swap 0 0
 vstrobe strobe 0 0
+* the wide sweep's top (6 GHz for the rows; the record of review S1 sets 20 GHz), read back after the op
+.param fwide = 6e9
+vfw fwide_n 0 {fwide}
+rfw fwide_n 0 1meg
 
 .control
 set num_threads=1
@@ -48,6 +38,8 @@ set wr_singlescale = false
 op
 let vhi = v(vdd_b)
 set vh = $&vhi
+let fwv = v(fwide_n)
+set fw = $&fwv
 foreach b2 0 1
   foreach b1 0 1
     foreach b0 0 1
@@ -60,13 +52,13 @@ foreach b2 0 1
       alter vs2 ac = 0
       ac lin 26 1.21e9 1.25e9
       set pf = $curplot
-      ac dec 50 0.1e9 6e9
+      ac dec 50 0.1e9 $fw
       set wf = $curplot
       alter vs1 ac = 0
       alter vs2 ac = 2
       ac lin 26 1.21e9 1.25e9
       set pr = $curplot
-      ac dec 50 0.1e9 6e9
+      ac dec 50 0.1e9 $fw
       set wr = $curplot
       wrdata sp_band_{$k}.dat {$pf}.v(p1) {$pf}.v(p2) {$pr}.v(p1) {$pr}.v(p2)
       wrdata sp_wide_{$k}.dat {$wf}.v(p1) {$wf}.v(p2) {$wr}.v(p1) {$wr}.v(p2)

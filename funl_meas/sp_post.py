@@ -2,7 +2,8 @@
 
 Reads sp_band_k.dat and sp_wide_k.dat for k = 0..7 in $SIGNOFF_DIR and prints
   s11_max_db   worst 20log10|S11| from 1.21 to 1.25 GHz (band edges interpolated) over all eight codes
-  mu_min       least Edwards-Sinsky mu over the wide sweep (0.1 to 6 GHz) and all eight codes
+  mu_min       least Edwards-Sinsky mu over the wide sweep (0.1 to 6 GHz, or further) and all eight codes
+  mu_min_ghz   where it sits (GHz), and mu_min_code at which code (the lower code on a tie)
   s21_codeK_db 20log10|S21| at 1.2276 GHz (the point within 1 kHz) for each code K
 It prints nothing and exits 1 if any file is missing, short or garbled.
 """
@@ -33,6 +34,7 @@ def sp_figures(folder):
     """The sp bench's figures as a list of (name, value), from the files in folder."""
     s11_worst = []
     mu_least = []
+    mu_where = []
     s21 = []
     for k in range(NCODES):
         f, s11, s21k, s12, s22 = read_sp(os.path.join(folder, f"sp_band_{k}.dat"))
@@ -43,8 +45,12 @@ def sp_figures(folder):
         if fw[0] > lo * (1 + 1e-6) or fw[-1] < hi * (1 - 1e-6):
             raise MeasError(f"sp_wide_{k}.dat: sweep {fw[0]:.6g} .. {fw[-1]:.6g} Hz does not cover "
                             f"{lo:.6g} .. {hi:.6g} Hz")
-        mu_least.append(float(np.min(mu(w11, w12, w21, w22))))
-    figs = [("s11_max_db", max(s11_worst)), ("mu_min", min(mu_least))]
+        m = mu(w11, w12, w21, w22)
+        mu_least.append(float(np.min(m)))
+        mu_where.append(float(fw[int(np.argmin(m))]))
+    kmu = int(np.argmin(mu_least))
+    figs = [("s11_max_db", max(s11_worst)), ("mu_min", mu_least[kmu]), ("mu_min_ghz", mu_where[kmu] / 1e9),
+            ("mu_min_code", kmu)]
     figs += [(f"s21_code{k}_db", s21[k]) for k in range(NCODES)]
     for name, v in figs:
         if not np.isfinite(v):

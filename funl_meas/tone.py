@@ -12,13 +12,8 @@ import numpy as np
 from .ngdata import MeasError
 
 
-def tone_phasor(t, v, f0, t0, t1, nharm=5, period_tol=1e-4, max_step=1 / 20):
-    """Phasor A exp(j phi) of the f0 component of v(t) over [t0, t1], and the DC term there.
-
-    t, v: the raw transient samples (t non-decreasing, uneven steps). The window must hold a whole number
-    (>= 1) of periods within period_tol periods, lie inside the samples, and have no step longer than
-    max_step periods. Returns (phasor, dc).
-    """
+def _fit(t, v, f0, t0, t1, nharm, period_tol, max_step):
+    """The least-squares fit over [t0, t1]: (coefficients, residual of each sample, trapezoid weights)."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -56,8 +51,26 @@ def tone_phasor(t, v, f0, t0, t1, nharm=5, period_tol=1e-4, max_step=1 / 20):
     m = np.stack(cols, axis=1)
     sw = np.sqrt(wt)
     coef, *_ = np.linalg.lstsq(m * sw[:, None], vw * sw, rcond=None)
+    return coef, vw - m @ coef, wt
+
+
+def tone_phasor(t, v, f0, t0, t1, nharm=5, period_tol=1e-4, max_step=1 / 20):
+    """Phasor A exp(j phi) of the f0 component of v(t) over [t0, t1], and the DC term there.
+
+    t, v: the raw transient samples (t non-decreasing, uneven steps). The window must hold a whole number
+    (>= 1) of periods within period_tol periods, lie inside the samples, and have no step longer than
+    max_step periods. Returns (phasor, dc).
+    """
+    coef, _, _ = _fit(t, v, f0, t0, t1, nharm, period_tol, max_step)
     phasor = complex(coef[1] - 1j * coef[2]) * np.exp(-2j * np.pi * f0 * t0)
     return phasor, float(coef[0])
+
+
+def tone_residual_rms(t, v, f0, t0, t1, nharm=5, period_tol=1e-4, max_step=1 / 20):
+    """RMS over [t0, t1] of what the fit (DC, the tone and nharm harmonics) leaves of v(t), time-weighted:
+    whatever is not at f0 or its harmonics, such as an oscillation elsewhere (review S2)."""
+    _, r, wt = _fit(t, v, f0, t0, t1, nharm, period_tol, max_step)
+    return float(np.sqrt(np.sum(wt * r * r) / np.sum(wt)))
 
 
 def tone(t, v, f0, t0, t1, **kw):

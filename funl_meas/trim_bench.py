@@ -1,32 +1,60 @@
-"""Driver of the trim bench: python3 -m funl_meas.trim_bench (a signoff command bench, from the project root).
+"""Driver of the trim benches: python3 -m funl_meas.trim_bench [--en-step] (signoff command benches, from the
+project root). One corner (and mismatch sample) a call, in $SIGNOFF_DIR; every deck gets a header (the corner's,
+$SIGNOFF_HEADER, or the nominal one below) and the cells ($SIGNOFF_NETLIST) in front.
 
-One corner (and mismatch sample) a call, in $SIGNOFF_DIR:
-1. benches/trim/tran.sp: the whole circuit (transistors, with the trim logic in d_cosim) searches its tank code
-   with the -30 dBm tone; ENCAL falls at T_OFF, after the longest search; the tone at RFOUT is then measured
-   over a whole number of periods with the detector, sample and comparator off.
-2. benches/trim/ac.sp: S21 at 1.2276 GHz at all eight codes (the chosen one among them).
-Both decks get the corner's header ($SIGNOFF_HEADER) and the cells ($SIGNOFF_NETLIST) in front.
-Prints: code, done_us (RST_N release to DONE), tone_gain_db (RFOUT tone power into 50 ohm over the 1 uW
-available), s21_db (S21 at the chosen code), s21_loss_db (best of the eight codes less the chosen one).
+The trim bench (no option):
+1. benches/trim/tran.sp, search: the whole circuit (transistors, with the trim logic in d_cosim) searches its
+   tank code with the -30 dBm tone; ENCAL falls at T_OFF, after the longest search; the tone at RFOUT is then
+   measured over a whole number of periods with the detector, sample and comparator off.
+2. benches/trim/ac.sp: S21 at 1.2276 GHz at all eight codes at the corner.
+3. Second review, case 3 (the stored code): the search of 1. at 27 C and 1.8 V with the corner's process and
+   res/cap (the header with its closing `.temp` and `.param vdd` lines replaced; at 27 C and 1.8 V the run of 1.
+   is reused) gives code_nominal. A short transient at the corner's own temperature and supply then applies it
+   through TC with ENCAL low and RST_N pulsed: CODE must equal TC and DONE stay low; its tone is measured.
+4. Review S2: rfout_resid_dbc, what the fit of DC, the tone and 5 harmonics leaves of RFOUT over the tone window
+   (RMS, as a sine's peak) against the tone; the worse of the search and the stored-code transients.
+Prints: code, done_us (RST_N release to DONE), tone_gain_db (the search's tone power into 50 ohm over the 1 uW
+available), tone_gain_stored_db, rfout_resid_dbc, code_nominal, s21_search_db and loss_search_db (S21 at the
+searched code, and the best of the eight codes less it), s21_stored_db and loss_stored_db (the same at
+code_nominal), and s21_db, s21_loss_db: the worse of the search and the stored code.
+
+The EN-step bench (--en-step; second review, case 2): EN low at the start and high at 20 ns, RST_N held low
+until 10 RB Cdc = 10 us after EN (RB 10 kohm, Cdc 100 pF), then the search as in 1., and 2. Prints code,
+done_us, tone_gain_db, rfout_resid_dbc, s21_db, s21_loss_db.
+
 Exits non-zero, printing no figure, when a simulation or a measurement fails.
 """
+import math
 import os
+import re
 import subprocess
 import sys
+from dataclasses import dataclass
 
 from .ngdata import MeasError, read_figures, read_wrdata
 from .sparams import loss_db
-from .tone import tone, tone_gain_db
+from .tone import tone, tone_gain_db, tone_residual_rms
 
 F0 = 1.2276e9
 P_TONE_DBM = -30.0
 R_LOAD = 50.0
-T_RST = 40.2e-9           # RST_N's release (end of its edge) in tran.sp
+T_RST = 40.2e-9           # RST_N's release (end of its edge) in the search run
 T_OFF = 3.4e-6            # ENCAL falls: 16 settling cycles + 8 codes x 16 cycles at 20 ns = 2.88 us, plus margin
 T_EDGE = 1e-9             # ENCAL's fall time
 T_SETTLE = 150e-9         # after ENCAL falls: detector off, RFOUT steady
 N_PERIODS = 100           # the tone window: 100 periods (81.5 ns)
 NCODES = 8
+NHARM = 5                 # harmonics fitted with the tone (review S2's residual)
+T_NOM, VDD_NOM = 27.0, 1.8  # where production trims (second review, case 3)
+# The EN step (second review, case 2): EN rises at 20 ns (0.2 ns edge); RST_N is held low 10 RB Cdc after it.
+RB, CDC = 10e3, 100e-12
+T_EN = 20e-9
+T_HOLD = 10 * RB * CDC    # 10 us
+# The stored-code run: RST_N low from 20 to 60 ns with ENCAL low; the tone window starts T_STORED_SETTLE later.
+# The operating point already holds CODE = TC (the logic's idle state); the tone at RFOUT settled within 40 ns
+# at tt (0.001 dB from 42 ns to 560 ns), and 200 ns is five times that.
+T_STORED_RST = 60.2e-9
+T_STORED_SETTLE = 200e-9
 
 # The logic in the transient deck: the pins into adc_bridge at vdd/2, the Verilator library (bit order in
 # rtl/funl_trim_cosim.sv), and its outputs through dac_bridge (0.1 ns edges) onto the macro's logic pins, which
@@ -42,11 +70,63 @@ a_out [d_code2 d_code1 d_code0 d_done d_sample d_swap d_strobe] [b2 b1 b0 done s
 cl_done done 0 20f
 """
 
+SEARCH_MEAS = """\
+meas tran m_t_done when v(done)=0.9 rise=1
+echo "t_done = $&m_t_done"
+let pw = -v(vdd_b)*i(vsup)
+meas tran m_p_search avg pw from=100n to=T_OFF
+echo "p_search = $&m_p_search\""""
 
-def window():
+
+@dataclass(frozen=True)
+class Run:
+    """One transient of tran.sp: its sources, RST_N's release t_rst, t_off (ENCAL's fall in a search, the
+    window's start in the stored run) and the tone window."""
+    en: str
+    rst: str
+    encal: str
+    tc: int
+    t_rst: float
+    t_off: float
+    search: bool
+
+    def window(self):
+        t0 = self.t_off + T_EDGE + T_SETTLE if self.search else self.t_off
+        return t0, t0 + N_PERIODS / F0
+
+    def tstop(self):
+        return self.window()[1] + 5e-9
+
+
+def pwl_step(t, edge=0.2e-9):
+    """A PWL source that rises from 0 to vdd at t (its edge ending at t + edge)."""
+    return f"pwl(0 0 {t:.6g} 0 {t + edge:.6g} {{vdd}})"
+
+
+SEARCH = Run(en="{vdd}", rst=pwl_step(T_RST - 0.2e-9), encal=f"pwl(0 {{vdd}} {T_OFF:.6g} {{vdd}} "
+             f"{T_OFF + T_EDGE:.6g} 0)", tc=4, t_rst=T_RST, t_off=T_OFF, search=True)
+
+
+def en_step_run():
+    """The EN-step search: EN rises at T_EN; RST_N is released T_HOLD after EN's edge; the rest as SEARCH."""
+    t_rst = T_EN + 0.2e-9 + T_HOLD + 0.2e-9
+    t_off = t_rst + (T_OFF - T_RST)
+    return Run(en=pwl_step(T_EN), rst=pwl_step(t_rst - 0.2e-9),
+               encal=f"pwl(0 {{vdd}} {t_off:.6g} {{vdd}} {t_off + T_EDGE:.6g} 0)",
+               tc=4, t_rst=t_rst, t_off=t_off, search=True)
+
+
+def stored_run(tc):
+    """The stored-code transient: TC = tc, ENCAL low, RST_N pulsed low from 20 to 60 ns."""
+    if isinstance(tc, bool) or not (isinstance(tc, int) and 0 <= tc < NCODES):
+        raise MeasError(f"stored code {tc!r} is not 0..{NCODES - 1}")
+    return Run(en="{vdd}", rst="pwl(0 {vdd} 20n {vdd} 20.2n 0 60n 0 60.2n {vdd})", encal="0", tc=tc,
+               t_rst=T_STORED_RST, t_off=T_STORED_RST + T_STORED_SETTLE, search=False)
+
+
+def window(run=SEARCH):
     """(t0, t1) of the tone measurement: a whole number of periods after ENCAL has fallen and settled."""
-    t0 = T_OFF + T_EDGE + T_SETTLE
-    return t0, t0 + N_PERIODS / F0
+    return run.window()
 
 
 def code_from_bits(b0, b1, b2, vdd):
@@ -63,8 +143,21 @@ def code_from_bits(b0, b1, b2, vdd):
     return code
 
 
-def tran_figures(text, rfout_path, vdd):
-    """(code, done_us, tone_gain_db) from the transient's output and its RFOUT file."""
+def resid_dbc(t, v, t0, t1):
+    """(tone amplitude, rfout_resid_dbc) over [t0, t1]: 20 log10(sqrt(2) x the residual RMS / the tone's peak),
+    the residual being what the fit of DC, the tone and NHARM harmonics leaves (review S2); a sine of peak B
+    off f0 and its harmonics reads 20 log10(B / A)."""
+    amp, _, _ = tone(t, v, F0, t0, t1, nharm=NHARM)
+    res = tone_residual_rms(t, v, F0, t0, t1, nharm=NHARM)
+    if not (math.isfinite(amp) and amp > 0):
+        raise MeasError(f"tone amplitude {amp!r}: no tone to refer the residual to")
+    if not (math.isfinite(res) and res > 0):
+        raise MeasError(f"residual {res!r}: not a finite positive RMS")
+    return amp, 20.0 * math.log10(math.sqrt(2.0) * res / amp)
+
+
+def tran_figures(text, rfout_path, vdd, run=SEARCH):
+    """(code, done_us, tone_gain_db, rfout_resid_dbc) from a search transient's output and its RFOUT file."""
     names = ["t_done", "done_end"] + [f"b{k}_{w}" for w in ("end", "off") for k in range(3)]
     fig = read_figures(text, names)
     code_off = code_from_bits(fig["b0_off"], fig["b1_off"], fig["b2_off"], vdd)
@@ -73,31 +166,107 @@ def tran_figures(text, rfout_path, vdd):
         raise MeasError(f"CODE moved after ENCAL fell ({code_off} -> {code_end}): it must freeze")
     if fig["done_end"] < 0.9 * vdd:
         raise MeasError(f"DONE is {fig['done_end']:.3g} V at the end: the search did not finish or did not hold")
-    if not (T_RST < fig["t_done"] < T_OFF):
-        raise MeasError(f"DONE rose at {fig['t_done']:.4g} s, outside ({T_RST:.3g}, {T_OFF:.3g}) s")
+    if not (run.t_rst < fig["t_done"] < run.t_off):
+        raise MeasError(f"DONE rose at {fig['t_done']:.4g} s, outside ({run.t_rst:.4g}, {run.t_off:.4g}) s")
     t, (v,) = read_wrdata(rfout_path, 1, cplx=False, increasing="nondecreasing")
-    t0, t1 = window()
-    amp, _, _ = tone(t, v, F0, t0, t1)
-    return code_end, (fig["t_done"] - T_RST) * 1e6, tone_gain_db(amp, R_LOAD, P_TONE_DBM)
+    t0, t1 = run.window()
+    amp, resid = resid_dbc(t, v, t0, t1)
+    return code_end, (fig["t_done"] - run.t_rst) * 1e6, tone_gain_db(amp, R_LOAD, P_TONE_DBM), resid
+
+
+def stored_figures(text, rfout_path, vdd, tc, run=None):
+    """(tone_gain_db, rfout_resid_dbc) of the stored-code transient; CODE must be TC (tc) at the window's
+    start and at the end, and DONE low from RST_N's release on."""
+    run = stored_run(tc) if run is None else run
+    names = ["done_end", "done_max"] + [f"b{k}_{w}" for w in ("end", "off") for k in range(3)]
+    fig = read_figures(text, names)
+    for w in ("off", "end"):
+        code = code_from_bits(fig[f"b0_{w}"], fig[f"b1_{w}"], fig[f"b2_{w}"], vdd)
+        if code != tc:
+            raise MeasError(f"CODE is {code} at the {'window' if w == 'off' else 'end'}, not TC = {tc}")
+    if fig["done_max"] > 0.1 * vdd or fig["done_end"] > 0.1 * vdd:
+        raise MeasError(f"DONE reached {fig['done_max']:.3g} V after RST_N's pulse with ENCAL low: it must "
+                        "stay low")
+    t, (v,) = read_wrdata(rfout_path, 1, cplx=False, increasing="nondecreasing")
+    t0, t1 = run.window()
+    amp, resid = resid_dbc(t, v, t0, t1)
+    return tone_gain_db(amp, R_LOAD, P_TONE_DBM), resid
+
+
+def ac_all(text):
+    """S21 (dB) at f0 at the eight codes, from the ac deck's output."""
+    fig = read_figures(text, [f"s21_code{k}_db" for k in range(NCODES)])
+    return [fig[f"s21_code{k}_db"] for k in range(NCODES)]
 
 
 def ac_figures(text, code):
     """(s21_db at the chosen code, s21_loss_db) from the ac deck's output."""
-    fig = read_figures(text, [f"s21_code{k}_db" for k in range(NCODES)])
-    s21 = [fig[f"s21_code{k}_db"] for k in range(NCODES)]
+    s21 = ac_all(text)
     return s21[code], loss_db(s21, code)
 
 
-def fill(template, root):
-    t0, t1 = window()
-    return (template.replace("ROOT", root)
-            .replace("COSIM_LINES", COSIM_LINES.replace("ROOT", root))
-            .replace("T_OFF_E", f"{T_OFF + T_EDGE:.6g}")
-            .replace("T_OFF", f"{T_OFF:.6g}")
-            .replace("TSTOP", f"{t1 + 5e-9:.6g}"))
+def worse(search, stored):
+    """The worse of two (s21_db, loss_db) pairs, each figure on its own: (lower S21, higher loss)."""
+    return min(search[0], stored[0]), max(search[1], stored[1])
 
 
-def run_deck(name, template_path, env, root):
+_TEMP = re.compile(r"\.temp\s+(\S+)\s*", re.I)
+_VDD = re.compile(r"\.param\s+vdd\s*=\s*(\S+)\s*", re.I)
+
+
+def _number(tok, what):
+    try:
+        x = float(tok)
+    except ValueError:
+        raise MeasError(f"header: {what} {tok!r} is not a number") from None
+    if not math.isfinite(x):
+        raise MeasError(f"header: {what} {tok!r} is not finite")
+    return x
+
+
+def nominal_header(text, temp=T_NOM, vdd=VDD_NOM):
+    """The corner's header with its closing `.temp T` and `.param vdd=V` lines set to temp and vdd (the
+    process, res/cap and mismatch lines kept). Returns (header, t, v, same): t and v the corner's, same when
+    they already equal temp and vdd (the corner's own run serves). Fails unless the header ends with those two
+    lines, in that order."""
+    lines = text.rstrip("\n").split("\n")
+    body = [k for k, x in enumerate(lines) if x.strip()]
+    if len(body) < 2:
+        raise MeasError("header: fewer than two lines")
+    i_t, i_v = body[-2], body[-1]
+    mt, mv = _TEMP.fullmatch(lines[i_t].strip()), _VDD.fullmatch(lines[i_v].strip())
+    if not (mt and mv):
+        raise MeasError(f"header does not end with `.temp T` and `.param vdd=V` (ends {lines[i_t]!r}, "
+                        f"{lines[i_v]!r})")
+    if any(_TEMP.fullmatch(x.strip()) or _VDD.fullmatch(x.strip()) for x in lines[:i_t]):
+        raise MeasError("header sets .temp or vdd before its closing lines")
+    t, v = _number(mt.group(1), ".temp"), _number(mv.group(1), "vdd")
+    lines[i_t], lines[i_v] = f".temp {temp:g}", f".param vdd={vdd:g}"
+    same = abs(t - temp) < 1e-9 and abs(v - vdd) < 1e-9
+    return "\n".join(lines) + "\n", t, v, same
+
+
+_TOKEN = re.compile(r"\b(ROOT|COSIM_LINES|SEARCH_MEAS|EN_WAVE|RST_WAVE|ENCAL_WAVE|TC[012]_V|T_RST|T_OFF_E|T_OFF|"
+                    r"TSTOP|RFOUT_DAT)\b")
+
+
+def fill(template, root, run=SEARCH, rfout="rfout.dat"):
+    """The template with its tokens filled for run (ac.sp uses ROOT alone); RFOUT is written to rfout."""
+    vals = {"ROOT": root, "RFOUT_DAT": rfout, "COSIM_LINES": COSIM_LINES.replace("ROOT", root),
+            "SEARCH_MEAS": SEARCH_MEAS if run.search else "* (no search in this run)",
+            "EN_WAVE": run.en, "RST_WAVE": run.rst, "ENCAL_WAVE": run.encal,
+            "T_RST": f"{run.t_rst:.6g}", "T_OFF_E": f"{run.t_off + T_EDGE:.6g}", "T_OFF": f"{run.t_off:.6g}",
+            "TSTOP": f"{run.tstop():.6g}"}
+    for k in range(3):
+        vals[f"TC{k}_V"] = "{vdd}" if run.tc >> k & 1 else "0"
+    def sub(text):
+        # comment lines keep their words: a token there names a field, and a filled one could break the line
+        return "\n".join(x if x.lstrip().startswith("*") else _TOKEN.sub(lambda m: vals[m.group(1)], x)
+                         for x in text.split("\n"))
+    return sub(sub(template))   # twice: the tokens inside SEARCH_MEAS
+
+
+def run_deck(name, template_path, env, root, run=SEARCH, header=None):
     """Write header + cells + the filled template as NAME.sp in the run folder, run ngspice, return its output."""
     d = env["SIGNOFF_DIR"]
     with open(template_path) as f:
@@ -105,8 +274,8 @@ def run_deck(name, template_path, env, root):
     title, rest = body.split("\n", 1)
     deck = os.path.join(d, f"{name}.sp")
     with open(deck, "w") as f:
-        f.write(f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n")
-        f.write(fill(rest, root))
+        f.write(f"{title}\n.include {header or env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n")
+        f.write(fill(rest, root, run, rfout=f"{name}_rfout.dat"))
     p = subprocess.run(["ngspice", "-b", deck], cwd=d, capture_output=True, text=True)
     log = p.stdout + p.stderr
     with open(os.path.join(d, f"{name}.log"), "w") as f:
@@ -120,26 +289,212 @@ def run_deck(name, template_path, env, root):
     return log
 
 
-def main():
-    env = os.environ
+def trim(env, root, vdd):
+    """The trim bench: the figures, in print order, as (name, value)."""
+    d = env["SIGNOFF_DIR"]
+    tran = os.path.join(root, "benches/trim/tran.sp")
+    log = run_deck("tran", tran, env, root)
+    code, done_us, gain, resid = tran_figures(log, os.path.join(d, "tran_rfout.dat"), vdd)
+    s21 = ac_all(run_deck("ac", os.path.join(root, "benches/trim/ac.sp"), env, root))
+    # case 3: the search at 27 C and 1.8 V with the corner's process and res/cap
+    with open(env["SIGNOFF_HEADER"]) as f:
+        nom, t, v, same = nominal_header(f.read())
+    if abs(v - vdd) > 1e-9:
+        raise MeasError(f"the header's vdd {v:g} differs from SIGNOFF_VDD {vdd:g}")
+    if env.get("SIGNOFF_TEMP") and abs(t - float(env["SIGNOFF_TEMP"])) > 1e-9:
+        raise MeasError(f"the header's .temp {t:g} differs from SIGNOFF_TEMP {env['SIGNOFF_TEMP']}")
+    if same:
+        code_nom = code
+    else:
+        hdr = os.path.join(d, "header_nominal.spice")
+        with open(hdr, "w") as f:
+            f.write(nom)
+        log = run_deck("tran_nominal", tran, env, root, header=hdr)
+        code_nom = tran_figures(log, os.path.join(d, "tran_nominal_rfout.dat"), VDD_NOM)[0]
+    st = stored_run(code_nom)
+    log = run_deck("tran_stored", tran, env, root, run=st)
+    gain_st, resid_st = stored_figures(log, os.path.join(d, "tran_stored_rfout.dat"), vdd, code_nom, st)
+    search = (s21[code], loss_db(s21, code))
+    stored = (s21[code_nom], loss_db(s21, code_nom))
+    s21_w, loss_w = worse(search, stored)
+    return [("code", code), ("done_us", done_us), ("tone_gain_db", gain), ("tone_gain_stored_db", gain_st),
+            ("rfout_resid_dbc", max(resid, resid_st)), ("code_nominal", code_nom),
+            ("s21_search_db", search[0]), ("loss_search_db", search[1]),
+            ("s21_stored_db", stored[0]), ("loss_stored_db", stored[1]),
+            ("s21_db", s21_w), ("s21_loss_db", loss_w)]
+
+
+def en_step(env, root, vdd):
+    """The EN-step bench: the figures, in print order, as (name, value)."""
+    run = en_step_run()
+    log = run_deck("tran_en", os.path.join(root, "benches/trim/tran.sp"), env, root, run=run)
+    code, done_us, gain, resid = tran_figures(log, os.path.join(env["SIGNOFF_DIR"], "tran_en_rfout.dat"), vdd,
+                                              run)
+    s21, loss = ac_figures(run_deck("ac", os.path.join(root, "benches/trim/ac.sp"), env, root), code)
+    return [("code", code), ("done_us", done_us), ("tone_gain_db", gain), ("rfout_resid_dbc", resid),
+            ("s21_db", s21), ("s21_loss_db", loss)]
+
+
+# ---- review R8: the trim bench on the detcomp sample with the largest |offset_steps| (make record-r8) ----
+
+R8_DIR = "build/records/r8"
+_SEED = re.compile(r"\.option\s+seed\s*=\s*(\d+)\s*", re.I)
+
+
+def worst_sample(samples):
+    """The sample with the largest |offset_steps| of a list of dicts (corner, seed, offset_steps, ...); on a tie
+    the first. Fails on an empty list or a figure that is not finite."""
+    if not samples:
+        raise MeasError("no detcomp sample to choose from")
+    for s in samples:
+        x = s.get("offset_steps")
+        if not (isinstance(x, float) and math.isfinite(x)):
+            raise MeasError(f"sample {s.get('corner')} seed {s.get('seed')}: offset_steps {x!r}")
+    return max(samples, key=lambda s: abs(s["offset_steps"]))
+
+
+def header_from_deck(text):
+    """(header, seed) of a deck that signoff wrote for one sample: its lines before `.include cells.spice`,
+    which must set the seed once and end with `.temp` and `.param vdd`."""
+    lines = text.split("\n")
+    end = next((k for k, x in enumerate(lines) if x.strip().lower() == ".include cells.spice"), None)
+    if end is None:
+        raise MeasError("deck: no `.include cells.spice` line after the header")
+    head = "\n".join(lines[:end]) + "\n"
+    seeds = [int(m.group(1)) for m in (_SEED.fullmatch(x.strip()) for x in lines[:end]) if m]
+    if len(seeds) != 1:
+        raise MeasError(f"deck header sets the seed {len(seeds)} times, not once")
+    nominal_header(head)                # it must end with .temp and .param vdd
+    return head, seeds[0]
+
+
+def detcomp_samples(out, corner, n):
+    """Each of the n samples that `signoff sim ... detcomp --corner C --samples n --out OUT` left in OUT:
+    dicts of corner, seed, folder and the figures det_step_mv, offset_mv, offset_steps. Fails unless all n
+    are there with their figures."""
+    base = os.path.join(out, "spec", "detcomp")
+    rows = []
+    for k in range(1, n + 1):
+        d = os.path.join(base, f"{corner}_sample_{k}")
+        try:
+            with open(os.path.join(d, "run.sp")) as f:
+                _, seed = header_from_deck(f.read())
+            with open(os.path.join(d, "run.log")) as f:
+                fig = read_figures(f.read(), ["det_step_mv", "offset_mv", "offset_steps"])
+        except (OSError, MeasError) as e:
+            raise MeasError(f"detcomp {corner} sample {k}: {e}") from None
+        rows.append(dict(corner=corner, seed=seed, dir=d, **fig))
+    return rows
+
+
+def _git(*args):
+    p = subprocess.run(["git", *args], capture_output=True, text=True)
+    return p.stdout.strip() if p.returncode == 0 else "unknown"
+
+
+def record_r8(path, n, corners, root):
+    """Runs detcomp's n samples at each corner (signoff sim, two processes), the trim bench on the sample of
+    largest |offset_steps|, and writes the record at path, a failure too. Returns 0 when it ran through."""
+    import datetime
+    start = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    commit = _git("rev-parse", "HEAD")
+    dirty = _git("status", "--porcelain", "--untracked-files=no")
+    cmd = f"make record-r8 (python3 -m funl_meas.trim_bench --record-r8 {path} --samples {n} " \
+          f"--corners {','.join(corners)})"
+    lines = ["# Record R8: the trim bench on the detcomp sample of largest |offset_steps|", "",
+             f"Written by `{cmd}`; not edited by hand. Started {start}, at commit {commit}"
+             + (" with uncommitted changes in tracked files." if dirty and dirty != "unknown" else "."), "",
+             "Review R8 (the tie rule) is shown by the trim search on the mismatch sample whose comparator "
+             "offset is the largest against the detector step. detcomp's samples come from `signoff sim "
+             f"signoff/funl.toml detcomp --corner C --samples {n}` (signoff's fixed seeds); the trim bench "
+             "(funl_meas.trim_bench) then runs with that sample's own header (its process, res/cap, seed and "
+             "mismatch switch) and cells.", ""]
+    rc = 1
     try:
+        samples, notes = [], []
+        for c in corners:
+            out = os.path.join(R8_DIR, f"detcomp_{c}")
+            p = subprocess.run(["signoff", "sim", "-j", "2", "signoff/funl.toml", "detcomp", "--corner", c,
+                                "--samples", str(n), "--out", out], capture_output=True, text=True)
+            os.makedirs(R8_DIR, exist_ok=True)
+            with open(os.path.join(R8_DIR, f"detcomp_{c}.log"), "w") as f:
+                f.write(p.stdout + p.stderr)
+            rows = detcomp_samples(out, c, n)
+            xs = [r["offset_steps"] for r in rows]
+            notes.append(f"| {c} | {n} | {min(xs):.4g} | {max(xs):.4g} | "
+                         f"{max(rows, key=lambda r: abs(r['offset_steps']))['seed']} | {p.returncode} |")
+            samples += rows
+        w = worst_sample(samples)
+        with open(os.path.join(w["dir"], "run.sp")) as f:
+            head, seed = header_from_deck(f.read())
+        _, temp, vdd, _ = nominal_header(head)
+        d = os.path.abspath(os.path.join(R8_DIR, "trim"))
+        os.makedirs(d, exist_ok=True)
+        hdr = os.path.join(d, "header.spice")
+        with open(hdr, "w") as f:
+            f.write(head)
+        env = {"SIGNOFF_DIR": d, "SIGNOFF_HEADER": hdr, "SIGNOFF_NETLIST": os.path.abspath(
+               os.path.join(w["dir"], "cells.spice")), "SIGNOFF_VDD": f"{vdd:g}", "SIGNOFF_TEMP": f"{temp:g}"}
+        figs = dict(trim(env, root, vdd))
+        lines += ["| corner | samples | least offset_steps | largest | seed of the largest in magnitude | "
+                  "signoff sim exit |",
+                  "|---|---|---|---|---|---|", *notes, "",
+                  "The chosen sample and its trim run (transistors, schematic leaves, with the logic in d_cosim):", "",
+                  "| seed | corner | offset_steps | offset_mv | det_step_mv | code | s21_db | s21_loss_db |",
+                  "|---|---|---|---|---|---|---|---|",
+                  f"| {seed} | {w['corner']} | {w['offset_steps']:.4g} | {w['offset_mv']:.4g} | "
+                  f"{w['det_step_mv']:.4g} | {figs['code']} | {figs['s21_db']:.4g} | {figs['s21_loss_db']:.4g} |",
+                  "", "Every figure of that trim run: "
+                  + ", ".join(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.6g}" for k, v in figs.items())
+                  + ".", "",
+                  f"Verdict: s21_loss_db {figs['s21_loss_db']:.3g} dB against the search row's 1 dB: "
+                  + ("met." if figs["s21_loss_db"] <= 1 else "NOT met."), ""]
+        rc = 0
+    except (MeasError, OSError, ValueError) as e:
+        lines += [f"FAILED: {e}", "", "No figure is recorded from a run that failed.", ""]
+    end = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines += [f"Finished {end}."]
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    print(f"trim_bench: record written to {path}" + ("" if rc == 0 else " (a failure)"), file=sys.stderr)
+    return rc
+
+
+def main_record(argv):
+    """--record-r8 PATH --samples N --corners A,B,..."""
+    if len(argv) != 6 or argv[0] != "--record-r8" or argv[2] != "--samples" or argv[4] != "--corners":
+        raise MeasError("usage: python3 -m funl_meas.trim_bench --record-r8 PATH --samples N --corners A,B")
+    n = int(argv[3])
+    corners = [c for c in argv[5].split(",") if c]
+    if n < 1 or not corners:
+        raise MeasError("need at least one sample and one corner")
+    return record_r8(argv[1], n, corners, os.getcwd())
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    env = os.environ
+    if argv[:1] == ["--record-r8"]:
+        try:
+            return main_record(argv)
+        except (MeasError, ValueError) as e:
+            print(f"trim_bench: {e}", file=sys.stderr)
+            return 1
+    try:
+        if argv not in ([], ["--en-step"]):
+            raise MeasError(f"usage: python3 -m funl_meas.trim_bench [--en-step] (got {' '.join(argv)})")
         for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
             if not env.get(k):
                 raise MeasError(f"{k} is not set")
         vdd = float(env["SIGNOFF_VDD"])
         root = os.getcwd()
-        tran_log = run_deck("tran", os.path.join(root, "benches/trim/tran.sp"), env, root)
-        code, done_us, gain = tran_figures(tran_log, os.path.join(env["SIGNOFF_DIR"], "rfout.dat"), vdd)
-        ac_log = run_deck("ac", os.path.join(root, "benches/trim/ac.sp"), env, root)
-        s21, loss = ac_figures(ac_log, code)
+        figs = (en_step if argv else trim)(env, root, vdd)
     except (MeasError, OSError, ValueError) as e:
         print(f"trim_bench: {e}", file=sys.stderr)
         return 1
-    print(f"code = {code}")
-    print(f"done_us = {done_us:.6g}")
-    print(f"tone_gain_db = {gain:.6g}")
-    print(f"s21_db = {s21:.6g}")
-    print(f"s21_loss_db = {loss:.6g}")
+    for name, val in figs:
+        print(f"{name} = {val}" if isinstance(val, int) else f"{name} = {val:.6g}")
     return 0
 
 

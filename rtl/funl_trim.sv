@@ -1,48 +1,5 @@
-// funl_trim: the Funl tank-trim search (Funl architecture, "Trim search"; Funl design review, R6, R8, R11).
-//
-// A -30 dBm tone is at RFIN. More power at RFOUT gives a LOWER detector level DETI. The sample SMP holds DETI of
-// the best code so far. SWAP = 0 puts DETI on the comparator's + input and SMP on its - input; SWAP = 1 the
-// reverse; CMP = 1 when + > -. With CMP0 read at SWAP = 0 and CMP1 at SWAP = 1:
-//   CMP0 = 0, CMP1 = 1 : DETI < SMP, decided better
-//   CMP0 = 1, CMP1 = 0 : DETI > SMP, decided worse
-//   CMP0 = CMP1        : tie (the comparator offset outweighs the difference)
-// Code 0 is the first best and is sampled. Each code k = 1..7 is compared against the held best: better makes
-// k the best and samples it; a tie keeps the best and its sample (R8: the reference never walks down a slope);
-// worse ends the search. The search ends on the best after a decided worse or after code 7: CODE shows the
-// best and DONE rises.
-//
-// Reset and ENCAL (R11):
-//   RST_N low clears, asynchronously, DONE and the flag `act` (search active or done) with its copy `sel`.
-//   While sel = 0, CODE = TC (the stored production code, static pins), so TC reaches the tank with TCLK
-//   stopped. With ENCAL high (after release of RST_N, or ENCAL rising with DONE low) the search starts from
-//   code 0 after SETTLE cycles; CODE then comes from the search register k. ENCAL low before DONE aborts to
-//   idle: SAMPLE, SWAP and STROBE fall on the first edge that sees it (SWAP one later if a strobe is high),
-//   act clears, and CODE returns to TC on the next edge (sel is act one cycle late), so the rules below hold
-//   on an abort too. After DONE, ENCAL changes nothing: CODE (the best) and DONE hold until RST_N.
-//   RST_N's release and ENCAL pass two flops each; RST_N's assertion acts at once.
-//
-// One code takes 16 TCLK cycles (320 ns at 50 MHz). Cycle c of a slot is the value of cnt during it; every
-// output is a flop, so it changes on the edge that starts the cycle shown:
-//   c      CODE  SWAP  STROBE  SAMPLE (code 0)  SAMPLE (k >= 1)  action on the edge that starts cycle c
-//   0      k     0     0       0                0                CODE steps to k (code 0: at cycle 1)
-//   1      k     0     0       0                0                detector filter settles (tau 10-20 ns)
-//   2-7    k     0     0       1                0
-//   8      k     0     1       1                0                first strobe, 8 cycles after CODE changed
-//   9      k     0     0       1                0
-//   10     k     1     0       1                0                CMP0 <- CMP; SWAP rises one cycle ahead
-//   11     k     1     1       1                0                second strobe
-//   12     k     1     0       1                better           CMP1 = CMP; decide: better: best <- k;
-//                                                                worse: stop <- 1. SWAP held a cycle more
-//   13-14  k     0     0       1                better
-//   15     k     0     0       0                0                SAMPLE low one cycle before CODE changes
-// In the code-0 slot there are no strobes; SAMPLE tracks 13 cycles (>= 7 tau_track from an empty C_H, R6).
-// A better code is tracked 3 cycles (60 ns, >= 5 tau_track). CMP0 is read two cycles after its strobe rose,
-// CMP1 one cycle after (the comparator decides in <= 2 ns and its SR latch holds while STROBE is low).
-// The search ends at the end of the slot (the edge that would start the next code) after a decided worse or
-// after code 7: CODE <- best and DONE rises, with SAMPLE, SWAP and STROBE already low.
-// Counted in TCLK rising edges after RST_N rises with ENCAL high: act rises on edge SETTLE + 4 (2 + 2
-// synchroniser edges, SETTLE settling), CODE leaves TC for 0 on edge SETTLE + 5, and DONE rises on edge
-// SETTLE + 4 + 16 (last + 1), last being the code decided worse, or 7: at most 148 edges, 2.96 us at 50 MHz.
+// funl_trim: the Funl tank-trim search, which compares each tank code's detector level with a held sample of
+// the best so far (its rules, reset behaviour and cycle timing: the design notes, "Trim logic").
 
 module funl_trim #(
     parameter int SETTLE = 16  // TCLK cycles of settling wait after the synchronisers, before code 0's slot:

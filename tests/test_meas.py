@@ -15,7 +15,7 @@ from funl_meas.ngdata import MeasError, read_code, read_figures, read_wrdata
 from funl_meas.noise import K_BOLTZMANN, nf_db_from_added_inoise, nf_db_from_inoise, nf_db_from_onoise
 from funl_meas.sparams import (best_code, db20, index_at, loss_db, mu, read_sp, sparams_from_ports,
                                worst_in_band)
-from funl_meas.tone import emf_peak_for_dbm, tone, tone_gain_db
+from funl_meas.tone import emf_peak_for_dbm, tone, tone_gain_db, tone_residual_rms
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F0 = 1.2276e9
@@ -212,11 +212,11 @@ def run_post(module, folder, monkeypatch, capsys):
 
 
 def test_sp_post_known_figures_both_orders(tmp_path, monkeypatch, capsys):
-    names = ["s11_max_db", "mu_min"] + [f"s21_code{k}_db" for k in range(8)]
+    names = ["s11_max_db", "mu_min", "mu_min_ghz", "mu_min_code"] + [f"s21_code{k}_db" for k in range(8)]
     out_of_band = [(0, 1.2000e9, 0.9), (0, 1.2600e9, 0.9)]
-    for s11_spikes, s22_spikes in [
-        ([(2, 1.2496e9, 0.5j), (6, 1.2106e9, -0.3)], [(1, 3e9, 0.8), (6, 0.2e9, -0.6j)]),
-        ([(2, 1.2496e9, 0.3j), (6, 1.2106e9, -0.5)], [(1, 3e9, 0.6), (6, 0.2e9, -0.8j)]),
+    for s11_spikes, s22_spikes, where in [
+        ([(2, 1.2496e9, 0.5j), (6, 1.2106e9, -0.3)], [(1, 3e9, 0.8), (6, 0.2e9, -0.6j)], (1, 3e9)),
+        ([(2, 1.2496e9, 0.3j), (6, 1.2106e9, -0.5)], [(1, 3e9, 0.6), (6, 0.2e9, -0.8j)], (6, 0.2e9)),
     ]:
         write_sp_case(tmp_path, s11_spikes + out_of_band, s22_spikes)
         rc, out, err = run_post(sp_post, tmp_path, monkeypatch, capsys)
@@ -224,6 +224,9 @@ def test_sp_post_known_figures_both_orders(tmp_path, monkeypatch, capsys):
         got = read_figures(out, names)
         assert got["s11_max_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-4)
         assert got["mu_min"] == pytest.approx(1 / 0.8, abs=1e-4)
+        code, f_at = where
+        assert got["mu_min_code"] == code
+        assert got["mu_min_ghz"] == pytest.approx(F_WIDE[np.argmin(abs(F_WIDE - f_at))] / 1e9, rel=1e-5)
         for k in range(8):
             assert got[f"s21_code{k}_db"] == pytest.approx(10 + 0.7 * k, abs=1e-4)
 
@@ -393,6 +396,29 @@ def test_tone_bad_samples_fail():
         tone(t2, v, F0, 10 * T, 30 * T)
     with pytest.raises(MeasError):
         tone(t, v[:-1], F0, 10 * T, 30 * T)
+
+
+@pytest.mark.parametrize("amp7", [0.03, 0.06])
+def test_tone_residual_known(amp7):
+    # uneven_tone's 7th harmonic (0.03) lies outside the fit: its RMS is what stays, 0.03 / sqrt(2)
+    t, v = uneven_tone(0.7)
+    w = 2 * np.pi * F0
+    v = v + (amp7 - 0.03) * np.cos(7 * w * t + 0.4)
+    T = 1 / F0
+    assert tone_residual_rms(t, v, F0, 10.3 * T, 30.3 * T) == pytest.approx(amp7 / math.sqrt(2), rel=2e-2)
+    # a pure fitted tone leaves nothing
+    assert tone_residual_rms(t, 0.2 + 0.3 * np.cos(w * t), F0, 10 * T, 30 * T) < 1e-9
+
+
+def test_tone_residual_bad_inputs_fail():
+    t, v = uneven_tone(0.7)
+    T = 1 / F0
+    with pytest.raises(MeasError, match="whole number"):
+        tone_residual_rms(t, v, F0, 10 * T, 30.5 * T)
+    v2 = v.copy()
+    v2[900] = np.inf
+    with pytest.raises(MeasError, match="nan"):
+        tone_residual_rms(t, v2, F0, 10 * T, 30 * T)
 
 
 def test_tone_gain_db_known():

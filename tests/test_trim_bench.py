@@ -48,8 +48,10 @@ def test_tran_figures_known(tmp_path):
     # 10 dB of tone gain: P_out = 10 uW into 50 ohm -> v_peak = sqrt(2 * 50 * 1e-5) = 31.6 mV
     amp = math.sqrt(2 * 50 * 1e-5)
     write_rfout(tmp_path / "rfout.dat", amp)
-    code, done_us, gain = tb.tran_figures(tran_text(code=6, t_done=2.5402e-6), tmp_path / "rfout.dat", VDD)
+    code, done_us, gain, resid = tb.tran_figures(tran_text(code=6, t_done=2.5402e-6), tmp_path / "rfout.dat",
+                                                 VDD)
     assert code == 6
+    assert resid < -100                 # DC and a 3rd harmonic on an uneven grid leave nothing
     assert done_us == pytest.approx(2.5402 - 0.0402, abs=1e-9)
     assert gain == pytest.approx(10.0, abs=0.01)
     # a factor of 2 in amplitude is 6 dB
@@ -110,3 +112,264 @@ def test_window_is_whole_periods_after_encal_falls():
     t0, t1 = tb.window()
     assert t0 > tb.T_OFF
     assert (t1 - t0) * tb.F0 == pytest.approx(tb.N_PERIODS, abs=1e-9)
+
+
+# ---- review S2: the residual after the tone fit ----
+
+def tone_and_spur(amp, spur, f_spur=1.37 * tb.F0, harm=True, n=20000):
+    t0, t1 = tb.window()
+    t = np.linspace(t0 - 5e-9, t1 + 5e-9, n)
+    w = 2 * np.pi * tb.F0
+    v = 0.3 + amp * np.cos(w * t + 0.4) + spur * np.sin(2 * np.pi * f_spur * t + 1.1)
+    if harm:
+        v += 0.2 * amp * np.cos(2 * w * t) + 0.05 * amp * np.sin(5 * w * t)
+    return t, v
+
+
+def test_resid_dbc_known():
+    t0, t1 = tb.window()
+    # a spur 40 dB under the tone reads -40 dBc; DC and harmonics 2 and 5 leave nothing
+    amp, r = tb.resid_dbc(*tone_and_spur(0.03, 0.0003), t0, t1)
+    assert amp == pytest.approx(0.03, rel=1e-3)
+    assert r == pytest.approx(-40.0, abs=0.2)
+    # twice the spur: 6 dB more; twice the tone: 6 dB less
+    assert tb.resid_dbc(*tone_and_spur(0.03, 0.0006), t0, t1)[1] == pytest.approx(-33.98, abs=0.2)
+    assert tb.resid_dbc(*tone_and_spur(0.06, 0.0003), t0, t1)[1] == pytest.approx(-46.02, abs=0.2)
+    # a clean tone with its harmonics: far below any row
+    assert tb.resid_dbc(*tone_and_spur(0.03, 0.0), t0, t1)[1] < -100
+
+
+def test_resid_dbc_no_tone_or_bad_window_fails():
+    t0, t1 = tb.window()
+    t, v = tone_and_spur(0.03, 0.0003)
+    with pytest.raises(MeasError):
+        tb.resid_dbc(t, np.zeros_like(t), t0, t1)          # no tone, no residual
+    with pytest.raises(MeasError):
+        tb.resid_dbc(t, v, t0, t0 + 99.5 / tb.F0)          # not whole periods
+    with pytest.raises(MeasError):
+        tb.resid_dbc(t, v, t0 + 1e-6, t1 + 1e-6)           # outside the samples
+    v[100] = np.nan
+    with pytest.raises(MeasError):
+        tb.resid_dbc(t, v, t0, t1)
+
+
+def test_tran_figures_residual(tmp_path):
+    t, v = tone_and_spur(0.03, 0.0003)
+    np.savetxt(tmp_path / "rfout.dat", np.column_stack([t, v]), fmt="%.12e")
+    assert tb.tran_figures(tran_text(), tmp_path / "rfout.dat", VDD)[3] == pytest.approx(-40.0, abs=0.2)
+
+
+# ---- second review, case 3: the nominal header, the stored-code run, the worse of two ----
+
+HEADER = """* ss_hot
+.param MC_MM_SWITCH=0
+.include /kit/corners/ss.spice
+.include /kit/rescap/res_high__cap_high.spice
+.option seed=1
+.temp 105
+.param vdd=1.62
+"""
+
+
+def test_nominal_header_known():
+    h, t, v, same = tb.nominal_header(HEADER)
+    assert (t, v, same) == (105.0, 1.62, False)
+    lines = h.splitlines()
+    assert lines[-2:] == [".temp 27", ".param vdd=1.8"]
+    assert lines[:-2] == HEADER.splitlines()[:-2]       # process, res/cap and seed kept
+    tt = HEADER.replace(".temp 105", ".temp 27").replace("vdd=1.62", "vdd=1.8")
+    assert tb.nominal_header(tt + "\n\n")[1:] == (27.0, 1.8, True)
+    # 1.8 V but hot, or 27 C at 1.62 V: not the same
+    assert tb.nominal_header(HEADER.replace("vdd=1.62", "vdd=1.8"))[3] is False
+    assert tb.nominal_header(HEADER.replace(".temp 105", ".temp 27"))[3] is False
+
+
+@pytest.mark.parametrize("bad", [
+    HEADER.replace(".temp 105\n", ""),                                    # no .temp
+    HEADER.replace(".param vdd=1.62\n", ""),                              # no vdd
+    HEADER.replace(".temp 105\n.param vdd=1.62", ".param vdd=1.62\n.temp 105"),  # swapped
+    HEADER.replace("vdd=1.62", "vdd=high"),                               # garbled
+    HEADER.replace(".temp 105", ".temp 105 extra"),
+    HEADER.replace("* ss_hot", ".temp 27"),                               # set twice
+    "",
+])
+def test_nominal_header_garbled_fails(bad):
+    with pytest.raises(MeasError):
+        tb.nominal_header(bad)
+
+
+def stored_text(code=5, code_end=None, done_end=0.0, done_max=0.01):
+    code_end = code if code_end is None else code_end
+    lines = [f"done_end = {done_end}", f"done_max = {done_max}"]
+    for k in range(3):
+        lines.append(f"b{k}_off = {VDD if code >> k & 1 else 0.0}")
+        lines.append(f"b{k}_end = {VDD if code_end >> k & 1 else 0.0}")
+    return "x\n" + "\n".join(lines) + "\n"
+
+
+def write_stored_rfout(path, amp, tc=5):
+    t0, t1 = tb.stored_run(tc).window()
+    t = np.linspace(t0 - 20e-9, t1 + 5e-9, 8000)
+    v = amp * np.cos(2 * np.pi * tb.F0 * t)
+    np.savetxt(path, np.column_stack([t, v]), fmt="%.12e")
+
+
+def test_stored_figures_known(tmp_path):
+    amp = math.sqrt(2 * 50 * 1e-5)                      # 10 dB
+    write_stored_rfout(tmp_path / "rfout.dat", amp)
+    gain, resid = tb.stored_figures(stored_text(5), tmp_path / "rfout.dat", VDD, 5)
+    assert gain == pytest.approx(10.0, abs=0.01)
+    assert resid < -100
+    write_stored_rfout(tmp_path / "rfout.dat", amp / 2)
+    assert tb.stored_figures(stored_text(5), tmp_path / "rfout.dat", VDD, 5)[0] == pytest.approx(3.98, abs=0.01)
+
+
+@pytest.mark.parametrize("text, why", [
+    (stored_text(code=4), "not TC"),                    # CODE is not the stored code
+    (stored_text(code=5, code_end=1), "at the end"),    # CODE moved
+    (stored_text(done_max=1.8), "DONE"),                # a search ran
+    (stored_text(done_end=1.8), "DONE"),
+    (stored_text().replace("done_max = 0.01\n", ""), "missing"),
+    (stored_text().replace("b2_off = 1.8", "b2_off = 0.9"), "neither rail"),
+])
+def test_stored_figures_bad_fails(tmp_path, text, why):
+    write_stored_rfout(tmp_path / "rfout.dat", 0.03)
+    with pytest.raises(MeasError, match=why):
+        tb.stored_figures(text, tmp_path / "rfout.dat", VDD, 5)
+
+
+def test_stored_run_code_checked():
+    for bad in (-1, 8, 2.0, True, "3"):
+        with pytest.raises(MeasError):
+            tb.stored_run(bad)
+    r = tb.stored_run(6)
+    assert (r.tc, r.search, r.encal) == (6, False, "0")
+    t0, t1 = r.window()
+    assert t0 >= r.t_rst + 200e-9 and (t1 - t0) * tb.F0 == pytest.approx(tb.N_PERIODS, abs=1e-9)
+
+
+def test_worse_both_orders():
+    a, b = (14.0, 0.2), (13.1, 0.9)
+    assert tb.worse(a, b) == (13.1, 0.9)
+    assert tb.worse(b, a) == (13.1, 0.9)
+    # each figure on its own: lower S21 from one, higher loss from the other
+    assert tb.worse((14.0, 0.9), (13.1, 0.2)) == (13.1, 0.9)
+    assert tb.worse((13.1, 0.2), (14.0, 0.9)) == (13.1, 0.9)
+
+
+def test_fill_sets_the_codes_and_sources():
+    tpl = open("benches/trim/tran.sp").read().split("\n", 1)[1]
+    deck = tb.fill(tpl, "/r", tb.stored_run(5))
+    live = [x for x in deck.splitlines() if not x.startswith("*")]
+    assert "vtc0 tc0_s 0 {vdd}" in live and "vtc1 tc1_s 0 0" in live and "vtc2 tc2_s 0 {vdd}" in live
+    assert "vencal vencal_s 0 0" in live
+    assert not any("m_t_done" in x for x in live)       # no search: DONE never rises
+    for run in (tb.SEARCH, tb.stored_run(3), tb.en_step_run()):
+        d = tb.fill(tpl, "/r", run)
+        assert not tb._TOKEN.search("\n".join(x for x in d.splitlines() if not x.startswith("*")))
+        assert f"tran 20p {run.tstop():.6g} 0 25p" in d
+
+
+# ---- second review, case 2: EN stepped from low ----
+
+def test_en_step_timing():
+    r = tb.en_step_run()
+    assert r.en.startswith("pwl(0 0 2e-08 0 2.02e-08")
+    # RST_N released 10 RB Cdc = 10 us after EN's edge, not 1 us or 100 us
+    assert r.t_rst - (tb.T_EN + 0.2e-9) == pytest.approx(10e-6, rel=1e-4)
+    # the search's own timing after the release, as in the search run
+    assert r.t_off - r.t_rst == pytest.approx(tb.T_OFF - tb.T_RST)
+
+
+def test_en_step_tran_figures(tmp_path):
+    r = tb.en_step_run()
+    t0, t1 = r.window()
+    t = np.linspace(t0 - 10e-9, t1 + 5e-9, 10000)
+    amp = math.sqrt(2 * 50 * 1e-5)
+    np.savetxt(tmp_path / "rfout.dat", np.column_stack([t, amp * np.cos(2 * np.pi * tb.F0 * t)]), fmt="%.12e")
+    code, done_us, gain, _ = tb.tran_figures(tran_text(code=3, t_done=r.t_rst + 2e-6), tmp_path / "rfout.dat",
+                                             VDD, r)
+    assert (code, done_us, gain) == (3, pytest.approx(2.0, abs=1e-6), pytest.approx(10.0, abs=0.01))
+    # DONE before the release (a search that started with EN): fails
+    with pytest.raises(MeasError, match="outside"):
+        tb.tran_figures(tran_text(t_done=2e-6), tmp_path / "rfout.dat", VDD, r)
+
+
+def test_main_usage_and_env_fail(monkeypatch, capsys):
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(k, raising=False)
+    assert tb.main(["--en-step"]) == 1
+    assert tb.main(["--bogus"]) == 1
+    assert "=" not in capsys.readouterr().out            # no figure printed
+
+
+# ---- review R8: the worst detcomp sample ----
+
+def sample(corner, seed, x):
+    return dict(corner=corner, seed=seed, offset_steps=x)
+
+
+def test_worst_sample_both_orders_and_sign():
+    a, b = sample("tt", 3, 0.21), sample("ss_hot", 7, -0.35)
+    assert tb.worst_sample([a, b]) is b          # the larger magnitude, negative
+    assert tb.worst_sample([b, a]) is b
+    c = sample("ff_cold", 2, 0.5)
+    assert tb.worst_sample([a, b, c])["seed"] == 2
+    assert tb.worst_sample([c, b, a])["seed"] == 2
+
+
+def test_worst_sample_bad_fails():
+    with pytest.raises(MeasError):
+        tb.worst_sample([])
+    with pytest.raises(MeasError):
+        tb.worst_sample([sample("tt", 1, 0.1), sample("tt", 2, float("nan"))])
+    with pytest.raises(MeasError):
+        tb.worst_sample([sample("tt", 1, None)])
+
+
+DECK = "* run at ss_hot\n.param MC_MM_SWITCH=1\n.option seed=17 \n.temp 105\n.param vdd=1.62\n" \
+       ".include cells.spice\n.subckt x a\n.ends\n.option seed=99\n"
+
+
+def test_header_from_deck_known():
+    head, seed = tb.header_from_deck(DECK)
+    assert seed == 17                              # the header's, not a later line's
+    assert head.rstrip().endswith(".param vdd=1.62")
+    assert "cells.spice" not in head
+
+
+@pytest.mark.parametrize("bad", [
+    DECK.replace(".include cells.spice\n", ""),            # no end of header
+    DECK.replace(".option seed=17 \n", ""),                # no seed
+    DECK.replace(".param MC_MM_SWITCH=1", ".option seed=3"),  # two seeds
+    DECK.replace(".temp 105\n", ""),                       # no .temp
+])
+def test_header_from_deck_bad_fails(bad):
+    with pytest.raises(MeasError):
+        tb.header_from_deck(bad)
+
+
+def write_sample(base, corner, k, seed, x, log_extra=""):
+    d = base / "spec" / "detcomp" / f"{corner}_sample_{k}"
+    d.mkdir(parents=True)
+    (d / "run.sp").write_text(DECK.replace("seed=17", f"seed={seed}"))
+    (d / "run.log").write_text(f"det_step_mv = 40.0\noffset_mv = {40 * x}\noffset_steps = {x}\n{log_extra}")
+
+
+def test_detcomp_samples_known_and_missing(tmp_path):
+    write_sample(tmp_path, "tt", 1, 1, 0.05)
+    write_sample(tmp_path, "tt", 2, 2, -0.2)
+    rows = tb.detcomp_samples(str(tmp_path), "tt", 2)
+    assert [(r["seed"], r["offset_steps"]) for r in rows] == [(1, 0.05), (2, -0.2)]
+    assert tb.worst_sample(rows)["seed"] == 2
+    with pytest.raises(MeasError, match="sample 3"):
+        tb.detcomp_samples(str(tmp_path), "tt", 3)          # a sample missing
+    write_sample(tmp_path, "ss_hot", 1, 1, 0.1, log_extra="offset_steps = 0.3\n")
+    with pytest.raises(MeasError, match="twice"):
+        tb.detcomp_samples(str(tmp_path), "ss_hot", 1)      # a garbled log
+
+
+def test_record_usage_fails(capsys):
+    assert tb.main(["--record-r8", "x.md"]) == 1
+    assert tb.main(["--record-r8", "x.md", "--samples", "0", "--corners", "tt"]) == 1
+    assert tb.main(["--record-r8", "x.md", "--samples", "two", "--corners", "tt"]) == 1

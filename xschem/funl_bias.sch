@@ -212,11 +212,11 @@ C {devices/lab_pin.sym} 2120 -680 0 1 {name=lMIN3t lab=BTB3}
 C {devices/lab_pin.sym} 2080 -650 0 0 {name=lMIN3g lab=BT3}
 C {devices/lab_pin.sym} 2120 -620 0 1 {name=lMIN3s lab=VSS}
 C {devices/lab_pin.sym} 2120 -650 0 1 {name=lMIN3b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MR L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MR L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MR: one finger of M1 (2 um, L 0.15), diode: sets VG for I_D = 36 x its current} 640 40 0 0 0.2 0.2 {}
+T {MR: one finger of M1 (3 um, L 0.15), diode: sets VG for I_D = 48 x its current (less M1's DIBL at VDS 0.4 V)} 640 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=lMRt lab=VG}
 C {devices/lab_pin.sym} 580 0 0 0 {name=lMRg lab=VG}
 C {devices/lab_pin.sym} 620 30 0 1 {name=lMRs lab=VSS}
@@ -225,26 +225,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CVG W=31.6 L=31.6 MF=1 model
 T {CVG: 2 pF on VG: with RB 10 kohm the replica's noise is filtered far below f0 (8 MHz).} 640 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 170 0 1 {name=lcvg1 lab=VG}
 C {devices/lab_pin.sym} 600 230 0 1 {name=lcvg2 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -300 0 0 {name=MPC L=0.5 W=4 nf=1 mult=3 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -300 0 0 {name=MPC L=0.5 W=4 nf=1 mult=12 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPC: 3 units: 37.5 uA into the VCAS stack} 2740 -260 0 0 0.2 0.2 {}
+T {MPC: 12 units of 4/0.5 on PBC (2.5 uA a unit): 30 uA into the VCAS stack, saturated with 0.15 V across it
+(review S6: on PB, at 12.5 uA a unit, it needed 0.25 V and ran out of headroom at 1.62 V)} 2740 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2720 -330 0 1 {name=lMPCt lab=VDD}
-C {devices/lab_pin.sym} 2680 -300 0 0 {name=lMPCg lab=PB}
+C {devices/lab_pin.sym} 2680 -300 0 0 {name=lMPCg lab=PBC}
 C {devices/lab_pin.sym} 2720 -270 0 1 {name=lMPCs lab=VCAS}
 C {devices/lab_pin.sym} 2720 -300 0 1 {name=lMPCb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MC L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MC L=0.15 W=0.63 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MC: replica of M2 at its current density (37.5 uA in 0.42 um = 6.5 mA in 72 um)} 2740 40 0 0 0.2 0.2 {}
+T {MC: replica of M2 at its current density (30 uA in 0.63 um = 6.8 mA in 144 um)} 2740 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2720 -30 0 1 {name=lMCt lab=VCAS}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=lMCg lab=VCAS}
 C {devices/lab_pin.sym} 2720 30 0 1 {name=lMCs lab=NC}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=lMCb lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2720 200 0 0 {name=RC W=0.69 L=23 mult=1 model=res_high_po spiceprefix=X}
-T {RC: 12 kohm (33 squares): 37.5 uA x 12 kohm = 0.45 V = M1's VDS} 2760 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2720 200 0 0 {name=RC W=0.69 L=25.5 mult=1 model=res_high_po spiceprefix=X}
+T {RC: 13.3 kohm (37 squares): 30 uA x 13.3 kohm = 0.40 V = M1's VDS (about Vdsat1 + 0.1 V), so that VCAS
+sits at VGS2 + 0.40 V and MPC keeps 0.18 V at 1.62 V, ss_hot} 2760 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2720 170 0 1 {name=lrc1 lab=NC}
 C {devices/lab_pin.sym} 2720 230 0 1 {name=lrc2 lab=VSS}
 C {devices/lab_pin.sym} 2700 200 0 0 {name=lrc3 lab=VSS}
@@ -329,3 +331,31 @@ C {devices/lab_pin.sym} 4520 -30 0 1 {name=lMOF3t lab=VBD}
 C {devices/lab_pin.sym} 4480 0 0 0 {name=lMOF3g lab=ENB}
 C {devices/lab_pin.sym} 4520 30 0 1 {name=lMOF3s lab=VSS}
 C {devices/lab_pin.sym} 4520 0 0 1 {name=lMOF3b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 0 0 0 {name=MN2 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MN2: one unit of MN0 (4/2): 25 uA from the PBC diode} 4940 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4920 -30 0 1 {name=lMN2t lab=PBC}
+C {devices/lab_pin.sym} 4880 0 0 0 {name=lMN2g lab=IREF}
+C {devices/lab_pin.sym} 4920 30 0 1 {name=lMN2s lab=VSS}
+C {devices/lab_pin.sym} 4920 0 0 1 {name=lMN2b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 -300 0 0 {name=MPD2 L=0.5 W=4 nf=1 mult=10 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MPD2: PBC diode, 10 units of 4/0.5 at 2.5 uA a unit: |VGS| - |VT| about 0.1 V, the low-overdrive
+gate line of MPC alone} 4940 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4920 -330 0 1 {name=lMPD2t lab=VDD}
+C {devices/lab_pin.sym} 4880 -300 0 0 {name=lMPD2g lab=PBC}
+C {devices/lab_pin.sym} 4920 -270 0 1 {name=lMPD2s lab=PBC}
+C {devices/lab_pin.sym} 4920 -300 0 1 {name=lMPD2b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -500 0 0 {name=MOFP2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MOFP2: EN low: PBC to VDD} 5240 -460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5220 -530 0 1 {name=lMOFP2t lab=VDD}
+C {devices/lab_pin.sym} 5180 -500 0 0 {name=lMOFP2g lab=EN}
+C {devices/lab_pin.sym} 5220 -470 0 1 {name=lMOFP2s lab=PBC}
+C {devices/lab_pin.sym} 5220 -500 0 1 {name=lMOFP2b lab=VDD}

@@ -1,27 +1,13 @@
 * trim, ac: S21 at 1.2276 GHz at all eight tank codes, the board of the sp bench (transistors)
 * A template: funl_meas.trim_bench fills ROOT and puts the corner's header and the cells in front.
 .include ROOT/spice/funl_analog.spice
-.param w0 = 7.7133e9
-xdut vdd_c 0 rfin rfout det iref en encal bt0 bt1 bt2 bt3 b0 b1 b2 sample swap strobe cmp funl_analog
+.include ROOT/benches/board.spice
 
-* ---- board ----
+* ---- board: benches/board.spice, and here the ports' sources and the controls ----
 vs1 s1 0 dc 0 ac 2
 rs1 s1 p1 50
-cdc p1 n1 100p
-llg n1 n2 33n
-rlg n2 n3 {w0*33n/30}
-llb n3 n4 1n
-rlb n4 rfin {w0*1n/30}
 vs2 s2 0 dc 0 ac 0
 rs2 s2 p2 50
-* RFOUT is DC-free behind C1; p2 is the port node.
-vmo p2 rfout dc 0
-vsup vdd_b 0 {vdd}
-lbd vdd_b vdd_m 1n
-rbd vdd_m vdd_c {w0*1n/30}
-iref 0 iref 100u
-rref iref 0 1meg
-cdet det 0 2p
 * static controls through 1 kohm (EN, ENCAL high; bias trim code 8; the logic's outputs parked low)
 ven ven_s 0 {vdd}
 ren ven_s en 1k

@@ -1,0 +1,156 @@
+"""Write what the crossings run needs, under build/crossings/ (run from the project root by mk/crossings.mk).
+
+  build/crossings/root/spice/funl_analog.spice  spice/funl_analog.spice with Ld's and Ls's loss resistors
+                                               (the lines rld and rls) multiplied by {coil_k}
+  build/crossings/root/...                     links to everything else of the project (build/ and spice/ entry
+                                               by entry), so that the trim bench run from that folder
+                                               (benches/crossings/trim.sh) takes the coil copy and nothing else
+  build/crossings/benches/NAME.sp              each deck bench of signoff/funl.toml, its .include of
+                                               spice/funl_analog.spice pointed at the coil copy
+  build/crossings/blocks/NAME.sp               benches/blocks/{det_levels,sh_track,cmp_speed}.sp without the
+                                               lines that include build/dev's header, kit cells, xschem cells;
+                                               in det_levels and sh_track the tone's amp is {amp} (signoff sim --at)
+  build/crossings/crossings.toml               benches/crossings/crossings.toml, then funl.toml's [library],
+                                               [[cell]], [[bench]] and its [[spec]] rows with no `at`
+Exits 1, naming the cause, when a file it edits is not as expected (so a changed source cannot pass unscaled).
+"""
+import os
+import re
+import shutil
+import sys
+import tomllib
+
+OUT = "build/crossings"
+COIL_LINES = ("rld", "rls")
+ANALOG = "$ROOT/spice/funl_analog.spice"
+BLOCKS = ("det_levels", "sh_track", "cmp_speed")
+AMP_BLOCKS = ("det_levels", "sh_track")
+TRIM_COMMAND = "python3 -m funl_meas.trim_bench"
+DROP_INCLUDE = re.compile(r"^\.include\s+\S*(build/dev/|sky130_fd_sc_hd\.spice|build/xschem/)", re.I)
+
+
+class GenError(Exception):
+    pass
+
+
+def scale_coils(text):
+    """Multiply the value of each loss resistor in COIL_LINES by {coil_k}; each must appear exactly once."""
+    out, seen = [], []
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() in COIL_LINES:
+            if len(tok) < 4 or not re.fullmatch(r"[0-9.]+(e-?[0-9]+)?", tok[3], re.I):
+                raise GenError(f"funl_analog.spice: cannot read the value of '{line.strip()}'")
+            tok[3] = "{" + tok[3] + "*coil_k}"
+            line = " ".join(tok)
+            seen.append(tok[0].lower())
+        out.append(line)
+    if sorted(seen) != sorted(COIL_LINES):
+        raise GenError(f"funl_analog.spice: expected one each of {COIL_LINES}, found {seen}")
+    return "\n".join(out) + "\n"
+
+
+def toml_value(v):
+    if isinstance(v, bool):
+        return "true" if v else "false"
+    if isinstance(v, (int, float)):
+        return repr(v)
+    if isinstance(v, str):
+        return '"' + v.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(v, list):
+        return "[" + ", ".join(toml_value(x) for x in v) + "]"
+    if isinstance(v, dict):
+        return "{" + ", ".join(f"{k} = {toml_value(x)}" for k, x in v.items()) + "}"
+    raise GenError(f"cannot write {v!r} as TOML")
+
+
+def table(header, entries):
+    return [header] + [f"{k} = {toml_value(v)}" for k, v in entries.items()] + [""]
+
+
+def main():
+    with open("signoff/funl.toml", "rb") as f:
+        funl = tomllib.load(f)
+    with open("benches/crossings/crossings.toml") as f:
+        own = f.read()
+    tomllib.loads(own)
+
+    # rebuilt each time (rmtree removes the links, never what they point at)
+    shutil.rmtree(f"{OUT}/root", ignore_errors=True)
+    os.makedirs(f"{OUT}/root/spice", exist_ok=True)
+    os.makedirs(f"{OUT}/root/build", exist_ok=True)
+    os.makedirs(f"{OUT}/benches", exist_ok=True)
+    os.makedirs(f"{OUT}/blocks", exist_ok=True)
+    with open("spice/funl_analog.spice") as f:
+        scaled = scale_coils(f.read())
+    with open(f"{OUT}/root/spice/funl_analog.spice", "w") as f:
+        f.write("* A scaled copy for the crossings (benches/crossings/gen.py): Ld's and Ls's loss resistors times "
+                "coil_k. Not the product.\n" + scaled)
+    # the shadow root: every other entry of the project, of build/ and of spice/ is a link to the project's
+    links = [(f"{OUT}/root/{e}", f"../../../{e}") for e in os.listdir(".")
+             if e not in ("spice", "build", ".git")]
+    links += [(f"{OUT}/root/build/{e}", f"../../../../build/{e}") for e in os.listdir("build") if e != "crossings"]
+    links += [(f"{OUT}/root/spice/{e}", f"../../../../spice/{e}") for e in os.listdir("spice")
+              if e != "funl_analog.spice"]
+    for link, target in links:
+        os.symlink(target, link)
+
+    lines = ["# Written by benches/crossings/gen.py (make crossings); do not edit: edit benches/crossings/crossings.toml",
+             "# or signoff/funl.toml.", own, "# ---- copied from signoff/funl.toml ----", ""]
+    lines += table("[library]", funl["library"])
+    for cell in funl.get("cell", []):
+        lines += table("[[cell]]", cell)
+    for bench in funl.get("bench", []):
+        b = dict(bench)
+        if "deck" in b:
+            with open(b["deck"]) as f:
+                deck = f.read()
+            if deck.count(ANALOG) != 1:
+                raise GenError(f"{b['deck']}: expected one .include of {ANALOG}, found {deck.count(ANALOG)}")
+            copy = f"{OUT}/benches/{b['name']}.sp"
+            with open(copy, "w") as f:
+                f.write(deck.replace(ANALOG, "$ROOT/" + OUT + "/root/spice/funl_analog.spice"))
+            b["deck"] = copy
+        elif b.get("command", "").split()[:3] == TRIM_COMMAND.split():
+            # its arguments, if any, go through to funl_meas.trim_bench
+            b["command"] = " ".join(["sh benches/crossings/trim.sh"] + b["command"].split()[3:])
+        else:
+            raise GenError(f"bench {b['name']}: no rule to point '{b.get('command')}' at the coil copy")
+        lines += table("[[bench]]", b)
+    for spec in funl.get("spec", []):
+        if "at" not in spec:
+            lines += table("[[spec]]", spec)
+
+    for name in BLOCKS:
+        with open(f"benches/blocks/{name}.sp") as f:
+            src = f.read().splitlines()
+        kept = [ln for ln in src if not DROP_INCLUDE.match(ln)]
+        if name in AMP_BLOCKS:
+            # AMP comes from the crossing (signoff sim --at amp=...): the deck's own value goes, and the tone
+            # reads {amp}
+            n = len(kept)
+            kept = [ln for ln in kept if not re.match(r"^\.param\s+amp\s*=", ln, re.I)]
+            tone = [i for i, ln in enumerate(kept) if ln.lower().startswith("btone ")]
+            if len(kept) != n - 1 or len(tone) != 1:
+                raise GenError(f"benches/blocks/{name}.sp: expected one '.param amp' and one btone line")
+            kept[tone[0]] = re.sub(r"\bamp\b", "{amp}", kept[tone[0]])
+        left = [ln for ln in kept if ln.lower().startswith(".include")]
+        if left or len(kept) == len(src):
+            raise GenError(f"benches/blocks/{name}.sp: includes not as expected (left: {left})")
+        with open(f"{OUT}/blocks/{name}.sp", "w") as f:
+            f.write("\n".join(kept) + "\n")
+
+    text = "\n".join(lines)
+    tomllib.loads(text)
+    with open(f"{OUT}/crossings.toml", "w") as f:
+        f.write(text)
+    print(f"gen: wrote {OUT}/crossings.toml and its decks")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (GenError, OSError, KeyError, tomllib.TOMLDecodeError) as e:
+        print(f"gen: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,578 @@
+# layout/funl_core.tcl: the drawn RF core of Funl (hand-written), three leaves in one Magic Tcl script, each
+# drawn with the kit's own device generators (sky130A.tcl, through magic::gencell):
+#   funl_esd   the RF pad, its clamps and the clamps between the two ground pins
+#   funl_bank  the 3-bit MIM bank (one unit cell, placed 1, 2 and 4 times)
+#   funl_core  M1 with its dummies, MCX, M2, C1 and C2 from one unit array, CVC
+# Magic in batch, from the project root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/funl_core.tcl
+# Writes build/layout/funl_esd.gds, funl_bank.gds and funl_core.gds. funl_core runs last: it sets Magic's
+# units and snap for itself.
+
+# ==============================================================================================================
+# funl_esd
+# ==============================================================================================================
+# funl_esd: the RF input pad with its ESD clamps (schematic xschem/funl_esd.sch), drawn with the kit's own
+# device generators; writes build/layout/funl_esd.gds. Sizes in um.
+#
+# Floorplan: the 60 x 60 um met5 pad on the left; beside it one column of clamps with PAD in its middle:
+#   VDD bus | MP1 (drains down) | PAD strap, m2 to m5, into the pad | MN1 (drains up) | VSSI bus |
+#   MN2 and MN3 side by side (VSSI up, VSS down) | VSS bus.
+# Each clamp's 29 source/drain strips rise to m2 fingers, drains in one half and sources in the other, which
+# join 14 um wide m2 bars past the guard ring; the bars run straight on into the strap or a bus (about 5 um).
+# Nothing but PAD's own metal lies under the pad and the strap: PAD's capacitance is the pad's own to the
+# substrate (about 31 fF extracted) and the two clamps'.
+
+# Paint LAYER over the rectangle (x1, y1) - (x2, y2).
+proc funl_esd_rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# One clamp: 28 fingers of W 5 um at L 0.18 um, its guard ring the body tie, placed with its centre near
+# (x, y). up = 1 puts the drains on the upper m2 bar (else the sources); the gates join the sources through
+# m1 bars over the poly contacts and the two end strips (always sources, as the schematic's as/ad count).
+# body = "top" or "bot": the side where the ring meets the body net's bar. The bars run to ytop and ybot.
+proc funl_esd_mos {kind name x y up body ytop ybot} {
+    set s [cif scale out]
+    set x0 [format %.3f [expr {$x - 7.29}]]
+    set y0 [format %.3f [expr {$y - 3.3}]]
+    box values ${x0}um ${y0}um ${x0}um ${y0}um
+    set vt [expr {$body eq "top" ? 100 : 0}]
+    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w 5 l 0.18 nf 28 guard 1 \
+        viagt $vt viagb [expr {100 - $vt}]
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    set cx [expr {($bx1 + $bx2) / 2.0 * $s}]
+    set cy [expr {($by1 + $by2) / 2.0 * $s}]
+    set by1s [expr {$by1 * $s}]
+    set by2s [expr {$by2 * $s}]
+    # poly contact rows sit this far outside the diffusion (kit generator, L below min_allc)
+    set g [expr {$kind eq "nfet" ? 0.16 : 0.205}]
+    set xl [expr {$cx - 14 * 0.48}]
+    set xr [expr {$cx + 14 * 0.48}]
+    # gate bars and the end strips carried to them
+    funl_esd_rect m1 [expr {$xl - 0.115}] [expr {$cy - 2.5 - $g - 0.23}] [expr {$xr + 0.115}] [expr {$cy - 2.5 - $g}]
+    funl_esd_rect m1 [expr {$xl - 0.115}] [expr {$cy + 2.5 + $g}] [expr {$xr + 0.115}] [expr {$cy + 2.5 + $g + 0.23}]
+    foreach xs [list $xl $xr] {
+        funl_esd_rect m1 [expr {$xs - 0.115}] [expr {$cy - 2.5 - $g}] [expr {$xs + 0.115}] [expr {$cy + 2.5 + $g}]
+    }
+    # each strip climbs to m2 in its own half (drains are the odd strips) and runs on, 0.3 um wide, to a bar
+    # past the ring: no m2 lies over the other net's strips (PAD's capacitance to the sources). The m1 under
+    # each via is widened to the via's 0.26 um and carried 0.05 um past its ends (via.5a).
+    for {set i 0} {$i <= 28} {incr i} {
+        set xs [expr {$cx + ($i - 14) * 0.48}]
+        if {($i % 2 == 1) == ($up == 1)} {
+            funl_esd_rect m1 [expr {$xs - 0.13}] [expr {$cy + 0.25}] [expr {$xs + 0.13}] [expr {$cy + 2.5}]
+            funl_esd_rect via1 [expr {$xs - 0.13}] [expr {$cy + 0.3}] [expr {$xs + 0.13}] [expr {$cy + 2.45}]
+            funl_esd_rect m2 [expr {$xs - 0.15}] [expr {$cy + 0.2}] [expr {$xs + 0.15}] $by2s
+        } else {
+            funl_esd_rect m1 [expr {$xs - 0.13}] [expr {$cy - 2.5}] [expr {$xs + 0.13}] [expr {$cy - 0.25}]
+            funl_esd_rect via1 [expr {$xs - 0.13}] [expr {$cy - 2.45}] [expr {$xs + 0.13}] [expr {$cy - 0.3}]
+            funl_esd_rect m2 [expr {$xs - 0.15}] $by1s [expr {$xs + 0.15}] [expr {$cy - 0.2}]
+        }
+    }
+    # the ring (body tie) meets its net's bar, which covers it
+    if {$body eq "top"} {
+        set yr [expr {$by2s - 0.265}]
+        set by2s [expr {$yr - 0.16}]
+    } else {
+        set yr [expr {$by1s + 0.265}]
+        set by1s [expr {$yr + 0.16}]
+    }
+    funl_esd_rect m1 [expr {$cx - 7.05}] [expr {$yr - 0.16}] [expr {$cx + 7.05}] [expr {$yr + 0.16}]
+    funl_esd_rect via1 [expr {$cx - 6.95}] [expr {$yr - 0.16}] [expr {$cx + 6.95}] [expr {$yr + 0.16}]
+    funl_esd_rect m2 [expr {$cx - 7.0}] $by2s [expr {$cx + 7.0}] $ytop
+    funl_esd_rect m2 [expr {$cx - 7.0}] $ybot [expr {$cx + 7.0}] $by1s
+}
+
+# A ground or supply bus in m2 and m3 (via2 between them), labelled as a port on m3 at its right end.
+proc funl_esd_bus {name idx x1 y1 x2 y2} {
+    funl_esd_rect m2 $x1 $y1 $x2 $y2
+    funl_esd_rect m3 $x1 $y1 $x2 $y2
+    funl_esd_rect via2 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+    funl_esd_rect m3 [expr {$x2 - 2.0}] $y1 $x2 $y2
+    label $name c m3
+    port make $idx
+}
+
+# One kit device through its generator, turned by orient (a Magic command, or ""), its lower left moved to
+# (x, y); returns its bounding box in um.
+proc funl_esd_dev {name x y orient gen args} {
+    box values 0um 0um 0um 0um
+    magic::gencell sky130::$gen $name {*}$args
+    select cell $name
+    if {$orient ne ""} { eval $orient }
+    box values ${x}um ${y}um ${x}um ${y}um
+    select cell $name
+    move to ${x}um ${y}um
+    set s [cif scale out]
+    set bb {}
+    foreach v [box values] { lappend bb [expr {$v * $s}] }
+    select clear
+    return $bb
+}
+
+# The snubber right of the clamps (schematic: CD, RD, DD): VSSI - CD - SNB - RD - VSS, and DD from VSS to VSSI.
+#   CD  one 50 x 50 um cap_mim_m3_1 (5.04 pF), mirrored so that its bottom-plate contact faces the clamps; its
+#       bottom plate (m3) is VSSI, joined to the VSSI bus in m3, so the plate's capacitance to the substrate
+#       (also VSSI) is shorted. Its top plate (m4) is SNB and leaves on its right in m4.
+#   RD  res_generic_po 38 um wide, 7.1 um long, turned so that its heads stand upright: SNB's head on the left
+#       (via stack up to the m4 strap), VSS's head on the right (m2 down to the VSS bus).
+#   DD  diode_pd2nw_05v5, 4 stripes of p+ 2 x 10 um under RD: the anodes (VSS) join in m1 along its foot;
+#       the n-wells' taps (VSSI), its substrate ring and RD's ring join in m1 and reach CD's plate in m3.
+# Offsets from the bounding boxes are the generators' own (read from their GDS).
+proc funl_esd_snub {} {
+    lassign [funl_esd_dev CD 99 7.0 sideways sky130_fd_pr__cap_mim_m3_1 w 50 l 50 wmax 50 lmax 50] cx1 cy1 cx2 cy2
+    lassign [funl_esd_dev RD 152 19 "clockwise 90" sky130_fd_pr__res_generic_po w 38 l 7.1 guard 1 \
+        viagl 100 viagr 100] rx1 ry1 rx2 ry2
+    lassign [funl_esd_dev DD 152 6 "" sky130_fd_pr__diode_pd2nw_05v5 w 2 l 10 nx 4 guard 1 viagt 100] dx1 dy1 dx2 dy2
+    # VSSI: the bus's m3 on into CD's bottom plate
+    funl_esd_rect m3 96.0 15 [expr {$cx1 + 1.0}] 20
+    # SNB: RD's left head (m1) up a stack (via1, via2, via3 apart) to an m4 strap from CD's top plate
+    set hx1 [expr {$rx1 + 0.88}]
+    set hx2 [expr {$rx1 + 2.925}]
+    set hy1 [expr {$ry1 + 0.85}]
+    set hy2 [expr {$ry2 - 0.85}]
+    funl_esd_rect m2 $hx1 [expr {$hy1 + 1.0}] $hx2 [expr {$hy2 - 1.0}]
+    funl_esd_rect via1 [expr {$hx1 + 0.1}] [expr {$hy1 + 1.2}] [expr {$hx2 - 0.1}] [expr {$hy1 + 9.0}]
+    funl_esd_rect m3 $hx1 [expr {$hy1 + 10.0}] $hx2 [expr {$hy2 - 1.0}]
+    funl_esd_rect via2 [expr {$hx1 + 0.1}] [expr {$hy1 + 10.2}] [expr {$hx2 - 0.1}] [expr {$hy1 + 18.0}]
+    funl_esd_rect m4 [expr {$cx2 - 1.0}] [expr {$hy1 + 19.0}] $hx2 [expr {$hy2 - 1.0}]
+    funl_esd_rect via3 [expr {$hx1 + 0.1}] [expr {$hy1 + 19.2}] [expr {$hx2 - 0.1}] [expr {$hy2 - 1.2}]
+    # VSS: RD's right head into an m2 strip down to the VSS bus
+    set vx1 [expr {$rx2 - 2.925}]
+    set vx2 [expr {$rx2 - 0.88}]
+    funl_esd_rect m2 $vx1 0.5 $vx2 $hy2
+    funl_esd_rect via1 [expr {$vx1 + 0.1}] [expr {$hy1 + 0.2}] [expr {$vx2 - 0.1}] [expr {$hy2 - 0.2}]
+    # VSS: DD's anodes down in m1 over its rings to an m1 bar along its foot, which meets the m2 strip
+    for {set k 0} {$k < 4} {incr k} {
+        set ax [expr {$dx1 + 1.41 + $k * 3.66}]
+        funl_esd_rect m1 $ax [expr {$dy1 + 0.2}] [expr {$ax + 1.94}] [expr {$dy1 + 2.0}]
+    }
+    funl_esd_rect m1 [expr {$dx1 + 1.41}] [expr {$dy1 + 0.2}] [expr {$dx1 + 14.33}] [expr {$dy1 + 1.5}]
+    funl_esd_rect via1 [expr {$vx1 + 0.1}] [expr {$dy1 + 0.3}] [expr {$vx2 - 0.1}] [expr {$dy1 + 1.2}]
+    # VSSI: DD's n-tap rings, its substrate ring and RD's ring in one m1 bar, up to m3 and into CD's plate
+    set gy1 [expr {$dy2 - 1.07}]
+    set gy2 [expr {$ry1 + 0.38}]
+    funl_esd_rect m1 [expr {$dx1 + 0.29}] $gy1 [expr {$dx1 + 15.45}] $gy2
+    funl_esd_rect via1 [expr {$dx1 + 0.4}] [expr {$gy1 + 0.1}] [expr {$dx1 + 4.0}] [expr {$gy2 - 0.1}]
+    funl_esd_rect m2 [expr {$cx2 + 0.1}] $gy1 [expr {$dx1 + 4.5}] $gy2
+    funl_esd_rect m3 [expr {$cx2 - 0.4}] $gy1 [expr {$dx1 + 0.3}] $gy2
+    funl_esd_rect via2 [expr {$cx2 + 0.2}] [expr {$gy1 + 0.1}] [expr {$dx1 + 0.2}] [expr {$gy2 - 0.1}]
+}
+
+proc funl_esd_draw {} {
+    load funl_esd -silent
+    drc off
+    # The pad: a ball bond of 25 um gold wire is about 50 um across, so the passivation opening is 54 x 54 um
+    # (2 um of placement tolerance a side) and met5 encloses it by 3 um; the smallest pad that a bondwire
+    # takes keeps PAD's capacitance to the substrate low (about 6 aF/um2 of met5 plus its edge).
+    funl_esd_rect m5 0 0 60 60
+    funl_esd_rect glass 3 3 57 57
+    funl_esd_rect m5 20 20 40 40
+    label PAD c m5
+    port make 1
+    # The clamps (x, y their centres)
+    funl_esd_mos nfet MN2 72 10 0 top 15 0.5
+    funl_esd_mos nfet MN3 88.2 10 1 top 15 0.5
+    funl_esd_mos nfet MN1 72 25 1 bot 37.4 20
+    funl_esd_mos pfet MP1 72 41 0 top 46 29
+    # PAD strap: m2 (the bars above) up to m5 between MN1 and MP1, and on into the pad
+    funl_esd_rect m3 64.5 29.3 79.5 36.9
+    funl_esd_rect m4 64.5 29.3 79.5 36.9
+    funl_esd_rect m5 55 29.3 79.5 36.9
+    funl_esd_rect via2 64.8 29.6 79.2 36.6
+    funl_esd_rect via3 64.8 29.6 79.2 36.6
+    funl_esd_rect via4 64.9 29.7 79.1 36.5
+    # Buses: VSS under MN2 and MN3 (and on under the snubber), VSSI between them and MN1, VDD above MP1
+    funl_esd_bus VSS 4 64.5 0.5 168.5 5.5
+    funl_esd_bus VSSI 3 64.5 15 96.5 20
+    funl_esd_bus VDD 2 64.5 46 96.5 51
+    funl_esd_snub
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/funl_esd.gds
+}
+
+
+# ==============================================================================================================
+# funl_bank
+# ==============================================================================================================
+# funl_bank: the 3-bit binary MIM bank on the drain tank (xschem/funl_bank.sch), drawn with the kit's generators.
+# Writes build/layout/funl_bank.gds.
+#
+# One unit cell, funl_bank_unit, drawn seven times in a row at an 18.1 um pitch: a 15 x 15 um cap_mim_m3_1 over
+# its 120 um switch (nfet_01v8, 24 fingers of 5 um, L 0.15) with its substrate ring. Unit 0 is bit 0, units 1-2
+# bit 1, units 3-6 bit 2; every switch has the same orientation.
+# Layers, top down: D on a met4 + met5 bus along the top edge (5 um tall, the full width, joined to every top
+# plate over 14.6 um: the RF drain node, short and wide); the bottom plates (met3) are the bits' X nodes, joined
+# in met3 between units of one bit; in each switch, X on a met2 bar over the drains' upper half, up to the plate
+# through a met3 strap, and VSS on a met2 bar over the sources' lower half, straight down into the VSS bus.
+# Below the row: the VSS bus (met2), the gate lines B0 B1 B2 (met3), then one res_high_po per bit, reached from
+# its bit's plate by a met4 drop, and the VDD bus (met1). Each resistor is 25 snake segments of 7.75 um, which
+# Magic extracts as 189.9 um (100 kohm); keep l on the 0.01 um grid: an odd 0.005 step extracts 3 um longer.
+# The switch rings and the resistors' rings are the substrate ties, all to VSS; there is no n-well.
+
+proc funl_bank_rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# A via stack at a point, from met1 (li if li = 1) up to met4, each level with its metal pad.
+proc funl_bank_stack {x y {li 0}} {
+    if {$li} {funl_bank_rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]}
+    funl_bank_rect m1 [expr {$x-0.2}] [expr {$y-0.4}] [expr {$x+0.2}] [expr {$y+0.4}]
+    funl_bank_rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    funl_bank_rect m2 [expr {$x-0.2}] [expr {$y-0.4}] [expr {$x+0.2}] [expr {$y+0.4}]
+    funl_bank_rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    funl_bank_rect m3 [expr {$x-0.22}] [expr {$y-0.4}] [expr {$x+0.22}] [expr {$y+0.4}]
+    funl_bank_rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+
+proc funl_bank_draw {} {
+    set P 18.1        ;# unit pitch: capm.11 keeps 1.34 um from a capm to the next bit's bottom plate
+    set bits {0 1 1 2 2 2 2}
+    set n [llength $bits]
+    set W [expr {($n - 1) * $P + 16.86}]
+
+    # ---- the unit cell: switch ring at (1.6, 0), plate at (0, 7.2) ----
+    load funl_bank_unit -force
+    box values 1.6um 0um 1.6um 0um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 ms w 5 l 0.15 nf 24 guard 1 full_metal 1 viagb 100
+    box values 0um 7.2um 0um 7.2um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cu w 15 l 15
+    # source and drain strips widened to 0.26 um for via1; sources (13 strips, the outer ones) at even i
+    for {set i 0} {$i <= 24} {incr i} {
+        set x [expr {2.17 + 0.48 * $i}]
+        funl_bank_rect m1 [expr {$x-0.13}] 0.785 [expr {$x+0.13}] 5.785
+        set ys [expr {$i % 2 ? {3.58 4.08 4.58 5.08} : {1.33 1.83 2.33 2.73}}]
+        foreach y $ys {funl_bank_rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]}
+    }
+    # gate: the alternating poly contacts joined by a met1 bar above and below, and a met1 riser on the right
+    funl_bank_rect m1 2.745 5.945 14.95 6.175
+    funl_bank_rect m1 2.265 0.395 14.95 0.625
+    funl_bank_rect m1 14.55 -6.0 14.95 6.175
+    # VSS: met2 bar over the sources, down over the ring's met1 (via1 to it) and into the VSS bus
+    funl_bank_rect m2 1.9 -0.6 13.96 2.985
+    funl_bank_rect m1 1.9 -0.2 13.96 0.2
+    for {set x 2.3} {$x < 13.7} {set x [expr {$x + 0.8}]} {
+        funl_bank_rect via1 [expr {$x-0.13}] -0.13 [expr {$x+0.13}] 0.13
+    }
+    # X: met2 bar over the drains, via2 to a met3 strap that joins the bottom plate
+    funl_bank_rect m2 1.9 3.285 13.96 5.585
+    funl_bank_rect m3 1.9 3.285 13.96 7.4
+    for {set x 2.3} {$x < 13.7} {set x [expr {$x + 0.8}]} {
+        foreach y {3.65 4.45 5.2} {
+            funl_bank_rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+        }
+    }
+    # D: the top plate's met4 carried up to the bus
+    funl_bank_rect m4 0.395 22.0 15.005 23.05
+
+    # ---- the bank ----
+    load funl_bank -force
+    for {set u 0} {$u < $n} {incr u} {
+        set x0 [expr {$u * $P}]
+        box values ${x0}um 0um ${x0}um 0um
+        getcell funl_bank_unit child 0 0 parent ${x0}um 0um
+        set b [lindex $bits $u]
+        # gate riser to its bit's line: via1 and via2 at the line
+        set yb [expr {-3.75 - 0.8 * $b}]
+        set xg [expr {$x0 + 14.75}]
+        funl_bank_rect via1 [expr {$xg-0.13}] [expr {$yb-0.13}] [expr {$xg+0.13}] [expr {$yb+0.13}]
+        funl_bank_rect m2 [expr {$xg-0.2}] [expr {$yb-0.25}] [expr {$xg+0.2}] [expr {$yb+0.25}]
+        funl_bank_rect via2 [expr {$xg-0.14}] [expr {$yb-0.14}] [expr {$xg+0.14}] [expr {$yb+0.14}]
+        # bottom plates of one bit joined in met3
+        if {$u > 0 && [lindex $bits [expr {$u-1}]] == $b} {
+            funl_bank_rect m3 [expr {$x0 - $P + 16.8}] 7.2 [expr {$x0 + 0.1}] 22.6
+        }
+        # units 0, 2 and 4 carry their bit's resistor, flipped so that its X terminal lies under the unit's
+        # met4 contact strip: 100 kohm from X (upper terminal) to VDD (lower terminal)
+        if {$u in {0 2 4}} {
+            set xr [expr {$x0 + 15.69}]
+            set yr -20.5
+            box values ${xr}um ${yr}um ${xr}um ${yr}um
+            magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 rh$b w 0.69 l 7.75 nx 25 snake 1 viagl 100
+            select cell rh$b
+            sideways
+            # X: met4 drop from the plate's met4 contact strip to the upper terminal
+            set xt [expr {$xr + 0.91}]
+            set yt [expr {$yr + 12.445}]
+            funl_bank_rect m4 [expr {$x0 + 16.36}] [expr {$yt - 0.4}] [expr {$x0 + 16.84}] 7.4
+            funl_bank_stack $xt $yt 1
+            # VDD: lower terminal down to the VDD bus
+            set xv [expr {$xr + 28.99}]
+            funl_bank_rect mcon [expr {$xv-0.085}] [expr {$yr+1.56}] [expr {$xv+0.085}] [expr {$yr+1.73}]
+            funl_bank_rect m1 [expr {$xv-0.2}] [expr {$yr-1.2}] [expr {$xv+0.2}] [expr {$yr+1.9}]
+            # ring: via1 from its met1 side (the right, once flipped) to a met2 riser into the VSS bus
+            set xs [expr {$xr + 29.9}]
+            funl_bank_rect m1 [expr {$xs-0.15}] [expr {$yr+11.0}] [expr {$xs+0.15}] [expr {$yr+14.0}]
+            funl_bank_rect m2 [expr {$xs-0.2}] [expr {$yr+11.0}] [expr {$xs+0.2}] -1.0
+            foreach y {11.5 12.5 13.5} {
+                set yy [expr {$yr + $y}]
+                funl_bank_rect via1 [expr {$xs-0.13}] [expr {$yy-0.13}] [expr {$xs+0.13}] [expr {$yy+0.13}]
+            }
+        }
+    }
+    # buses: VSS (met2), gate lines (met3), VDD (met1), D (met4 + met5 with via4)
+    funl_bank_rect m2 0 -3.3 $W -0.5
+    foreach b {0 1 2} {
+        set yb [expr {-3.75 - 0.8 * $b}]
+        funl_bank_rect m3 0 [expr {$yb-0.25}] $W [expr {$yb+0.25}]
+    }
+    funl_bank_rect m1 0 -23.3 $W -21.5
+    funl_bank_rect m4 0 23.0 $W 28.0
+    funl_bank_rect m5 0 23.0 $W 28.0
+    for {set x 1.0} {$x < $W - 1.5} {set x [expr {$x + 2.4}]} {
+        foreach y {23.4 25.4} {funl_bank_rect via4 $x $y [expr {$x+1.18}] [expr {$y+1.18}]}
+    }
+    # port labels on metal, in the schematic's pin order
+    set i 1
+    foreach {name layer x1 y1 x2 y2} [list D m5 [expr {$W/2-1}] 24.5 [expr {$W/2+1}] 26.5 \
+            B0 m3 0 -4.0 0.5 -3.5   B1 m3 0 -4.8 0.5 -4.3   B2 m3 0 -5.6 0.5 -5.1 \
+            VDD m1 0 -23.3 1 -21.5   VSS m2 0 -3.3 1 -0.5] {
+        box values ${x1}um ${y1}um ${x2}um ${y2}um
+        label $name c $layer
+        port make $i
+        incr i
+    }
+    file mkdir build/layout
+    gds write build/layout/funl_bank.gds
+}
+
+
+# ==============================================================================================================
+# funl_core
+# ==============================================================================================================
+# funl_core: the RF core (xschem/funl_core.sch) in Magic, with the kit's own device generators.
+# It writes build/layout/funl_core.gds. Floorplan (y up): the C2 rows at the bottom, the C1 row above them with
+# OUT on the m4 strap between the two, the D strap, then the top row: MCX | M1 over M2 in one tap ring | CVC.
+# In the ring: S bus (m2), M1 (G bars m1, dummy end fingers), N1 plate (m2), M2 (VCAS bars m1), D bus (m2).
+
+# Sizes: one line each (the schematic's; the lead may still change them).
+set funl_core_p(wf)   3.0    ;# M1 and M2 finger width (um): 3 um fingers, the bias replica is one finger
+set funl_core_p(nf1)  48     ;# M1 fingers at L 0.15 (144 um), plus one dummy finger at each end
+set funl_core_p(nf2)  48     ;# M2 (cascode) fingers at L 0.15 (144 um)
+set funl_core_p(wx)   7.0    ;# MCX finger width (um)
+set funl_core_p(nfx)  1      ;# MCX fingers at L 0.5 (7 um: Ct centred on the extracted core)
+set funl_core_p(lx)   0.5    ;# MCX length
+set funl_core_p(cu)   30.6   ;# C1/C2 unit side (um), cap_mim_m3_1
+set funl_core_p(nc1)  5      ;# C1 units (D to OUT)
+set funl_core_p(nc2)  12     ;# C2 units (OUT to VSS)
+set funl_core_p(ncol) 6      ;# columns of the unit array (C1 in one row of at most ncol)
+set funl_core_p(cv)   30.0   ;# CVC unit side (um)
+set funl_core_p(ncv)  3      ;# CVC units (VCAS to VSSI)
+
+# Paint a rectangle (um) with each layer named.
+proc funl_core_r {x0 y0 x1 y1 args} {
+    box values $x0 $y0 $x1 $y1
+    foreach l $args { paint $l }
+}
+
+# One kit device through its generator, lower left at (x, y); returns the generated cell's name.
+proc funl_core_dev {name x y dev args} {
+    box values $x $y $x $y
+    magic::gencell sky130::$dev $name {*}$args
+    return [instance list celldef $name]
+}
+
+# A via stack from metal lo to hi on one box: metals on the whole box, odd and even vias side by side (no
+# via sits straight on the one below it).
+proc funl_core_stack {x0 y0 x1 y1 lo hi} {
+    for {set k $lo} {$k <= $hi} {incr k} { funl_core_r $x0 $y0 $x1 $y1 m$k }
+    set xm [expr {($x0 + $x1) / 2.0}]
+    for {set k $lo} {$k < $hi} {incr k} {
+        if {$k % 2} { funl_core_r [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$xm - 0.2}] [expr {$y1 - 0.1}] via$k
+        } else { funl_core_r [expr {$xm + 0.2}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] via$k }
+    }
+}
+
+# A substrate tap ring (VSSI): p+ tap with contacts inside, li and m1 with mcon outside, width 1.2 um.
+proc funl_core_ring {x0 y0 x1 y1} {
+    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0+1.2}] $x0 [expr {$y1-1.2}] $x1 $y1 \
+                          $x0 $y0 [expr {$x0+1.2}] $y1 [expr {$x1-1.2}] $y0 $x1 $y1] {
+        funl_core_r $a $b $c $d li m1
+    }
+    # tap in the inner half, contacts to m1 in the outer half
+    foreach {a b c d} [list [expr {$x0+0.6}] [expr {$y0+0.6}] [expr {$x1-0.6}] [expr {$y0+1.2}] \
+                          [expr {$x0+0.6}] [expr {$y1-1.2}] [expr {$x1-0.6}] [expr {$y1-0.6}] \
+                          [expr {$x0+0.6}] [expr {$y0+0.6}] [expr {$x0+1.2}] [expr {$y1-0.6}] \
+                          [expr {$x1-1.2}] [expr {$y0+0.6}] [expr {$x1-0.6}] [expr {$y1-0.6}]] {
+        funl_core_r $a $b $c $d psd
+    }
+    foreach {a b c d} [list [expr {$x0+0.75}] [expr {$y0+0.75}] [expr {$x1-0.75}] [expr {$y0+1.05}] \
+                          [expr {$x0+0.75}] [expr {$y1-1.05}] [expr {$x1-0.75}] [expr {$y1-0.75}] \
+                          [expr {$x0+0.75}] [expr {$y0+0.75}] [expr {$x0+1.05}] [expr {$y1-0.75}] \
+                          [expr {$x1-1.05}] [expr {$y0+0.75}] [expr {$x1-0.75}] [expr {$y1-0.75}]] {
+        funl_core_r $a $b $c $d psc
+    }
+    foreach {a b c d} [list [expr {$x0+0.15}] [expr {$y0+0.15}] [expr {$x1-0.15}] [expr {$y0+0.45}] \
+                          [expr {$x0+0.15}] [expr {$y1-0.45}] [expr {$x1-0.15}] [expr {$y1-0.15}] \
+                          [expr {$x0+0.15}] [expr {$y0+0.15}] [expr {$x0+0.45}] [expr {$y1-0.15}] \
+                          [expr {$x1-0.45}] [expr {$y0+0.15}] [expr {$x1-0.15}] [expr {$y1-0.15}]] {
+        funl_core_r $a $b $c $d viali
+    }
+}
+
+proc funl_core_draw {} {
+    upvar #0 funl_core_p p
+    set wf $p(wf); set nf1 $p(nf1); set nf2 $p(nf2); set wx $p(wx); set nfx $p(nfx)
+    if {$nf1 % 2 || $nf2 % 2} { error "funl_core: M1 and M2 need even finger counts (source strips at both ends)" }
+    cellname create funl_core
+    load funl_core
+    units microns
+    snap internal
+    set pp 0.48                      ;# the generator's finger pitch at L 0.15
+    set px 0.79                      ;# and at MCX's L 0.5
+
+    # ---- unit array: rows of C2, the C1 row, then the top row (y0) ----
+    set a $p(cu); set ncol $p(ncol); set nc1 $p(nc1); set nc2 $p(nc2)
+    if {$nc1 > $ncol} { error "funl_core: C1 is one row of at most ncol units" }
+    set uw [expr {$a + 1.86}]; set uh [expr {$a + 0.4}]   ;# a unit's m3 (bottom plate) extent
+    set PX [expr {$uw + 2.0}]; set PY [expr {$uh + 3.5}]  ;# 3.5 um between rows: the OUT and D straps
+    set r2 [expr {($nc2 + $ncol - 1) / $ncol}]
+    set y1 [expr {$r2 * $PY}]; set y0 [expr {($r2 + 1) * $PY}]
+    set xr [expr {($ncol - 1) * $PX + $uw}]               ;# right edge of the array
+    set ucell ""
+    for {set k 0} {$k < $nc1 + $nc2} {incr k} {
+        if {$k < $nc1} { set x [expr {$k * $PX}]; set y $y1 } else {
+            set j [expr {$k - $nc1}]
+            set x [expr {($j % $ncol) * $PX}]; set y [expr {($r2 - 1 - $j / $ncol) * $PY}]
+        }
+        if {$ucell eq ""} {
+            set ucell [funl_core_dev cu0 $x $y sky130_fd_pr__cap_mim_m3_1 w $a l $a wmax $a lmax $a nx 1 ny 1]
+        } else { box values $x $y $x $y; getcell $ucell }
+        # top-plate tab (m4) up to the strap or the unit above: D for C1, OUT for C2
+        set ytop [expr {$k < $nc1 ? $y0 - 0.75 : $y + $PY + 2.0}]
+        if {$k >= $nc1 && $y + $PY >= $y1} { set ytop [expr {$y1 - 0.75}] }
+        funl_core_r [expr {$x + 0.395}] [expr {$y + $a - 0.2}] [expr {$x + $a - 0.195}] $ytop m4
+        # C1: bottom-plate strip (m4, OUT) down to the OUT strap; top plate up to the D sheet (m5)
+        if {$k < $nc1} {
+            funl_core_r [expr {$x + $a + 1.36}] [expr {$y1 - 2.75}] [expr {$x + $a + 1.84}] [expr {$y + 1}] m4
+            funl_core_r [expr {$x + 3}] [expr {$y + 3}] [expr {$x + $a - 3}] [expr {$y + $a - 3}] via4
+        }
+    }
+    # C2's bottom plates: one m3 sheet (VSS)
+    funl_core_r 0 0 $xr [expr {$y1 - $PY + $uh}] m3
+    # C1's bottom plates: one m3 sheet (OUT), stepped down into the gap with via3 to the OUT strap
+    set xc1 [expr {($nc1 - 1) * $PX + $uw}]
+    funl_core_r 0 [expr {$y1 - 2.2}] $xc1 [expr {$y1 + $uh}] m3
+    funl_core_r 0.3 [expr {$y1 - 2.05}] [expr {$xc1 - 0.3}] [expr {$y1 - 0.9}] via3
+    funl_core_r 0 [expr {$y1 - 2.75}] $xr [expr {$y1 - 0.75}] m4                  ;# OUT strap
+    funl_core_r 0 [expr {$y0 - 2.75}] [expr {$xc1 - $uw + $a}] [expr {$y0 - 0.75}] m4   ;# D strap
+    # D sheet (m5) over the C1 row: a strap of 0.03 ohm where the m4 strap alone would put ~0.15 ohm in C1's branch
+    funl_core_r 0.5 [expr {$y0 - 2.55}] [expr {$xc1 - $uw + $a - 0.5}] [expr {$y0 - 0.95}] via4
+    funl_core_r 0 [expr {$y1 + 1}] [expr {$xc1 - $uw + $a}] [expr {$y0 - 0.75}] m5
+
+    # ---- CVC: ncv units at the top row's right end, bottom plates (m3) to the VSSI ring, VCAS on m5 ----
+    set c $p(cv); set cw [expr {$c + 1.86}]
+    set xcv [expr {$xr - $p(ncv) * ($cw + 2.0) + 2.0}]
+    set vcell ""
+    for {set k 0} {$k < $p(ncv)} {incr k} {
+        set x [expr {$xcv + $k * ($cw + 2.0)}]
+        if {$vcell eq ""} { set vcell [funl_core_dev cv0 $x $y0 sky130_fd_pr__cap_mim_m3_1 w $c l $c nx 1 ny 1]
+        } else { box values $x $y0 $x $y0; getcell $vcell }
+        funl_core_r [expr {$x + 3}] [expr {$y0 + 3}] [expr {$x + $c - 3}] [expr {$y0 + $c - 3}] via4
+    }
+    funl_core_r $xcv $y0 $xr [expr {$y0 + $c + 0.4}] m3
+    funl_core_r [expr {$xcv + 2}] [expr {$y0 + 2}] [expr {$xr - 4}] [expr {$y0 + $c - 2}] m5
+
+    # ---- transistors: block origin (bx, by) = D bus lower left ----
+    set w1 [expr {($nf1 + 1) * $pp + 0.77}]      ;# M1 with its two dummies
+    set w2 [expr {($nf2 - 1) * $pp + 0.77}]
+    set wxx [expr {($nfx - 1) * $px + 1.08}]
+    set bx [expr {$xcv - $w1 - 14.0}]; set by [expr {$y0 + 2.5}]
+    set xm [expr {$bx + $wxx + 2.0}]             ;# M1's and M2's left edge
+    set ym2 [expr {$by + 2.8}]; set ym1 [expr {$ym2 + $wf + 0.88 + 1.32}]
+    set yx [expr {$ym1 + $wf - $wx}]             ;# MCX's top level with M1's
+    funl_core_dev M2 $xm $ym2 sky130_fd_pr__nfet_01v8 w $wf l 0.15 nf $nf2 guard 0 full_metal 1
+    funl_core_dev M1 $xm $ym1 sky130_fd_pr__nfet_01v8 w $wf l 0.15 nf [expr {$nf1 + 2}] guard 0 full_metal 1
+    funl_core_dev MCX $bx $yx sky130_fd_pr__nfet_01v8 w $wx l $p(lx) nf $nfx guard 0 topc 1 botc 1 full_metal 1
+
+    # M2: S strips (even, N1) up to the N1 plate, D strips (odd) down to the D bus; gate bars VCAS (m1)
+    set yn0 [expr {$ym2 + $wf + 0.44 + 0.26}]; set yn1 [expr {$ym1 + 0.44 - 0.24}]
+    for {set i 0} {$i <= $nf2} {incr i} {
+        set x [expr {$xm + 0.015 + $i * $pp}]
+        funl_core_r $x [expr {$ym2 + 0.44}] [expr {$x + 0.26}] [expr {$ym2 + 0.44 + $wf}] via1
+        if {$i % 2} { funl_core_r $x $by [expr {$x + 0.26}] [expr {$ym2 + 0.5}] m2
+        } else { funl_core_r $x [expr {$ym2 + 1}] [expr {$x + 0.26}] $yn1 m2 }
+    }
+    set xg1 [expr {$xm + $w2 + 0.45}]
+    funl_core_r [expr {$xm + 0.24}] [expr {$ym2 - 0.45}] $xg1 [expr {$ym2 + 0.28}] m1
+    funl_core_r [expr {$xm + 0.24}] [expr {$ym2 + $wf + 0.6}] $xg1 [expr {$ym2 + $wf + 1.23}] m1
+    funl_core_r $xg1 [expr {$ym2 - 0.45}] [expr {$xg1 + 4.2}] [expr {$ym2 + $wf + 1.23}] m1
+    funl_core_stack [expr {$xg1 + 0.1}] [expr {$ym2 - 0.35}] [expr {$xg1 + 4.1}] [expr {$ym2 + $wf + 1.13}] 1 5
+    funl_core_r [expr {$xg1 - 0.2}] [expr {$ym2 - 0.45}] [expr {$xcv + 4}] [expr {$ym2 + $wf + 1.23}] m5
+    # N1: one m2 plate between the two devices
+    funl_core_r $xm $yn0 [expr {$xm + $w2 + 0.1}] $yn1 m2
+
+    # M1: strips 0 and nf1+2 (the dummies' outer strips) and the odd strips are S, up to the S bus; even ones N1
+    set ys0 [expr {$ym1 + $wf + 0.88 + 0.74}]; set ys1 [expr {$ys0 + 3.0}]
+    for {set i 0} {$i <= $nf1 + 2} {incr i} {
+        set x [expr {$xm + 0.015 + $i * $pp}]
+        funl_core_r $x [expr {$ym1 + 0.44}] [expr {$x + 0.26}] [expr {$ym1 + 0.44 + $wf}] via1
+        if {$i % 2 || $i == 0 || $i == $nf1 + 2} { funl_core_r $x [expr {$ym1 + 0.7}] [expr {$x + 0.26}] $ys1 m2
+        } else { funl_core_r $x $yn0 [expr {$x + 0.26}] [expr {$ym1 + $wf}] m2 }
+    }
+    # G bars: real fingers' heads (bottom: even j 2..nf1, top: odd j 1..nf1-1) tabbed to a bar each side
+    set xv0 [expr {$xm - 1.25}]; set xv1 [expr {$xm - 0.45}]
+    funl_core_r $xv0 [expr {$ym1 - 0.59}] [expr {$xm + $w1}] [expr {$ym1 - 0.09}] m1
+    funl_core_r $xv0 [expr {$ym1 + $wf + 0.97}] [expr {$xm + $w1}] [expr {$ym1 + $wf + 1.47}] m1
+    for {set j 1} {$j <= $nf1} {incr j} {
+        set x [expr {$xm + 0.24 + $j * $pp}]
+        if {$j % 2} { funl_core_r $x [expr {$ym1 + $wf + 0.7}] [expr {$x + 0.29}] [expr {$ym1 + $wf + 1.0}] m1
+        } else { funl_core_r $x [expr {$ym1 - 0.1}] [expr {$x + 0.29}] [expr {$ym1 + 0.2}] m1 }
+    }
+    # dummies (j = 0, head bottom left; j = nf1+1, head top right): gate head bridged on m1 to its S strips
+    funl_core_r [expr {$xm + 0.015}] [expr {$ym1 + 0.05}] [expr {$xm + $pp + 0.275}] [expr {$ym1 + 0.5}] m1
+    set xd [expr {$xm + ($nf1 + 1) * $pp}]
+    funl_core_r [expr {$xd + 0.015}] [expr {$ym1 + $wf + 0.3}] [expr {$xd + $pp + 0.275}] [expr {$ym1 + $wf + 0.83}] m1
+
+    # MCX: every strip S (up to the S bus), both head rows G; G vertical V between MCX and M1, VL at MCX's left
+    for {set i 0} {$i <= $nfx} {incr i} {
+        set x [expr {$bx + 0.015 + $i * $px}]
+        # the via bar stops at 5 um: on longer strips Magic's cut array leaves the end cuts short of enclosure
+        funl_core_r $x [expr {$yx + 0.44}] [expr {$x + 0.26}] [expr {$yx + 0.44 + min($wx, 5.0)}] via1
+        funl_core_r $x [expr {$yx + 0.7}] [expr {$x + 0.26}] $ys1 m2
+    }
+    set xl0 [expr {$bx - 2.4}]
+    funl_core_r $xl0 [expr {$yx - 0.4}] $xv1 [expr {$yx + 0.28}] m1
+    funl_core_r $xl0 [expr {$yx + $wx + 0.6}] $xv1 [expr {$yx + $wx + 1.1}] m1
+    funl_core_r $xv0 [expr {$yx - 0.4}] $xv1 [expr {$ym1 + $wf + 1.47}] m1
+    funl_core_r $xl0 [expr {$yx - 0.4}] [expr {$bx - 0.3}] [expr {$yx + $wx + 1.1}] m1
+    funl_core_stack [expr {$xl0 + 0.1}] [expr {$yx - 0.3}] [expr {$bx - 0.4}] [expr {$yx + $wx + 1.0}] 1 3
+    funl_core_r [expr {$xl0 - 6.0}] [expr {$yx - 0.4}] [expr {$bx - 0.3}] [expr {$yx + $wx + 1.1}] m3
+
+    # S bus (m2) and D bus (m2, with via2/via3 to m4 and down to the D strap)
+    funl_core_r $bx $ys0 [expr {$xm + $w1}] $ys1 m2
+    funl_core_r $xm $by [expr {$xm + $w2}] [expr {$by + 2.0}] m2
+    funl_core_stack $xm $by [expr {$xm + $w2}] [expr {$by + 2.0}] 2 4
+    funl_core_r $xm [expr {$y0 - 2.75}] [expr {$xm + $w2}] [expr {$by + 2.0}] m4
+
+    # substrate ring (VSSI) round the transistors
+    set rx0 [expr {$xl0 - 1.6}]; set rx1 [expr {$xg1 + 5.8}]
+    funl_core_ring $rx0 [expr {$by - 1.6}] $rx1 [expr {$ys1 + 1.6}]
+    # CVC's bottom plates to the ring's right side (VSSI)
+    funl_core_stack [expr {$rx1 - 1.2}] $ys0 [expr {$rx1 + 2.0}] $ys1 1 3
+    funl_core_r $rx1 $ys0 [expr {$xcv + 1}] $ys1 m3
+
+    # ports, on metal in this cell
+    foreach {n x y l} [list G [expr {$xl0 - 5}] [expr {$yx + 2}] metal3 \
+                          S [expr {$xm + 2}] [expr {$ys0 + 1.5}] metal2 \
+                          D 10 [expr {$y1 + 1.5}] metal5 \
+                          OUT [expr {$xr - 2}] [expr {$y1 - 1.75}] metal4 \
+                          VCAS [expr {$xcv - 2}] [expr {$ym2 + 1}] metal5 \
+                          VSSI [expr {$rx0 + 0.5}] [expr {$by}] metal1 \
+                          VSS 10 10 metal3] {
+        box values $x $y $x $y
+        label $n c $l
+    }
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/funl_core.gds
+}
+
+
+foreach leaf {funl_esd funl_bank funl_core} { ${leaf}_draw }
+quit -noprompt
