@@ -40,7 +40,8 @@ vsample sample 0 0
 vswap swap 0 0
 vstrobe strobe 0 0
 
-* ---- part 2: a separate sample and comparator on the macro's supply ----
+* ---- part 2: a separate sample and comparator on the macro's supply and the board's ground (a test fixture:
+* its switching currents kept out of the macro's ground bondwires, which the detector of part 1 returns through) ----
 vlev lev 0 {vlev}
 * ramp: -12 mV until 195 ns, then +10 uV/ns (0.2 mV a strobe period) to +12 mV at 2595 ns
 vramp ina_s lev pwl(0 -12m 195n -12m 2595n 12m)
@@ -51,17 +52,17 @@ cinb inb_s 0 10f
 * SAMPLE high from 10 ns to 150 ns (a kit buf_2 and inv_2 as in the macro), then the sample holds
 vsmp2 smp2_s 0 pwl(0 0 10n 0 10.2n {vdd} 150n {vdd} 150.2n 0)
 rsmp2 smp2_s smp2_in 50
-xbs2 smp2_in vss_c vss_c vdd_c vdd_c sa2 sky130_fd_sc_hd__buf_2
-xis2 smp2_in vss_c vss_c vdd_c vdd_c sb2 sky130_fd_sc_hd__inv_2
-xsh2 inb_s sa2 sb2 smp2 vdd_c vss_c funl_sh
+xbs2 smp2_in 0 0 vdd_c vdd_c sa2 sky130_fd_sc_hd__buf_2
+xis2 smp2_in 0 0 vdd_c vdd_c sb2 sky130_fd_sc_hd__inv_2
+xsh2 inb_s sa2 sb2 smp2 vdd_c 0 funl_sh
 * SWAP = 0 and STROBE (50 MHz, first rising edge at 205 ns) through kit buf_2s
 vsw2 sw2_in 0 0
-xbw2 sw2_in vss_c vss_c vdd_c vdd_c swp2 sky130_fd_sc_hd__buf_2
+xbw2 sw2_in 0 0 vdd_c vdd_c swp2 sky130_fd_sc_hd__buf_2
 vst2 st2_s 0 pulse(0 {vdd} 205n 0.2n 0.2n 9.8n 20n)
 rst2 st2_s st2_in 50
-xbt2 st2_in vss_c vss_c vdd_c vdd_c stb2 sky130_fd_sc_hd__buf_2
-xcmp2 ina2 smp2 swp2 stb2 cmp2 vdd_c vss_c funl_cmp
-xbc2 cmp2 vss_c vss_c vdd_c vdd_c cmpo2 sky130_fd_sc_hd__buf_2
+xbt2 st2_in 0 0 vdd_c vdd_c stb2 sky130_fd_sc_hd__buf_2
+xcmp2 ina2 smp2 swp2 stb2 cmp2 vdd_c 0 funl_cmp
+xbc2 cmp2 0 0 vdd_c vdd_c cmpo2 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1

@@ -97,6 +97,11 @@ class Run:
     def tstop(self):
         return self.window()[1] + 5e-9
 
+    def t_end(self):
+        """Where the end values are read: 1 ns before TSTOP (a `meas ... at=TSTOP` can fall past the last
+        point that ngspice prints, and fails)."""
+        return self.tstop() - 1e-9
+
 
 def pwl_step(t, edge=0.2e-9):
     """A PWL source that rises from 0 to vdd at t (its edge ending at t + edge)."""
@@ -225,38 +230,37 @@ def _number(tok, what):
 
 
 def nominal_header(text, temp=T_NOM, vdd=VDD_NOM):
-    """The corner's header with its closing `.temp T` and `.param vdd=V` lines set to temp and vdd (the
-    process, res/cap and mismatch lines kept). Returns (header, t, v, same): t and v the corner's, same when
-    they already equal temp and vdd (the corner's own run serves). Fails unless the header ends with those two
-    lines, in that order."""
+    """The corner's header with its `.temp T` and `.param vdd=V` lines set to temp and vdd (the process, res/cap,
+    mismatch lines and any parameters of the corner's own kept). Returns (header, t, v, same): t and v the
+    corner's, same when they already equal temp and vdd (the corner's own run serves). Fails unless the header
+    sets each exactly once, by a line that reads as a number."""
     lines = text.rstrip("\n").split("\n")
-    body = [k for k, x in enumerate(lines) if x.strip()]
-    if len(body) < 2:
-        raise MeasError("header: fewer than two lines")
-    i_t, i_v = body[-2], body[-1]
-    mt, mv = _TEMP.fullmatch(lines[i_t].strip()), _VDD.fullmatch(lines[i_v].strip())
+    it = [k for k, x in enumerate(lines) if x.strip().lower().startswith(".temp")]
+    iv = [k for k, x in enumerate(lines) if re.match(r"\.param\s+vdd\s*=", x.strip(), re.I)]
+    if len(it) != 1 or len(iv) != 1:
+        raise MeasError(f"header sets .temp {len(it)} times and vdd {len(iv)} times (once each is meant)")
+    mt, mv = _TEMP.fullmatch(lines[it[0]].strip()), _VDD.fullmatch(lines[iv[0]].strip())
     if not (mt and mv):
-        raise MeasError(f"header does not end with `.temp T` and `.param vdd=V` (ends {lines[i_t]!r}, "
-                        f"{lines[i_v]!r})")
-    if any(_TEMP.fullmatch(x.strip()) or _VDD.fullmatch(x.strip()) for x in lines[:i_t]):
-        raise MeasError("header sets .temp or vdd before its closing lines")
+        raise MeasError(f"header's .temp or vdd line does not read: {lines[it[0]]!r}, {lines[iv[0]]!r}")
     t, v = _number(mt.group(1), ".temp"), _number(mv.group(1), "vdd")
-    lines[i_t], lines[i_v] = f".temp {temp:g}", f".param vdd={vdd:g}"
+    lines[it[0]], lines[iv[0]] = f".temp {temp:g}", f".param vdd={vdd:g}"
     same = abs(t - temp) < 1e-9 and abs(v - vdd) < 1e-9
     return "\n".join(lines) + "\n", t, v, same
 
 
 _TOKEN = re.compile(r"\b(ROOT|COSIM_LINES|SEARCH_MEAS|EN_WAVE|RST_WAVE|ENCAL_WAVE|TC[012]_V|T_RST|T_OFF_E|T_OFF|"
-                    r"TSTOP|RFOUT_DAT)\b")
+                    r"TSTOP|T_END|RFOUT_DAT)\b")
 
 
-def fill(template, root, run=SEARCH, rfout="rfout.dat"):
-    """The template with its tokens filled for run (ac.sp uses ROOT alone); RFOUT is written to rfout."""
-    vals = {"ROOT": root, "RFOUT_DAT": rfout, "COSIM_LINES": COSIM_LINES.replace("ROOT", root),
+def fill(template, root, run=SEARCH, rfout="rfout.dat", src=None):
+    """The template with its tokens filled for run (ac.sp uses ROOT alone); RFOUT is written to rfout. src, if
+    given, stands for ROOT in the decks' includes (a snapshot of the hand-SPICE files); the cosim library is
+    always root's."""
+    vals = {"ROOT": src or root, "RFOUT_DAT": rfout, "COSIM_LINES": COSIM_LINES.replace("ROOT", root),
             "SEARCH_MEAS": SEARCH_MEAS if run.search else "* (no search in this run)",
             "EN_WAVE": run.en, "RST_WAVE": run.rst, "ENCAL_WAVE": run.encal,
             "T_RST": f"{run.t_rst:.6g}", "T_OFF_E": f"{run.t_off + T_EDGE:.6g}", "T_OFF": f"{run.t_off:.6g}",
-            "TSTOP": f"{run.tstop():.6g}"}
+            "TSTOP": f"{run.tstop():.6g}", "T_END": f"{run.t_end():.6g}"}
     for k in range(3):
         vals[f"TC{k}_V"] = "{vdd}" if run.tc >> k & 1 else "0"
     def sub(text):
@@ -264,6 +268,23 @@ def fill(template, root, run=SEARCH, rfout="rfout.dat"):
         return "\n".join(x if x.lstrip().startswith("*") else _TOKEN.sub(lambda m: vals[m.group(1)], x)
                          for x in text.split("\n"))
     return sub(sub(template))   # twice: the tokens inside SEARCH_MEAS
+
+
+SNAPSHOT = ("spice/funl_analog.spice", "benches/board.spice")
+
+
+def snapshot(d, root):
+    """A copy, made once in the run folder d, of the hand-SPICE files that the decks include, so that every deck
+    of one run sees one circuit even when the sources change during it (signoff writes the cells once too).
+    Returns the copy's root."""
+    import shutil
+    snap = os.path.join(d, "src")
+    for rel in SNAPSHOT:
+        dst = os.path.join(snap, rel)
+        if not os.path.exists(dst):
+            os.makedirs(os.path.dirname(dst), exist_ok=True)
+            shutil.copyfile(os.path.join(root, rel), dst)
+    return snap
 
 
 def run_deck(name, template_path, env, root, run=SEARCH, header=None):
@@ -275,7 +296,7 @@ def run_deck(name, template_path, env, root, run=SEARCH, header=None):
     deck = os.path.join(d, f"{name}.sp")
     with open(deck, "w") as f:
         f.write(f"{title}\n.include {header or env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n")
-        f.write(fill(rest, root, run, rfout=f"{name}_rfout.dat"))
+        f.write(fill(rest, root, run, rfout=f"{name}_rfout.dat", src=snapshot(d, root)))
     p = subprocess.run(["ngspice", "-b", deck], cwd=d, capture_output=True, text=True)
     log = p.stdout + p.stderr
     with open(os.path.join(d, f"{name}.log"), "w") as f:
@@ -292,18 +313,18 @@ def run_deck(name, template_path, env, root, run=SEARCH, header=None):
 def trim(env, root, vdd):
     """The trim bench: the figures, in print order, as (name, value)."""
     d = env["SIGNOFF_DIR"]
-    tran = os.path.join(root, "benches/trim/tran.sp")
-    log = run_deck("tran", tran, env, root)
-    code, done_us, gain, resid = tran_figures(log, os.path.join(d, "tran_rfout.dat"), vdd)
-    s21 = ac_all(run_deck("ac", os.path.join(root, "benches/trim/ac.sp"), env, root))
-    # case 3: the search at 27 C and 1.8 V with the corner's process and res/cap
+    # case 3: the header of the search at 27 C and 1.8 V with the corner's process and res/cap
     with open(env["SIGNOFF_HEADER"]) as f:
         nom, t, v, same = nominal_header(f.read())
     if abs(v - vdd) > 1e-9:
         raise MeasError(f"the header's vdd {v:g} differs from SIGNOFF_VDD {vdd:g}")
     if env.get("SIGNOFF_TEMP") and abs(t - float(env["SIGNOFF_TEMP"])) > 1e-9:
         raise MeasError(f"the header's .temp {t:g} differs from SIGNOFF_TEMP {env['SIGNOFF_TEMP']}")
-    if same:
+    tran = os.path.join(root, "benches/trim/tran.sp")
+    log = run_deck("tran", tran, env, root)
+    code, done_us, gain, resid = tran_figures(log, os.path.join(d, "tran_rfout.dat"), vdd)
+    s21 = ac_all(run_deck("ac", os.path.join(root, "benches/trim/ac.sp"), env, root))
+    if same:                    # 27 C and 1.8 V: the corner's own search serves
         code_nom = code
     else:
         hdr = os.path.join(d, "header_nominal.spice")

@@ -17,6 +17,7 @@
 # Floorplan: the 60 x 60 um met5 pad on the left; beside it one column of clamps with PAD in its middle:
 #   VDD bus | MP1 (drains down) | PAD strap, m2 to m5, into the pad | MN1 (drains up) | VSSI bus |
 #   MN2 and MN3 side by side (VSSI up, VSS down) | VSS bus.
+# Right of the clamps, the snubber between the grounds (funl_esd_snub): CD, then RD over DD.
 # Each clamp's 29 source/drain strips rise to m2 fingers, drains in one half and sources in the other, which
 # join 14 um wide m2 bars past the guard ring; the bars run straight on into the strap or a bus (about 5 um).
 # Nothing but PAD's own metal lies under the pad and the strap: PAD's capacitance is the pad's own to the
@@ -575,4 +576,6 @@ proc funl_core_draw {} {
 
 
 foreach leaf {funl_esd funl_bank funl_core} { ${leaf}_draw }
+# mk/layout.mk reads this line: Magic exits 0 on a script error, so a run without it has failed
+puts "funl_core.tcl: all three leaves written"
 quit -noprompt

@@ -6,7 +6,7 @@ RF_CORNERS := tt ss_hot ss_cold ff_cold
 
 # The first line signoff sim prints for a bench is "BENCH CORNER ...: name=value, name=value, ...".
 define rf_figure
-sed -n '1s/.*[:,] $(2)=\([^,]*\).*/\1/p' $(1)
+sed -n "1s/.*[:,] $(2)=\([^,]*\).*/\1/p" $(1)
 endef
 
 record-mu20: all

@@ -182,12 +182,14 @@ def test_nominal_header_known():
     # 1.8 V but hot, or 27 C at 1.62 V: not the same
     assert tb.nominal_header(HEADER.replace("vdd=1.62", "vdd=1.8"))[3] is False
     assert tb.nominal_header(HEADER.replace(".temp 105", ".temp 27"))[3] is False
+    # a corner's own parameters after the two lines (the crossings' coil_k) stay, and the two lines still move
+    h2, t2, v2, _ = tb.nominal_header(HEADER + ".param coil_k=0.82\n")
+    assert (t2, v2) == (105.0, 1.62) and h2.splitlines()[-3:] == [".temp 27", ".param vdd=1.8", ".param coil_k=0.82"]
 
 
 @pytest.mark.parametrize("bad", [
     HEADER.replace(".temp 105\n", ""),                                    # no .temp
     HEADER.replace(".param vdd=1.62\n", ""),                              # no vdd
-    HEADER.replace(".temp 105\n.param vdd=1.62", ".param vdd=1.62\n.temp 105"),  # swapped
     HEADER.replace("vdd=1.62", "vdd=high"),                               # garbled
     HEADER.replace(".temp 105", ".temp 105 extra"),
     HEADER.replace("* ss_hot", ".temp 27"),                               # set twice
@@ -268,6 +270,8 @@ def test_fill_sets_the_codes_and_sources():
         d = tb.fill(tpl, "/r", run)
         assert not tb._TOKEN.search("\n".join(x for x in d.splitlines() if not x.startswith("*")))
         assert f"tran 20p {run.tstop():.6g} 0 25p" in d
+        # the end values are read inside the run, after the tone window, never at TSTOP itself
+        assert f"find v(b0) at={run.t_end():.6g}" in d and run.window()[1] < run.t_end() < run.tstop()
 
 
 # ---- second review, case 2: EN stepped from low ----
@@ -373,3 +377,19 @@ def test_record_usage_fails(capsys):
     assert tb.main(["--record-r8", "x.md"]) == 1
     assert tb.main(["--record-r8", "x.md", "--samples", "0", "--corners", "tt"]) == 1
     assert tb.main(["--record-r8", "x.md", "--samples", "two", "--corners", "tt"]) == 1
+
+
+def test_snapshot_is_made_once(tmp_path):
+    root = tmp_path / "root"
+    for rel in tb.SNAPSHOT:
+        (root / rel).parent.mkdir(parents=True, exist_ok=True)
+        (root / rel).write_text("first\n")
+    snap = tb.snapshot(str(tmp_path / "run"), str(root))
+    for rel in tb.SNAPSHOT:
+        (root / rel).write_text("edited during the run\n")
+    assert tb.snapshot(str(tmp_path / "run"), str(root)) == snap
+    for rel in tb.SNAPSHOT:
+        assert open(f"{snap}/{rel}").read() == "first\n"
+    tpl = "x\n.include ROOT/spice/funl_analog.spice\nCOSIM_LINES\n"
+    deck = tb.fill(tpl, "/real", tb.SEARCH, src=snap)
+    assert f".include {snap}/spice/funl_analog.spice" in deck and "/real/build/cosim" in deck

@@ -250,15 +250,42 @@ sits at VGS2 + 0.40 V and MPC keeps 0.18 V at 1.62 V, ss_hot} 2760 180 0 0 0.2 0
 C {devices/lab_pin.sym} 2720 170 0 1 {name=lrc1 lab=NC}
 C {devices/lab_pin.sym} 2720 230 0 1 {name=lrc2 lab=VSS}
 C {devices/lab_pin.sym} 2700 200 0 0 {name=lrc3 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -300 0 0 {name=MPB L=0.5 W=1.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -420 0 0 {name=MPB1 L=0.5 W=1.6 nf=1 mult=5 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPB: 0.4 unit: 5 uA for VBD} 3040 -260 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3020 -330 0 1 {name=lMPBt lab=VDD}
-C {devices/lab_pin.sym} 2980 -300 0 0 {name=lMPBg lab=PB}
-C {devices/lab_pin.sym} 3020 -270 0 1 {name=lMPBs lab=VBD}
-C {devices/lab_pin.sym} 3020 -300 0 1 {name=lMPBb lab=VDD}
+C {devices/lab_pin.sym} 2820 -450 0 1 {name=lMPB1t lab=VDD}
+C {devices/lab_pin.sym} 2780 -420 0 0 {name=lMPB1g lab=PB}
+C {devices/lab_pin.sym} 2820 -390 0 1 {name=lMPB1s lab=NB1}
+C {devices/lab_pin.sym} 2820 -420 0 1 {name=lMPB1b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -420 0 0 {name=MPB2 L=0.5 W=1.6 nf=1 mult=5 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2940 -450 0 1 {name=lMPB2t lab=NB1}
+C {devices/lab_pin.sym} 2900 -420 0 0 {name=lMPB2g lab=PB}
+C {devices/lab_pin.sym} 2940 -390 0 1 {name=lMPB2s lab=NB2}
+C {devices/lab_pin.sym} 2940 -420 0 1 {name=lMPB2b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 -420 0 0 {name=MPB3 L=0.5 W=1.6 nf=1 mult=5 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3060 -450 0 1 {name=lMPB3t lab=NB2}
+C {devices/lab_pin.sym} 3020 -420 0 0 {name=lMPB3g lab=PB}
+C {devices/lab_pin.sym} 3060 -390 0 1 {name=lMPB3s lab=NB3}
+C {devices/lab_pin.sym} 3060 -420 0 1 {name=lMPB3b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3160 -420 0 0 {name=MPB4 L=0.5 W=1.6 nf=1 mult=5 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3180 -450 0 1 {name=lMPB4t lab=NB3}
+C {devices/lab_pin.sym} 3140 -420 0 0 {name=lMPB4g lab=PB}
+C {devices/lab_pin.sym} 3180 -390 0 1 {name=lMPB4s lab=VBD}
+C {devices/lab_pin.sym} 3180 -420 0 1 {name=lMPB4b lab=VDD}
+T {MPB1-MPB4: the VBD feed, four in series of five 1.6/0.5 in parallel (W/L of one 1.6/0.5, 6.3 uA at tt):
+20 times the gate area of the single 1.6/0.5 it replaces, so its mismatch, which set most of DETI's spread
+(sigma 42 to 65 mV), falls by about 4.5; short units stay in the kit's 0.5 um bins, which track PB's diode over
+the corners where an L 2 device gave 17% more current at ss_cold} 2800 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MB L=0.5 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

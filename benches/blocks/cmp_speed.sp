@@ -40,9 +40,10 @@ meas tran idd avg i(vdd) from=100n to=180n
 let dr = (tc1 - ts1)*1e9
 let df = (tc2 - ts2)*1e9
 let iu = -idd*1e6
+let nrn = nr*1e9
 echo "decision_rise_ns = $&dr"
 echo "decision_fall_ns = $&df"
-echo "fourth_rise_ns = $&nr"
+echo "fourth_rise_ns = $&nrn"
 echo "idd_ua = $&iu"
 .endc
 .end

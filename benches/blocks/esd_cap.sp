@@ -7,7 +7,9 @@
 *   +I returns through MP1 to VDD, -I through MN1 from VSSI (MN1's snapback is not in the kit's model, so a
 *   positive zap to VSSI is not shown). Ron is the slope between 50 and 100 mA.
 * xzg: a current between the ground pins (VSS driven, VSSI, PAD and VDD at 0): +I through MN3, -I through MN2
-*   and the VSS-side junctions to the VSSI substrate; since the snubber, +I also through DD.
+*   and the VSS-side junctions to the VSSI substrate; since the snubber, +I also through DD. VSS is swept in
+*   voltage and read at the currents: a current sweep fails its DC points through DD at -40 C (ngspice's HSPICE
+*   mode falls back to a transient operating point at each one).
 * xsn: the impedance between the ground pins at the bias point (VSS driven with 1 V AC, VSSI at 0, PAD at 0.93 V,
 *   VDD at the supply): Z = 1 / I at 10 GHz, where the bonds' resonance sits that CD and RD damp, and at f0.
 vpad pad 0 dc 0.93 ac 1
@@ -15,7 +17,7 @@ vdd vdd 0 {vdd}
 xesd pad vdd 0 0 funl_esd
 izp 0 zp dc 0
 xzp zp 0 0 0 funl_esd
-izg 0 zg dc 0
+vzg zg 0 dc 0
 xzg 0 0 0 zg funl_esd
 vpsn psn 0 dc 0.93
 vsn sn 0 dc 0 ac 1
@@ -47,11 +49,12 @@ echo "zap_pos_v100ma = $&vp100"
 echo "zap_pos_ron_ohm = $&rp"
 echo "zap_neg_v100ma = $&vn100"
 echo "zap_neg_ron_ohm = $&rn"
-dc izg -0.2 0.2 1m
-meas dc gp50 find v(zg) at=0.05
-meas dc gp100 find v(zg) at=0.1
-meas dc gn50 find v(zg) at=-0.05
-meas dc gn100 find v(zg) at=-0.1
+dc vzg -1.8 1.8 1m
+let ig = -i(vzg)
+meas dc gp50 find v(zg) when ig=0.05
+meas dc gp100 find v(zg) when ig=0.1
+meas dc gn50 find v(zg) when ig=-0.05
+meas dc gn100 find v(zg) when ig=-0.1
 let gp = (gp100 - gp50) / 0.05
 let gn = (gn50 - gn100) / 0.05
 echo "gnd_pos_v100ma = $&gp100"

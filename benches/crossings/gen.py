@@ -1,17 +1,18 @@
 """Write what the crossings run needs, under build/crossings/ (run from the project root by mk/crossings.mk).
 
-  build/crossings/root/spice/funl_analog.spice  spice/funl_analog.spice with Ld's and Ls's loss resistors
-                                               (the lines rld and rls) multiplied by {coil_k}
-  build/crossings/root/...                     links to everything else of the project (build/ and spice/ entry
-                                               by entry), so that the trim bench run from that folder
-                                               (benches/crossings/trim.sh) takes the coil copy and nothing else
-  build/crossings/benches/NAME.sp              each deck bench of signoff/funl.toml, its .include of
-                                               spice/funl_analog.spice pointed at the coil copy
+  build/crossings/root/                        a snapshot: copies of spice/, benches/, funl_meas/, the cells'
+                                               netlists and layouts and build/cosim, links to the rest; in it,
+                                               spice/funl_analog.spice has Ld's and Ls's loss resistors (the
+                                               lines rld and rls) multiplied by {coil_k}. The trim bench runs
+                                               there (benches/crossings/trim.sh), the posts too
+  build/crossings/benches/NAME.sp              each deck bench of signoff/funl.toml, its $ROOT/ paths pointed
+                                               into the snapshot
   build/crossings/blocks/NAME.sp               benches/blocks/{det_levels,sh_track,cmp_speed}.sp without the
                                                lines that include build/dev's header, kit cells, xschem cells;
                                                in det_levels and sh_track the tone's amp is {amp} (signoff sim --at)
   build/crossings/crossings.toml               benches/crossings/crossings.toml, then funl.toml's [library],
-                                               [[cell]], [[bench]] and its [[spec]] rows with no `at`
+                                               [[cell]] (schematics and layouts from the snapshot), [[bench]] and its
+                                               [[spec]] rows with no `at`
 Exits 1, naming the cause, when a file it edits is not as expected (so a changed source cannot pass unscaled).
 """
 import os
@@ -21,6 +22,7 @@ import sys
 import tomllib
 
 OUT = "build/crossings"
+SNAP = OUT + "/root"
 COIL_LINES = ("rld", "rls")
 ANALOG = "$ROOT/spice/funl_analog.spice"
 BLOCKS = ("det_levels", "sh_track", "cmp_speed")
@@ -75,31 +77,35 @@ def main():
         own = f.read()
     tomllib.loads(own)
 
-    # rebuilt each time (rmtree removes the links, never what they point at)
-    shutil.rmtree(f"{OUT}/root", ignore_errors=True)
-    os.makedirs(f"{OUT}/root/spice", exist_ok=True)
-    os.makedirs(f"{OUT}/root/build", exist_ok=True)
-    os.makedirs(f"{OUT}/benches", exist_ok=True)
-    os.makedirs(f"{OUT}/blocks", exist_ok=True)
+    # the snapshot root, rebuilt each time (rmtree removes links, never what they point at): copies of the
+    # sources that the runs read (spice/, benches/, funl_meas/, the cells' netlists, the d_cosim library), so
+    # that a run stays one circuit while the tree is edited; every other top-level entry is a link
+    shutil.rmtree(SNAP, ignore_errors=True)
+    os.makedirs(f"{SNAP}/build", exist_ok=True)
+    for d in ("spice", "benches", "funl_meas"):
+        shutil.copytree(d, f"{SNAP}/{d}", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree("build/cosim", f"{SNAP}/build/cosim", ignore=shutil.ignore_patterns("vlnggen"))
+    for e in os.listdir("."):
+        if e not in ("spice", "benches", "funl_meas", "build", ".git"):
+            os.symlink(f"../../../{e}", f"{SNAP}/{e}")
     with open("spice/funl_analog.spice") as f:
         scaled = scale_coils(f.read())
-    with open(f"{OUT}/root/spice/funl_analog.spice", "w") as f:
+    with open(f"{SNAP}/spice/funl_analog.spice", "w") as f:
         f.write("* A scaled copy for the crossings (benches/crossings/gen.py): Ld's and Ls's loss resistors times "
                 "coil_k. Not the product.\n" + scaled)
-    # the shadow root: every other entry of the project, of build/ and of spice/ is a link to the project's
-    links = [(f"{OUT}/root/{e}", f"../../../{e}") for e in os.listdir(".")
-             if e not in ("spice", "build", ".git")]
-    links += [(f"{OUT}/root/build/{e}", f"../../../../build/{e}") for e in os.listdir("build") if e != "crossings"]
-    links += [(f"{OUT}/root/spice/{e}", f"../../../../spice/{e}") for e in os.listdir("spice")
-              if e != "funl_analog.spice"]
-    for link, target in links:
-        os.symlink(target, link)
 
-    lines = ["# Written by benches/crossings/gen.py (make crossings); do not edit: edit benches/crossings/crossings.toml",
-             "# or signoff/funl.toml.", own, "# ---- copied from signoff/funl.toml ----", ""]
+    lines = ["# Written by benches/crossings/gen.py (make crossings); do not edit: edit",
+             "# benches/crossings/crossings.toml or signoff/funl.toml.", own,
+             "# ---- copied from signoff/funl.toml ----", ""]
     lines += table("[library]", funl["library"])
     for cell in funl.get("cell", []):
-        lines += table("[[cell]]", cell)
+        c = dict(cell)
+        for key in ("schematic", "layout"):
+            if c.get(key, "").startswith("build/"):
+                os.makedirs(os.path.dirname(f"{SNAP}/{c[key]}"), exist_ok=True)
+                shutil.copy(c[key], f"{SNAP}/{c[key]}")
+                c[key] = f"{SNAP}/{c[key]}"
+        lines += table("[[cell]]", c)
     for bench in funl.get("bench", []):
         b = dict(bench)
         if "deck" in b:
@@ -109,8 +115,10 @@ def main():
                 raise GenError(f"{b['deck']}: expected one .include of {ANALOG}, found {deck.count(ANALOG)}")
             copy = f"{OUT}/benches/{b['name']}.sp"
             with open(copy, "w") as f:
-                f.write(deck.replace(ANALOG, "$ROOT/" + OUT + "/root/spice/funl_analog.spice"))
+                f.write(deck.replace("$ROOT/", f"$ROOT/{SNAP}/"))
             b["deck"] = copy
+            if b.get("post", "").startswith("python3 -m funl_meas."):
+                b["post"] = f"cd {SNAP} && {b['post']}"
         elif b.get("command", "").split()[:3] == TRIM_COMMAND.split():
             # its arguments, if any, go through to funl_meas.trim_bench
             b["command"] = " ".join(["sh benches/crossings/trim.sh"] + b["command"].split()[3:])

@@ -30,14 +30,14 @@ RECORD = "doc/crossings.md"
 WORKERS = 2
 
 RF = ["sp", "power", "kick", "trim"]
-# the trim bench takes about 8 minutes at a crossing: at ss_cold and ff_cold the coils' spread runs without it
-# (their S21 per code is in sp; ss_hot with coil losses +18%, the lowest gain, runs it)
+# the trim bench takes 8 to 11 minutes at a crossing (one thread, a shared machine): the coils' spread at the
+# locked corners runs without it (their S21 at each code is in sp)
 RF_SHORT = ["sp", "power", "kick"]
 BLOCKS = ["det_levels", "sh_track", "cmp_speed"]
 # the coil-only corners are locked corners with the coils' metal spread: the block benches hold no coil
 BENCHES = {"x_ff_hot_lv": RF + BLOCKS, "x_ss_cold_hv": RF + BLOCKS,
            "x_ss_hot_rclow": RF + BLOCKS, "x_ff_cold_rchigh": RF + BLOCKS,
-           "x_ss_hot_coil": RF, "x_ss_cold_coil": RF_SHORT, "x_ff_cold_coil": RF_SHORT}
+           "x_ss_hot_coil": RF_SHORT, "x_ss_cold_coil": RF_SHORT, "x_ff_cold_coil": RF_SHORT}
 # the same short benches at the locked corners, in the same run, as the reference that each crossing moves from
 # (coils at their product values: coil_k = 1); the trim bench is left to CI there
 LOCKED = "signoff/funl.limits.toml"
@@ -58,7 +58,8 @@ ABOUT = {
                 "det_levels' step_mv at the same corner, which the search row rests on)",
     "cmp_speed": "funl_cmp: decision time at 2 mV (crossings row, the bench's 2 ns bound)",
 }
-FIG_LINE = re.compile(r"^(\S+) (\S+)(?: [^:]*)?: (.*)$")
+FIG_LINE = re.compile(r"^(\S+) ([^\s:]+)((?: [^\s:=]+=[^\s:]+)*): (.*)$")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*?) at (\S+)((?: \S+=\S+)*)$")
 
 
@@ -69,8 +70,9 @@ def run(cmd, log):
 
 
 def parse(log, bench, corner):
-    """(figures as text pairs, rows as (name, status, text)) from signoff sim's printed lines."""
-    figs, rows = [], []
+    """(figures as text pairs, rows as (name, status, text), what signoff said of a failed run) from signoff
+    sim's printed lines."""
+    figs, rows, said = [], [], []
     with open(log) as f:
         for line in f.read().splitlines():
             m = ROW_LINE.match(line)
@@ -78,11 +80,14 @@ def parse(log, bench, corner):
                 rows.append((m.group(1), m.group(2), m.group(3)))
                 continue
             m = FIG_LINE.match(line)
-            if m and m.group(1) == bench and m.group(2).rstrip(":") == corner:
-                for pair in m.group(3).split(", "):
-                    k, _, v = pair.partition("=")
-                    figs.append((k.strip(), v.strip()))
-    return figs, rows
+            if m and m.group(1) == bench and m.group(2) == corner:
+                pairs = [p.partition("=") for p in m.group(4).split(", ")]
+                if all(re.fullmatch(r"[A-Za-z_]\w*", k) and NUMBER.fullmatch(v) for k, _, v in pairs):
+                    figs += [(k, v) for k, _, v in pairs]
+                else:
+                    # signoff's line of the same form that says why a run gave nothing
+                    said.append(m.group(4))
+    return figs, rows, said
 
 
 def amp_from_sp(figs):
@@ -123,7 +128,7 @@ class Runner:
         secs = (datetime.datetime.now() - t0).total_seconds()
         with open(f"{RUNS}/{corner}/{bench}.note", "w") as f:
             f.write(f"exit {rc}\n{note}")
-        figs, rows = parse(log, bench, corner)
+        figs, rows, _ = parse(log, bench, corner)
         if bench == "sp":
             try:
                 with self.lock:
@@ -158,8 +163,11 @@ def collect(plan):
             if not head.startswith("exit "):
                 results[(c, b)] = (None, [], [], head)
                 continue
-            figs, rows = parse(f"{RUNS}/{c}/{b}.log", b, c)
-            results[(c, b)] = (int(head.split()[1]), figs, rows, note.strip())
+            figs, rows, said = parse(f"{RUNS}/{c}/{b}.log", b, c)
+            note = note.strip()
+            if said:
+                note = (note + "; " if note else "") + "signoff: " + " / ".join(said)
+            results[(c, b)] = (int(head.split()[1]), figs, rows, note)
     return results
 
 
@@ -179,8 +187,9 @@ def record(results, corners, plan, reference, started, finished):
          "as the reference they move from. Every figure and every row's verdict below is what",
          "`signoff sim build/crossings/crossings.toml BENCH --corner C` printed, copied as it stands; the rows are",
          "the locked ones (signoff/funl.limits.toml), funl.toml's own that have no `at`, and the crossings' own",
-         "rows named x_* (benches/crossings/crossings.toml). All from the schematic (xschem leaves, hand-SPICE top,",
-         "estimated wire loads, lumped coils), as signoff's lines say.", "",
+         "rows named x_* (benches/crossings/crossings.toml). Each leaf with a `layout` in signoff/funl.toml is",
+         "simulated as its extraction (capacitance only), the others as schematics, under the hand-SPICE top",
+         "with lumped coils; signoff's lines in build/crossings/runs/CORNER/BENCH.log name which.", "",
          f"Run: {started:%Y-%m-%d %H:%M} to {finished:%H:%M} UTC, commit {commit}{changed}.", "",
          "Coils: every run includes a scaled copy of spice/funl_analog.spice (build/crossings/root/spice/), in",
          "which Ld's and Ls's loss resistors are multiplied by coil_k: each crossing corner sets it with its res",

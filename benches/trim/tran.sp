@@ -1,8 +1,8 @@
 * trim, transient: the whole Funl circuit with the -30 dBm tone (transistors + logic)
 * A template: funl_meas.trim_bench fills ROOT, the sources' waveforms (EN_WAVE, RST_WAVE, ENCAL_WAVE, TC0_V ..
-* TC2_V), the times T_RST, T_OFF, T_OFF_E, TSTOP, SEARCH_MEAS, the cosim lines and RFOUT_DAT (the file of v(p2)),
-* and puts the corner's header and the cells (signoff's $SIGNOFF_HEADER, $SIGNOFF_NETLIST) in front. Three runs
-* use it:
+* TC2_V), the times T_RST, T_OFF, T_OFF_E, TSTOP, T_END (1 ns before TSTOP: a find at TSTOP itself can fail),
+* SEARCH_MEAS, the cosim lines and RFOUT_DAT (the file of v(p2)), and puts the corner's header and the cells
+* (signoff's $SIGNOFF_HEADER, $SIGNOFF_NETLIST) in front. Three runs use it:
 *   search:  EN and ENCAL high from the start, RST_N released at 40 ns; the search; ENCAL low at T_OFF
 *   stored:  ENCAL low throughout, TC = the stored code, RST_N pulsed low from 20 to 60 ns (second review,
 *            case 3): CODE must stay TC and DONE low; T_OFF is then the tone window's start
@@ -49,14 +49,14 @@ vbt3 bt3 0 {vdd}
 set num_threads=1
 tran 20p TSTOP 0 25p
 SEARCH_MEAS
-meas tran m_b0_end find v(b0) at=TSTOP
-meas tran m_b1_end find v(b1) at=TSTOP
-meas tran m_b2_end find v(b2) at=TSTOP
+meas tran m_b0_end find v(b0) at=T_END
+meas tran m_b1_end find v(b1) at=T_END
+meas tran m_b2_end find v(b2) at=T_END
 meas tran m_b0_off find v(b0) at=T_OFF
 meas tran m_b1_off find v(b1) at=T_OFF
 meas tran m_b2_off find v(b2) at=T_OFF
-meas tran m_done_end find v(done) at=TSTOP
-meas tran m_done_max max v(done) from=T_RST to=TSTOP
+meas tran m_done_end find v(done) at=T_END
+meas tran m_done_max max v(done) from=T_RST to=T_END
 echo "b0_end = $&m_b0_end"
 echo "b1_end = $&m_b1_end"
 echo "b2_end = $&m_b2_end"

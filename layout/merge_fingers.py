@@ -1,0 +1,119 @@
+"""Merge the parallel fingers of a Magic extraction into one multi-finger device each (hand-written).
+
+python3 layout/merge_fingers.py IN.spice OUT.spice
+
+Magic extracts every finger of a kit transistor as a device of its own (M1's 48 fingers are 48 BSIM4 instances),
+which makes the whole-circuit transients three times slower than the schematic. Fingers of one transistor share
+model, gate, body, length and width, and join the same two diffusion nets (in either order): each such group
+becomes one device with w the sum of the widths, nf the count, and ad/as/pd/ps the sums of the areas and
+perimeters that the fingers put on each of the two nets, which is what the kit's model takes for a multi-finger
+device. Everything else (capacitors, resistors, parasitic capacitances, comments) passes through unchanged.
+A line that it cannot read fails the run.
+"""
+import re
+import sys
+
+MOS = re.compile(r"sky130_fd_pr__[np]fet_")
+
+
+class MergeError(Exception):
+    pass
+
+
+def _params(tokens, line):
+    p = {}
+    for t in tokens:
+        if "=" not in t:
+            raise MergeError(f"not a parameter: {t!r} in: {line}")
+        k, v = t.split("=", 1)
+        try:
+            p[k.lower()] = float(v)
+        except ValueError:
+            raise MergeError(f"not a number: {t!r} in: {line}") from None
+    return p
+
+
+def _join_continuations(lines):
+    out = []
+    for ln in lines:
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln.rstrip("\n"))
+    return out
+
+
+def merge(text):
+    """The merged netlist text, and (devices in, devices out) for the transistors."""
+    lines = _join_continuations(text.splitlines())
+    if not any(ln.lower().startswith(".subckt") for ln in lines):
+        raise MergeError("no .subckt in the netlist")
+    groups = {}
+    order = []
+    out = []
+    n_in = 0
+    for ln in lines:
+        tok = ln.split()
+        if tok and tok[0][0] in "Xx" and len(tok) > 5 and MOS.search(tok[5]):
+            d, g, s, b, model = tok[1:6]
+            p = _params(tok[6:], ln)
+            for k in ("w", "l", "ad", "as", "pd", "ps"):
+                if k not in p:
+                    raise MergeError(f"no {k} in: {ln}")
+            if p.get("nf", 1) != 1 or p.get("mult", 1) != 1 or p.get("m", 1) != 1:
+                raise MergeError(f"a device with nf or m already set: {ln}")
+            n_in += 1
+            a, c = sorted((d, s))
+            key = (model, g, b, a, c, p["w"], p["l"])
+            if key not in groups:
+                groups[key] = {"name": tok[0], "n": 0, "area": {a: 0.0, c: 0.0}, "perim": {a: 0.0, c: 0.0}}
+                order.append(key)
+                out.append(key)
+            gr = groups[key]
+            gr["n"] += 1
+            if a == c:   # a finger shorted on itself (a dummy): both sides on one net
+                gr["area"][a] += p["ad"] + p["as"]
+                gr["perim"][a] += p["pd"] + p["ps"]
+            else:
+                gr["area"][d] += p["ad"]
+                gr["area"][s] += p["as"]
+                gr["perim"][d] += p["pd"]
+                gr["perim"][s] += p["ps"]
+        else:
+            out.append(ln)
+    text_out = []
+    for item in out:
+        if isinstance(item, tuple):
+            model, g, b, a, c, w, l = item
+            gr = groups[item]
+            n = gr["n"]
+            if a == c:
+                ad = as_ = gr["area"][a] / 2
+                pd = ps = gr["perim"][a] / 2
+            else:
+                ad, as_, pd, ps = gr["area"][a], gr["area"][c], gr["perim"][a], gr["perim"][c]
+            text_out.append(f"{gr['name']} {a} {g} {c} {b} {model} w={w * n:.6g} l={l:.6g} nf={n} "
+                            f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}")
+        else:
+            text_out.append(item)
+    return "\n".join(text_out) + "\n", n_in, len(order)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: merge_fingers.py IN.spice OUT.spice", file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1]) as f:
+            text, n_in, n_out = merge(f.read())
+    except (OSError, MergeError) as e:
+        print(f"merge_fingers: {argv[1]}: {e}", file=sys.stderr)
+        return 1
+    with open(argv[2], "w") as f:
+        f.write(text)
+    print(f"merge_fingers: {argv[1]}: {n_in} transistor fingers into {n_out} devices")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

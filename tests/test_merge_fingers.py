@@ -1,0 +1,77 @@
+"""Tests of layout/merge_fingers.py: fingers of one transistor (either orientation) become one multi-finger
+device with the sums of width, areas and perimeters on each net; devices that differ in any terminal, length or
+width stay apart; other lines pass through; garbled input fails."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import merge_fingers as mf  # noqa: E402
+
+NET = """* extracted by Magic
+.subckt cell D G S B
+X0 D G S B sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.25 ps=2 w=3 l=0.15
+X1 S G D B sky130_fd_pr__nfet_01v8 ad=0.2 pd=1 as=0.4 ps=4
++ w=3 l=0.15
+X2 D G S B sky130_fd_pr__nfet_01v8 ad=0.1 pd=0.5 as=0.1 ps=0.5 w=3 l=0.15
+X3 D G2 S B sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=3 l=0.15
+X4 D G S B sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=3 l=0.5
+X5 D G S B sky130_fd_pr__pfet_01v8 ad=1 pd=1 as=1 ps=1 w=3 l=0.15
+X6 D S sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+C0 D S 1.5f
+.ends cell
+"""
+
+
+def dev(text, name):
+    line = next(ln for ln in text.splitlines() if ln.startswith(name + " "))
+    tok = line.split()
+    return tok[1:6], {k: float(v) for k, v in (t.split("=") for t in tok[6:])}
+
+
+def test_three_fingers_in_both_orders_become_one():
+    out, n_in, n_out = mf.merge(NET)
+    assert (n_in, n_out) == (6, 4)
+    nodes, p = dev(out, "X0")
+    assert nodes == ["D", "G", "S", "B", "sky130_fd_pr__nfet_01v8"]
+    assert p["w"] == pytest.approx(9) and p["nf"] == 3 and p["l"] == pytest.approx(0.15)
+    # on D: 0.5 (X0's drain) + 0.4 (X1's source) + 0.1; on S: 0.25 + 0.2 + 0.1
+    assert p["ad"] == pytest.approx(1.0) and p["as"] == pytest.approx(0.55)
+    assert p["pd"] == pytest.approx(7.5) and p["ps"] == pytest.approx(3.5)
+    assert "X1 " not in out and "X2 " not in out
+
+
+def test_other_gate_length_or_model_stay_apart_and_the_rest_passes():
+    out, _, _ = mf.merge(NET)
+    for name in ("X3", "X4", "X5"):
+        _, p = dev(out, name)
+        assert p["nf"] == 1 and p["w"] == pytest.approx(3)
+    assert "X6 D S sky130_fd_pr__cap_mim_m3_1 l=30 w=30" in out
+    assert "C0 D S 1.5f" in out and ".ends cell" in out
+
+
+@pytest.mark.parametrize("bad, why", [
+    (NET.replace("ad=0.5 ", "ad=0.5x "), "not a number"),
+    (NET.replace("ad=0.5 pd=3", "pd=3"), "no ad"),
+    (NET.replace("w=3 l=0.5", "w=3 l=0.5 nf=2"), "nf or m"),
+    (NET.replace("ad=0.1 ", "ad "), "not a parameter"),
+    ("X0 D G S B sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1\n", "no .subckt"),
+])
+def test_garbled_fails(bad, why):
+    with pytest.raises(mf.MergeError, match=why):
+        mf.merge(bad)
+
+
+def test_command_line(tmp_path):
+    src, dst = tmp_path / "in.spice", tmp_path / "out.spice"
+    src.write_text(NET)
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"), str(src), str(dst)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0 and "6 transistor fingers into 4 devices" in r.stdout
+    src.write_text(NET.replace("w=3 l=0.15\nX3", "w=3x l=0.15\nX3"))
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"), str(src), str(dst)],
+                       capture_output=True, text=True)
+    assert r.returncode == 1 and "not a number" in r.stderr

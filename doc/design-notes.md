@@ -1,7 +1,10 @@
 # Funl design notes
 
 Each design failure met on the way, with its cause and its fix. Figures are from the scratch and bench runs named
-beside them (schematic, estimated wire loads; the corner named).
+beside them, with the corner named. Notes 1 to 31 are from the first circuit (schematic, estimated wire loads);
+notes 32 on, from the repairs of the design review of that circuit (S1 to S10) and the drawn RF core; the
+sections on the drawn leaves, the trim bench and the crossings follow, and the trim logic's rules and timing
+close the file.
 
 ## RF path (funl_core, funl_esd, funl_bank, funl_bias)
 
@@ -111,3 +114,438 @@ beside them (schematic, estimated wire loads; the corner named).
     and strobe ripple on DETI, so code 3 (1.06 dB better than code 2) tied and code 4 read worse. Fix: VBD's
     diode is the 32/0.5 replica (8 x 4 um) at 5 uA; the search then ends on the best code (trim, tt: code 3,
     loss 0 dB, tone gain 15.69 dB).
+
+## RF path after the review of the first circuit (ground pins, hot coils, headroom, drawn core)
+
+Scratch runs are `signoff sim` on copies of the configuration with one thing changed; "extracted" means the three
+drawn leaves as signoff's extraction.
+
+32. **S21 12.8 dB at ss_hot once the ground pins had their bondwires and the coils their temperature
+    coefficient** (sp, ss_hot, best code 0; review S1 and S4 predicted 12.6). Cause: Ld's loss is 1.27 times
+    larger at 105 C, and the old M1 (96 um) left the matched stage short of wT. Fix: see 33 and 34.
+33. **More bias current bought no gain** (BT at 15, +17% of I_D: -0.1 dB at ss_hot). Causes: VCAS was pinned by
+    its pfet feed out of headroom at 1.62 V (review S6: 1.49 V, 0.13 V across the feed), so M1's VDS fell as
+    the current rose; and a matched inductively degenerated stage's gain goes as sqrt(wT / Ls), with Ct fixed by
+    the input resonance, so current helps only through wT. Fix: VCAS's feed got its own low-overdrive gate line
+    (PBC: a 10-unit pfet diode at 2.5 uA a unit from a new IREF mirror unit MN2), RC 13.3 kohm for M1's VDS
+    0.40 V, M2 widened to 144 um (VGS2 about 0.1 V lower): 0.19 V across the feed at ss_hot (power bench).
+    And M1 widened to 144 um with the gate-source capacitor MCX shrunk so that Ct stayed (gate width that
+    replaces padding is wT for free): +1.4 dB at ss_hot at the same current.
+34. **mu 0.998 near 2 GHz with the ground bonds** (tt and ff_cold, all codes). Cause: CVC, M2's gate
+    decoupling, returned to VSS, where the load current's drop on VSS's bondwires (C2 resonates with them near
+    2 GHz) reached M2's gate. Fix: CVC returns to VSSI, M1's own reference: mu 1.002.
+35. **A negative input resistance near 9 to 11 GHz** (the sp bench swept to 20 GHz: mu -0.37 at 11 GHz on the
+    schematic, -0.54 at 8.7 GHz extracted; on the extracted core the 0.1 to 6 GHz row read 0.96 at 6 GHz).
+    Cause: the pad and clamps return to VSSI, which its three bondwires (0.33 nH) leave floating at those
+    frequencies; M1's source current drives VSSI, and VSSI reaches RFIN through the pad's 218 fF. RG did nothing
+    (15 ohm: no change), a resistor across Ls only halved it (25 ohm: -0.17), six VSSI bondwires left -5.5 ohm at
+    RFIN. Fix: a series R-C from VSSI to VSS (9 ohm and 5 pF, drawn in funl_esd): mu 1.0029 or more from 0.1 to
+    20 GHz at every corner, least at 0.1 GHz, for 0.1 dB of S21 at f0.
+36. **The tank a code low on the extracted core** (ss best at code 0, tt between codes 2 and 3). Causes: the
+    0.1 nH strap to funl_decap (S5), 0.2 pF more in the drawn bank at every code, and Magic's extraction of the
+    divider's MIMs 4.7% high (see the pending list's tool note). Fix: Ld 2.0 to 1.75 nH: best codes 1 (ss), 3
+    (tt), 6 (ff_cold).
+37. **The input resonance inductive on the extracted core** (X +18.6 ohm at the antenna port at tt). Cause: the
+    drawn pad, clamps and G wiring add about 50 fF to RFIN and G. Fix: MCX 15 to 7 um, placed so that S11 stays
+    within 1.2 dB of its row both 40 fF below and above RFIN's value (review S3; 5 um had -8.19 dB at ff_cold
+    with -40 fF).
+38. **MCX at 7 um broke DRC** (via.5a, m2.5 at the ends of its strips). Cause: on a strip longer than 5 um,
+    Magic's cut array for the via bar left its end cuts short of enclosure. Fix: the via bar stops at 5 um.
+39. **The ESD cell's bench biased PAD at 0.6 V**, where the gate sits at 0.93 V (0.91 to 0.98 V over the
+    corners). Fix: 0.93 V; the pad_cap window re-centred on the tt value at that bias (216.6 fF).
+40. **detcomp's DETI did not settle** (0.40 mV between its last two windows at tt, over the bench's 0.3 mV). Cause:
+    the bench's second sample and comparator had been moved onto the macro's VSS node, so their switching
+    currents rode on the ground bondwires that the detector returns through. Fix: they sit on the macro's supply
+    and the board's ground, a test fixture as before: 0.16 mV.
+41. **The whole-circuit transients three times slower on the extracted core** (detcomp 6 min 11 s a sample at
+    tt against 2 min 1 s on the schematic). Cause: Magic extracts every finger as a device of its own: 379
+    BSIM4 instances in the three drawn leaves where the schematic has 11. Fix: layout/merge_fingers.py merges
+    the parallel fingers of each transistor of signoff's extraction into one multi-finger device (w and the
+    diffusion areas summed, nf the count); S21 within 0.05 dB of the finger-by-finger netlist at tt; detcomp
+    2 min 11 s.
+42. **DETI's mismatch spread** (sigma 42 to 65 mV, first circuit) came from funl_bias's VBD feed, one 1.6/0.5
+    pfet. A single L 2 device of four times the area gave 17% more current at ss_cold than the 0.5 um bins of
+    PB's diode (the bins differ over temperature). Fix: four in series of five 1.6/0.5 in parallel: the same
+    W/L in the same bins (current within +5 to +11% of before over the corners), 20 times the gate area.
+
+## funl_esd, drawn (the RF pad, its clamps and the ground clamps)
+
+The cell is drawn in the funl_esd section of layout/funl_core.tcl with the kit's generators (figures in this
+section: PAD at 0.6 V, before note 39, and before the snubber of the next section). It has a 60 x 60 um met5 pad with a 54 x 54 um
+glass opening; one column of clamps sits beside the pad. Its ports are PAD VDD VSSI VSS. MN1, MP1, MN2 and MN3 are
+each 28 x 5 um at L 0.18. MN2 and MN3 are the back-to-back ground clamp, each 140 um: a zap from PAD to the VSS pin
+passes through MN1 and then through this pair at the same current. The only body ties are the guard rings: the
+substrate is tied to VSSI, and MP1's n-well to VDD. CPAD (the ideal 90 fF) is gone from the schematic, and the pad's
+capacitance now comes from extraction. The area is 5790 um2 (96.5 x 60 um).
+
+Figures. All come from the extracted layout unless marked schematic. They were made by
+`signoff run signoff/funl_esd.toml`, which gave SIGNOFF PASS (KLayout and Magic DRC clean, LVS unique match), and by
+`signoff sim signoff/funl_esd.toml esd_cap --corner C`.
+
+| corner | PAD capacitance at f0 (fF) | positive zap to VDD: Ron, V at 100 mA | negative zap from VSSI: Ron, V at -100 mA | VSS above VSSI (MN3) | VSS below VSSI (MN2) |
+|---|---|---|---|---|---|
+| tt | 218.5 | 3.16 ohm, 1.33 V | 2.00 ohm, -1.08 V | 14.5 ohm, 2.37 V | 1.29 ohm, -0.99 V |
+| ss_hot | 228.5 | 3.30 ohm, 1.26 V | 2.12 ohm, -1.01 V | 17.4 ohm, 2.65 V | 1.39 ohm, -0.91 V |
+| ss_cold | 226.0 | 3.04 ohm, 1.39 V | 1.95 ohm, -1.13 V | 13.3 ohm, 2.27 V | 1.23 ohm, -1.05 V |
+| ff_cold | 208.2 | 3.05 ohm, 1.39 V | 1.98 ohm, -1.12 V | 12.3 ohm, 2.13 V | 1.27 ohm, -1.05 V |
+
+- The row pad_cap was set 40 fF either side of the tt value; with PAD at the gate's 0.93 V (note 39) it is 176.6 to
+  256.6 fF around 216.6 fF, and it holds at all four corners.
+- Ron is the DC slope between 50 and 100 mA, with the macro unpowered. The kit's models have no snapback, so a
+  positive zap from PAD to VSSI does not show in DC.
+- How the tt capacitance splits up:
+  - Magic's wiring capacitance on PAD is 99.3 fF: 67.8 fF to VSSI, 31.4 fF to VDD and 0.1 fF to VSS.
+  - The pad itself is about 31 fF of that. This figure comes from a scratch extraction without the pad's met5, which
+    brought PAD to VSSI down from 67.8 to 37.1 fF.
+  - The rest of the wiring is the clamps' own metal, about 68 fF. Most of it is the side capacitance between the
+    generator's adjacent source and drain strips, about 0.76 fF per pair, or about 21 fF per clamp.
+  - The clamps' junction and overlap capacitance from the models is about 119 fF. The schematic alone, without a
+    pad, gives 118.0 fF (`... esd_cap --corner tt --schematic`).
+- Before the drawing, the estimate was 118 + 90 = 208 fF. The drawn cell is 10.5 fF above that, inside the match's
+  +/-40 fF window.
+- The clamp pair bridges the two grounds with 0.34 pF at tt, most of it MN3's gate over its VSSI body. That is
+  390 ohm at f0, against the 7.7 ohm of a 1 nH bond. This figure comes from a scratch ngspice .ac on
+  build/extracted/funl_esd.spice.
+
+Failures met, with cause and fix:
+- **The clamps were placed at twice their coordinates.** Cause: Magic's `box values` reads bare numbers in lambda
+  (0.01 um) but returns internal units (0.005 um). Fix: every coordinate is now given with the um suffix, and the
+  placed box is read back and scaled by `cif scale out`.
+- **The first extraction gave 227 fF.** Cause: full-width m2 bars over each half of a clamp put PAD's m2 over the
+  source strips of VSSI and VDD. Fix: each strip now climbs to its own 0.3 um m2 finger in its own half, and the
+  fingers join past the guard ring. This gave 218.5 fF.
+- **DRC errors.** Fixes, by rule:
+  - Magic via.5a (928 errors): the via1, 0.26 um wide, sat on the generator's 0.23 um m1 strips. The m1 under each
+    via was widened to 0.26 um and carried 0.05 um past the via's ends.
+  - met2.3a/b and KLayout m2.3ab: finger tips of the two nets were 0.2 um apart, beside bars over 3 um wide. The tips
+    are now 0.4 um apart.
+  - m2.2: the via strip on the ring stopped 0.07 um short of the end fingers. It now covers them.
+  - m2.7: small holes formed between the ring's via strip, the fingers and the bar. The bar now covers the ring.
+
+Open:
+- **The ground clamp is lopsided.** With VSS above VSSI, only MN3's channel conducts (14.5 ohm at tt). The other
+  way, MN2 and the junctions on the VSS side conduct (1.3 ohm). A kit p+/n-well diode with its p+ on VSS and its
+  n-well on VSSI would give a junction that way too. It was not tried.
+- **DC Ron depends on the netlist.** The schematic with nf=28 gives 14.9 ohm (positive) and 9.9 ohm (negative) at
+  tt; the extracted 28 devices of W 5 give 3.2 and 2.0 ohm. The forward junction current differs: the extracted
+  perimeter is 5.3 um per finger side, against the schematic formula's 74 um for the drain. So these figures come
+  from the model's junction description, not from ESD data.
+- **No ESD-specific layout.** The generator's minimum-spaced fingers with 0.23 um m1 strips have no drain ballast
+  (no silicide block). Their robustness is not shown, and the kit gives no snapback model.
+
+## funl_esd: the damping R-C between the ground pins (note 35)
+
+**Why.** S-parameters of the whole circuit, swept to 20 GHz on the extracted core, showed a negative input
+resistance at RFIN near 9-11 GHz (mu down to -0.54, |S11| 1.001). The pad and clamps return to VSSI. Its three 1 nH
+bonds let VSSI float at those frequencies, and M1's source current drives it. The lead tried an ideal 10 ohm and
+5 pF in series from VSSI to VSS in a scratch copy of the top. With it, mu stays above 1.003 from 0.1 to 20 GHz at tt
+and ss_hot, for about 0.1 dB of S21 at f0.
+
+**What is drawn.** The new devices are VSSI - CD - SNB - RD - VSS, plus DD. They sit in a column to the right of the
+clamps, in the funl_esd section of layout/funl_core.tcl (procs funl_esd_dev and funl_esd_snub). The cell grows from
+96.5 x 60 um to 168.5 x 60 um, and funl_esd.area_um2 is 10110.
+- **CD**: one 50 x 50 um cap_mim_m3_1, 5.04 pF nominal (±11.5% at the cap corners). Its bottom plate (m3) is on VSSI
+  and joins the VSSI bus in m3, so the plate's capacitance to the substrate (also VSSI) is shorted. Its top plate
+  (m4, SNB) leaves on the right in m4.
+- **RD**: res_generic_po, W 38 um and L 7.1 um. The model gives 9.0 ohm at tt, and 7.9 to 10.4 ohm at the res
+  corners. Each head has 111 poly contacts, and Magic's tech file puts 152 ohm on each contact. Together they add
+  about 2.7 ohm, which no simulation sees, so the real resistor is about 11.7 ohm. Both values are within 20% of
+  10 ohm. The resistor is wide and short so that the contacts stay a small part of the total.
+- **DD**: diode_pd2nw_05v5, 4 p+ stripes of 2 x 10 um (80 um2, 96 um of edge), with p+ on VSS and the n-well on VSSI.
+  Before it, the VSSI-VSS clamp pair conducted only through MN3's channel when VSS was above VSSI. DD adds a junction
+  for that direction, at a cost of 16 x 13 um. Its n-wells, its substrate ring and RD's ring all tie to VSSI. VSSI
+  is the only net that taps the substrate.
+
+**Figures.** They come from the extracted layout. `signoff run signoff/funl_esd.toml` gave SIGNOFF PASS: KLayout and
+Magic DRC clean, LVS match, and pad_cap met at all four corners. The other figures are the same run's esd_cap prints
+(build/signoff/funl_esd/spec/esd_cap/CORNER/run.log).
+
+| corner | pad_cap (fF) | Z(VSS to VSSI) at 10 GHz (ohm) | Z at f0 (ohm) | VSS above VSSI: V at 100 mA, Ron | VSS below VSSI: V at -100 mA, Ron |
+|---|---|---|---|---|---|
+| tt | 216.6 | 7.23 - j4.49 | 7.64 - j22.9 | 0.995 V, 0.54 ohm (was 2.37 V, 14.5 ohm) | -0.99 V, 1.29 ohm |
+| ss_hot | 226.6 | 8.63 - j5.26 | 9.51 - j20.7 | 0.83 V, 0.63 ohm | -0.91 V, 1.39 ohm |
+| ss_cold | 224.2 | 7.88 - j4.60 | 8.43 - j20.7 | 1.11 V, 0.47 ohm | -1.05 V, 1.23 ohm |
+| ff_cold | 206.6 | 6.05 - j4.20 | 6.25 - j25.4 | 1.11 V, 0.50 ohm | -1.05 V, 1.27 ohm |
+
+- PAD's capacitance did not move (216.6 fF at tt, as before), and the pad_cap window was left as it was.
+- Extraction adds 0.24 pF from SNB to VSSI, in parallel with CD, and 0.12 pF from VSS to VSSI.
+- Both real parts are below RD's 9 ohm. The clamp pair's 0.34 pF and DD's junction shunt the series R-C.
+- The positive-zap and negative-zap figures from PAD are unchanged.
+
+**Failures met, with cause and fix.**
+- **MIM plate too close to the VSS bus** (KLayout capm.2b_a, 1.2 um; Magic capm.11, 1.34 um). CD's m3 plate stood
+  1.0 um above the VSS bus's m3. Fix: CD moved up 0.5 um, so the gap is now 1.5 um.
+- **The ground-pair DC sweep hung at -40 C.** The current sweep through DD failed every DC point in ngspice's
+  HSPICE mode (ngbehavior=hsa, which signoff's .spiceinit sets). Each point fell back to a transient operating
+  point, and the cold corners ran for more than 15 minutes. The lone diode showed the same failure, so the cause is
+  the kit's pd2nw model at cold in that mode. Two things did not help: rshunt, itl1/itl2 and gmin options, and a
+  1 Mohm bleed. The hvt diode converged, but its GDS round trip split each stripe into pd2nw_05v5 and _05v5_hvt
+  pieces, so LVS failed, and it was dropped. Fix: the bench now sweeps VSS in voltage (-1.8 to 1.8 V) and reads the
+  voltage at ±50 and ±100 mA. The whole spec step now takes 42 s with no transient fallback.
+- **The layout script stopped on the rotation.** `$orient` with "clockwise 90" is not a command name, so the call is
+  now `eval $orient`. Magic still exited 0, and make kept the stale GDS (see the open items).
+
+**Open.**
+- **Contact resistance.** RD's contacts (about 2.7 ohm) are not in any simulation.
+- **DD's resistance is not real-world.** DD's 0.5 ohm comes from the kit's model alone. The n-well's spreading
+  resistance under the stripes (950 ohm/sq) is not in it, so expect a few ohm.
+- **Whole-circuit mu with the drawn R-C**: 1.0029 or more from 0.1 to 20 GHz at every corner (`signoff sim
+  signoff/funl.toml sp --corner C --at fwide=20e9`; doc/records/mu_20ghz.md).
+
+## funl_bank, drawn
+
+the funl_bank section of layout/funl_core.tcl draws the cell with the kit's generators. It has one unit cell, funl_bank_unit: a 15 x 15 um
+cap_mim_m3_1 above its 120 um switch (nfet_01v8, 24 x 5 um, L 0.15, with a substrate ring). That cell is placed 7
+times at an 18.1 um pitch (unit 0 for bit 0, units 1-2 for bit 1, units 3-6 for bit 2) and every switch faces the
+same way.
+- D is a met4 + met5 bus along the top edge, 5 um tall and the full width, joined to every top plate over 14.6 um.
+- The bottom plates are the X nodes; the plates of one bit are joined in met3.
+- Below the row run the VSS bus (met2), the B0..B2 lines (met3) and one res_high_po a bit (25 snake segments),
+  then the VDD bus (met1). Each resistor is reached from its bit's plate by a met4 drop.
+- The substrate ties are the switch and resistor rings, all on VSS. There is no n-well.
+
+The cell is 125.5 x 51.3 um (6436 um²). The schematic did not change.
+
+Figures are on the extracted cell (`signoff run signoff/funl_bank.toml`, SIGNOFF PASS), in benches/blocks/bank_tune.sp.
+That bench holds the bank in its tank: Ld 2 nH at Q 12, funl_core's C1/C2 divider as kit MIMs into 50 ohm, and
+0.11 pF of the rest of D.
+
+| corner | tune_pct | c code 0 / code 7 (pF) | f0 code 0 / code 7 (GHz) | switch Q (code 7) |
+|---|---|---|---|---|
+| tt | 17.98 | 0.546 / 3.393 | 1.309 / 1.110 | 42.9 |
+| ss_hot | 18.31 | 0.584 / 3.803 | 1.236 / 1.045 | 26.0 |
+| ss_cold | 18.17 | 0.582 / 3.807 | 1.241 / 1.050 | 38.3 |
+| ff_cold | 17.67 | 0.509 / 3.006 | 1.390 / 1.181 | 77.0 |
+
+The bank's capacitance at 1.2276 GHz, tt, codes 0 to 7: 0.546, 0.948, 1.360, 1.760, 2.182, 2.583, 2.994 and
+3.393 pF. The schematic gives 18.71% at tt and 18.45% at ff_cold (`signoff sim ... --schematic`).
+
+Failures met, each with its cause and fix:
+
+1. **capm.11, 292 errors in Magic's DRC.** Cause: a 17.4 um pitch left 0.74 um between one bit's capm and the next
+   bit's bottom plate. capm.11 wants 1.34 um from a capm to any met3 other than its own plate. Fix: an 18.1 um
+   pitch.
+2. **met4.5b / m4.5ab, 7 errors (both decks).** Cause: the D bus is wider than 3 um, so it needs 0.4 um of space,
+   but it was 0.36 um from the caps' met4 bottom-plate contact strips. Fix: the bus moved up 0.1 um.
+3. **LVS: resistor length 186.16 um against 190.** Cause: Magic extracts a snake resistor shorter than nx x l (25
+   segments of 7.6 um). Its length also jumps by about 3 um when l sits on an odd 0.005 um step (7.755 um gave
+   193.08, 7.75 gave 189.91). Fix: l = 7.75 um on the 0.01 um grid, which extracts as 189.9 um.
+4. **Extracted parasitics take 0.7% of the tuning and move the tank down.** Cause: 32 fF a unit from X to VSS, 18
+   fF of it the coupling between the finger strips. The switch keeps its full-length met1 strips, because shorter
+   strips would put about 3 ohm of local-interconnect resistance in series with each unit. Adding 22 fF from D to
+   VSS, code 0 rises from 0.33 to 0.55 pF and code 7 from 3.21 to 3.39 pF. The row still holds (worst 17.67% at
+   ff_cold), but the tank now centres between codes 2 and 3 at tt (it was between 3 and 4). Fix, for the top
+   level: take about 0.2 pF out of the fixed tank (the C1/C2 divider) to recentre.
+5. **Bench: `$f0_{$k}` gave "no such variable".** Cause: ngspice's control language has no indirect variable names.
+   Fix: each code's figures are printed inside the loop, and codes 0 and 7 are kept in plain variables.
+
+## funl_core, drawn
+
+the funl_core section of layout/funl_core.tcl: one proc, `funl_core_draw`, in Magic Tcl. It uses the kit's generators: nfet_01v8 for
+M1, M2 and MCX, cap_mim_m3_1 for one 30.6 um unit, placed 17 times, and a 30 um unit for CVC. Every size is a
+variable at the top of the script. Floorplan, y up:
+- two rows of C2 (6 + 6 units);
+- the OUT strap (m4) between them and the C1 row (5 units), which joins C1's bottom plates (an m3 sheet, with a
+  via3 row) to C2's top plates (m4 tabs);
+- the D strap (m4), with an m5 D sheet over the whole C1 row;
+- the top row: MCX, M1 over M2, and CVC.
+
+M1 is 50 fingers of 3 um. The two end fingers are dummies, and each dummy's gate head is bridged on m1 to its S
+strips. A 3 um m2 S bus runs above M1. M1's N1 strips run down on m2 into one m2 N1 plate, about 2 um from M2's
+sources. M2's drains run down into a 2 um m2 D bus, which goes up through via2 and via3 to the D strap. Both gate
+combs are m1 bars: G is fed from the left through MCX's bars, and VCAS leaves on the right through a stack from m1
+to m5 to CVC's top plates. A p+ tap ring with m1 (VSSI) runs round the transistors. CVC's bottom plates reach the
+ring through an m1 to m3 stack. The ports are labelled on metal: G on m3, S on m2, D on m5, OUT on m4, VCAS on m5,
+VSSI on m1 and VSS on m3.
+
+Failures met, with cause and fix:
+1. **The dummies were not dropped by LVS.** With the gate on VSSI (D = S = S, G = VSSI) signoff reported
+   "nfet_01v8: 4 in the layout, 3 in the schematic (parallel ones as one); in the layout, port S also has 2
+   nfet_01v8 source/drain; ... port VSSI ... also has 1 nfet_01v8 body, 1 nfet_01v8 gate". Cause: only a fully
+   shorted dummy is dropped. Fix: each dummy's gate is bridged to its own S strips (G = D = S = S, off at
+   VGS = 0), and LVS now drops them. The schematic is unchanged.
+2. **VCAS did not reach M2's gates** (LVS: "port VCAS lacks 1 nfet_01v8 gate", so all 48 gates were on a
+   floating net). Cause: the halves of the m1 to m5 stack were 0.7 um wide, too narrow for a via4 cut (0.8 um),
+   so Magic drew no via4. Fix: the stack is 4 um wide.
+3. **DRC via2.5, m3.4 and via2.4a on stacked vias.** Cause: via1 and via2 (and via2 and via3) painted on the same
+   box left too little m2 or m3 round the upper cuts at the box's edges. Fix: `funl_core_stack` puts the odd
+   and the even vias side by side on the metal pads.
+4. **DRC m1.6 and m1.1.** Cause: each dummy's gate head was a lone 0.067 um2 piece of m1, and the first bridge
+   left a 0.035 um sliver of m1 below the next strip. Fix: the bridge runs to that strip's far edge.
+5. **The schematic changed while the cell was being drawn** (M1 and M2 at 144 um in 3 um fingers, MCX at 15 um
+   in 3 fingers, CVC returned to VSSI; later MCX at 7 um in one finger, note 37). Fix: the size variables were updated; CVC's bottom plates now tie to the
+   VSSI ring, and the VSS riser up the last column was removed.
+6. **The D strap was resistive.** The m4 strap alone (2 um by 168 um) puts an estimated 0.15 ohm in series with
+   C1's branch. That is a parallel loss of about X_C1^2 / r = 1.3 kohm at D, worth about 0.9 dB of gain
+   (estimate; the extraction has no R). Fix: an m5 sheet over the C1 row, with via4 on every C1 top plate. It
+   adds 28 fF from D to OUT.
+
+Figures (extracted layout unless marked; parasitics "c"):
+- `signoff run signoff/funl_core.toml`: SIGNOFF PASS. DRC is clean in KLayout and Magic, LVS matches, and the gm
+  row is met at all four corners. Wall time is 11.7 s on the final run (DRC 11 s, LVS 2 s, pex 2 s, spec 3 s);
+  earlier runs took 14 to 17 s.
+- gm row (`core_gm.gm_ms`, min 25 mS, measured at I_D 6.75 mA with M1 at VDS 0.40 V):
+
+  | corner | tt | ss_hot | ss_cold | ff_cold |
+  |---|---|---|---|---|
+  | extracted (mS) | 42.10 | 34.89 | 45.92 | 49.53 |
+  | schematic (mS) | 40.77 | 33.92 | 44.41 | 47.75 |
+  | VG, extracted (V) | 0.945 | 0.971 | 1.000 | 0.922 |
+  | VCAS, extracted (V) | 1.337 | 1.382 | 1.414 | 1.289 |
+
+  The schematic figures come from `signoff sim signoff/funl_core.toml core_gm --corner C --schematic`. At
+  ss_hot, 96 um in 2 um fingers gives 23.7 mS on the same bench (from a scratch copy of the netlist).
+- Area: 27,417 um2 (204.76 by 133.90 um; funl_core.area_um2).
+- Extraction: `signoff extract signoff/funl_core.toml funl_core` takes 1.9 to 2.7 s.
+- Wiring capacitance in build/extracted/funl_core.spice, per port, to all the other nets (each is an AC ground
+  in use, except N1):
+  - G: 33.1 fF (S 11.6, VSSI 12.0, N1 7.4, VCAS 2.1).
+  - S: 56.4 fF (N1 38.3, G 11.6, VSSI 6.3).
+  - D: 547 fF (OUT 466, N1 38.5, VSSI 26.3, VCAS 15.9).
+  - OUT: 1641 fF (VSS 1080, D 466, VSSI 95).
+- Port capacitance at f0 at tt, 6.75 mA, the other ports at AC ground (scratch deck), schematic against
+  extracted:
+
+  | port | schematic (fF) | extracted (fF) | change |
+  |---|---|---|---|
+  | G | 268.0 | 307.9 | +39.9 fF (+15%) |
+  | S | 237.8 | 341.0 | +103 fF |
+  | D | 9534 | 10048 | +514 fF |
+  | OUT | 32149 | 33790 | +1641 fF |
+
+- C1 and C2 as extracted, at tt: C1 = 5 x 1.896 pF + 0.466 pF = 9.95 pF (+4.9%), and C2 = 12 x 1.896 pF +
+  1.080 pF = 23.83 pF (+4.7%); OUT to VSSI adds another 95 fF. The ratio (C1 + C2) / C1 is 3.395 against the
+  schematic's 3.400.
+
+Open points for the lead:
+- **Magic's over-count on the MIM units.** Magic's kit tech counts m4 over m3 (84 aF/um2) under every MIM top
+  plate, although capm lies between the two. A lone 30.6 um unit extracts with 82 fF between its plates on top
+  of the model's 1.896 pF (+4.4%). As a result, C1, C2 and CVC all read about 4.7% high in every extracted bench,
+  and the tank centre reads about 2.3% low. This is likely an extraction artefact; funl_bank's units are
+  affected the same way.
+- **S's junction area is counted twice.** Magic's netlist puts the whole S net's diffusion (as = 32.41 um2,
+  ps = 222 um) on one MCX finger, while M1's fingers keep their own shares. With the wiring capacitances
+  removed, the extracted netlist gives S 316 fF against the schematic's 238 fF, and G, D and OUT within 2 fF.
+  Most of S's +103 fF is therefore this double count (about 28 um2 and 190 um of junction), not wiring.
+- **G's extra 40 fF changes the input match.** Of it, 11.6 fF is G to S, which adds to Ct (0.25 pF, +4.6%),
+  and about 21 fF goes to VSSI, N1 and VCAS, which acts like Cp. Both move the input resonance, which has a
+  +/-3.5% budget: MCX may need about 12 fF less. Most of this capacitance is the fringe between the gate poly
+  and the contact strips inside the generator's fingers, not the straps.
+- **The drawn G bars add gate resistance.** They are m1, 0.5 um by 24 um, fed from the left: an estimated 1 ohm
+  in series with the gate, plus about 0.5 ohm from MCX's bars. Add it to funl_analog's RG estimate of 6.7 ohm.
+
+## The trim bench: residual, stored code, EN step (review S2; second review, cases 2 and 3)
+
+1. **The trim deck's filled tokens broke its own comment lines.** Cause: the driver replaced its tokens
+   (T_OFF, SEARCH_MEAS ...) everywhere, comments included; SEARCH_MEAS is several lines, so filling it inside
+   the header comment left live `meas` lines outside `.control`. Fix: comment lines keep their words, and a
+   test fills the template for each run and finds no token left outside comments.
+2. **A second transient overwrote the first one's RFOUT file.** Cause: every run of tran.sp wrote rfout.dat,
+   so the stored-code run erased the search's waveform before anyone could read it again. Fix: each run
+   writes NAME_rfout.dat beside NAME.sp and NAME.log.
+3. **A trim run that spans an edit of the circuit mixes two circuits.** Seen at tt: the search transient
+   (started 03:22) read 16.96 dB of tone gain at code 3, while the stored-code transient and .ac of the same
+   run (started 03:30) read 15.77 and 15.66 dB at code 3; code 4 read 15.85 dB in the first and 16.51 dB in
+   .ac. Likely cause (not proven: the files' state at 03:22 was not kept): the decks include spice/funl_analog.spice and benches/board.spice by path when each deck starts,
+   while signoff writes the cells once for the run; those files and funl_core, funl_bias were being edited
+   between 03:22 and 03:42 (the work-in-progress commit ca1f264 at 03:40), so one run's decks saw two circuits.
+   A scratch transient on one circuit (build/trimh/diag, tt, cells and sources as of 04:00, TC stepped 3, 4, 3
+   with ENCAL low) shows no such memory: 16.563 dB at code 3 from the operating point, 16.34 at code 4, and
+   code 3 again 16.61 dB 50 ns after the step, back to 16.563 within 1 us as bit 2's off drain recharges
+   through its pull-up (X2 from 0 to about 1.7 V, about 300 ns). Fix: the driver copies those two files into
+   the run folder once (src/) and every deck of the run includes the copies.
+
+## Crossings record (mk/crossings.mk, benches/crossings/)
+
+
+1. **The block benches could not run under signoff as they stand.** Cause: benches/blocks/det_levels.sp,
+   sh_track.sp and cmp_speed.sp include `../../build/dev/header_*.spice` (no target makes build/dev; the tree has
+   none), the kit's standard cells and build/xschem's cells by relative paths, and pick their corner by editing
+   the header line. Fix: benches/crossings/gen.py writes signoff's copies in build/crossings/blocks/ with those
+   three kinds of include dropped (signoff supplies models, corner and cells) and fails if any other include is
+   left; the sources stay as they are.
+2. **`signoff sim --at amp=...` refused the detector benches** ("the deck of bench det_levels never uses {amp},
+   which this row or its corners set"). Cause: the decks set `.param amp = 62m` themselves and the tone reads
+   `amp` by name inside its B-source expression. Fix: the copies drop the deck's `.param amp` line and the tone
+   line reads `{amp}`; gen.py fails unless it finds exactly one of each.
+3. **The trim bench could not be pointed at the coil copy by rewriting a deck.** Cause: funl_meas.trim_bench
+   reads its templates from, and fills ROOT with, the folder it starts in (`os.getcwd()`). Fix: a shadow root,
+   build/crossings/root, holds the scaled copy as spice/funl_analog.spice and links to everything else of the
+   project; benches/crossings/trim.sh starts the unchanged trim bench there (PYTHONPATH at the project).
+4. **Every run counted as failed in the first driver.** Cause: `signoff sim` exits 1 when a row is missed, and
+   the driver took a non-zero exit as a run that gave nothing. Fix: a run fails only when signoff printed no
+   figures for it; a missed row is recorded as signoff judged it, and listed at the head of the record.
+5. **Stability misses at every crossing that looked like crossing effects.** Cause: they were not: the same
+   miss (mu_min about 0.96 at 6 GHz, code 7) stood at the four locked corners in the same tree. Fix: the record
+   runs the short benches at the locked corners too (coil_k = 1), so each crossing figure stands beside the
+   locked corner it moves from.
+6. **The trim bench takes 8 to 11 minutes at a crossing, not 3** (x_ff_hot_lv: 8 min 18 s alone, 11 min beside
+   another run on the shared machine; a 3.6 us transient on one thread). Fix: the coils' spread at the locked
+   corners runs sp, power and kick without trim; four trim runs, two at once: the make target takes about
+   30 minutes.
+7. **Runs broke while the tree was being edited** ("Mismatch: 0 formal but 1 actual params" in power, kick and
+   the trim bench's .ac). Cause: the scaled copy of spice/funl_analog.spice was written once at the start, while
+   the decks included the live benches/board.spice, which gained a subcircuit parameter (kstrap) in between.
+   Fix: gen.py makes build/crossings/root a snapshot: copies of spice/, benches/, funl_meas/, the cells' xschem
+   netlists and the d_cosim library; every deck's $ROOT/ paths, the cells' schematics, the post scripts and the
+   trim bench point into it, so one run is one circuit.
+8. **The trim bench gave no figures at any crossing** ("header does not end with `.temp T` and `.param vdd=V`
+   (ends '.param vdd=1.62', '.param coil_k=0.82')", after its 13-minute search transient). Cause:
+   funl_meas.trim_bench's nominal_header (the stored-code case at 27 C and 1.8 V) requires the corner's header
+   to end with those two lines, and signoff writes a corner's own parameters after them. Fix (crossings side):
+   benches/crossings/trim.sh hands the bench a copy of the header with such `.param` lines moved in front of
+   `.temp` (the same lines in another order); checked against nominal_header on a crossing's header, not yet in
+   a whole trim run. The bench itself still fails on any corner with params (the lead's to mend or list).
+9. **A failed run's reason read as figures in the record.** Cause: signoff prints why a run gave nothing in the
+   same "BENCH CORNER: ..." form as its figures. Fix: run.py takes a line as figures only when every item is
+   `name=number`; any other such line is copied into the record as the run's reason.
+
+## Trim logic: rules, reset and timing (rtl/funl_trim.sv)
+
+This text stood at the head of rtl/funl_trim.sv until it moved here; the file now opens with one sentence.
+
+```
+A -30 dBm tone is at RFIN. More power at RFOUT gives a LOWER detector level DETI. The sample SMP holds DETI of
+the best code so far. SWAP = 0 puts DETI on the comparator's + input and SMP on its - input; SWAP = 1 the
+reverse; CMP = 1 when + > -. With CMP0 read at SWAP = 0 and CMP1 at SWAP = 1:
+  CMP0 = 0, CMP1 = 1 : DETI < SMP, decided better
+  CMP0 = 1, CMP1 = 0 : DETI > SMP, decided worse
+  CMP0 = CMP1        : tie (the comparator offset outweighs the difference)
+Code 0 is the first best and is sampled. Each code k = 1..7 is compared against the held best: better makes
+k the best and samples it; a tie keeps the best and its sample (R8: the reference never walks down a slope);
+worse ends the search. The search ends on the best after a decided worse or after code 7: CODE shows the
+best and DONE rises.
+
+Reset and ENCAL (R11):
+  RST_N low clears, asynchronously, DONE and the flag `act` (search active or done) with its copy `sel`.
+  While sel = 0, CODE = TC (the stored production code, static pins), so TC reaches the tank with TCLK
+  stopped. With ENCAL high (after release of RST_N, or ENCAL rising with DONE low) the search starts from
+  code 0 after SETTLE cycles; CODE then comes from the search register k. ENCAL low before DONE aborts to
+  idle: SAMPLE, SWAP and STROBE fall on the first edge that sees it (SWAP one later if a strobe is high),
+  act clears, and CODE returns to TC on the next edge (sel is act one cycle late), so the rules below hold
+  on an abort too. After DONE, ENCAL changes nothing: CODE (the best) and DONE hold until RST_N.
+  RST_N's release and ENCAL pass two flops each; RST_N's assertion acts at once.
+
+One code takes 16 TCLK cycles (320 ns at 50 MHz). Cycle c of a slot is the value of cnt during it; every
+output is a flop, so it changes on the edge that starts the cycle shown:
+  c      CODE  SWAP  STROBE  SAMPLE (code 0)  SAMPLE (k >= 1)  action on the edge that starts cycle c
+  0      k     0     0       0                0                CODE steps to k (code 0: at cycle 1)
+  1      k     0     0       0                0                detector filter settles (tau 10-20 ns)
+  2-7    k     0     0       1                0
+  8      k     0     1       1                0                first strobe, 8 cycles after CODE changed
+  9      k     0     0       1                0
+  10     k     1     0       1                0                CMP0 <- CMP; SWAP rises one cycle ahead
+  11     k     1     1       1                0                second strobe
+  12     k     1     0       1                better           CMP1 = CMP; decide: better: best <- k;
+                                                               worse: stop <- 1. SWAP held a cycle more
+  13-14  k     0     0       1                better
+  15     k     0     0       0                0                SAMPLE low one cycle before CODE changes
+In the code-0 slot there are no strobes; SAMPLE tracks 13 cycles (>= 7 tau_track from an empty C_H, R6).
+A better code is tracked 3 cycles (60 ns, >= 5 tau_track). CMP0 is read two cycles after its strobe rose,
+CMP1 one cycle after (the comparator decides in <= 2 ns and its SR latch holds while STROBE is low).
+The search ends at the end of the slot (the edge that would start the next code) after a decided worse or
+after code 7: CODE <- best and DONE rises, with SAMPLE, SWAP and STROBE already low.
+Counted in TCLK rising edges after RST_N rises with ENCAL high: act rises on edge SETTLE + 4 (2 + 2
+synchroniser edges, SETTLE settling), CODE leaves TC for 0 on edge SETTLE + 5, and DONE rises on edge
+SETTLE + 4 + 16 (last + 1), last being the code decided worse, or 7: at most 148 edges, 2.96 us at 50 MHz.
+```
