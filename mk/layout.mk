@@ -32,3 +32,9 @@ build/extracted/%.merged.spice: build/layout/.drawn signoff/%.toml xschem/%.sch 
 	signoff extract signoff/$*.toml $* > build/extracted/$*.extract.log 2>&1 \
 	  || { cat build/extracted/$*.extract.log; echo "signoff extract failed on $*"; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+# doc/layout.png (committed, with its generator doc/plots/layout_png.py): the three drawn leaves side by side.
+PYTHON_EXE ?= python3
+.PHONY: layout-png
+layout-png: $(LAYOUT_GDS)
+	$(PYTHON_EXE) doc/plots/layout_png.py build/layout doc/layout.png

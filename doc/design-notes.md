@@ -163,10 +163,12 @@ drawn leaves as signoff's extraction.
     the parallel fingers of each transistor of signoff's extraction into one multi-finger device (w and the
     diffusion areas summed, nf the count); S21 within 0.05 dB of the finger-by-finger netlist at tt; detcomp
     2 min 11 s.
-42. **DETI's mismatch spread** (sigma 42 to 65 mV, first circuit) came from funl_bias's VBD feed, one 1.6/0.5
+42. **DETI's mismatch spread** (sigma 42 to 65 mV, first circuit) was put on funl_bias's VBD feed, one 1.6/0.5
     pfet. A single L 2 device of four times the area gave 17% more current at ss_cold than the 0.5 um bins of
-    PB's diode (the bins differ over temperature). Fix: four in series of five 1.6/0.5 in parallel: the same
-    W/L in the same bins (current within +5 to +11% of before over the corners), 20 times the gate area.
+    PB's diode (the bins differ over temperature). Fix tried: four in series of five 1.6/0.5 in parallel, the
+    same W/L in the same bins (current +5 to +11% over the corners), 20 times the gate area. It took sigma only
+    to 36 to 51 mV (run C3, 30 samples a corner): the feed was not most of it. What is left stands on the
+    pending list (deti_spread); the detector_step row, which the spread does not enter, holds.
 
 ## funl_esd, drawn (the RF pad, its clamps and the ground clamps)
 
