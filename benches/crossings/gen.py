@@ -82,6 +82,8 @@ def main():
     # that a run stays one circuit while the tree is edited; every other top-level entry is a link
     shutil.rmtree(SNAP, ignore_errors=True)
     os.makedirs(f"{SNAP}/build", exist_ok=True)
+    for d in ("benches", "blocks"):
+        os.makedirs(f"{OUT}/{d}", exist_ok=True)
     for d in ("spice", "benches", "funl_meas"):
         shutil.copytree(d, f"{SNAP}/{d}", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree("build/cosim", f"{SNAP}/build/cosim", ignore=shutil.ignore_patterns("vlnggen"))
