@@ -18,7 +18,8 @@ xrb   VG RFIN VSSI sky130_fd_pr__res_high_po W=0.69 L=19.1 mult=1 m=1
 * RG: M1's gate resistance, an estimate (review S10; Magic extracts capacitance only): 48 fingers of 3 um at
 * L 0.15, poly 48 ohm/sq, each contacted at one end (R/3 distributed): 320 ohm a finger, 6.7 ohm in all; and the
 * drawn G bars (0.5 um met1 in funl_core), about 1.5 ohm: 8.2 ohm. MCX's gate sits behind it too (its own
-* finger of 5 um at L 0.5 adds about 150 ohm in series with 20 fF, left out: a Q near 40 beside Ct's).
+* finger of 7 um at L 0.5, 14 squares contacted at one end, adds about 220 ohm in series with about 30 fF,
+* left out: a Q near 19 on that small part of Ct).
 rg    RFIN G 8.2
 xcore G S D RFOUT VCAS VSSI VSS funl_core
 * Ls: the degeneration is this on-chip coil plus VSSI's bondwires (3 x 1 nH in parallel, 0.33 nH, in the
