@@ -1,5 +1,5 @@
-"""Driver of the trim benches: python3 -m funl_meas.trim_bench [--en-step] (signoff command benches, from the
-project root). One corner (and mismatch sample) a call, in $SIGNOFF_DIR; every deck gets a header (the corner's,
+"""Driver of the trim benches: python3 -m funl_meas.trim_bench [--en-step | --en-step-at C1,C2] (signoff command
+benches, from the project root). One corner (and mismatch sample) a call, in $SIGNOFF_DIR; every deck gets a header (the corner's,
 $SIGNOFF_HEADER, or the nominal one below) and the cells ($SIGNOFF_NETLIST) in front.
 
 The trim bench (no option):
@@ -21,6 +21,10 @@ code_nominal), and s21_db, s21_loss_db: the worse of the search and the stored c
 The EN-step bench (--en-step; second review, case 2): EN low at the start and high at 20 ns, RST_N held low
 until 10 RB Cdc = 10 us after EN (RB 10 kohm, Cdc 100 pF), then the search as in 1., and 2. Prints code,
 done_us, tone_gain_db, rfout_resid_dbc, s21_db, s21_loss_db.
+
+Both in one call (--en-step-at C1,C2): the trim bench, then, at the corners named (SIGNOFF_CORNER), the EN-step
+bench on the same .ac, its figures printed after the trim bench's with the prefix en_. One bench that starts
+with the first rows, so that signoff does not hold the EN-step runs back until the mismatch runs are done.
 
 Exits non-zero, printing no figure, when a simulation or a measurement fails.
 """
@@ -310,8 +314,8 @@ def run_deck(name, template_path, env, root, run=SEARCH, header=None):
     return log
 
 
-def trim(env, root, vdd):
-    """The trim bench: the figures, in print order, as (name, value)."""
+def trim(env, root, vdd, with_ac=False):
+    """The trim bench: the figures, in print order, as (name, value); with_ac: also S21 at the eight codes."""
     d = env["SIGNOFF_DIR"]
     # case 3: the header of the search at 27 C and 1.8 V with the corner's process and res/cap
     with open(env["SIGNOFF_HEADER"]) as f:
@@ -338,20 +342,24 @@ def trim(env, root, vdd):
     search = (s21[code], loss_db(s21, code))
     stored = (s21[code_nom], loss_db(s21, code_nom))
     s21_w, loss_w = worse(search, stored)
-    return [("code", code), ("done_us", done_us), ("tone_gain_db", gain), ("tone_gain_stored_db", gain_st),
+    figs = [("code", code), ("done_us", done_us), ("tone_gain_db", gain), ("tone_gain_stored_db", gain_st),
             ("rfout_resid_dbc", max(resid, resid_st)), ("code_nominal", code_nom),
             ("s21_search_db", search[0]), ("loss_search_db", search[1]),
             ("s21_stored_db", stored[0]), ("loss_stored_db", stored[1]),
             ("s21_db", s21_w), ("s21_loss_db", loss_w)]
+    return (figs, s21) if with_ac else figs
 
 
-def en_step(env, root, vdd):
-    """The EN-step bench: the figures, in print order, as (name, value)."""
+def en_step(env, root, vdd, s21_all=None):
+    """The EN-step bench: the figures, in print order, as (name, value). s21_all: the corner's S21 at the eight
+    codes when the trim bench has just run .ac at the same corner (else .ac runs here)."""
     run = en_step_run()
     log = run_deck("tran_en", os.path.join(root, "benches/trim/tran.sp"), env, root, run=run)
     code, done_us, gain, resid = tran_figures(log, os.path.join(env["SIGNOFF_DIR"], "tran_en_rfout.dat"), vdd,
                                               run)
-    s21, loss = ac_figures(run_deck("ac", os.path.join(root, "benches/trim/ac.sp"), env, root), code)
+    if s21_all is None:
+        s21_all = ac_all(run_deck("ac", os.path.join(root, "benches/trim/ac.sp"), env, root))
+    s21, loss = s21_all[code], loss_db(s21_all, code)
     return [("code", code), ("done_us", done_us), ("tone_gain_db", gain), ("rfout_resid_dbc", resid),
             ("s21_db", s21), ("s21_loss_db", loss)]
 
@@ -503,14 +511,29 @@ def main(argv=None):
             print(f"trim_bench: {e}", file=sys.stderr)
             return 1
     try:
-        if argv not in ([], ["--en-step"]):
-            raise MeasError(f"usage: python3 -m funl_meas.trim_bench [--en-step] (got {' '.join(argv)})")
+        en_at = None
+        if len(argv) == 2 and argv[0] == "--en-step-at":
+            en_at = [c for c in argv[1].split(",") if c]
+            if not en_at:
+                raise MeasError("--en-step-at needs at least one corner")
+        elif argv not in ([], ["--en-step"]):
+            raise MeasError("usage: python3 -m funl_meas.trim_bench [--en-step | --en-step-at C1,C2] "
+                            f"(got {' '.join(argv)})")
         for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
             if not env.get(k):
                 raise MeasError(f"{k} is not set")
         vdd = float(env["SIGNOFF_VDD"])
         root = os.getcwd()
-        figs = (en_step if argv else trim)(env, root, vdd)
+        if argv == ["--en-step"]:
+            figs = en_step(env, root, vdd)
+        elif en_at is None:
+            figs = trim(env, root, vdd)
+        else:
+            if not env.get("SIGNOFF_CORNER"):
+                raise MeasError("SIGNOFF_CORNER is not set")
+            figs, s21_all = trim(env, root, vdd, with_ac=True)
+            if env["SIGNOFF_CORNER"] in en_at:
+                figs += [("en_" + n, v) for n, v in en_step(env, root, vdd, s21_all)]
     except (MeasError, OSError, ValueError) as e:
         print(f"trim_bench: {e}", file=sys.stderr)
         return 1

@@ -304,7 +304,39 @@ def test_main_usage_and_env_fail(monkeypatch, capsys):
         monkeypatch.delenv(k, raising=False)
     assert tb.main(["--en-step"]) == 1
     assert tb.main(["--bogus"]) == 1
+    assert tb.main(["--en-step-at"]) == 1
+    assert tb.main(["--en-step-at", ","]) == 1
+    assert tb.main(["--en-step-at", "tt", "ss_hot"]) == 1
     assert "=" not in capsys.readouterr().out            # no figure printed
+
+
+def test_en_step_at_runs_where_named(monkeypatch, capsys, tmp_path):
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(k, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    s21 = [10.0 + k for k in range(8)]
+    monkeypatch.setattr(tb, "trim", lambda env, root, vdd, with_ac=False: ([("code", 7), ("s21_db", 17.0)], s21))
+    seen = []
+
+    def fake_en(env, root, vdd, s21_all=None):
+        seen.append(s21_all)
+        return [("code", 6), ("s21_loss_db", 1.0)]
+    monkeypatch.setattr(tb, "en_step", fake_en)
+    # no corner in the environment: fails, printing nothing
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert tb.main(["--en-step-at", "tt,ss_hot"]) == 1
+    assert "=" not in capsys.readouterr().out
+    # a corner not named: the trim bench's figures alone
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_cold")
+    assert tb.main(["--en-step-at", "tt,ss_hot"]) == 0
+    assert capsys.readouterr().out.split("\n")[:-1] == ["code = 7", "s21_db = 17"]
+    assert seen == []
+    # a corner named: both, the EN step's prefixed, on the trim bench's .ac
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    assert tb.main(["--en-step-at", "tt,ss_hot"]) == 0
+    assert capsys.readouterr().out.split("\n")[:-1] == ["code = 7", "s21_db = 17", "en_code = 6",
+                                                         "en_s21_loss_db = 1"]
+    assert seen == [s21]
 
 
 # ---- review R8: the worst detcomp sample ----

@@ -167,7 +167,7 @@ drawn leaves as signoff's extraction.
     pfet. A single L 2 device of four times the area gave 17% more current at ss_cold than the 0.5 um bins of
     PB's diode (the bins differ over temperature). Fix tried: four in series of five 1.6/0.5 in parallel, the
     same W/L in the same bins (current +5 to +11% over the corners), 20 times the gate area. It took sigma only
-    to 36 to 51 mV (run C3, 30 samples a corner): the feed was not most of it. What is left stands on the
+    to 36 to 54 mV (run C4, 30 samples a corner): the feed was not most of it. What is left stands on the
     pending list (deti_spread); the detector_step row, which the spread does not enter, holds.
 
 ## funl_esd, drawn (the RF pad, its clamps and the ground clamps)
