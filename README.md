@@ -4,8 +4,8 @@ Funl is a low-noise amplifier for the GPS L2 band (1.2276 GHz) as a hard macro o
 1.8 V devices), with a production trim of its output tank. It gives at least 12 dB of transducer gain at
 4.5 dB noise figure or better from 1.62 to 1.98 V and -40 to 105 C (the specification's rows), from an
 inductively degenerated cascode whose input match is deliberately imperfect: the pad and ESD capacitance
-transform the 50 ohm antenna through the off-chip gate coil, and the real part is placed near 35 ohm, above
-the non-quasi-static floor, which buys gain while S11 stays near -12 dB (after Leroux, Janssens and Steyaert,
+transform the 50 ohm antenna through the off-chip gate coil, and the real part is placed above the
+non-quasi-static floor, which buys gain while S11 stays well under -8 dB (after Leroux, Janssens and Steyaert,
 "A 0.8-dB NF ESD-protected 9-mW CMOS LNA operating at 1.23 GHz", IEEE JSSC 2002). The drain tank's loaded Q of
 about 9 is usable because a 3-bit MIM bank recentres it: a square-law detector, a sample of the previous code's
 level and a StrongARM comparator let a small SystemVerilog search pick the code against a -30 dBm tone.
@@ -13,78 +13,143 @@ level and a StrongARM comparator let a small SystemVerilog search pick the code 
 ## Block diagram
 
 ```
- board (in the benches)                                 | macro funl
- 50 ohm src - 100 pF - 33 nH (Q30) - 1 nH bond (Q30) ---+- RFIN -+- funl_esd: GGNMOS + gate-tied PMOS clamps, pad
- VDD 1.8 V - 1 nH bond (Q30) ---------------------------+- VDD   +- RB 10 kohm - VG <- funl_bias (IREF, BT[3:0], EN)
- IREF 100 uA (|| 1 Mohm) -------------------------------+- IREF  +- M1 (gate)        VCAS, VBD ->
-                                                        |  funl_core: M1 96 um / L 0.15 with Ls 0.72 nH (Q12), M2 cascode,
-                                                        |  Ld 2 nH (Q12) from VDD, 300 pF damped decoupling, C1/C2 divider
-                                                        |  funl_bank B[2:0]: 1, 2, 4 x 0.45 pF MIM with nfet switches on D
- 50 ohm load -------------------------------------------+- RFOUT - Cc - funl_det (square law, RC, two followers) -+- DET
-                                                        |               DETI -+- funl_sh (switch, 1 pF hold) - SMP
-                                                        |                     +- funl_cmp: crossbar (SWAP), StrongARM, SR - CMP
- TCLK 50 MHz, RST_N, ENCAL, TC[2:0] --------------------+- funl_trim (rtl/funl_trim.sv): CMP -> CODE[2:0] (= B), DONE,
-                                                        |  SAMPLE, SWAP, STROBE, through sky130_fd_sc_hd buffers
+ board and package (benches/board.spice)              | macro funl_analog
+ 50 ohm src - 100 pF - 33 nH (Q30) - 1 nH bond (Q30) --+- RFIN -+- funl_esd: GGNMOS + gate-tied PMOS clamps, pad,
+                                                       |        |  ground clamps and a 9 ohm / 5 pF snubber VSSI-VSS
+ VDD 1.8 V - 1 nH bond (Q30) --------------------------+- VDD   +- RB 10 kohm - VG <- funl_bias (IREF, BT[3:0], EN)
+ board ground - 3 x 1 nH bonds (Q30) ------------------+- VSSI  +- RG 8.2 ohm (estimate) - M1 gate   VCAS, VBD ->
+ board ground - 4 x 1 nH bonds (Q30) ------------------+- VSS   |  funl_core: M1 144 um / L 0.15, Ls 0.26 nH (Q12) to
+ IREF 100 uA (|| 1 Mohm) ------------------------------+- IREF  |  VSSI, M2 cascode, C1/C2 divider; Ld 1.75 nH (Q12)
+                                                       |        |  from VDD; funl_decap (300 pF, damped) on a 0.1 nH strap
+                                                       |        |  funl_bank B[2:0]: 1, 2, 4 MIM units with nfet switches
+ 50 ohm load ------------------------------------------+- RFOUT - Cc - funl_det (square law, RC, two followers) -+- DET
+                                                       |              DETI -+- funl_sh (switch, 1 pF hold) - SMP
+                                                       |                    +- funl_cmp: crossbar (SWAP), StrongARM, SR - CMP
+ TCLK 50 MHz, RST_N, ENCAL, TC[2:0] -------------------+- funl_trim (rtl/funl_trim.sv): CMP -> CODE[2:0] (= B), DONE,
+                                                       |  SAMPLE, SWAP, STROBE, through sky130_fd_sc_hd buffers
 ```
 
-Pins: VDD VSS RFIN RFOUT DET IREF TCLK RST_N EN ENCAL BT[3:0] TC[2:0] CODE[2:0] DONE.
+## Pins
+
+Every bench puts the package's bondwires on the pins below (benches/board.spice): each wire is 1 nH at Q 30 at
+f0, parallel wires lumped as one coil with no mutual coupling counted.
+
+| pin | dir | what | bondwires in the benches |
+|---|---|---|---|
+| RFIN | in | antenna port, behind the off-chip 33 nH gate coil and a 100 pF DC block | 1 |
+| RFOUT | out | 50 ohm RF port, DC-free (C1 in series) | none: the port is at the pin |
+| VDD | supply | 1.8 V (1.62 to 1.98 V) | 1 |
+| VSSI | ground | the input's ground: Ls's return (its wires are part of the degeneration), the RF pad and clamps, RB, the bodies of M1, MCX and M2, M2's gate decoupling | 3 |
+| VSS | ground | the output's ground and the rest (bank, decoupling, bias, detector, comparator, logic) | 4 |
+| IREF | in | 100 uA reference current | none (ideal source, 1 Mohm) |
+| EN | in | enables the bias | none |
+| BT[3:0] | in | bias trim, binary (8 = nominal) | none |
+| DET | out | detector voltage, for a probe (2 pF in the benches) | none |
+| TCLK, RST_N, ENCAL | in | trim clock (50 MHz), reset (low active), trim enable | none |
+| TC[2:0] | in | stored tank code, applied while no search runs | none |
+| CODE[2:0], DONE | out | tank code in use; search done | none |
 
 ## Results
 
-Every figure below is from run **C1**: `bash .ci/run` (so `make test`, then `signoff run signoff/funl.toml`) on
-a clean clone of commit 121f414, 2026-12-23, with an empty HOME, on an 8-core machine (2074 s). All come from the
-**schematic** (xschem leaves and the hand-SPICE top, junction areas, estimated wire loads, lumped coils); none yet
-from an extracted layout or the model. Verdict: **SIGNOFF OPEN**, not signed off: every row that has a bench is
-met at every corner, and the rest stand on signoff/pending.
+Every figure below is from run **C5**: `bash .ci/run` (so `make test`, then `signoff run` on each configuration
+in signoff/) on a clean clone of commit 00bb9cd, 2026-12-24 (06:56 to 07:23 UTC), with an empty HOME, on an 8-core
+machine: exit 0 in 1611 s (26.9 minutes). The commits after it change documents and pending reasons only.
+Every figure comes from transistors with the three drawn leaves (funl_esd, funl_core, funl_bank) as their
+**extraction** (Magic, capacitance only, parallel fingers merged), the other leaves as schematics under the
+hand-SPICE top, lumped coils, and the bondwires of the pin table; none comes from the model, which is not built
+yet. Verdict: **SIGNOFF OPEN** for funl (not signed off: every row that has a bench is met at every corner,
+and what failed stands on signoff/pending), **SIGNOFF PASS** for funl_esd, funl_core and funl_bank.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | from |
-|---|---|---|---|---|---|---|
-| S21 at 1.2276 GHz at the code the search chose | >= 12 dB | 15.64 | 14.52 | 16.33 | 16.51 | schematic, C1 |
-| noise figure at the best code (290 K source) | <= 4.5 dB | 1.59 | 1.94 | 1.25 | 1.33 | schematic, C1 |
-| worst S11, 1.21-1.25 GHz, all eight codes | <= -8 dB | -13.89 | -10.81 | -12.81 | -17.25 | schematic, C1 |
-| S21 below the best of the eight codes after the search | <= 1 dB | 0.00 | 0.00 | 0.00 | 0.00 | schematic, C1 |
-| comparator offset over the 1 dB detector step: the larger of \|mean +/- 3 sigma\| (30 samples) | within +/- 1 step | 0.20 | 0.34 | 0.13 | 0.14 | schematic, C1 |
-| whole circuit: tone gain after the search, ENCAL low | >= 12 dB | 15.69 | 14.50 | 16.33 | 16.51 | schematic, C1 |
-| least mu, 0.1-6 GHz, all codes | >= 1 | 1.00008 | 1.00007 | 1.00007 | 1.00009 | schematic, C1 |
-| supply power, every block on (tt only) | <= 17 mW | 11.75 | - | - | - | schematic, C1 |
-| stretch: noise figure at tt | <= 3.0 dB | 1.59 | - | - | - | schematic, C1 |
+Locked rows (the specification's), worst over the run where a row has several figures:
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| S21 at 1.2276 GHz at the code the search chose (the worse of the corner's search and the code found at 27 C, 1.8 V) | >= 12 dB | 16.48 | 14.63 | 18.50 | 18.44 |
+| noise figure at the best code (290 K source) | <= 4.5 dB | 1.72 | 2.04 | 1.34 | 1.44 |
+| worst S11, 1.21-1.25 GHz, all eight codes | <= -8 dB | -18.34 | -16.50 | -15.44 | -16.74 |
+| S21 below the best of the eight codes after the search | <= 1 dB | 0.00 | 0.00 | 0.00 | 0.00 |
+| comparator offset over the 1 dB detector step: the larger of \|mean +/- 3 sigma\| (30 samples) | within +/- 1 step | 0.17 | 0.35 | 0.10 | 0.10 |
+| whole circuit: tone gain after the search, ENCAL low | >= 12 dB | 16.51 | 14.60 | 18.53 | 18.47 |
+| least mu, 0.1-6 GHz, all codes, with the bondwires | >= 1 | 1.0037 | 1.0046 | 1.0034 | 1.0029 |
+| supply power, every block on (tt only) | <= 17 mW | 11.83 | - | - | - |
+| stretch: noise figure at tt | <= 3.0 dB | 1.72 | - | - | - |
+| input 1-dB compression; model S21 against transistors; stretch IIP3 (model) | | not measured: the model is not built | | | |
+
+The project's own rows (signoff/funl.toml; review of the first circuit, S2 and S3; second review, cases 2 and 3):
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| ring-down of RFOUT 200 ns after a 50 mV supply step, no tone | <= -40 dB | -135.3 | -112.0 | -125.0 | -132.7 |
+| worst S11 with RFIN's capacitance 40 fF below its value | <= -8 dB | -10.26 | -10.94 | -11.06 | -9.40 |
+| worst S11 with RFIN's capacitance 40 fF above its value | <= -8 dB | -10.52 | -9.44 | -9.59 | -11.20 |
+| RFOUT's residual after the tone fit, search and stored-code transients | <= -40 dBc | -66.44 | -66.66 | -66.39 | -66.43 |
+| tone gain with the code found at 27 C and 1.8 V applied through TC at the corner | >= 12 dB | 16.51 | 14.60 | 18.53 | 18.47 |
+| EN stepped from low, RST_N held 10 us, then the search: tone gain | >= 12 dB | 16.51 | 14.60 | - | - |
+| the same: S21 below the best code | <= 1 dB | 0.00 | 0.00 | - | - |
+
+signoff prints each transistor row as "met on the schematic", its words for a run in which some leaves have no
+layout: funl_decap, funl_bias, funl_det, funl_sh, funl_cmp and the kit's buffers are simulated from their
+schematics, while the three drawn leaves of the RF core are their extraction in every bench.
 
 Corners (locked): tt 1.8 V 27 C; ss_hot 1.62 V 105 C, res/cap high; ss_cold 1.62 V -40 C, high; ff_cold 1.98 V
--40 C, low. The search chose code 3 at tt, 1 at ss_hot and ss_cold, 6 at ff_cold, the best of the eight each time;
-DONE rose 1.35 to 2.95 us after RST_N's release. The planted fault (Ls typed as 7.2 nH) was caught by the s11 row
-at all four corners (-5.2 to -3.6 dB).
+-40 C, low. The search chose code 3 at tt, 1 at ss_hot and ss_cold, 6 at ff_cold, the best of the eight each time (at ff_cold
+code 7 is 0.02 dB below code 6), and the search at 27 C and 1.8 V chose the same code at each process corner;
+DONE rose 1.35 to 2.95 us after RST_N's release.
+
+The drawn leaves' own configurations (signoff/funl_esd.toml, funl_core.toml, funl_bank.toml), run C5: DRC and LVS
+clean and their row met at the four corners: funl_esd's RF pad capacitance at 0.93 V 206.6 to 226.6 fF (window 176.6 to 256.6 fF); funl_core's
+transconductance at its bias 34.9 mS at ss_hot to 49.5 mS at ff_cold (at least 25 mS); funl_bank's tuning from
+code 0 to code 7 17.67% (ff_cold) to 18.31% (ss_hot), at least 17%.
+
+The planted faults, run C5: Ls typed as 2.6 nH (tests/faults/ls_unit_slip.patch) was caught by the s11 row (-7.75 to -5.93 dB
+over the corners); a C2 drawn with one unit too few in layout/funl_core.tcl (tests/faults/c2_unit_count.patch)
+was caught by funl_core's LVS.
 
 Not measured yet (on signoff/pending): input 1-dB compression and IIP3 and the model's S21 agreement (the model is
-not built), the logic's Verilator bench around the model, the OpenROAD flow of the trim logic, the drawn core.
-A scratch transient at -22 dBm (not a committed bench) showed 0.34 dB of gain compression at ss_cold and 0.22 dB
-at ff_cold; that is no substitute for the p1db row.
+not built), the logic's Verilator bench around the model, the OpenROAD flow of the trim logic, the datasheet; and
+the plan's budgets still missed, each with its figure. A scratch transient at -22 dBm (not a committed bench)
+showed 0.33 dB of gain compression at ss_cold and 0.38 dB at ff_cold; that is no substitute for the p1db row.
 
 The project's own tests in the same run: 465 Icarus cases of the trim logic, 0 failed; the logic synthesises to
-97 sky130_fd_sc_hd cells (at most 200); the d_cosim smoke test passed; 75 tests of the measurement code passed.
+97 sky130_fd_sc_hd cells (at most 200); the d_cosim smoke test passed; 120 tests of the measurement code
+and the finger merge passed.
+
+Records outside CI, in doc/, each written by its make target: the crossings record (`make crossings`: the
+blocks' shortest benches at the crossing corners), the stability record (`make record-mu20`: least mu from 0.1 to
+20 GHz at every corner) and the strap record (`make record-strap`: the decoupling's strap doubled at ss_hot). The
+Funl review table holds every finding of the three reviews with its state; the Funl design notes, each design
+failure met, with its cause and fix.
 
 ## Use
 
 - `make demo`: builds everything and runs the whole circuit at tt: the trim bench (the search on transistors,
   with the logic in ngspice's d_cosim through Verilator), then the noise figure and the supply power; each prints
   its figures.
-- `make test`: what CI runs (.ci/run): builds from source (xschem netlists, the d_cosim library), runs the
-  project's own tests (measurement code, the logic's Icarus tests, synthesis count, d_cosim smoke test), then
-  `signoff run` on each configuration in signoff/, and prints signoff/pending.
+- `make test`: what CI runs (.ci/run): builds from source (xschem netlists, the drawn leaves with Magic and their
+  extraction, the d_cosim library), runs the project's own tests (measurement code, the logic's Icarus tests,
+  synthesis count, d_cosim smoke test), then `signoff run` on each configuration in signoff/, and prints
+  signoff/pending.
+- `make layout`: the three drawn leaves into build/layout (layout/funl_core.tcl); `make layout-png` redraws
+  doc/layout.png from them.
 
-The project needs `signoff`, the project's sign-off tool (`signoff help`), besides ngspice 45, xschem, Verilator,
-Icarus Verilog, Yosys and the sky130A kit under $PDK_ROOT. signoff's last line is its verdict: only SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of what is not
-met or not built yet, with its reason.
+The project needs `signoff`, the project's sign-off tool (`signoff help`), besides ngspice 45, xschem, Magic,
+Verilator, Icarus Verilog, Yosys, KLayout's Python module and the sky130A kit under $PDK_ROOT. signoff's last line
+is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
+signoff/pending, the list of what is not met or not built yet, with its reason.
+
+![the three drawn leaves: funl_esd, funl_core, funl_bank](doc/layout.png)
 
 ## Layout of the project
 
 | path | what |
 |---|---|
-| xschem/ | the analog leaves: funl_esd, funl_core, funl_bank, funl_bias, funl_det, funl_sh, funl_cmp |
-| spice/funl_analog.spice | the analog top (hand SPICE): leaves, Ld, Ls, RB, kit buffers, estimated wire loads |
+| xschem/ | the analog leaves: funl_esd, funl_core, funl_decap, funl_bank, funl_bias, funl_det, funl_sh, funl_cmp |
+| spice/funl_analog.spice | the analog top (hand SPICE): leaves, Ld, Ls, RB, RG, the strap, kit buffers |
+| layout/ | funl_core.tcl (Magic: funl_esd, funl_core, funl_bank) and merge_fingers.py (the extraction's fingers merged) |
 | rtl/ | the trim search (funl_trim.sv) and its d_cosim wrapper |
-| benches/ | the plain ngspice decks (sp, nf, power, detcomp) and the trim bench's templates |
-| funl_meas/ | the project's measurement code: S-parameters and mu, noise figure, tone gain, the trim driver |
-| signoff/ | funl.toml (the configuration), funl.limits.toml (the locked limits, a copy), pending |
-| tests/ | the project's tests and the planted fault (tests/faults) |
-| docs/ | design notes (each failure, cause and fix), the review table |
+| benches/ | board.spice (board and package, included by every deck), the ngspice decks (sp, nf, power, kick, detcomp), the trim bench's templates, the drawn leaves' block benches, the crossings |
+| funl_meas/ | the project's measurement code: S-parameters and mu, noise figure, tone gain and residual, the trim driver |
+| signoff/ | funl.toml and one configuration per drawn leaf, funl.limits.toml (the locked limits, a copy), pending |
+| tests/ | the project's tests and the planted faults (tests/faults) |
+| doc/ | design notes, the review table, the records, the layout picture and its script |
+| mk/ | the Makefile's fragments |

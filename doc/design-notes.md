@@ -456,6 +456,12 @@ Open points for the lead:
    code 3 again 16.61 dB 50 ns after the step, back to 16.563 within 1 us as bit 2's off drain recharges
    through its pull-up (X2 from 0 to about 1.7 V, about 300 ns). Fix: the driver copies those two files into
    the run folder once (src/) and every deck of the run includes the copies.
+4. **The EN-step runs started last, and CI took 1885 s** (run C4, over the 30-minute aim). Cause: signoff started
+   benches in the order of the rows they serve (in C4, power and kick, whose rows follow detector_step's, also
+   started at 06:33); the EN-step bench served only the project's own rows, listed
+   after the locked ones, so its two 7-minute runs waited for detector_step's 120 mismatch runs and ran with
+   six cores idle (06:34 to 06:41 of C4). Fix: the trim bench runs the EN step at tt and ss_hot itself
+   (`--en-step-at tt,ss_hot`, on the same .ac), so it starts with the first row.
 
 ## Crossings record (mk/crossings.mk, benches/crossings/)
 
