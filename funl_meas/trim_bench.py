@@ -26,6 +26,10 @@ Both in one call (--en-step-at C1,C2): the trim bench, then, at the corners name
 bench on the same .ac, its figures printed after the trim bench's with the prefix en_. One bench that starts
 with the first rows, so that signoff does not hold the EN-step runs back until the mismatch runs are done.
 
+ngspice runs each deck in $SIGNOFF_DIR with the deck's own `set num_threads=1` and no .spiceinit of signoff's
+(a command bench gets none): the trim bench's .ac gave the sp bench's S21 at the searched code to the printed
+digits at all four corners (run C5).
+
 Exits non-zero, printing no figure, when a simulation or a measurement fails.
 """
 import math
@@ -208,9 +212,8 @@ def ac_all(text):
     return [fig[f"s21_code{k}_db"] for k in range(NCODES)]
 
 
-def ac_figures(text, code):
-    """(s21_db at the chosen code, s21_loss_db) from the ac deck's output."""
-    s21 = ac_all(text)
+def at_code(s21, code):
+    """(S21 at code, how far it lies below the best of the eight codes) from ac_all's list."""
     return s21[code], loss_db(s21, code)
 
 
@@ -339,8 +342,7 @@ def trim(env, root, vdd, with_ac=False):
     st = stored_run(code_nom)
     log = run_deck("tran_stored", tran, env, root, run=st)
     gain_st, resid_st = stored_figures(log, os.path.join(d, "tran_stored_rfout.dat"), vdd, code_nom, st)
-    search = (s21[code], loss_db(s21, code))
-    stored = (s21[code_nom], loss_db(s21, code_nom))
+    search, stored = at_code(s21, code), at_code(s21, code_nom)
     s21_w, loss_w = worse(search, stored)
     figs = [("code", code), ("done_us", done_us), ("tone_gain_db", gain), ("tone_gain_stored_db", gain_st),
             ("rfout_resid_dbc", max(resid, resid_st)), ("code_nominal", code_nom),
@@ -359,7 +361,7 @@ def en_step(env, root, vdd, s21_all=None):
                                               run)
     if s21_all is None:
         s21_all = ac_all(run_deck("ac", os.path.join(root, "benches/trim/ac.sp"), env, root))
-    s21, loss = s21_all[code], loss_db(s21_all, code)
+    s21, loss = at_code(s21_all, code)
     return [("code", code), ("done_us", done_us), ("tone_gain_db", gain), ("rfout_resid_dbc", resid),
             ("s21_db", s21), ("s21_loss_db", loss)]
 
@@ -468,7 +470,8 @@ def record_r8(path, n, corners, root):
         lines += ["| corner | samples | least offset_steps | largest | seed of the largest in magnitude | "
                   "signoff sim exit |",
                   "|---|---|---|---|---|---|", *notes, "",
-                  "The chosen sample and its trim run (transistors, schematic leaves, with the logic in d_cosim):", "",
+                  "The chosen sample and its trim run (transistors, the drawn leaves as their merged extraction, the "
+                  "other leaves as schematics, with the logic in d_cosim):", "",
                   "| seed | corner | offset_steps | offset_mv | det_step_mv | code | s21_db | s21_loss_db |",
                   "|---|---|---|---|---|---|---|---|",
                   f"| {seed} | {w['corner']} | {w['offset_steps']:.4g} | {w['offset_mv']:.4g} | "

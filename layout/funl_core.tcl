@@ -351,7 +351,7 @@ proc funl_bank_draw {} {
 # OUT on the m4 strap between the two, the D strap, then the top row: MCX | M1 over M2 in one tap ring | CVC.
 # In the ring: S bus (m2), M1 (G bars m1, dummy end fingers), N1 plate (m2), M2 (VCAS bars m1), D bus (m2).
 
-# Sizes: one line each (the schematic's; the lead may still change them).
+# Sizes: one line each, the schematic's (xschem/funl_core.sch gives each one's reason).
 set funl_core_p(wf)   3.0    ;# M1 and M2 finger width (um): 3 um fingers, the bias replica is one finger
 set funl_core_p(nf1)  48     ;# M1 fingers at L 0.15 (144 um), plus one dummy finger at each end
 set funl_core_p(nf2)  48     ;# M2 (cascode) fingers at L 0.15 (144 um)

@@ -1,7 +1,7 @@
 * funl_analog: the analog top of the Funl LNA macro (hand-written SPICE).
 * Pins: VDD VSS VSSI RFIN RFOUT DET IREF EN ENCAL BT0 BT1 BT2 BT3 B0 B1 B2 SAMPLE SWAP STROBE CMP
-* Two ground pins (review S1): VSSI returns the input loop alone (Ls, the pad and clamps, RB, M1's and MCX's
-* bodies); VSS returns the output (C2, the bank, the decoupling) and every other block. Each is bonded to the
+* Two ground pins (review S1): VSSI returns the input loop alone (Ls, the pad and clamps, RB, the bodies of M1,
+* MCX and M2, and CVC, M2's gate decoupling); VSS returns the output (C2, the bank, the decoupling) and every other block. Each is bonded to the
 * board on its own (benches/board.spice); funl_esd clamps one to the other.
 * The leaves are xschem schematics (build/xschem/*.spice); signoff supplies them and the kit cells.
 * Ld and Ls are lumped coils (Q 12 at f0 at 27 C, a series loss resistor with the thick metal's temperature
@@ -23,8 +23,9 @@ xrb   VG RFIN VSSI sky130_fd_pr__res_high_po W=0.69 L=19.1 mult=1 m=1
 rg    RFIN G 8.2
 xcore G S D RFOUT VCAS VSSI VSS funl_core
 * Ls: the degeneration is this on-chip coil plus VSSI's bondwires (3 x 1 nH in parallel, 0.33 nH, in the
-* benches): 0.26 + 0.33 = 0.59 nH; Rin = gm Ls / Ct at the gate plane maps to R'S near 45 ohm at the antenna
-* port. Q 12 at 27 C (0.16 ohm), with the thick metal's temperature coefficient (review S4).
+* benches): 0.26 + 0.33 = 0.59 nH; Rin = gm Ls / Ct at the gate plane maps to R'S of 48 to 58 ohm at the
+* antenna port at code 3 over the corners (sp, run C5). Q 12 at 27 C (0.16 ohm), with the thick metal's
+* temperature coefficient (review S4).
 lls   S s_l 0.26n
 rls   s_l VSSI 0.16 tc1=3.5e-3 tc2=-7.5e-7
 * Ld 1.75 nH (Q 12 at 27 C: 1.12 ohm, with the thick metal's temperature coefficient), 1.85 nH with the strap

@@ -75,3 +75,16 @@ def test_command_line(tmp_path):
     r = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"), str(src), str(dst)],
                        capture_output=True, text=True)
     assert r.returncode == 1 and "not a number" in r.stderr
+
+
+def test_dummy_fingers_on_one_net():
+    # two dummies with drain and source both on S: their areas and perimeters land on S, split evenly
+    net = NET.replace("C0 D S 1.5f", "X7 S G S B sky130_fd_pr__nfet_01v8 ad=0.2 pd=1 as=0.3 ps=2 w=3 l=0.15\n"
+                      "X8 S G S B sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.4 ps=1 w=3 l=0.15\nC0 D S 1.5f")
+    out, n_in, n_out = mf.merge(net)
+    assert (n_in, n_out) == (8, 5)
+    nodes, p = dev(out, "X7")
+    assert nodes[0] == nodes[2] == "S" and p["nf"] == 2 and p["w"] == pytest.approx(6)
+    assert p["ad"] == pytest.approx(0.5) and p["as"] == pytest.approx(0.5)
+    assert p["pd"] == pytest.approx(2.5) and p["ps"] == pytest.approx(2.5)
+    assert "X8 " not in out

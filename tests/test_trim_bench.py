@@ -10,12 +10,18 @@ from funl_meas.ngdata import MeasError
 VDD = 1.8
 
 
+def bit_lines(code_end, code_off):
+    """The bank pins' lines of a fake log: b0..b2 at the end and at ENCAL's fall (or the window's start)."""
+    lines = []
+    for k in range(3):
+        lines.append(f"b{k}_end = {VDD if code_end >> k & 1 else 0.0}")
+        lines.append(f"b{k}_off = {VDD if code_off >> k & 1 else 0.0}")
+    return lines
+
+
 def tran_text(code=5, t_done=2.0e-6, done_end=1.8, code_off=None):
     code_off = code if code_off is None else code_off
-    lines = [f"t_done = {t_done}", f"done_end = {done_end}"]
-    for k in range(3):
-        lines.append(f"b{k}_end = {VDD if code >> k & 1 else 0.0}")
-        lines.append(f"b{k}_off = {VDD if code_off >> k & 1 else 0.0}")
+    lines = [f"t_done = {t_done}", f"done_end = {done_end}"] + bit_lines(code, code_off)
     return "noise\n" + "\n".join(lines) + "\nmore noise\n"
 
 
@@ -89,23 +95,23 @@ def ac_text(values):
     return "\n".join(f"s21_code{k}_db = {v}" for k, v in enumerate(values)) + "\n"
 
 
-def test_ac_figures_known_both_orders():
+def test_at_code_known_both_orders():
     up = [8.0, 10.0, 12.0, 14.5, 14.0, 12.0, 10.0, 8.0]
-    assert tb.ac_figures(ac_text(up), 3) == (14.5, 0.0)
-    s21, loss = tb.ac_figures(ac_text(up), 4)
+    assert tb.at_code(tb.ac_all(ac_text(up)), 3) == (14.5, 0.0)
+    s21, loss = tb.at_code(tb.ac_all(ac_text(up)), 4)
     assert (s21, loss) == (14.0, pytest.approx(0.5))
     down = up[::-1]                      # the best now at code 4
-    s21, loss = tb.ac_figures(ac_text(down), 3)
+    s21, loss = tb.at_code(tb.ac_all(ac_text(down)), 3)
     assert (s21, loss) == (14.0, pytest.approx(0.5))
-    assert tb.ac_figures(ac_text(down), 4) == (14.5, 0.0)
+    assert tb.at_code(tb.ac_all(ac_text(down)), 4) == (14.5, 0.0)
 
 
-def test_ac_figures_missing_or_garbled_fail():
+def test_ac_all_missing_or_garbled_fail():
     vals = [1, 2, 3, 4, 5, 6, 7, 8]
     with pytest.raises(MeasError):
-        tb.ac_figures(ac_text(vals[:7]), 0)
+        tb.ac_all(ac_text(vals[:7]))
     with pytest.raises(MeasError):
-        tb.ac_figures(ac_text(vals).replace("s21_code5_db = 6", "s21_code5_db = nan"), 0)
+        tb.ac_all(ac_text(vals).replace("s21_code5_db = 6", "s21_code5_db = nan"))
 
 
 def test_window_is_whole_periods_after_encal_falls():
@@ -202,10 +208,7 @@ def test_nominal_header_garbled_fails(bad):
 
 def stored_text(code=5, code_end=None, done_end=0.0, done_max=0.01):
     code_end = code if code_end is None else code_end
-    lines = [f"done_end = {done_end}", f"done_max = {done_max}"]
-    for k in range(3):
-        lines.append(f"b{k}_off = {VDD if code >> k & 1 else 0.0}")
-        lines.append(f"b{k}_end = {VDD if code_end >> k & 1 else 0.0}")
+    lines = [f"done_end = {done_end}", f"done_max = {done_max}"] + bit_lines(code_end, code)
     return "x\n" + "\n".join(lines) + "\n"
 
 

@@ -246,7 +246,7 @@ C {devices/lab_pin.sym} 2720 30 0 1 {name=lMCs lab=NC}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=lMCb lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2720 200 0 0 {name=RC W=0.69 L=25.5 mult=1 model=res_high_po spiceprefix=X}
 T {RC: 13.3 kohm (37 squares): 30 uA x 13.3 kohm = 0.40 V = M1's VDS (about Vdsat1 + 0.1 V), so that VCAS
-sits at VGS2 + 0.40 V and MPC keeps 0.18 V at 1.62 V, ss_hot} 2760 180 0 0 0.2 0.2 {}
+sits at VGS2 + 0.40 V and MPC keeps 0.19 V at 1.62 V, ss_hot (VCAS 1.426 V, crossings record)} 2760 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2720 170 0 1 {name=lrc1 lab=NC}
 C {devices/lab_pin.sym} 2720 230 0 1 {name=lrc2 lab=VSS}
 C {devices/lab_pin.sym} 2700 200 0 0 {name=lrc3 lab=VSS}
@@ -283,9 +283,10 @@ C {devices/lab_pin.sym} 3140 -420 0 0 {name=lMPB4g lab=PB}
 C {devices/lab_pin.sym} 3180 -390 0 1 {name=lMPB4s lab=VBD}
 C {devices/lab_pin.sym} 3180 -420 0 1 {name=lMPB4b lab=VDD}
 T {MPB1-MPB4: the VBD feed, four in series of five 1.6/0.5 in parallel (W/L of one 1.6/0.5, 6.3 uA at tt):
-20 times the gate area of the single 1.6/0.5 it replaces, so its mismatch, which set most of DETI's spread
-(sigma 42 to 65 mV), falls by about 4.5; short units stay in the kit's 0.5 um bins, which track PB's diode over
-the corners where an L 2 device gave 17% more current at ss_cold} 2800 -540 0 0 0.2 0.2 {}
+20 times the gate area of the single 1.6/0.5 it replaces, so its own mismatch falls by about 4.5. It was taken
+for most of DETI's spread (sigma 42 to 65 mV); the spread fell only to 36 to 54 mV (run C4), so most of it lies
+elsewhere (pending: deti_spread). Short units stay in the kit's 0.5 um bins, which track PB's diode over the
+corners, where an L 2 device gave 17% more current at ss_cold} 2800 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MB L=0.5 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

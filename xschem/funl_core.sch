@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {funl_core: inductively degenerated cascode with capacitive-divider output match} -400 -720 0 0 0.6 0.6 {}
-T {Ports: G S D OUT VCAS VSSI VSS. VSSI is the input's own ground pin (M1's and MCX's bodies; Ls returns there
-in funl_analog), VSS the output's and the rest (review S1); the decoupling is funl_decap (S5). Ls (S to VSS) and Ld (VDD to D) are lumped coils in funl_analog.
+T {Ports: G S D OUT VCAS VSSI VSS. VSSI is the input's own ground pin (the bodies of M1, MCX and M2, and CVC;
+Ls returns there in funl_analog), VSS the output's and the rest (review S1); the decoupling is funl_decap (S5). Ls (S to VSSI) and Ld (VDD to D) are lumped coils in funl_analog.
 Input match at f0 = 1.2276 GHz (Leroux et al., JSSC 2002, eqs. (1), (2), (8)): Lg 34 nH (Q 30, 8.7 ohm) and
 Cp 200 fF give Req 162 ohm, Leq 54 nH at the gate plane; Ct = Cgs + 2Cgd + CEX = 0.25 pF resonates with Leq
 and Ls; Rin = gm Ls / Ct = 70 ohm there, which maps to R'S 34 ohm at the antenna port (S11 -13 dB).
@@ -26,7 +26,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {M1: 144 um (48 x 3 um) at L 0.15, 6.8 mA: the matched stage's gain goes as sqrt(wT / Ls), and Ct is
 fixed by the input resonance, so gate width that replaces MCX's padding is gain for free (96 um gave 12.8 dB at
 ss_hot with the bonds and hot coils, 144 um 15.4 dB). 3 um fingers so that the bias replica is one finger; RG
-about 6.7 ohm (funl_analog).} 40 40 0 0 0.2 0.2 {}
+8.2 ohm with the drawn G bars (funl_analog).} 40 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=N1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=S}
@@ -49,7 +49,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {M2 cascode: 144 um (48 x 3 um, M1's pitch), body on VSSI (one substrate net in the drawn core): wider than
 needed for gm so that VGS2 is about 0.95 V at ss_hot, and VCAS = VGS2 + 0.40 V leaves funl_bias's feed its
-headroom at 1.62 V (review S6); D keeps 1.0 V of swing at 1.62 V.}} 40 -160 0 0 0.2 0.2 {}
+headroom at 1.62 V (review S6); D keeps 1.0 V of swing at 1.62 V.} 40 -160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l7 lab=D}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l8 lab=VCAS}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l9 lab=N1}

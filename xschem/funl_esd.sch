@@ -7,7 +7,7 @@ E {}
 T {funl_esd: RF input pad with its ESD clamps} -300 -460 0 0 0.6 0.6 {}
 T {Ports: PAD VDD VSSI VSS. VSSI is the input's own ground pin (Ls's return, the pad, the clamps, M1's body; review S1),
 VSS the ground of the output and the rest; each is bonded on its own. The cell's substrate is VSSI.
-The pad is drawn (layout/funl_esd.tcl): a 60 x 60 um met5 plate with a 54 x 54 um passivation opening. Its
+The pad is drawn (layout/funl_core.tcl): a 60 x 60 um met5 plate with a 54 x 54 um passivation opening. Its
 capacitance comes from extraction, and no ideal capacitor stands in for it here. PAD's total (pad + clamps) sets
 the input match (Req, Leq), which holds only +/- 40 fF around its centre (review S3).} -300 -410 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -280 -300 0 0 {name=p1 lab=PAD}

@@ -1,7 +1,7 @@
 * esd_cap: funl_esd alone: PAD's capacitance at f0 at the bias point, and the clamps' on-resistance in DC
 * Run by signoff (signoff/funl_esd.toml), which supplies the kit models, the corner ({vdd}, temperature) and the
 * cell (extracted from build/layout/funl_esd.gds, or its schematic with --schematic).
-* xesd: PAD held at the gate bias (0.93 V, VG of funl_bias at tt; 0.91 to 0.96 V over the corners) with a 1 V AC test signal, VDD at the corner's supply,
+* xesd: PAD held at the gate bias (0.93 V, VG of funl_bias at tt; 0.91 to 0.98 V over the corners) with a 1 V AC test signal, VDD at the corner's supply,
 *   both grounds at 0. C = Im(I_pad) / (w0 V) at f0 = 1.2276 GHz, everything PAD sees to the three AC grounds.
 * xzp: a zap on PAD with the macro unpowered (VDD, VSSI, VSS at 0): a DC current swept from -200 to +200 mA;
 *   +I returns through MP1 to VDD, -I through MN1 from VSSI (MN1's snapback is not in the kit's model, so a

@@ -340,6 +340,12 @@ Failures met, each with its cause and fix:
    level: take about 0.2 pF out of the fixed tank (the C1/C2 divider) to recentre.
 5. **Bench: `$f0_{$k}` gave "no such variable".** Cause: ngspice's control language has no indirect variable names.
    Fix: each code's figures are printed inside the loop, and codes 0 and 7 are kept in plain variables.
+6. **The bank's bench kept a tank the product had left** (the table above: Ld 2 nH, 0.11 pF of the rest of D).
+   Cause: Ld went to 1.75 nH with a 0.1 nH strap in series, and the drawn core added 81 fF of wiring at D (to N1,
+   VSSI and VCAS), after the bench was written; the tuning row reads the ratio of two codes, so the coil did not
+   show, but the fixed capacitance lowers it. Fix: the bench's tank is the product's (1.85 nH, 0.17 pF of the
+   rest of D with the drawn wiring); the worst tuning moved from 17.67% to 17.52% (ff_cold, `signoff run
+   signoff/funl_bank.toml` on the working tree of this fix), still above 17%.
 
 ## funl_core, drawn
 
