@@ -1,6 +1,6 @@
 # Stability to 20 GHz (review S1)
 
-Written by `make record-mu20` (mk/rfrecords.mk) on 2026-12-24, commit ca1f264 with uncommitted changes:
+Written by `make record-mu20` (mk/rfrecords.mk) on 2026-12-24, commit a69a0c3:
 `signoff sim signoff/funl.toml sp --corner C --at fwide=20e9`, the sp bench's wide sweep taken from 0.1 to
 20 GHz (50 points a decade), all eight codes, with the bondwires of every pin (benches/board.spice) and the
 drawn core extracted. Lumped coils keep their loss resistance fixed at its f0 value: above a few GHz

@@ -1,6 +1,6 @@
 # The decoupling strap doubled (review S5)
 
-Written by `make record-strap` (mk/rfrecords.mk) on 2026-12-24, commit ca1f264 with uncommitted changes:
+Written by `make record-strap` (mk/rfrecords.mk) on 2026-12-24, commit a69a0c3:
 `signoff sim signoff/funl.toml sp --corner ss_hot --at strap_scale=K`: the estimated strap between Ld's
 return and funl_decap (0.1 nH, 0.05 ohm in spice/funl_analog.spice) at its estimate (K = 1) and doubled
 (K = 2), drawn core extracted.
