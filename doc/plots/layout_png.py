@@ -3,7 +3,7 @@
 $PYTHON_EXE doc/plots/layout_png.py build/layout doc/layout.png
 Reads funl_esd.gds, funl_core.gds and funl_bank.gds (make layout), places them in a row 20 um apart in one
 scratch layout (funl_esd, funl_core, funl_bank from left to right), and draws it with the kit's KLayout layer colours into a small PNG.
-Fails if a file is missing or a cell is not found.
+Fails if a file (the kit's layer properties too) is missing or a cell is not found.
 """
 import os
 import sys
@@ -46,10 +46,10 @@ def main(argv):
     idx = view.create_layout(True)
     view.cellview(idx).layout().assign(top_ly)
     view.cellview(idx).cell = view.cellview(idx).layout().cell("funl_rf_core")
-    if os.path.isfile(LYP):
-        view.load_layer_props(LYP)
-    else:
-        view.add_missing_layers()
+    if not os.path.isfile(LYP):
+        print(f"layout_png: no layer properties {LYP} (the kit's KLayout colours)", file=sys.stderr)
+        return 1
+    view.load_layer_props(LYP)
     view.max_hier()
     view.zoom_fit()
     view.save_image(out, 1200, 420)

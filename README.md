@@ -51,9 +51,10 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 
 ## Results
 
-Every figure below is from run **C5**: `bash .ci/run` (so `make test`, then `signoff run` on each configuration
-in signoff/) on a clean clone of commit 00bb9cd, 2026-12-24 (06:56 to 07:23 UTC), with an empty HOME, on an 8-core
-machine: exit 0 in 1611 s (26.9 minutes). The commits after it change documents and pending reasons only.
+Every figure below is from run **C6**: `bash .ci/run` (so `make test`, then `signoff run` on each configuration
+in signoff/) on a clean clone of commit f3821b1, 2026-12-24 (07:29 to 07:53 UTC), with an empty HOME, on an 8-core
+machine: exit 0 in 1446 s (24.1 minutes). The commits after it change documents and the layout picture's
+script only.
 Every figure comes from transistors with the three drawn leaves (funl_esd, funl_core, funl_bank) as their
 **extraction** (Magic, capacitance only, parallel fingers merged), the other leaves as schematics under the
 hand-SPICE top, lumped coils, and the bondwires of the pin table; none comes from the model, which is not built
@@ -96,12 +97,12 @@ Corners (locked): tt 1.8 V 27 C; ss_hot 1.62 V 105 C, res/cap high; ss_cold 1.62
 code 7 is 0.02 dB below code 6), and the search at 27 C and 1.8 V chose the same code at each process corner;
 DONE rose 1.35 to 2.95 us after RST_N's release.
 
-The drawn leaves' own configurations (signoff/funl_esd.toml, funl_core.toml, funl_bank.toml), run C5: DRC and LVS
+The drawn leaves' own configurations (signoff/funl_esd.toml, funl_core.toml, funl_bank.toml), run C6: DRC and LVS
 clean and their row met at the four corners: funl_esd's RF pad capacitance at 0.93 V 206.6 to 226.6 fF (window 176.6 to 256.6 fF); funl_core's
 transconductance at its bias 34.9 mS at ss_hot to 49.5 mS at ff_cold (at least 25 mS); funl_bank's tuning from
-code 0 to code 7 17.67% (ff_cold) to 18.31% (ss_hot), at least 17%.
+code 0 to code 7 17.52% (ff_cold) to 18.16% (ss_hot), at least 17%.
 
-The planted faults, run C5: Ls typed as 2.6 nH (tests/faults/ls_unit_slip.patch) was caught by the s11 row (-7.75 to -5.93 dB
+The planted faults, run C6: Ls typed as 2.6 nH (tests/faults/ls_unit_slip.patch) was caught by the s11 row (-7.75 to -5.93 dB
 over the corners); a C2 drawn with one unit too few in layout/funl_core.tcl (tests/faults/c2_unit_count.patch)
 was caught by funl_core's LVS.
 
@@ -111,8 +112,8 @@ the plan's budgets still missed, each with its figure. A scratch transient at -2
 showed 0.33 dB of gain compression at ss_cold and 0.38 dB at ff_cold; that is no substitute for the p1db row.
 
 The project's own tests in the same run: 465 Icarus cases of the trim logic, 0 failed; the logic synthesises to
-97 sky130_fd_sc_hd cells (at most 200); the d_cosim smoke test passed; 120 tests of the measurement code
-and the finger merge passed.
+97 sky130_fd_sc_hd cells (at most 200); the d_cosim smoke test passed; 129 tests of the measurement code,
+the finger merge and the crossings scripts passed.
 
 Records outside CI, in doc/, each written by its make target: the crossings record (`make crossings`: the
 blocks' shortest benches at the crossing corners), the stability record (`make record-mu20`: least mu from 0.1 to

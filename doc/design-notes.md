@@ -344,8 +344,8 @@ Failures met, each with its cause and fix:
    Cause: Ld went to 1.75 nH with a 0.1 nH strap in series, and the drawn core added 81 fF of wiring at D (to N1,
    VSSI and VCAS), after the bench was written; the tuning row reads the ratio of two codes, so the coil did not
    show, but the fixed capacitance lowers it. Fix: the bench's tank is the product's (1.85 nH, 0.17 pF of the
-   rest of D with the drawn wiring); the worst tuning moved from 17.67% to 17.52% (ff_cold, `signoff run
-   signoff/funl_bank.toml` on the working tree of this fix), still above 17%.
+   rest of D with the drawn wiring); the worst tuning moved from 17.67% to 17.52% (ff_cold, run C6), still above
+   17%.
 
 ## funl_core, drawn
 
