@@ -61,7 +61,7 @@ xbw2 sw2_in 0 0 vdd_c vdd_c swp2 sky130_fd_sc_hd__buf_2
 vst2 st2_s 0 pulse(0 {vdd} 205n 0.2n 0.2n 9.8n 20n)
 rst2 st2_s st2_in 50
 xbt2 st2_in 0 0 vdd_c vdd_c stb2 sky130_fd_sc_hd__buf_2
-xcmp2 ina2 smp2 swp2 stb2 cmp2 vdd_c 0 funl_cmp
+xcmp2 ina2 smp2 swp2 stb2 vdd_c cmp2 vdd_c 0 funl_cmp
 xbc2 cmp2 0 0 vdd_c vdd_c cmpo2 sky130_fd_sc_hd__buf_2
 
 .control

@@ -69,5 +69,11 @@ noise v(p2) vs1 lin 1 1.2276e9 1.2276e9
 wrdata nf.dat inoise_spectrum onoise_spectrum
 echo $best > nf_code.dat
 echo "nf_code = $best"
+* before the trim: the same at the reset code TC = 4 (the datasheet's untrimmed column)
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = $vh
+noise v(p2) vs1 lin 1 1.2276e9 1.2276e9
+wrdata nf4.dat inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -4,7 +4,8 @@ Reads in $SIGNOFF_DIR nf.dat (wrdata of the real vectors inoise_spectrum, onoise
 referred to the source EMF) and nf_code.dat (one line, the code the deck chose). The deck makes the 50 ohm source
 resistor and the load noiseless (noisy=0), so inoise holds only the circuit's own noise at the corner's
 temperature, and the source's own contribution is 4 k T0 Rs with T0 = 290 K whatever that temperature:
-nf_db = 10log10(1 + inoise^2 / (4 k 290 K 50 ohm)) at 1.2276 GHz (the point within 1 kHz).
+nf_db = 10log10(1 + inoise^2 / (4 k 290 K 50 ohm)) at 1.2276 GHz (the point within 1 kHz). nf4.dat holds the
+same at tank code 4 (the stored code before any trim): nf_code4_db.
 (An instance temp= on a resistor does not give 290 K noise in ngspice 45: Funl design notes, "Benches and
 measurement".)
 It prints nothing and exits 1 if a file is missing, short or garbled.
@@ -24,7 +25,10 @@ def nf_figures(folder):
     f, (inoise, onoise) = read_wrdata(os.path.join(folder, "nf.dat"), 2, cplx=False)
     i = index_at(f, F0)
     read_code(os.path.join(folder, "nf_code.dat"))  # the deck must say which code it measured
-    return [("nf_db", float(nf_db_from_added_inoise(inoise[i], RS)))]
+    f4, (inoise4, _) = read_wrdata(os.path.join(folder, "nf4.dat"), 2, cplx=False)
+    i4 = index_at(f4, F0)
+    return [("nf_db", float(nf_db_from_added_inoise(inoise[i], RS))),
+            ("nf_code4_db", float(nf_db_from_added_inoise(inoise4[i4], RS)))]
 
 
 def main():

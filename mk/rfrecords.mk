@@ -54,3 +54,9 @@ record-strap: all
 	done
 	cp build/records/strap.md doc/records/strap.md
 	@cat doc/records/strap.md
+
+# record-r10  reviews R10 and S8: the whole macro at rising input levels at ss_cold and ff_cold (benches/records/),
+#             the transistors' input P1dB against the model's, and the peak device voltages -> doc/records/r10_p1db.md
+.PHONY: record-r10
+record-r10: all
+	$(PYTHON) -m funl_meas.r10_record --record doc/records/r10_p1db.md

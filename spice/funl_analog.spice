@@ -45,7 +45,7 @@ xbias IREF EN BT0 BT1 BT2 BT3 VG VCAS VBD VDD VSS funl_bias
 * ---- detector, sample and comparator (the trim loop) ----
 xdet  RFOUT VBD ENCAL DETI DET VDD VSS funl_det
 xsh   DETI SAMPLEA SAMPLEB SMP VDD VSS funl_sh
-xcmp  DETI SMP SWAPA STROBEA CMPA VDD VSS funl_cmp
+xcmp  DETI SMP SWAPA STROBEA ENCAL CMPA VDD VSS funl_cmp
 
 * ---- kit buffers between the logic and the analog (sky130_fd_sc_hd, as transistors) ----
 * buf_2 for the bank's switch gates (0.1 to 0.4 pF of gate each, static during a code);

@@ -313,8 +313,10 @@ def test_nf_bad_inputs_fail():
 DIV_ADDED = math.sqrt((DIV_ONOISE / DIV_H) ** 2 - 4 * KT0 * 50)
 
 
-def write_nf_case(folder, f=F0, inoise=DIV_ADDED, code="3\n"):
+def write_nf_case(folder, f=F0, inoise=DIV_ADDED, code="3\n", inoise4=2 * DIV_ADDED, nf4=True):
     write_wrdata(os.path.join(folder, "nf.dat"), [f], [np.array([inoise]), np.array([DIV_ONOISE])])
+    if nf4:
+        write_wrdata(os.path.join(folder, "nf4.dat"), [f], [np.array([inoise4]), np.array([DIV_ONOISE])])
     if code is not None:
         (folder / "nf_code.dat").write_text(code)
 
@@ -323,7 +325,11 @@ def test_nf_post_known(tmp_path, monkeypatch, capsys):
     write_nf_case(tmp_path)
     rc, out, err = run_post(nf_post, tmp_path, monkeypatch, capsys)
     assert rc == 0, err
-    assert read_figures(out, ["nf_db"])["nf_db"] == pytest.approx(DIV_NF_DB, abs=1e-4)
+    figs = read_figures(out, ["nf_db", "nf_code4_db"])
+    assert figs["nf_db"] == pytest.approx(DIV_NF_DB, abs=1e-4)
+    # code 4's file holds twice the added noise voltage: four times the added power
+    added = 10 ** (DIV_NF_DB / 10) - 1
+    assert figs["nf_code4_db"] == pytest.approx(10 * math.log10(1 + 4 * added), abs=1e-4)
 
 
 @pytest.mark.parametrize("case, why", [
@@ -332,6 +338,8 @@ def test_nf_post_known(tmp_path, monkeypatch, capsys):
     (dict(code="8\n"), "not a code"),
     (dict(code="best\n"), "not a number"),
     (dict(inoise=-1e-9), "inoise"),
+    (dict(nf4=False), "nf4.dat"),
+    (dict(inoise4=-1e-9), "inoise"),
 ])
 def test_nf_post_fails_without_printing(tmp_path, monkeypatch, capsys, case, why):
     write_nf_case(tmp_path, **case)
@@ -461,9 +469,13 @@ def test_ngspice_sp_against_impedances(ngspice_case):
 
 
 def test_ngspice_nf_divider(ngspice_case, monkeypatch, capsys):
+    # the same divider stands for code 4's run too
+    shutil.copy(ngspice_case / "nf.dat", ngspice_case / "nf4.dat")
     rc, out, err = run_post(nf_post, ngspice_case, monkeypatch, capsys)
     assert rc == 0, err
-    assert read_figures(out, ["nf_db"])["nf_db"] == pytest.approx(DIV_NF_DB, abs=1e-4)
+    figs = read_figures(out, ["nf_db", "nf_code4_db"])
+    assert figs["nf_db"] == pytest.approx(DIV_NF_DB, abs=1e-4)
+    assert figs["nf_code4_db"] == pytest.approx(DIV_NF_DB, abs=1e-4)
     # the cross-check on the same divider with its source resistor noisy at 290 K: total over the source's share
     f, (inoise, onoise) = read_wrdata(ngspice_case / "nf_full.dat", 2, cplx=False)
     assert nf_db_from_onoise(onoise[0], DIV_H) == pytest.approx(DIV_NF_DB, abs=1e-4)

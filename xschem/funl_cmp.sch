@@ -5,16 +5,17 @@ V {}
 S {}
 E {}
 T {funl_cmp: crossbar, resistively loaded preamp, StrongARM latch and NAND SR latch} -400 -1000 0 0 0.6 0.6 {}
-T {Ports: INA INB SWAP STROBE CMP VDD VSS. INA is DETI (a follower, a few kohm), INB is SMP (the 1.15 pF hold capacitor).
+T {Ports: INA INB SWAP STROBE ENCAL CMP VDD VSS. INA is DETI (a follower, a few kohm), INB is SMP (the 1.15 pF hold capacitor).
 SWAP = 0: INA on the + input (P), INB on the - input (M); SWAP = 1 the reverse. CMP = 1 when P > M.
 STROBE high evaluates, low resets; the SR latch keeps the decision while STROBE is low. CMP drives a kit buf_2.
 The preamp takes the StrongARM's kickback, so the decision does not depend on the unequal source impedances
 of DETI and SMP, and it sets the latch's input level 0.2 to 0.6 V below VDD whatever DETI is (0.85 to 1.65 V).
-The preamp has no enable (no such port): it draws 4 to 16 uA while VDD is up.} -400 -950 0 0 0.3 0.3 {}
+ENCAL low opens the preamp's tail (MEN): with the search off the comparator draws no static current.} -400 -950 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -380 -760 0 0 {name=p1 lab=INA}
 C {devices/ipin.sym} -380 -730 0 0 {name=p2 lab=INB}
 C {devices/ipin.sym} -380 -700 0 0 {name=p3 lab=SWAP}
 C {devices/ipin.sym} -380 -670 0 0 {name=p4 lab=STROBE}
+C {devices/ipin.sym} -380 -655 0 0 {name=p8 lab=ENCAL}
 C {devices/opin.sym} -380 -640 0 0 {name=p5 lab=CMP}
 C {devices/iopin.sym} -380 -610 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -380 -580 0 0 {name=p7 lab=VSS}
@@ -71,7 +72,7 @@ C {devices/lab_pin.sym} 820 -430 0 1 {name=l21 lab=INB}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l22 lab=SWB}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l23 lab=P}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l24 lab=VDD}
-T {Preamp (always on): gain 3.8 at 0.9 V in (ss_hot) to 11 at 1.6 V in (ff_cold)} 1200 -760 0 0 0.4 0.4 {}
+T {Preamp (on while ENCAL is high): gain 3.8 at 0.9 V in (ss_hot) to 11 at 1.6 V in (ff_cold)} 1200 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -500 0 0 {name=MA1 W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -94,7 +95,17 @@ C {devices/lab_pin.sym} 1820 -500 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 -300 0 0 {name=RT W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 T {RT: 60 kohm tail (no bias port): 4 uA at DETI 0.9 V (ss_hot) to 16 uA at 1.6 V (ff_cold)} 1540 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 -330 0 1 {name=l33 lab=S}
-C {devices/lab_pin.sym} 1500 -270 0 1 {name=l34 lab=VSS}
+C {devices/lab_pin.sym} 1500 -270 0 1 {name=l34 lab=ST}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -150 0 0 {name=MEN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MEN: the tail's enable, 1/0.15 in series with RT: on at VGS = VDD its 16 uA drop a few mV against RT's
+0.24 to 0.9 V; ENCAL low leaves the preamp's outputs at VDD through RAN/RAP and the StrongARM reset} 1520 -110 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1500 -180 0 1 {name=l193 lab=ST}
+C {devices/lab_pin.sym} 1460 -150 0 0 {name=l194 lab=ENCAL}
+C {devices/lab_pin.sym} 1500 -120 0 1 {name=l195 lab=VSS}
+C {devices/lab_pin.sym} 1500 -150 0 1 {name=l196 lab=VSS}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l35 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=RAN W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
 T {RAN/RAP: 90 kohm loads, outputs 0.2 to 0.6 V below VDD (a good StrongARM input level at every corner);

@@ -21,7 +21,7 @@ vb vb 0 {vcm}
 ra va ina 6.8k
 rb vb inb 6.8k
 cb inb 0 2p
-xc ina inb swa str cmp vdd 0 funl_cmp
+xc ina inb swa str vdd cmp vdd 0 funl_cmp
 xbo cmp 0 0 vdd vdd cmpo sky130_fd_sc_hd__buf_2
 .ic v(cmp)=0
 .save v(str) v(cmp) v(vdd) i(vdd)

@@ -33,7 +33,7 @@ xbw sw_in 0 0 vdd vdd swa sky130_fd_sc_hd__buf_2
 vst st_s 0 pulse(0 {vdd} 905n 0.2n 0.2n 9.8n 20n)
 rst st_s st_in 50
 xbt st_in 0 0 vdd vdd sta sky130_fd_sc_hd__buf_2
-xcmp deti smp swa sta cmp vdd 0 funl_cmp
+xcmp deti smp swa sta vdd cmp vdd 0 funl_cmp
 xbc cmp 0 0 vdd vdd cmpo sky130_fd_sc_hd__buf_2
 .save v(deti) v(smp) v(sa)
 .control

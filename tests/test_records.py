@@ -1,0 +1,98 @@
+"""Tests of the compression record's measurement code: funl_meas.p1db_post and funl_meas.r10_record."""
+import numpy as np
+import pytest
+
+from funl_meas.ngdata import MeasError
+from funl_meas.p1db_post import NAMES, figures, read_pin
+from funl_meas.r10_record import p1db_from_sweep, parse_lines
+
+F0 = 1.2276e9
+
+
+def _vectors(amp_out=1.0, vdd=1.8, bits=(0, 1, 0), d_swing=0.5):
+    t = np.arange(0, 182e-9, 20e-12)
+    w = 2 * np.pi * F0
+    v = {n: np.zeros_like(t) for n in NAMES}
+    v["p2"] = amp_out * np.sin(w * t)
+    v["vdd"][:] = vdd
+    v["d"] = vdd + d_swing * np.sin(w * t)
+    v["n1"][:] = 0.4
+    v["vcas"][:] = 1.2
+    v["rfin"] = 0.9 + 0.1 * np.sin(w * t)
+    for k, b in enumerate(bits):
+        v[f"b{k}"][:] = vdd * b
+        v[f"x{k}"] = np.zeros_like(t) if b else v["d"] - 0.05 * (k + 1)
+    return t, np.array([v[n] for n in NAMES])
+
+
+def test_gain_known_answer():
+    # 1 V peak into 50 ohm is 10 mW = 10 dBm; at -20 dBm in, 30 dB of gain (a factor of 2 in volts is 6 dB)
+    t, y = _vectors(amp_out=1.0)
+    f = figures(t, y, -20.0, 1.8)
+    assert f["gain_db"] == pytest.approx(30.0, abs=0.01)
+    assert f["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+    t, y = _vectors(amp_out=0.5)
+    assert figures(t, y, -20.0, 1.8)["gain_db"] == pytest.approx(30.0 - 6.02, abs=0.01)
+
+
+def test_peaks_and_signs():
+    t, y = _vectors(d_swing=0.5)
+    f = figures(t, y, -22.0, 1.8)
+    assert f["d_max"] == pytest.approx(2.3, abs=1e-3)
+    assert f["m2_vds_max"] == pytest.approx(1.9, abs=1e-3)     # D - N1, not N1 - D
+    assert f["m2_vdg_max"] == pytest.approx(1.1, abs=1e-3)
+    assert f["clamp_n_max"] == pytest.approx(1.0, abs=1e-3)
+    assert f["clamp_p_max"] == pytest.approx(1.8 - 0.8, abs=1e-3)
+    assert f["rfin_over_vdd"] == pytest.approx(1.0 - 1.8, abs=1e-3)
+
+
+def test_bank_off_switches_only_and_both_orders():
+    # bits 0 and 2 off (x0 = D - 0.05, x2 = D - 0.15): the worst is bit 0's; bit 1 on is left out
+    t, y = _vectors(bits=(0, 1, 0))
+    assert figures(t, y, -22.0, 1.8)["bank_off_vds_max"] == pytest.approx(2.25, abs=1e-3)
+    t, y = _vectors(bits=(1, 1, 0))
+    assert figures(t, y, -22.0, 1.8)["bank_off_vds_max"] == pytest.approx(2.15, abs=1e-3)
+    t, y = _vectors(bits=(1, 1, 1))
+    assert figures(t, y, -22.0, 1.8)["bank_off_vds_max"] == 0.0
+
+
+def test_bad_inputs_fail():
+    t, y = _vectors()
+    with pytest.raises(MeasError):
+        figures(t, y[:-1], -22.0, 1.8)
+    with pytest.raises(MeasError):
+        figures(t[:100], y[:, :100], -22.0, 1.8)    # shorter than the window
+    y2 = y.copy()
+    y2[NAMES.index("b0")][:] = 0.9
+    with pytest.raises(MeasError):
+        figures(t, y2, -22.0, 1.8)                  # a bank pin half way
+    with pytest.raises(MeasError):
+        read_pin("no level here\n")
+    with pytest.raises(MeasError):
+        read_pin("pin_dbm = abc\n")
+    with pytest.raises(MeasError):
+        read_pin("pin_dbm = -22\npin_dbm = -20\n")
+    assert read_pin("x\npin_dbm = -22\n") == -22.0
+
+
+def test_p1db_interpolation():
+    levels = [-40, -30, -20, -10]
+    assert p1db_from_sweep(levels, [18.0, 17.9, 17.5, 16.5]) == pytest.approx(-15.0)
+    assert p1db_from_sweep(levels, [18.0, 16.9, 16.0, 15.0]) == pytest.approx(-40 + 10 * 1.0 / 1.1)
+    assert p1db_from_sweep(levels, [18.0, 17.9, 17.8, 17.5]) is None
+    with pytest.raises(MeasError):
+        p1db_from_sweep([-20, -30], [18.0, 17.0])
+    with pytest.raises(MeasError):
+        p1db_from_sweep([-20], [18.0])
+
+
+def test_parse_lines():
+    text = ("p1db_tran ss_cold code=1.0 pin=-22.0: pin_dbm=-22, gain_db=18.261, d_max=2.3\n"
+            "p1db_tran ff_cold code=6.0 pin=-22.0: gain_db=17.0\n"
+            "other line\n")
+    r = parse_lines(text, "p1db_tran", "ss_cold")
+    assert list(r) == [-22.0] and r[-22.0]["gain_db"] == pytest.approx(18.261)
+    with pytest.raises(MeasError):
+        parse_lines("p1db_tran ss_cold pin=-22.0: gain_db=abc\n", "p1db_tran", "ss_cold")
+    with pytest.raises(MeasError):
+        parse_lines("p1db_tran ss_cold code=1.0: gain_db=1\n", "p1db_tran", "ss_cold")
