@@ -6,7 +6,7 @@
 TRIM_RTL := rtl/funl_trim.sv
 TRIM_COSIM_RTL := rtl/funl_trim_cosim.sv $(TRIM_RTL)
 TRIM_SO := build/cosim/funl_trim_cosim.so
-TRIM_TBS := reset search encal encal_reset
+TRIM_TBS := reset search encal encal_reset s7
 TRIM_ENV := tests/rtl/trim_env.sv
 TRIM_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 TRIM_MAX_CELLS := 200

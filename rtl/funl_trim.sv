@@ -40,12 +40,14 @@ module funl_trim #(
   // ---- search state ----
   logic          act;     // search active or done
   logic          sel;     // act one cycle late: CODE comes from k
-  logic          done_q;  // search done: ENCAL is ignored until RST_N
+  logic          done_q;  // search over (DONE, or a failed search): ENCAL is ignored until RST_N
+  logic          dec;     // some comparison of this search was decided (better or worse)
   logic [CW-1:0] cnt;     // cycle within the settling wait or the code slot
   logic [   2:0] k;       // code under test; the best once done
   logic [   2:0] best;    // best code so far, whose DETI the sample holds
   logic          cmp0;    // comparator decision with SWAP = 0
   logic          stop;    // this code was decided worse: end at the slot's end
+  logic          last;    // the slot's end ends the search
   logic          sample_q, swap_q, strobe_q;
 
   logic run, first, better, worse;
@@ -53,12 +55,14 @@ module funl_trim #(
   assign first  = (k == 3'd0);          // code-0 slot: sample only
   assign better = ~cmp0 & CMP;          // CMP0 = 0, CMP1 = 1: DETI < SMP
   assign worse  = cmp0 & ~CMP;          // CMP0 = 1, CMP1 = 0: DETI > SMP
+  assign last   = stop | (k == 3'd7);
 
   always_ff @(posedge TCLK or negedge rst_s)
     if (!rst_s) begin
       act      <= 1'b0;
       sel      <= 1'b0;
       done_q   <= 1'b0;
+      dec      <= 1'b0;
       cnt      <= '0;
       k        <= 3'd0;
       best     <= 3'd0;
@@ -87,6 +91,7 @@ module funl_trim #(
           k    <= 3'd0;
           best <= 3'd0;
           stop <= 1'b0;
+          dec  <= 1'b0;
         end else begin
           cnt <= cnt + 1'b1;
         end
@@ -96,11 +101,15 @@ module funl_trim #(
         if (!first && cnt == CW'(11)) begin
           if (better) best <= k;
           stop <= worse;
+          if (better | worse) dec <= 1'b1;
         end
         if (cnt == SLOT_END) begin
-          if (stop || k == 3'd7) begin
+          if (last) begin
             k      <= best;
             done_q <= 1'b1;
+            // S7: no decided comparison in the whole search: CODE goes back to TC on this edge (the select
+            // drops), DONE stays low, and the state is frozen as after DONE until RST_N.
+            if (!dec) sel <= 1'b0;
           end else begin
             k <= k + 3'd1;
           end
@@ -113,7 +122,7 @@ module funl_trim #(
     end
 
   assign CODE   = sel ? k : TC;
-  assign DONE   = done_q;
+  assign DONE   = done_q & dec;
   assign SAMPLE = sample_q;
   assign SWAP   = swap_q;
   assign STROBE = strobe_q;

@@ -70,6 +70,16 @@ close the file.
 16. **False alarms from the logic tests' monitor (the monitor, not the design).** Cause: forked automatic tasks
     in Icarus saw already-updated arguments ("CODE jumped 1 -> 1"). Fix: the monitor has no forks and checks
     unknown outputs with a reduction XOR.
+43. **A search that decided nothing ended on code 0 with DONE high** (review S7: no tone, or one far too weak;
+    11.37 dB at tt). Cause: every comparison tied, so code 0 stayed the best through code 7, and DONE rose as
+    after any search. Fix: a flag `dec`, set by any decided comparison (better or worse; a decided worse at code
+    1 counts). At code 7's slot end with `dec` low, CODE goes back to TC on that edge (the select drops), DONE
+    stays low, and the state is frozen as after DONE: ENCAL low, high or toggling changes nothing until RST_N.
+    DONE is the old done flag and `dec`. 97 to 110 cells (make synth-rtl); Verilator -Wall clean (make
+    lint-rtl); Icarus tests/rtl/tb_s7.sv (no tone with offsets of +1, +5 and -5 mV, a tone 30 dB weak
+    against 2 mV, a decided worse at code 1 and its DONE edge, and a search with a tone after RST_N) and the
+    logic bench's S7 cases pass; the cosim smoke test printed the same lines as before (code 3, done_edge 100:
+    that search decides its comparisons, so S7 does not touch it).
 
 ## Detector, sample and comparator (funl_det, funl_sh, funl_cmp)
 
@@ -529,6 +539,10 @@ Code 0 is the first best and is sampled. Each code k = 1..7 is compared against 
 k the best and samples it; a tie keeps the best and its sample (R8: the reference never walks down a slope);
 worse ends the search. The search ends on the best after a decided worse or after code 7: CODE shows the
 best and DONE rises.
+A search with no decided comparison (S7: every comparison a tie, as with no tone or one far too weak) ends at
+code 7's slot end on TC with DONE low: the part keeps its stored code and a tester sees the failed trim. The
+state is then frozen as after DONE (ENCAL changes nothing) until RST_N. A decided worse at code 1 is a
+decision: that search ends on code 0 with DONE high.
 
 Reset and ENCAL (R11):
   RST_N low clears, asynchronously, DONE and the flag `act` (search active or done) with its copy `sel`.
@@ -537,7 +551,8 @@ Reset and ENCAL (R11):
   code 0 after SETTLE cycles; CODE then comes from the search register k. ENCAL low before DONE aborts to
   idle: SAMPLE, SWAP and STROBE fall on the first edge that sees it (SWAP one later if a strobe is high),
   act clears, and CODE returns to TC on the next edge (sel is act one cycle late), so the rules below hold
-  on an abort too. After DONE, ENCAL changes nothing: CODE (the best) and DONE hold until RST_N.
+  on an abort too. After DONE, or after a search that decided nothing, ENCAL changes nothing: CODE (the
+  best, or TC) and DONE hold until RST_N.
   RST_N's release and ENCAL pass two flops each; RST_N's assertion acts at once.
 
 One code takes 16 TCLK cycles (320 ns at 50 MHz). Cycle c of a slot is the value of cnt during it; every
@@ -562,4 +577,43 @@ after code 7: CODE <- best and DONE rises, with SAMPLE, SWAP and STROBE already 
 Counted in TCLK rising edges after RST_N rises with ENCAL high: act rises on edge SETTLE + 4 (2 + 2
 synchroniser edges, SETTLE settling), CODE leaves TC for 0 on edge SETTLE + 5, and DONE rises on edge
 SETTLE + 4 + 16 (last + 1), last being the code decided worse, or 7: at most 148 edges, 2.96 us at 50 MHz.
+A search that decided nothing returns CODE to TC on edge SETTLE + 4 + 128 (148), with DONE low.
 ```
+
+## The logic bench (benches/logic: tb_logic.sv, run.sh; the logic fault)
+
+`signoff sim signoff/funl.toml logic` runs benches/logic/run.sh: a Verilator (`--binary --timing`) build of
+rtl/funl_trim.sv with benches/logic/tb_logic.sv and the model (model/funl_model.sv, parameters
+model/params_tt.txt), and the Icarus reset test tests/rtl/tb_reset.sv, both built from the sources on every run
+(into $SIGNOFF_DIR/logic, or build/logic); it prints the totals `cases = N` and `failures = M`, and no figure when
+a build or a run fails or a RESULT line is missing. `make test-logic` runs the same script.
+
+The bench's analog side is the model at tt, moved by the bench: ld_h set so that 1 / (w0^2 ld_h) is c_tank_f at a
+code or halfway between two; rld_ohm bisected until q_loaded is 8 or 10; S21 at 1.2276 GHz per code; a -30 dBm
+tone (-27, -31, -33, -60 in some cases, or none) into a square-law detector DETI = 1.4 V - K P_out, with K giving
+35 mV a dB at the best code at -30 dBm (19 mV, the weakest corner's, in three R8 cases); a 15 ns first-order
+filter stepped on every TCLK edge; an ideal sample held while SAMPLE is low; a comparator latched on STROBE's rise
+with its offset (0 or one step of either sign) through SWAP's crossbar. Each case checks CODE against the model's
+best code (within 1 dB; the best itself with no offset), DONE and the edge it rose on against the search rule on
+settled levels where no comparison lies within 0.2 mV of the offset, and a cycle monitor's waveform rules (those
+of tests/rtl/trim_env.sv's monitor, sampled 1 ns after each rising edge). 37 cases: the model's tank, tones -33 and
+-27 dBm, offsets +1 and -1 step, Q 8 and 10, the peak at every code and half-code, four R8 combinations (Q 8,
+offset one step, peak at code 3 or 3.5, tone -31 dBm), four S7 cases (no tone with offset 0 and +/-1 step, a
+-60 dBm tone), ENCAL falling mid-search and rising again, falling after DONE and rising after it, RST_N pulsed
+mid-search, TC loaded with TCLK stopped, and the monitor's total. It runs in about 15 s (most of it the build).
+
+What was run here: the bench against a stand-in of funl_model_pkg (a plain parallel RLC tank with the package's
+interface, never committed) in a scratch copy, since model/funl_model.sv had not landed: 47 cases, 0 failures
+(37 + tb_reset's 10), through run.sh and through `signoff sim ... logic`. With tests/faults/tie_resample.patch
+applied in a scratch copy: 10 failures (the offset, R8 and S7 cases). Not yet run against the model itself.
+
+Failures met, with cause and fix:
+44. **A reset check fired on a correct design (the bench's monitor).** Cause: a case's RST_N fell 1 ns after a
+    rising edge, the very time the monitor checks, and the monitor saw RST_N low before the reset had reached
+    CODE. Fix: a case's reset starts on a falling edge.
+45. **Verilator: `$abs` unknown, and a ternary of two string literals padded the shorter with blanks** in the
+    case lines. Fix: a real-valued abs function of the bench's own; the strings joined in if/else.
+46. **S7's Icarus case with no tone and no offset ended with DONE high** (tests/rtl/tb_s7.sv; the test, not the
+    design). Cause: trim_plant's ideal comparator resolved the sample's settling error (under a nanovolt) as a
+    decided worse at code 1. A real comparator's offset and noise are far above it. Fix: the no-tone cases there
+    take offsets of 1 and 5 mV; the Verilator bench's sample is exact, so its no-offset no-tone case ties.
