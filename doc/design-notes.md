@@ -563,3 +563,34 @@ Counted in TCLK rising edges after RST_N rises with ENCAL high: act rises on edg
 synchroniser edges, SETTLE settling), CODE leaves TC for 0 on edge SETTLE + 5, and DONE rises on edge
 SETTLE + 4 + 16 (last + 1), last being the code decided worse, or 7: at most 148 edges, 2.96 us at 50 MHz.
 ```
+
+## The trim logic's flow (flow/run.sh, flow/config.mk, flow/constraint.sdc)
+
+flow/run.sh runs rtl/funl_trim.sv, whatever it holds, through the kit's stock OpenROAD flow (ORFS, $FLOW_HOME,
+platform sky130hd, target finish: no make drc, no make lvs) into build/flow, or $SIGNOFF_DIR/orfs under signoff;
+then OpenSTA (flow/sta.tcl) on 6_final.odb with the flow's 6_final.spef and the committed SDC, one corner a
+session, clocks propagated; funl_meas.flow_figures prints the worst over both corners.
+- Synthesis: the stock script with SYNTH_HDL_FRONTEND = slang (Yosys's built-in read_slang) read the
+  SystemVerilog as it is; nothing was converted.
+- Corners: CORNERS = slow fast, ss 1.60 V 100 C and ff 1.95 V -40 C (nearest to ss_hot and ff_cold),
+  HOLD_SLACK_MARGIN 0.1 ns. Floorplan: CORE_UTILIZATION 35, square, a die of 3,882 um2 (about 62 um a side),
+  168 cells besides fill, 43% of the core.
+- SDC: TCLK 20 ns, uncertainty 0.25 ns setup and 0.1 ns hold, 0.2 ns edges at the tester pins; 5% derate early
+  and late; tester inputs and outputs at 30% of the period (-min 0); CMP at 6 ns (STROBE's clock-to-output, the
+  StrongARM's 2 ns and the latch); RST_N and ENCAL, which enter two-flop synchronisers, bounded by a
+  set_max_delay of half a period without clock latency and with no hold check; loads of a buf_2 and wire
+  (0.02 pF) toward the analog, 0.05 pF on CODE and DONE, which also reach macro pins.
+- Run on this machine (two cores): the flow 65 to 69 s, the whole script 70 s; route_violations = 0,
+  setup_slack_ns = 3.3433 (ENCAL's bounded path to its synchroniser, slow corner), hold_slack_ns = 0.1129 (fast
+  corner). Not run: the flow's KLayout DRC and LVS, and any other corner than these two.
+
+1. **With HOME empty, the flow wrote outside its folder.** Cause: Yosys keeps a command history in
+   $HOME/.local/state and KLayout its settings in $HOME/.klayout, so with HOME empty both went under /. Fix:
+   flow/run.sh sets HOME to a folder of the run's own (build/flow/home); the folders made under / were removed.
+2. **The first OpenSTA script stopped on an unknown command.** Cause: sta::unconstrained_endpoints is not a
+   command of this OpenROAD. Fix: flow/sta.tcl counts check_setup's findings (unconstrained endpoints, ports with
+   no delay, loops) through sta::check_timing_cmd, and a finding fails the figures; a test run with the output
+   delays removed failed with 14 findings, as it should.
+3. **A comment claimed the asynchronous inputs' bound counts from the pin.** Cause: OpenSTA starts a
+   set_max_delay path at the port's input delay, so the tester's 6 ns count in the 10 ns. Fix: the comment says
+   so (4 ns inside the block).
