@@ -1,4 +1,5 @@
-"""Driver of the trim benches: python3 -m funl_meas.trim_bench [--en-step | --en-step-at C1,C2] (signoff command
+"""Driver of the trim benches: python3 -m funl_meas.trim_bench [--en-step | [--en-step-at C1,C2] [--no-tone-at C1]]
+(signoff command
 benches, from the project root). One corner (and mismatch sample) a call, in $SIGNOFF_DIR; every deck gets a header (the corner's,
 $SIGNOFF_HEADER, or the nominal one below) and the cells ($SIGNOFF_NETLIST) in front.
 
@@ -21,6 +22,10 @@ code_nominal), and s21_db, s21_loss_db: the worse of the search and the stored c
 The EN-step bench (--en-step; second review, case 2): EN low at the start and high at 20 ns, RST_N held low
 until 10 RB Cdc = 10 us after EN (RB 10 kohm, Cdc 100 pF), then the search as in 1., and 2. Prints code,
 done_us, tone_gain_db, rfout_resid_dbc, s21_db, s21_loss_db.
+
+Review S7 (--no-tone-at C1,C2, at the corners named): the search run of 1. with no tone and TC = 5; every
+comparison ties, so CODE must stay TC and DONE low. Prints notone_code_err (1 when CODE is not TC at ENCAL's fall
+or at the end), notone_done (1 when DONE rose above VDD/2) and notone_code, after the other figures.
 
 Both in one call (--en-step-at C1,C2): the trim bench, then, at the corners named (SIGNOFF_CORNER), the EN-step
 bench on the same .ac, its figures printed after the trim bench's with the prefix en_. One bench that starts
@@ -54,6 +59,8 @@ N_PERIODS = 100           # the tone window: 100 periods (81.5 ns)
 NCODES = 8
 NHARM = 5                 # harmonics fitted with the tone (review S2's residual)
 T_NOM, VDD_NOM = 27.0, 1.8  # where production trims (second review, case 3)
+NOTONE_TC = 5             # review S7's run: a stored code that is neither code 0 (where the old logic ended)
+                          # nor the search's result at any locked corner (3, 1, 1, 6 in run C6)
 # The EN step (second review, case 2): EN rises at 20 ns (0.2 ns edge); RST_N is held low 10 RB Cdc after it.
 RB, CDC = 10e3, 100e-12
 T_EN = 20e-9
@@ -97,6 +104,7 @@ class Run:
     t_rst: float
     t_off: float
     search: bool
+    tone: str = "20m"   # the tone's EMF peak: 20 mV behind 50 ohm is -30 dBm available
 
     def window(self):
         t0 = self.t_off + T_EDGE + T_SETTLE if self.search else self.t_off
@@ -135,6 +143,12 @@ def stored_run(tc):
         raise MeasError(f"stored code {tc!r} is not 0..{NCODES - 1}")
     return Run(en="{vdd}", rst="pwl(0 {vdd} 20n {vdd} 20.2n 0 60n 0 60.2n {vdd})", encal="0", tc=tc,
                t_rst=T_STORED_RST, t_off=T_STORED_RST + T_STORED_SETTLE, search=False)
+
+
+def notone_run(tc=NOTONE_TC):
+    """Review S7: the search run of SEARCH with no tone at all, TC = tc; every comparison must tie."""
+    return Run(en=SEARCH.en, rst=SEARCH.rst, encal=SEARCH.encal, tc=tc, t_rst=T_RST, t_off=T_OFF, search=False,
+               tone="0")
 
 
 def window(run=SEARCH):
@@ -206,6 +220,28 @@ def stored_figures(text, rfout_path, vdd, tc, run=None):
     return tone_gain_db(amp, R_LOAD, P_TONE_DBM), resid
 
 
+def notone_figures(text, vdd, tc):
+    """Review S7, from the no-tone run's output: (notone_code_err, notone_done). notone_code_err is 1 when CODE
+    differs from TC (tc) at ENCAL's fall or at the end, else 0; notone_done is 1 when DONE rose above VDD/2
+    at any time after RST_N's release, else 0. Bank pins off the rails, or a missing figure, fail."""
+    names = ["done_end", "done_max"] + [f"b{k}_{w}" for w in ("end", "off") for k in range(3)]
+    fig = read_figures(text, names)
+    codes = [code_from_bits(fig[f"b0_{w}"], fig[f"b1_{w}"], fig[f"b2_{w}"], vdd) for w in ("off", "end")]
+    err = 0 if codes == [tc, tc] else 1
+    done = 1 if max(fig["done_max"], fig["done_end"]) > 0.5 * vdd else 0
+    return err, done
+
+
+def notone(env, root, vdd):
+    """Review S7's transient at this corner: [(notone_code_err, .), (notone_done, .), (notone_code, .)]."""
+    run = notone_run()
+    log = run_deck("tran_notone", os.path.join(root, "benches/trim/tran.sp"), env, root, run=run)
+    err, done = notone_figures(log, vdd, run.tc)
+    fig = read_figures(log, ["b0_end", "b1_end", "b2_end"])
+    code = code_from_bits(fig["b0_end"], fig["b1_end"], fig["b2_end"], vdd)
+    return [("notone_code_err", err), ("notone_done", done), ("notone_code", code)]
+
+
 def ac_all(text):
     """S21 (dB) at f0 at the eight codes, from the ac deck's output."""
     fig = read_figures(text, [f"s21_code{k}_db" for k in range(NCODES)])
@@ -255,7 +291,7 @@ def nominal_header(text, temp=T_NOM, vdd=VDD_NOM):
     return "\n".join(lines) + "\n", t, v, same
 
 
-_TOKEN = re.compile(r"\b(ROOT|COSIM_LINES|SEARCH_MEAS|EN_WAVE|RST_WAVE|ENCAL_WAVE|TC[012]_V|T_RST|T_OFF_E|T_OFF|"
+_TOKEN = re.compile(r"\b(ROOT|TONE_AMP|COSIM_LINES|SEARCH_MEAS|EN_WAVE|RST_WAVE|ENCAL_WAVE|TC[012]_V|T_RST|T_OFF_E|T_OFF|"
                     r"TSTOP|T_END|RFOUT_DAT)\b")
 
 
@@ -267,7 +303,7 @@ def fill(template, root, run=SEARCH, rfout="rfout.dat", src=None):
             "SEARCH_MEAS": SEARCH_MEAS if run.search else "* (no search in this run)",
             "EN_WAVE": run.en, "RST_WAVE": run.rst, "ENCAL_WAVE": run.encal,
             "T_RST": f"{run.t_rst:.6g}", "T_OFF_E": f"{run.t_off + T_EDGE:.6g}", "T_OFF": f"{run.t_off:.6g}",
-            "TSTOP": f"{run.tstop():.6g}", "T_END": f"{run.t_end():.6g}"}
+            "TSTOP": f"{run.tstop():.6g}", "T_END": f"{run.t_end():.6g}", "TONE_AMP": run.tone}
     for k in range(3):
         vals[f"TC{k}_V"] = "{vdd}" if run.tc >> k & 1 else "0"
     def sub(text):
@@ -515,13 +551,23 @@ def main(argv=None):
             return 1
     try:
         en_at = None
-        if len(argv) == 2 and argv[0] == "--en-step-at":
-            en_at = [c for c in argv[1].split(",") if c]
-            if not en_at:
-                raise MeasError("--en-step-at needs at least one corner")
-        elif argv not in ([], ["--en-step"]):
-            raise MeasError("usage: python3 -m funl_meas.trim_bench [--en-step | --en-step-at C1,C2] "
-                            f"(got {' '.join(argv)})")
+        notone_at = []
+        opts = dict(zip(argv[0::2], argv[1::2])) if len(argv) % 2 == 0 else None
+        if argv in ([], ["--en-step"]):
+            pass
+        elif opts and set(opts) <= {"--en-step-at", "--no-tone-at"} and len(opts) * 2 == len(argv):
+            for k, v in opts.items():
+                cs = [c for c in v.split(",") if c]
+                if not cs:
+                    raise MeasError(f"{k} needs at least one corner")
+                if k == "--en-step-at":
+                    en_at = cs
+                else:
+                    notone_at = cs
+            en_at = en_at or []
+        else:
+            raise MeasError("usage: python3 -m funl_meas.trim_bench [--en-step | [--en-step-at C1,C2] "
+                            f"[--no-tone-at C1,C2]] (got {' '.join(argv)})")
         for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
             if not env.get(k):
                 raise MeasError(f"{k} is not set")
@@ -537,6 +583,8 @@ def main(argv=None):
             figs, s21_all = trim(env, root, vdd, with_ac=True)
             if env["SIGNOFF_CORNER"] in en_at:
                 figs += [("en_" + n, v) for n, v in en_step(env, root, vdd, s21_all)]
+            if env["SIGNOFF_CORNER"] in notone_at:
+                figs += notone(env, root, vdd)
     except (MeasError, OSError, ValueError) as e:
         print(f"trim_bench: {e}", file=sys.stderr)
         return 1

@@ -342,6 +342,63 @@ def test_en_step_at_runs_where_named(monkeypatch, capsys, tmp_path):
     assert seen == [s21]
 
 
+# ---- review S7: the search with no tone ----
+
+def notone_text(code_off=5, code_end=5, done_end=0.0, done_max=0.01):
+    lines = [f"done_end = {done_end}", f"done_max = {done_max}"] + bit_lines(code_end, code_off)
+    return "noise\n" + "\n".join(lines) + "\n"
+
+
+def test_notone_run_and_fill():
+    r = tb.notone_run()
+    assert r.tone == "0" and r.tc == 5 and not r.search
+    assert r.rst == tb.SEARCH.rst and r.encal == tb.SEARCH.encal       # ENCAL high: the search does start
+    tpl = open("benches/trim/tran.sp").read().split("\n", 1)[1]
+    live = [x for x in tb.fill(tpl, "/r", r).splitlines() if not x.startswith("*")]
+    assert "vs1 s1 0 dc 0 sin(0 0 1.2276e9)" in live
+    assert "vtc0 tc0_s 0 {vdd}" in live and "vtc1 tc1_s 0 0" in live and "vtc2 tc2_s 0 {vdd}" in live
+    live = [x for x in tb.fill(tpl, "/r", tb.SEARCH).splitlines() if not x.startswith("*")]
+    assert "vs1 s1 0 dc 0 sin(0 20m 1.2276e9)" in live
+
+
+def test_notone_figures_known_and_both_orders():
+    assert tb.notone_figures(notone_text(), VDD, 5) == (0, 0)
+    # the old logic's failure: code 0 with DONE high
+    assert tb.notone_figures(notone_text(code_off=0, code_end=0, done_end=1.8, done_max=1.8), VDD, 5) == (1, 1)
+    # CODE wrong at only one of the two points, either one
+    assert tb.notone_figures(notone_text(code_off=4), VDD, 5) == (1, 0)
+    assert tb.notone_figures(notone_text(code_end=4), VDD, 5) == (1, 0)
+    # DONE high for a while and low again at the end still counts
+    assert tb.notone_figures(notone_text(done_max=1.7), VDD, 5) == (0, 1)
+    assert tb.notone_figures(notone_text(done_max=0.5), VDD, 5) == (0, 0)
+
+
+def test_notone_figures_bad_fail():
+    with pytest.raises(MeasError):
+        tb.notone_figures("done_end = 0\n", VDD, 5)
+    with pytest.raises(MeasError):
+        tb.notone_figures(notone_text().replace("b1_end = 0.0", "b1_end = 0.9"), VDD, 5)
+
+
+def test_no_tone_at_runs_where_named(monkeypatch, capsys, tmp_path):
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(k, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(tb, "trim", lambda env, root, vdd, with_ac=False: ([("code", 3)], [0.0] * 8))
+    monkeypatch.setattr(tb, "en_step", lambda env, root, vdd, s21_all=None: [("code", 3)])
+    monkeypatch.setattr(tb, "notone", lambda env, root, vdd: [("notone_code_err", 0), ("notone_done", 0)])
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert tb.main(["--en-step-at", "tt,ss_hot", "--no-tone-at", "tt"]) == 0
+    assert capsys.readouterr().out.split("\n")[:-1] == ["code = 3", "en_code = 3", "notone_code_err = 0",
+                                                         "notone_done = 0"]
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    assert tb.main(["--no-tone-at", "tt", "--en-step-at", "tt,ss_hot"]) == 0
+    assert capsys.readouterr().out.split("\n")[:-1] == ["code = 3", "en_code = 3"]
+    assert tb.main(["--no-tone-at", ","]) == 1
+    assert tb.main(["--no-tone-at", "tt", "--bogus", "x"]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
 # ---- review R8: the worst detcomp sample ----
 
 def sample(corner, seed, x):

@@ -11,8 +11,9 @@
 .include ROOT/benches/board.spice
 
 * ---- board: benches/board.spice, and here the ports' sources and the controls ----
-* the -30 dBm trim tone: 20 mV peak EMF behind 50 ohm (1 uW available), present from the start
-vs1 s1 0 dc 0 sin(0 20m 1.2276e9)
+* the -30 dBm trim tone: TONE_AMP = 20 mV peak EMF behind 50 ohm (1 uW available), present from the start
+* (0 in review S7's run with no tone)
+vs1 s1 0 dc 0 sin(0 TONE_AMP 1.2276e9)
 rs1 s1 p1 50
 vs2 s2 0 dc 0
 rs2 s2 p2 50

@@ -648,3 +648,33 @@ session, clocks propagated; funl_meas.flow_figures prints the worst over both co
 3. **A comment claimed the asynchronous inputs' bound counts from the pin.** Cause: OpenSTA starts a
    set_max_delay path at the port's input delay, so the tester's 6 ns count in the 10 ns. Fix: the comment says
    so (4 ns inside the block).
+
+## The comparator's enable, the held sample's drift, S7 on transistors, and compression (issue 7)
+
+- **funl_cmp's preamp now has an enable** (the plan's budget cmp_preamp_enable). MEN, an nfet_01v8 1/0.15 in
+  series with the 60 kohm tail RT, takes ENCAL (a new port, after STROBE). With ENCAL low the preamp's outputs sit
+  at VDD through RAN/RAP, and the StrongARM draws nothing while STROBE is held low. `make cmp-enable`
+  (benches/blocks/cmp_enable.sp, inputs at 1.2 V, STROBE low) gave the static supply current with ENCAL high and
+  low: 7.85 / 0.0062 uA at tt, 8.04 / 0.0124 at ss_hot, 7.50 / 0.0051 at ss_cold, 7.52 / 0.0046 at ff_cold. The
+  switch's on-resistance (a few kohm against RT's 60) leaves the preamp's bias as it was: a two-sample detcomp
+  run at ss_hot (`signoff sim ... detcomp --corner ss_hot --samples 2`) gave det_step 19.1 to 19.8 mV/dB and
+  offsets -3.4 and +0.13 mV, inside the 30-sample spread of run C4.
+- **The held sample's drift per swap** (smp_crossbar_drift) stays a listed budget, with its figure at every
+  locked corner and crossing from the crossings record (commit 9e48069, sh_track): over 15 swaps SMP moves 45%
+  (ss_hot) to 61% (ff_cold) of DETI - SMP toward DETI, 3.9 to 6.1% a swap. Cause: the preamp's input gates (about
+  40 fF each) hold one input's voltage and the crossbar hands them to the other; C_H is 1.15 pF. The remedies
+  weighed: a larger C_H slows the 60 ns re-sample of a better code below 5 tau through the DETI follower's few
+  kohm (review R6); a smaller input pair raises the offset that the detector_step row holds to one step; a
+  buffer between SMP and the crossbar puts its own offset ahead of the swap, where a tie can no longer hide it.
+  None of them was built. The search row holds at every corner and crossing (R8's rule: a tie keeps the sample,
+  and a decided comparison is right in sign while the drift stays under one step between decisions).
+- **Review S7 on transistors.** The trim bench at tt (`--no-tone-at tt`) runs the search of the trim transient
+  with no tone and TC = 5 (neither code 0, where the old logic ended, nor any corner's search result); the rows
+  s7_no_tone_code and s7_no_tone_done require CODE = TC at ENCAL's fall and at the end and DONE never high.
+- **Compression and device voltages (reviews R10 and S8).** `make record-r10` (benches/records/p1db_tran.sp and
+  funl_meas/r10_record.py) drives the whole macro, drawn core extracted, with a tone from -40 to -10 dBm at
+  ss_cold (code 1) and ff_cold (code 6) and writes doc/records/r10_p1db.md, the model bench's P1dB beside the
+  transistors'. At -22 dBm the drain swings about 0.6 V peak above VDD (ss_cold 2.32 V, ff_cold 2.67 V peak at
+  D), so M2's drain-source peaks at 1.79 / 2.19 V and the off bank switches' drains at 2.22 / 2.55 V: above the
+  1.8 V devices' 1.98 V operating maximum at ff_cold even for small inputs (the off switches' drains sit at VDD,
+  2.05 V peak at -40 dBm). The datasheet states this with the absolute maximum input level.
