@@ -43,7 +43,8 @@ RS_OHM = 50.0              # the antenna's source resistance and the RF port's l
 
 CORE_FIGS = ["vg_v", "vcas_v", "id_a", "gm_s", "cgg_f", "r_g_ohm", "cgs_f", "gd_s", "c1_f", "cd_f", "g2_s", "c2_f",
              "cp_f", "gp_s", "zg_re_ohm", "zg_im_ohm", "gm_in_place_s", "ld_h", "rld_ohm", "idn2_a2hz"] + \
-            [f"yd_code{k}_{p}" for k in range(NCODES) for p in ("re_s", "im_s")]
+            [f"yd_code{k}_{p}" for k in range(NCODES) for p in ("re_s", "im_s")] + \
+            [f"bounce_code{k}_{p}" for k in range(NCODES) for p in ("re", "im")]
 
 # ---- element values of the hand-written top and the board ----
 
@@ -198,9 +199,9 @@ def block_params(fig, rl=RS_OHM):
     y_l = 1 / complex(fig["rld_ohm"], W0 * fig["ld_h"])
     y_fix = yd[0] - y_l - divider_admittance(fig["c1_f"], fig["c2_f"], fig["g2_s"], rl)
     steps = [yd[1 << b] - yd[0] for b in range(3)]
-    for b, s in enumerate(steps):
-        if s.imag <= 0:
-            raise MeasError(f"bit {b} adds no capacitance at D ({s.imag / W0:.4g} F)")
+    for k in range(1, NCODES):
+        if (yd[k] - yd[k - 1]).imag <= 0 and k & (k - 1) == 0:
+            raise MeasError(f"code {k} adds no capacitance at D over code {k - 1}")
     sum_err = max(abs((yd[k] - yd[0] - sum(steps[b] for b in range(3) if k >> b & 1)).imag) / W0
                   for k in range(NCODES))
     p = {"vg_v": fig["vg_v"], "id_a": fig["id_a"], "gm_s": fig["gm_s"], "cgs_f": fig["cgs_f"], "cgd_f": cgd,
@@ -208,9 +209,12 @@ def block_params(fig, rl=RS_OHM):
          "cp_f": fig["cp_f"], "gp_s": fig["gp_s"], "ls_h": zls.imag / W0, "rls_ohm": zls.real,
          "ld_h": fig["ld_h"], "rld_ohm": fig["rld_ohm"], "c1_f": fig["c1_f"], "c2_f": fig["c2_f"],
          "g2_s": fig["g2_s"], "cd_f": y_fix.imag / W0, "gd_s": y_fix.real}
-    for b in range(3):
-        p[f"cbit{b}_f"] = steps[b].imag / W0
-        p[f"gbit{b}_s"] = steps[b].real
+    for k in range(1, NCODES):
+        p[f"cbank{k}_f"] = (yd[k] - yd[0]).imag / W0
+        p[f"gbank{k}_s"] = (yd[k] - yd[0]).real
+    for k in range(NCODES):
+        p[f"bounce{k}_re"] = fig[f"bounce_code{k}_re"]
+        p[f"bounce{k}_im"] = fig[f"bounce_code{k}_im"]
     return p, sum_err
 
 
@@ -246,8 +250,10 @@ def s21_error(model, tr):
 
 PARAM_ORDER = ["temp_c", "vdd_v", "rs_ohm", "lg_h", "rlg_ohm", "cdc_f", "rb_ohm", "rg_ohm", "rl_ohm", "cp_f",
                "gp_s", "vg_v", "id_a", "gm_s", "cgs_f", "cgd_f", "kappa", "idn2_a2hz", "ls_h", "rls_ohm", "ld_h",
-               "rld_ohm", "c1_f", "c2_f", "g2_s", "cd_f", "gd_s", "cbit0_f", "cbit1_f", "cbit2_f", "gbit0_s",
-               "gbit1_s", "gbit2_s", "a1_s", "a2_a_v2", "a3_a_v3", "a4_a_v4", "a5_a_v5", "fit_v"]
+               "rld_ohm", "c1_f", "c2_f", "g2_s", "cd_f", "gd_s"] + \
+              [f"{n}{k}_{u}" for k in range(1, NCODES) for n, u in (("cbank", "f"), ("gbank", "s"))] + \
+              [f"bounce{k}_{u}" for k in range(NCODES) for u in ("re", "im")] + \
+              ["a1_s", "a2_a_v2", "a3_a_v3", "a4_a_v4", "a5_a_v5", "fit_v"]
 
 
 def write_params(path, p, note):

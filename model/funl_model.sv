@@ -51,12 +51,10 @@ package funl_model_pkg;
     real g2_s;       // OUT's own loss to ground, the detector's (S)
     real cd_f;       // everything else at D at code 0 (the bank's off branches, M2's drain, wiring) (F)
     real gd_s;       // its conductance (the cascode's output conductance, the bank's off loss) (S)
-    real cbit0_f;    // the bank's step in capacitance at D when bit 0 turns on (F)
-    real cbit1_f;    // bit 1 (F)
-    real cbit2_f;    // bit 2 (F)
-    real gbit0_s;    // the bank's step in conductance at D when bit 0 turns on (the switch's loss) (S)
-    real gbit1_s;    // bit 1 (S)
-    real gbit2_s;    // bit 2 (S)
+    real cbank_f[8];   // the bank's measured capacitance at D at each code, over code 0's (F); [0] = 0
+    real gbank_s[8];   // its conductance over code 0's (the switches' loss) (S); [0] = 0
+    real bounce_re[8]; // VSS's bounce against D at each code, V_VSS / V_D (real part): C2 returns to VSS
+    real bounce_im[8]; // (imaginary part)
     // the core's large-signal transfer (transfer.sp): i_D - I_D0 = a1 v + a2 v^2 + ... + a5 v^5, v the gate's
     // swing, fitted over |v| <= fit_v with the drain fed through the tank's load at the best code
     real a1_s;       // (A/V)
@@ -103,13 +101,15 @@ package funl_model_pkg;
   endfunction
 
   // ---- reading the parameters ----
-  localparam int NPAR = 39;      // the fields of params_t
+  localparam int NPAR = 63;      // the names in the file: params_t's scalars and its tables' entries
   function automatic params_t read_params(input string path);
     params_t p;
     int fd, n, lineno;
     string line, name, eq, val, rest;
     real v;
     int seen[string];
+    p.cbank_f[0] = 0.0;
+    p.gbank_s[0] = 0.0;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "funl_model: cannot open the parameter file %s", path);
     lineno = 0;
@@ -138,11 +138,24 @@ package funl_model_pkg;
         "idn2_a2hz": p.idn2_a2hz = v; "ls_h": p.ls_h = v;         "rls_ohm": p.rls_ohm = v;
         "ld_h": p.ld_h = v;          "rld_ohm": p.rld_ohm = v;    "c1_f": p.c1_f = v;
         "c2_f": p.c2_f = v;          "g2_s": p.g2_s = v;          "cd_f": p.cd_f = v;
-        "gd_s": p.gd_s = v;          "cbit0_f": p.cbit0_f = v;    "cbit1_f": p.cbit1_f = v;
-        "cbit2_f": p.cbit2_f = v;    "gbit0_s": p.gbit0_s = v;    "gbit1_s": p.gbit1_s = v;
-        "gbit2_s": p.gbit2_s = v;    "a1_s": p.a1_s = v;          "a2_a_v2": p.a2_a_v2 = v;
+        "gd_s": p.gd_s = v;          "a1_s": p.a1_s = v;          "a2_a_v2": p.a2_a_v2 = v;
         "a3_a_v3": p.a3_a_v3 = v;    "a4_a_v4": p.a4_a_v4 = v;    "a5_a_v5": p.a5_a_v5 = v;
         "fit_v": p.fit_v = v;
+        "bounce0_re": p.bounce_re[0] = v;  "bounce0_im": p.bounce_im[0] = v;
+        "cbank1_f": p.cbank_f[1] = v;  "gbank1_s": p.gbank_s[1] = v;
+        "bounce1_re": p.bounce_re[1] = v;  "bounce1_im": p.bounce_im[1] = v;
+        "cbank2_f": p.cbank_f[2] = v;  "gbank2_s": p.gbank_s[2] = v;
+        "bounce2_re": p.bounce_re[2] = v;  "bounce2_im": p.bounce_im[2] = v;
+        "cbank3_f": p.cbank_f[3] = v;  "gbank3_s": p.gbank_s[3] = v;
+        "bounce3_re": p.bounce_re[3] = v;  "bounce3_im": p.bounce_im[3] = v;
+        "cbank4_f": p.cbank_f[4] = v;  "gbank4_s": p.gbank_s[4] = v;
+        "bounce4_re": p.bounce_re[4] = v;  "bounce4_im": p.bounce_im[4] = v;
+        "cbank5_f": p.cbank_f[5] = v;  "gbank5_s": p.gbank_s[5] = v;
+        "bounce5_re": p.bounce_re[5] = v;  "bounce5_im": p.bounce_im[5] = v;
+        "cbank6_f": p.cbank_f[6] = v;  "gbank6_s": p.gbank_s[6] = v;
+        "bounce6_re": p.bounce_re[6] = v;  "bounce6_im": p.bounce_im[6] = v;
+        "cbank7_f": p.cbank_f[7] = v;  "gbank7_s": p.gbank_s[7] = v;
+        "bounce7_re": p.bounce_re[7] = v;  "bounce7_im": p.bounce_im[7] = v;
         default: $fatal(1, "funl_model: %s:%0d: unknown name %s", path, lineno, name);
       endcase
     end
@@ -221,11 +234,11 @@ package funl_model_pkg;
     if (code < 0 || code >= NCODES) $fatal(1, "funl_model: code %0d is not 0..7", code);
     return (code >> b) & 1;
   endfunction
-  // The bank at D at a code: the off state is in cd/gd; each bit that is on adds its step.
+  // The bank at D at a code: code 0's is in cd/gd; each code adds its measured step (the three bits' branches
+  // share VSS's return, so their steps do not quite add: up to 0.2 dB at code 7 at ss_hot).
   function automatic cpx_t y_bank(input params_t p, input int code, input real w);
-    real c = bit_of(code, 0) * p.cbit0_f + bit_of(code, 1) * p.cbit1_f + bit_of(code, 2) * p.cbit2_f;
-    real g = bit_of(code, 0) * p.gbit0_s + bit_of(code, 1) * p.gbit1_s + bit_of(code, 2) * p.gbit2_s;
-    return cx(g, w * c);
+    void'(bit_of(code, 0));
+    return cx(p.gbank_s[code], w * p.cbank_f[code]);
   endfunction
   // The divider: C1 into OUT, where C2, OUT's own loss and the port's load sit.
   function automatic cpx_t z_out(input params_t p, input real w);
@@ -264,15 +277,25 @@ package funl_model_pkg;
     return 1.0 / cabs(y_d(p, code, w_of(F0)));
   endfunction
 
+  // The divider's transfer to OUT: C1 from D and C2 from VSS into OUT's node, where OUT's own loss and the
+  // port's load go to the board's ground: V_OUT = (jw C1 V_D + jw C2 V_VSS) / (jw (C1 + C2) + g2 + 1/RL),
+  // V_VSS = bounce V_D.
+  function automatic cpx_t h_div(input params_t p, input int code, input real w);
+    cpx_t b, num;
+    void'(bit_of(code, 0));                                   // 0..7 or $fatal
+    b = cx(p.bounce_re[code], p.bounce_im[code]);
+    num = cadd(cx(0.0, w * p.c1_f), cmul(cx(0.0, w * p.c2_f), b));
+    return cdiv(num, cx(p.g2_s + 1.0 / p.rl_ohm, w * (p.c1_f + p.c2_f)));
+  endfunction
+
   // ---- S21 ----
-  // i_d = gm Vgs; V_D = i_d / Y_D; V_OUT = V_D Z_OUT / (Z_OUT + 1/(jw C1)); S21 = 2 V_OUT / V_S.
+  // i_d = gm Vgs (the drain current with D held, a Norton source); V_D = i_d / Y_D; V_OUT = h_div V_D;
+  // S21 = 2 V_OUT / V_S.
   function automatic real s21_db(input params_t p, input int code, input real f_hz);
     real w = w_of(f_hz);
     cpx_t id = cmul(cx(p.gm_s, 0.0), vgs_per_vs(p, f_hz));
     cpx_t vd = cdiv(id, y_d(p, code, w));
-    cpx_t zo = z_out(p, w);
-    cpx_t vo = cmul(vd, cdiv(zo, cadd(zo, cx(0.0, -1.0 / (w * p.c1_f)))));
-    return db20(2.0 * cabs(vo));
+    return db20(2.0 * cabs(cmul(vd, h_div(p, code, w))));
   endfunction
 
   // ---- noise figure ((10), with each lossy element as its own term) ----

@@ -23,7 +23,9 @@
 *    source behind the DC block, the gate coil and RFIN's bondwire, funl_esd, RB from VG, RG), S on Ls, the
 *    grounds bonded as in 2.; with Ld, its strap and funl_decap (on the bonded VSS) and the VDD bondwire, funl_bank (its gates static
 *    through 1 kohm), OUT into the 50 ohm port and funl_det: Y_D at each code at f0. The bench takes from them
-*    the fixed admittance at D (code 0, less Ld and the divider) and each bit's step. The input's termination
+*    the fixed admittance at D (code 0, less Ld and the divider), the bank's step at each code, and VSS's
+*    bounce against D (V_VSS / V_D) at each code: C2 returns to VSS, so the bank's and the decap's currents
+*    in VSS's bondwires reach OUT (about 0.9 dB from code 0 to code 7 at ss_hot). The input's termination
 *    matters here: D's swing reaches the gate through the cascode and M1's Cgd, and the gate's current returns
 *    to D through gm (with G held, the tank's centre read about half a code low against the transistors).
 * 5. .noise: a copy of the core (xc2) at the same bias, D fed through a noiseless 0.1 ohm sense: M1's and M2's
@@ -230,6 +232,11 @@ foreach b2 0 1
       let yim = imag(y)
       echo "yd_code{$k}_re_s = $&yre"
       echo "yd_code{$k}_im_s = $&yim"
+      let bo = v(vss5) / v(d5)
+      let bore = real(bo)
+      let boim = imag(bo)
+      echo "bounce_code{$k}_re = $&bore"
+      echo "bounce_code{$k}_im = $&boim"
       destroy
     end
   end
