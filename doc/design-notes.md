@@ -563,3 +563,63 @@ Counted in TCLK rising edges after RST_N rises with ENCAL high: act rises on edg
 synchroniser edges, SETTLE settling), CODE leaves TC for 0 on edge SETTLE + 5, and DONE rises on edge
 SETTLE + 4 + 16 (last + 1), last being the code decided worse, or 7: at most 148 edges, 2.96 us at 50 MHz.
 ```
+
+## The model (model/funl_model.sv) and its bench (funl_meas/model_bench.py)
+
+A real-number SystemVerilog package, funl_model_pkg, after Leroux, Janssens and Steyaert, "A 0.8-dB NF
+ESD-protected 9-mW CMOS LNA operating at 1.23 GHz" (IEEE JSSC 2002, section III). Complex small-signal arithmetic
+at f0 (or any f for s21_db), one function an equation:
+- (1), (2): the source branch (RS 50, the 33 nH and 1 nH coils at Q 30, the DC block) in parallel with Cp and
+  RB, as Req + j w Leq at the gate plane (req_ohm, leq_h); RG in series; the gate's remaining capacitance Cgd
+  (its Miller share and Cgb) as a shunt at G.
+- (8): the gate's series branch 1/(jw Cgs) + Zls + gm Zls/(jw Cgs) + 1/(kappa gm), real part
+  Rin = wT Ls + 1/(kappa gm); Vgs = Veq / (jw Cgs Z_loop); the drain current gm Vgs (a Norton source at D).
+- The tank: Y_D = 1/(Rld + jw Ld) + the C1/C2 divider into 50 ohm + the fixed admittance at D + the bank's
+  measured step at the code; c_tank_f, q_loaded = Rp / (w0 Ld), rd_ohm = 1/|Y_D|.
+- S21 = 2 V_OUT / V_S, V_OUT = (jw C1 V_D + jw C2 V_VSS) / (jw (C1 + C2) + g2 + 1/RL), V_VSS = bounce(code) V_D.
+- Noise factor ((10) with each loss its own term): RS (290 K) against the coils' loss, RB and Gp, RG, Ls's loss,
+  the drain's noise less Ls's feedback (i_n (1 - gm Zls / D)), and the tank's own losses; resistors at the corner.
+- (11): the drain current against the gate, i - I0 = a1 v + ... + a5 v^5; the fundamental's gain
+  a1 + 3/4 a3 A^2 + 5/8 a5 A^4; P1dB by bisection inside the fit window (its edge if the curve has not fallen
+  1 dB there: a lower bound); IIP3 at A = sqrt(4/3 |a1/a3|); powers through |Vgs/Vs| at f0 and P = Vs^2/(8 RS).
+
+Where each parameter comes from (one bench run a corner, `python3 -m funl_meas.model_bench`, about 10 s):
+| parameter | from |
+|---|---|
+| gm, Cgs, Cgd (Cgg - Cgs), kappa (1/(gm Re(1/Y_G))), drain noise | benches/model/core.sp 1. and 5.: funl_core with S grounded at funl_bias's VG and VCAS, D and OUT held |
+| C1, C2 (with OUT's load), g2 | core.sp 1.: D or OUT driven, funl_det on OUT |
+| Cp, Gp; Ls, Rls | core.sp 2.: the input in place (PAD - RG - G, S - Ls - VSSI, both grounds through their bonds, funl_esd); Zls by (8) inverted from the gate's impedance |
+| Ld, Rld (with strap, funl_decap, VDD bond; the met5 tc applied at the corner's temperature) | core.sp 3. |
+| fixed C and G at D, bank per code, VSS bounce per code | core.sp 4.: D driven at each code with the input terminated as in the macro |
+| a1..a5, fit window | benches/model/transfer.sp: DC sweep of G, D fed through rd_ohm (the model's first pass) from VDD + rd I_D0; fitted over twice the -22 dBm swing |
+| RS, Lg, its loss, Cdc, RG, RB | benches/board.spice, spice/funl_analog.spice (values as written; RB nominal 10 kohm) |
+
+Figures, `signoff sim signoff/funl.toml model --corner C` on this branch (extracted core; the transistors' S21
+is benches/trim/ac.sp in the same bench):
+| corner | ip1db_dbm | iip3_dbm | s21_err_db | nf_db (model) | best code | S21 model / transistors (dB) | gain loss at -22 dBm (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | -18.94 | -9.54 | 0.056 | 2.22 | 3 | 16.49 / 16.48 | 0.49 |
+| ss_hot | -18.66 | -9.28 | 0.118 | 2.64 | 1 | 14.52 / 14.63 | 0.46 |
+| ss_cold | -19.07 | -9.38 | 0.073 | 1.83 | 1 | 18.45 / 18.50 | 0.49 |
+| ff_cold | -19.58 | -10.19 | 0.129 | 1.81 | 6 | 18.57 / 18.44 | 0.57 |
+The model's NF was not compared with the nf bench here. The compression at -22 dBm is above the earlier scratch
+transient's 0.33 to 0.38 dB (gain_ceiling in signoff/pending): the quasi-static transfer with a resistive drain load
+is pessimistic; the R10 transient record is to check it.
+model/params_tt.txt is `make model-params`. The fault tests/faults/bank_bit_order.patch (the bank's bit pins
+reversed in funl_analog) gave s21_err_db 2.61 at tt (model_s21 fails; p1db and iip3 still met).
+
+Design failures of the model, each with its cause and fix:
+- First cut, S-grounded block parameters and a lone 0.59 nH Ls: S21 2.0 to 2.6 dB above the transistors at tt.
+  The gate saw 42 ohm real at RFIN in the macro, 30 in the model: VSSI bounces (0.6 V against 4.9 V of Vgs in an
+  .ac of the macro), through funl_esd's ground snubber and the bulk, and Ld's return is funl_decap behind the
+  strap (0.1 + j0.4 ohm), not ground. Fix: the input and the coil measured in place (core.sp 2. and 3.).
+- D's admittance measured with G held put the tank's centre half a code low (-0.8 dB at code 0, +0.9 at code 7):
+  D's swing reaches the gate through the cascode and M1's Cgd and returns through gm. Fix: the input terminated
+  as in the macro while D is driven (core.sp 4.), which makes V_D = i_d(D held) / Y_D exact.
+- The three bits' steps summed and the divider taken to ground: 1.02 dB at ss_hot code 7. The bank and C2 return
+  through VSS's bonds (V_VSS = 0.039 V_D at code 7), and with C2 = 24 pF that moves OUT by 0.9 dB from code 0 to
+  7; the bits do not add (0.2 dB at code 7). Fix: the bank's step per code and VSS's bounce per code, measured
+  in place. With it s21_err_db is 0.06 to 0.13 dB at the four corners.
+- Tool facts met: Verilator 5.046's $sscanf returns -1 when a line ends before every conversion, although it
+  assigned them (read_params counts the words it got); a // comment that starts with the word Verilator is read
+  as a pragma and fails the build.
