@@ -5,8 +5,9 @@ front, so the drawn leaves are their extraction.
 1. benches/model/core.sp: the blocks' small-signal parameters at the bias point (funl_bias sets VG and VCAS):
    M1's gm, Cgs, the rest of the gate's capacitance and its series loss with S grounded; C1, C2, OUT's load; the
    input in place (funl_esd's Cp and the gate's impedance, from which the degeneration is taken by (8)
-   inverted); the drain coil in place; the drain node in place at every code (the fixed admittance at D and the
-   bank's step for each bit); the drain noise current. The element values it needs from spice/funl_analog.spice
+   inverted); the drain coil in place; the drain node in place at every code with the input terminated as in the
+   macro (the fixed admittance at D, the bank's step at each code, VSS's bounce against D); the drain noise
+   current. The element values it needs from spice/funl_analog.spice
    and benches/board.spice are copied from a snapshot of those files, as written there.
 2. benches/trim/ac.sp: the transistors' S21 at f0 at all eight codes (funl_meas.trim_bench's deck); best code.
 3. The model, first pass (build/model/funl_model_run +tank_only): the load that the drain current sees at the
