@@ -173,7 +173,9 @@ module tb_logic;
     if (q > 0.0) begin
       qc = (peak2 >= 0) ? peak2 / 2 : best;
       lo = pm.rld_ohm * 1.0e-3;
-      hi = pm.rld_ohm * 1.0e3;
+      // Q falls as the coil's series loss r rises only while r < w0 Ld: the parallel loss r / (r^2 + (w0 Ld)^2)
+      // peaks at r = w0 Ld. The search stays on that side (at r = w0 Ld / 2 the coil's own Q is 2).
+      hi = 0.5 * w0 * p.ld_h;
       p.rld_ohm = lo;
       ql = q_loaded(p, qc);
       p.rld_ohm = hi;
