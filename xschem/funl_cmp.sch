@@ -108,12 +108,15 @@ C {devices/lab_pin.sym} 1500 -120 0 1 {name=l195 lab=VSS}
 C {devices/lab_pin.sym} 1500 -150 0 1 {name=l196 lab=VSS}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l35 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=RAN W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
-T {RAN/RAP: 90 kohm loads, outputs 0.2 to 0.6 V below VDD (a good StrongARM input level at every corner);
+T {RAN 90 kohm, RAP 108 kohm (20% more, on purpose): a designed input offset of 4.8 to 7.6 mV at DETI's level
+(nominal devices: tt 6.7, ss_hot 7.6, ss_cold 4.8, ff_cold 6.3 mV), a dead band that the two crossbar orders turn into
+ties, so that a search with no tone (every difference a sample pedestal under 1.5 mV) decides nothing (review S7);
+under 0.4 of the 1 dB step at ss_hot (19 mV). RAN/RAP: outputs 0.2 to 0.6 V below VDD (a good StrongARM input level);
 with the 24/1 pair, 60 kohm gave sigma_os 1.76 mV and a 0.7 mV mean at ss_hot, 90 kohm 1.37 mV and 0 (30 seeds)} 1540 -780 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 -730 0 1 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 1500 -670 0 1 {name=l37 lab=AN}
 C {devices/lab_pin.sym} 1480 -700 0 0 {name=l38 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2100 -700 0 0 {name=RAP W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 -700 0 0 {name=RAP W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -730 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 2100 -670 0 1 {name=l40 lab=AP}
 C {devices/lab_pin.sym} 2080 -700 0 0 {name=l41 lab=VSS}
