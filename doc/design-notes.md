@@ -738,3 +738,14 @@ Design failures of the model, each with its cause and fix:
 - Tool facts met: Verilator 5.046's $sscanf returns -1 when a line ends before every conversion, although it
   assigned them (read_params counts the words it got); a // comment that starts with the word Verilator is read
   as a pragma and fails the build.
+- **S7 on transistors failed first: the search with no tone ended on code 0 with DONE high** (trim bench at tt,
+  `--no-tone-at tt`, before funl_cmp's RAP change: notone_code 0, notone_done 1). Cause: with nominal devices
+  the comparator has no offset, so no difference is a tie: the held sample sits 0.4 mV under DETI (the hold
+  pedestal, sh_track's hold_step), and code 1 was decided worse in both crossbar orders; the logic's S7 rule
+  (no decided comparison: CODE = TC, DONE low) never came into play. Fix: a designed offset, RAP 108 kohm against
+  RAN's 90 (nominal, at each corner's DETI level: tt 6.7, ss_hot 7.6, ss_cold 4.8, ff_cold 6.3 mV; a scratch
+  ramp deck on funl_cmp alone, through 6.8 kohm each side, 0.4 mV a strobe), which the two crossbar orders turn
+  into a dead band of that half-width. With it the same trim bench run gave notone_code 5 (= TC) and
+  notone_done 0, and the search with the tone still chose code 3 with 0 dB loss (DONE at 2.31 us: code 4, one
+  step past the peak, is now a tie, and code 5 is decided worse). A four-sample detcomp run at ss_hot gave
+  offsets 3.5 to 7.4 mV, 0.18 to 0.39 step. What it leaves: s7_dead_band on the pending list.
