@@ -3,7 +3,8 @@
 * bondwire (both lumped, Q 30 at f0). Port 2 is RFOUT with 50 ohm. VDD comes through a 1 nH bond (Q 30).
 * For each code: a forward .ac (2 V EMF behind 50 ohm at port 1) and a reverse one (at port 2); the post script
 * (funl_meas.sp_post) turns the port voltages into S11, S21, S12, S22, mu and the figures.
-* Writes sp_band_K.dat (1.21..1.25 GHz, 1.6 MHz steps, f0 on the grid) and sp_wide_K.dat (0.1..6 GHz, 50 a decade).
+* Writes sp_band_K.dat (1.21..1.25 GHz, 1.6 MHz steps, f0 on the grid) and sp_wide_K.dat (0.1..6 GHz, 50 a decade),
+* and sp_mid_K.dat (0.9..1.6 GHz, 5 MHz steps, f0 not on the grid) for the datasheet's S21 plot alone (no figure).
 .include $ROOT/spice/funl_analog.spice
 .include $ROOT/benches/board.spice
 
@@ -54,15 +55,20 @@ foreach b2 0 1
       set pf = $curplot
       ac dec 50 0.1e9 $fw
       set wf = $curplot
+      ac lin 141 0.9e9 1.6e9
+      set mf = $curplot
       alter vs1 ac = 0
       alter vs2 ac = 2
       ac lin 26 1.21e9 1.25e9
       set pr = $curplot
       ac dec 50 0.1e9 $fw
       set wr = $curplot
+      ac lin 141 0.9e9 1.6e9
+      set mr = $curplot
       wrdata sp_band_{$k}.dat {$pf}.v(p1) {$pf}.v(p2) {$pr}.v(p1) {$pr}.v(p2)
       wrdata sp_wide_{$k}.dat {$wf}.v(p1) {$wf}.v(p2) {$wr}.v(p1) {$wr}.v(p2)
-      destroy $pf $wf $pr $wr
+      wrdata sp_mid_{$k}.dat {$mf}.v(p1) {$mf}.v(p2) {$mr}.v(p1) {$mr}.v(p2)
+      destroy $pf $wf $pr $wr $mf $mr
     end
   end
 end

@@ -85,12 +85,36 @@ a_out [d_code2 d_code1 d_code0 d_done d_sample d_swap d_strobe] [b2 b1 b0 done s
 cl_done done 0 20f
 """
 
+# The search's waveforms for the datasheet's plot (doc/plots/curves.py), in a search run only: the nodes of
+# WAVE_NODES interpolated (linearly) onto a 1 ns grid from T_WAVE0 to T_OFF_E in a plot of their own, written
+# with one time column as WAVE_DAT, then the transient's plot is made current again for the measures after.
+WAVE_NODES = (("deti", "v(xdut.deti)"), ("smp", "v(xdut.smp)"), ("sample", "v(sample)"), ("swap", "v(swap)"),
+              ("strobe", "v(strobe)"), ("cmp", "v(cmp)"), ("b0", "v(b0)"), ("b1", "v(b1)"), ("b2", "v(b2)"),
+              ("done", "v(done)"))
+WAVE_PRE = 40e-9          # the waveforms start this long before RST_N's release
+WAVE_STEP = "1n"
+
+
+def _wave_lines():
+    lines = ["set tp = $curplot"]
+    lines += [f"let wv_{n} = {v}" for n, v in WAVE_NODES]
+    lines += ["setplot new", "set wp = $curplot",
+              f"compose wtime start=T_WAVE0 stop=T_OFF_E step={WAVE_STEP}", "setscale wtime"]
+    lines += [f"let wg_{n} = interpolate({{$tp}}.wv_{n})" for n, _ in WAVE_NODES]
+    lines += ["set wr_singlescale", "wrdata WAVE_DAT " + " ".join(f"wg_{n}" for n, _ in WAVE_NODES),
+              "unset wr_singlescale", "setplot $tp", "destroy $wp"]
+    return "\n".join(lines)
+
+
+WAVE_LINES = _wave_lines()
+
 SEARCH_MEAS = """\
 meas tran m_t_done when v(done)=0.9 rise=1
 echo "t_done = $&m_t_done"
 let pw = -v(vdd_b)*i(vsup)
 meas tran m_p_search avg pw from=100n to=T_OFF
-echo "p_search = $&m_p_search\""""
+echo "p_search = $&m_p_search"
+""" + WAVE_LINES
 
 
 @dataclass(frozen=True)
@@ -292,14 +316,15 @@ def nominal_header(text, temp=T_NOM, vdd=VDD_NOM):
 
 
 _TOKEN = re.compile(r"\b(ROOT|TONE_AMP|COSIM_LINES|SEARCH_MEAS|EN_WAVE|RST_WAVE|ENCAL_WAVE|TC[012]_V|T_RST|T_OFF_E|T_OFF|"
-                    r"TSTOP|T_END|RFOUT_DAT)\b")
+                    r"TSTOP|T_END|RFOUT_DAT|WAVE_DAT|T_WAVE0)\b")
 
 
-def fill(template, root, run=SEARCH, rfout="rfout.dat", src=None):
-    """The template with its tokens filled for run (ac.sp uses ROOT alone); RFOUT is written to rfout. src, if
-    given, stands for ROOT in the decks' includes (a snapshot of the hand-SPICE files); the cosim library is
-    always root's."""
-    vals = {"ROOT": src or root, "RFOUT_DAT": rfout, "COSIM_LINES": COSIM_LINES.replace("ROOT", root),
+def fill(template, root, run=SEARCH, rfout="rfout.dat", src=None, wave="wave.dat"):
+    """The template with its tokens filled for run (ac.sp uses ROOT alone); RFOUT is written to rfout, and a
+    search run's waveforms to wave. src, if given, stands for ROOT in the decks' includes (a snapshot of the
+    hand-SPICE files); the cosim library is always root's."""
+    vals = {"ROOT": src or root, "RFOUT_DAT": rfout, "WAVE_DAT": wave,
+            "T_WAVE0": f"{max(0.0, run.t_rst - WAVE_PRE):.6g}", "COSIM_LINES": COSIM_LINES.replace("ROOT", root),
             "SEARCH_MEAS": SEARCH_MEAS if run.search else "* (no search in this run)",
             "EN_WAVE": run.en, "RST_WAVE": run.rst, "ENCAL_WAVE": run.encal,
             "T_RST": f"{run.t_rst:.6g}", "T_OFF_E": f"{run.t_off + T_EDGE:.6g}", "T_OFF": f"{run.t_off:.6g}",
@@ -339,7 +364,8 @@ def run_deck(name, template_path, env, root, run=SEARCH, header=None):
     deck = os.path.join(d, f"{name}.sp")
     with open(deck, "w") as f:
         f.write(f"{title}\n.include {header or env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n")
-        f.write(fill(rest, root, run, rfout=f"{name}_rfout.dat", src=snapshot(d, root)))
+        f.write(fill(rest, root, run, rfout=f"{name}_rfout.dat", src=snapshot(d, root),
+                     wave=f"{name}_wave.dat"))
     p = subprocess.run(["ngspice", "-b", deck], cwd=d, capture_output=True, text=True)
     log = p.stdout + p.stderr
     with open(os.path.join(d, f"{name}.log"), "w") as f:

@@ -485,3 +485,41 @@ def test_snapshot_is_made_once(tmp_path):
     tpl = "x\n.include ROOT/spice/funl_analog.spice\nCOSIM_LINES\n"
     deck = tb.fill(tpl, "/real", tb.SEARCH, src=snap)
     assert f".include {snap}/spice/funl_analog.spice" in deck and "/real/build/cosim" in deck
+
+
+# ---- the search's waveforms for the datasheet (WAVE_DAT, T_WAVE0) ----
+
+def test_fill_writes_the_search_waveforms_in_search_runs_only():
+    tpl = open("benches/trim/tran.sp").read().split("\n", 1)[1]
+    for run in (tb.SEARCH, tb.en_step_run()):
+        d = tb.fill(tpl, "/r", run, rfout="tran_en_rfout.dat", wave="tran_en_wave.dat")
+        live = "\n".join(x for x in d.splitlines() if not x.startswith("*"))
+        assert not tb._TOKEN.search(live)
+        names = " ".join(f"wg_{n}" for n, _ in tb.WAVE_NODES)
+        assert f"wrdata tran_en_wave.dat {names}" in live
+        # a 1 ns grid from 40 ns before RST_N's release (not before 0) to ENCAL's fall
+        t0 = max(0.0, run.t_rst - 40e-9)
+        assert f"compose wtime start={t0:.6g} stop={run.t_off + tb.T_EDGE:.6g} step=1n" in live
+        # the transient's plot is current again before the figures' measures
+        assert live.index("setplot $tp") < live.index("meas tran m_b0_end")
+        for n in ("xdut.deti", "xdut.smp", "sample", "swap", "strobe", "cmp", "b0", "b1", "b2", "done"):
+            assert f"= v({n})" in live and f"v({n})" in live.split(".control")[0]     # saved, and written
+    assert tb.fill(tpl, "/r", tb.SEARCH).count("compose wtime start=2e-10 ") == 1
+    for run in (tb.stored_run(3), tb.notone_run()):
+        live = "\n".join(x for x in tb.fill(tpl, "/r", run).splitlines() if not x.startswith("*"))
+        assert "wave" not in live and not tb._TOKEN.search(live)
+
+
+def test_run_deck_names_the_wave_file_after_the_run(monkeypatch, tmp_path):
+    root = tmp_path / "root"
+    for rel in tb.SNAPSHOT:
+        (root / rel).parent.mkdir(parents=True, exist_ok=True)
+        (root / rel).write_text("* x\n")
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice"}
+
+    class Done:
+        returncode, stdout, stderr = 0, "ok\n", ""
+    monkeypatch.setattr(tb.subprocess, "run", lambda *a, **k: Done())
+    tb.run_deck("tran_en", "benches/trim/tran.sp", env, str(root), run=tb.en_step_run())
+    deck = (tmp_path / "tran_en.sp").read_text()
+    assert "wrdata tran_en_wave.dat " in deck and "wrdata tran_en_rfout.dat v(p2)" in deck

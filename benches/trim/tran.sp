@@ -2,7 +2,9 @@
 * A template: funl_meas.trim_bench fills ROOT, the sources' waveforms (EN_WAVE, RST_WAVE, ENCAL_WAVE, TC0_V ..
 * TC2_V), the times T_RST, T_OFF, T_OFF_E, TSTOP, T_END (1 ns before TSTOP: a find at TSTOP itself can fail),
 * SEARCH_MEAS, the cosim lines and RFOUT_DAT (the file of v(p2)), and puts the corner's header and the cells
-* (signoff's $SIGNOFF_HEADER, $SIGNOFF_NETLIST) in front. Three runs use it:
+* (signoff's $SIGNOFF_HEADER, $SIGNOFF_NETLIST) in front. A search run's SEARCH_MEAS also writes WAVE_DAT
+* (NAME_wave.dat: the search's waveforms on a 1 ns grid from T_WAVE0, 40 ns before RST_N's release, to
+* T_OFF_E, for the datasheet's plot). Three runs use it:
 *   search:  EN and ENCAL high from the start, RST_N released at 40 ns; the search; ENCAL low at T_OFF
 *   stored:  ENCAL low throughout, TC = the stored code, RST_N pulsed low from 20 to 60 ns (second review,
 *            case 3): CODE must stay TC and DONE low; T_OFF is then the tone window's start
@@ -45,7 +47,9 @@ vbt1 bt1 0 0
 vbt2 bt2 0 0
 vbt3 bt3 0 {vdd}
 
+* v(p2) and the pins for the figures; the detector's level, the held sample and the logic's pins for WAVE_DAT
 .save v(p2) v(done) v(b0) v(b1) v(b2) v(vdd_b) i(vsup)
+.save v(xdut.deti) v(xdut.smp) v(sample) v(swap) v(strobe) v(cmp)
 .control
 set num_threads=1
 tran 20p TSTOP 0 25p

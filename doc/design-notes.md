@@ -738,3 +738,22 @@ Design failures of the model, each with its cause and fix:
 - Tool facts met: Verilator 5.046's $sscanf returns -1 when a line ends before every conversion, although it
   assigned them (read_params counts the words it got); a // comment that starts with the word Verilator is read
   as a pragma and fails the build.
+
+## The datasheet's curves (doc/plots/curves.py)
+
+`make plots RUN=build/signoff/funl` (mk/plots.mk; SP_RUN, TRIM_RUN and VALUES_RUN name separate `signoff sim`
+folders) draws doc/plots/s21_codes_tt.png, s11_band.png, trim_corners.png and search_tt.png from a run's files. It
+needs matplotlib (pip install matplotlib, Agg backend), which CI does not install: the plots are not part of
+`make test`, but their readers' tests (tests/test_curves.py, no matplotlib) are. Every input is read and checked
+before anything is drawn; the PNGs replace the old ones only when all four are drawn.
+- benches/sp.sp adds a third sweep per code, 0.9 to 1.6 GHz in 5 MHz steps (sp_mid_K.dat, same format), read by
+  the plots alone. `signoff sim signoff/funl.toml sp --corner tt` printed the same line before and after it
+  (s11_max_db=-18.337, mu_min=1.0037, s21_code3_db=16.479, ...).
+- benches/trim/tran.sp saves DETI, SMP (inside the macro) and the logic's pins too; a search run's SEARCH_MEAS
+  interpolates them (ngspice's interpolate(), linear) onto a 1 ns grid from 40 ns before RST_N's release to
+  ENCAL's fall, in a plot of its own, and writes NAME_wave.dat with one time column (3401 rows, 0.68 MB at tt),
+  then makes the transient's plot current again for the figures' measures.
+- The PNGs are quantised to 256 colours (Pillow, which matplotlib brings): matplotlib's full-colour PNGs of eight
+  antialiased curves were 98 KB against the datasheet's 80 KB. 64 colours made codes 4 and 5 look alike.
+- Tool fact met: plain `make` builds the first target of the first fragment in mk/ (blocks.mk's), not `all`;
+  `make all` builds everything.
