@@ -757,3 +757,10 @@ before anything is drawn; the PNGs replace the old ones only when all four are d
   antialiased curves were 98 KB against the datasheet's 80 KB. 64 colours made codes 4 and 5 look alike.
 - Tool fact met: plain `make` builds the first target of the first fragment in mk/ (blocks.mk's), not `all`;
   `make all` builds everything.
+- The trim bench's figures did not move: the search run's deck with and without the new lines (same header,
+  cells and signoff's .spiceinit, run by hand with ngspice in a scratch folder) printed the same figures and wrote
+  a byte-identical RFOUT file. `signoff sim signoff/funl.toml trim --corner tt` printed code=3, done_us=1.9903,
+  s21_db=16.479, s21_loss_db=0, rfout_resid_dbc=-66.456.
+- Committed: s21_codes_tt.png, s11_band.png and search_tt.png, from `signoff sim` runs on this branch (sp at the
+  four corners, trim at tt). trim_corners.png is not committed: no trial run here gave nf and the trim bench at
+  all four corners; it is to be drawn from the CI run's values.csv with the others.
