@@ -7,6 +7,8 @@ PYTHON ?= python3
 
 BUILD :=
 TESTS :=
+# the fragments below define targets of their own: plain `make` still builds everything
+.DEFAULT_GOAL := all
 
 # xschem leaves -> build/xschem/CELL.spice, each a .subckt in the schematic's pin order.
 SCH := $(wildcard xschem/*.sch)

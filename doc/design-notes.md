@@ -749,3 +749,30 @@ Design failures of the model, each with its cause and fix:
   notone_done 0, and the search with the tone still chose code 3 with 0 dB loss (DONE at 2.31 us: code 4, one
   step past the peak, is now a tie, and code 5 is decided worse). A four-sample detcomp run at ss_hot gave
   offsets 3.5 to 7.4 mV, 0.18 to 0.39 step. What it leaves: s7_dead_band on the pending list.
+
+
+## The datasheet's curves (doc/plots/curves.py)
+
+`make plots RUN=build/signoff/funl` (mk/plots.mk; SP_RUN, TRIM_RUN and VALUES_RUN name separate `signoff sim`
+folders) draws doc/plots/s21_codes_tt.png, s11_band.png, trim_corners.png and search_tt.png from a run's files. It
+needs matplotlib (pip install matplotlib, Agg backend), which CI does not install: the plots are not part of
+`make test`, but their readers' tests (tests/test_curves.py, no matplotlib) are. Every input is read and checked
+before anything is drawn; the PNGs replace the old ones only when all four are drawn.
+- benches/sp.sp adds a third sweep per code, 0.9 to 1.6 GHz in 5 MHz steps (sp_mid_K.dat, same format), read by
+  the plots alone. `signoff sim signoff/funl.toml sp --corner tt` printed the same line before and after it
+  (s11_max_db=-18.337, mu_min=1.0037, s21_code3_db=16.479, ...).
+- benches/trim/tran.sp saves DETI, SMP (inside the macro) and the logic's pins too; a search run's SEARCH_MEAS
+  interpolates them (ngspice's interpolate(), linear) onto a 1 ns grid from 40 ns before RST_N's release to
+  ENCAL's fall, in a plot of its own, and writes NAME_wave.dat with one time column (3401 rows, 0.68 MB at tt),
+  then makes the transient's plot current again for the figures' measures.
+- The PNGs are quantised to 256 colours (Pillow, which matplotlib brings): matplotlib's full-colour PNGs of eight
+  antialiased curves were 98 KB against the datasheet's 80 KB. 64 colours made codes 4 and 5 look alike.
+- Tool fact met: plain `make` builds the first target of the first fragment in mk/ (blocks.mk's), not `all`;
+  `make all` builds everything.
+- The trim bench's figures did not move: the search run's deck with and without the new lines (same header,
+  cells and signoff's .spiceinit, run by hand with ngspice in a scratch folder) printed the same figures and wrote
+  a byte-identical RFOUT file. `signoff sim signoff/funl.toml trim --corner tt` printed code=3, done_us=1.9903,
+  s21_db=16.479, s21_loss_db=0, rfout_resid_dbc=-66.456.
+- Committed: s21_codes_tt.png, s11_band.png and search_tt.png, from `signoff sim` runs on this branch (sp at the
+  four corners, trim at tt). trim_corners.png is not committed: no trial run here gave nf and the trim bench at
+  all four corners; it is to be drawn from the CI run's values.csv with the others.
