@@ -5,7 +5,7 @@
 * det_step_mv = DETI(-31 dBm) - DETI(-30 dBm) (more power gives a lower DETI, so the step is positive).
 * Part 2, a second funl_cmp with its own mismatch draw: INB is the SMP of a second funl_sh that samples the part-1
 * DETI level (through 6.8 kohm, about the DETI follower's 5 to 7 kohm) and then holds; INA is that level plus a
-* ramp from -12 to +12 mV (0.2 mV a strobe), through 6.8 kohm; SWAP = 0; STROBE at 50 MHz from a 50 ohm source
+* ramp from -24 to +24 mV (0.4 mV a strobe), through 6.8 kohm; SWAP = 0; STROBE at 50 MHz from a 50 ohm source
 * with 0.2 ns edges through a kit buf_2, as in the macro. offset_mv = v(INA) - v(SMP) just before the strobe
 * whose decision first sets CMP (signed: CMP = 1 when INA > INB + offset).
 * Prints det_step_mv, offset_mv, offset_steps = offset_mv / det_step_mv. Any failed measure stops the run
@@ -43,8 +43,9 @@ vstrobe strobe 0 0
 * ---- part 2: a separate sample and comparator on the macro's supply and the board's ground (a test fixture:
 * its switching currents kept out of the macro's ground bondwires, which the detector of part 1 returns through) ----
 vlev lev 0 {vlev}
-* ramp: -12 mV until 195 ns, then +10 uV/ns (0.2 mV a strobe period) to +12 mV at 2595 ns
-vramp ina_s lev pwl(0 -12m 195n -12m 2595n 12m)
+* ramp: -24 mV until 195 ns, then +20 uV/ns (0.4 mV a strobe period) to +24 mV at 2595 ns; +/-24 mV holds
+* funl_cmp's designed offset (4.8 to 7.6 mV, review S7) with 5 sigma of the random one
+vramp ina_s lev pwl(0 -24m 195n -24m 2595n 24m)
 rina ina_s ina2 6.8k
 cina ina2 0 10f
 rinb lev inb_s 6.8k
@@ -152,12 +153,12 @@ if c0 lt -0.5
   quit 1
 end
 if c0 gt 0.5*$vh
-  echo "detcomp: the comparator decided INA > INB at the first strobe (offset below -12 mV)"
+  echo "detcomp: the comparator decided INA > INB at the first strobe (offset below -24 mV)"
   quit 1
 end
 meas tran tflip when v(cmpo2)=0.5*$vh rise=1 td=224n
 if tflip lt 0
-  echo "detcomp: CMP never rose (offset above +12 mV)"
+  echo "detcomp: CMP never rose (offset above +24 mV)"
   quit 1
 end
 let tstb = floor((tflip - 205n)/20n)*20n + 205n

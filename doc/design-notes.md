@@ -776,3 +776,7 @@ before anything is drawn; the PNGs replace the old ones only when all four are d
 - Committed: s21_codes_tt.png, s11_band.png and search_tt.png, from `signoff sim` runs on this branch (sp at the
   four corners, trim at tt). trim_corners.png is not committed: no trial run here gave nf and the trim bench at
   all four corners; it is to be drawn from the CI run's values.csv with the others.
+- **Run C7 failed on detcomp: 3 of 120 runs gave no value** (seed 25 at tt, ss_hot and ff_cold: "CMP never
+  rose (offset above +12 mV)"). Cause: the comparator's designed offset (S7's dead band, 4.8 to 7.6 mV) plus
+  seed 25's random offset passed the end of detcomp's ±12 mV input ramp. Fix: the ramp spans ±24 mV at the same
+  length (0.4 mV a strobe period, 0.02 of a step at ss_hot).

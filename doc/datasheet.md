@@ -1,0 +1,173 @@
+# Funl: 1.2276 GHz trimmed LNA macro, SKY130 — engineering datasheet
+
+Funl is a low-noise amplifier hard macro for the GPS L2 band (1.2276 GHz) on SkyWater SKY130 (sky130A, 1.8 V
+devices only). An inductively degenerated cascode amplifies the antenna signal. Its input match is deliberately
+imperfect: the pad and ESD capacitance transform the 50 ohm antenna through an off-chip 33 nH gate coil (after
+Leroux, Janssens and Steyaert, IEEE JSSC 2002). Its output is a drain tank with a capacitive-divider match. A
+3-bit MIM bank on the tank is set once in production. An on-chip search finds the bank code: a square-law
+detector, a held sample and a StrongARM comparator, driven by SystemVerilog logic against a -30 dBm test tone.
+
+This is an engineering datasheet of a design that has not been fabricated. Every figure comes from simulation and
+names where it comes from:
+- **extraction**: transistors in ngspice with the three drawn leaves (funl_esd, funl_core, funl_bank) as their
+  Magic extraction (capacitance only). The other leaves are schematics with estimated wire loads. The coils are
+  lumped, and the package's bondwires are on every pin.
+- **model**: the real-number SystemVerilog model (model/funl_model.sv), with parameters from block runs at the
+  same corner.
+- **record**: a recorded transistor run outside CI, in doc/records/.
+
+Unless a row says otherwise, its figures are from run **C7**, defined under Conditions.
+
+## Pins
+
+Every bench puts the package's bondwires on the pins below (benches/board.spice). Each wire is 1 nH at Q 30 at
+f0; parallel wires are lumped as one coil, with no mutual coupling counted.
+
+| pin | dir | function | bondwires assumed |
+|---|---|---|---|
+| RFIN | in | Antenna port, behind an off-chip 33 nH gate coil (Q 30) and a 100 pF DC block on the board. | 1 |
+| RFOUT | out | 50 ohm RF output, DC-free (series MIM C1). | none: the port is at the pin |
+| VDD | supply | 1.8 V nominal, 1.62 to 1.98 V. The drain coil returns here through on-chip decoupling. | 1 |
+| VSSI | ground | The input's ground: Ls's return, the RF pad and its clamps, the bias resistor RB, the core's bodies and the cascode gate's decoupling. Its wires are part of the source degeneration (0.33 nH of the 0.59 nH). | 3 |
+| VSS | ground | The output's ground and everything else: bank, decoupling, bias, detector, comparator, logic. | 4 |
+| IREF | in | 100 uA reference current into the macro. Every bias mirrors it. | none |
+| EN | in | High enables the bias. Low pulls the gate to VSS and turns the core off. | none |
+| BT[3:0] | in | Bias trim, binary: 8 nominal, about ±20% of drain current over 0 to 15. Static. | none |
+| DET | out | Detector voltage, buffered, for a probe (benches load it with 2 pF). | none |
+| TCLK | in | Trim clock, 50 MHz. | none |
+| RST_N | in | Reset, active low, asynchronous assertion. Loads TC into CODE and clears DONE. | none |
+| ENCAL | in | High enables the detector, sample, comparator and the search. Low freezes CODE and DONE. | none |
+| TC[2:0] | in | Stored production code. It is CODE whenever no search is running or has ended. Static. | none |
+| CODE[2:0] | out | Tank code in use (the bank's B[2:0]). | none |
+| DONE | out | The search ended on a decided code. | none |
+
+## Conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.62 | 1.8 | 1.98 | V |
+| junction temperature | -40 | 27 | 105 | C |
+| reference current IREF | | 100 | | uA |
+| frequency | | 1.2276 | | GHz |
+| source and load | | 50 | | ohm |
+| trim clock TCLK | | 50 | | MHz |
+
+The four corners judged:
+
+| corner | process | VDD | temperature | resistors, capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_hot | ss | 1.62 V | 105 C | high |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_cold | ff | 1.98 V | -40 C | low |
+
+Run **C7**: `bash .ci/run` on a clean clone of commit COMMIT_C7, DATE_C7, with an empty HOME, on 8 cores. It
+runs `make test`, then `signoff run` on each configuration in signoff/.
+
+## Electrical characteristics
+
+At 1.2276 GHz, 50 ohm ports, IREF 100 uA, BT = 8, -30 dBm tone for the search.
+
+**Before trim** means the reset code, TC = 4. **After trim** means the code that the search chose on transistors
+with the logic in the loop (trim bench).
+
+TABLE_C7
+
+## Main curves
+
+All from run C7's run folders, made by `make plots` (doc/plots/curves.py). The layout picture comes from
+`make layout-png`.
+
+![S21 against frequency at every tank code, tt](plots/s21_codes_tt.png)
+
+![S11 over the band, every code, four corners](plots/s11_band.png)
+
+![S21 and NF after trim against corner](plots/trim_corners.png)
+
+![the trim search at tt: DETI, the held sample, the logic's signals and the code](plots/search_tt.png)
+
+![the drawn leaves: funl_esd, funl_core, funl_bank](layout.png)
+
+## Compression and device voltages
+
+Compression of the macro at its best code, from doc/records/r10_p1db.md (`make record-r10`, commit 5a8fd28).
+That record holds the whole macro on transistors, drawn core extracted, ENCAL low, at each input level. The
+model's figure is beside it.
+
+| corner, code | P1dB, transistors (record) | P1dB, model | compression at -22 dBm, transistors | IIP3, model |
+|---|---|---|---|---|
+| ss_cold, 1 | -17.72 dBm | -19.07 dBm | 0.31 dB | IIP3_SSC dBm |
+| ff_cold, 6 | -17.94 dBm | -19.58 dBm | 0.35 dB | IIP3_FFC dBm |
+
+The model fits the core's transfer as a DC sweep into the tank's resistance. It compresses about 1.4 to 1.6 dB
+earlier than the transistors' transient, so the p1db row, judged on the model, is the conservative figure.
+
+Peak device voltages at -22 dBm, from the same record:
+
+| corner | D (drain) to VSS | M2 drain-source | off bank switches' drain to VSS | RFIN to VSSI (nfet clamp) | VDD to RFIN (pfet clamp) |
+|---|---|---|---|---|---|
+| ss_cold (1.62 V) | 2.32 V | 1.79 V | 2.22 V | 1.10 V | 0.79 V |
+| ff_cold (1.98 V) | 2.67 V | 2.19 V | 2.55 V | 1.03 V | 1.21 V |
+
+## Absolute maximum ratings
+
+| parameter | limit | note |
+|---|---|---|
+| VDD | 1.98 V | The top of the operating range. No higher rating is claimed for the kit's 1.8 V devices. |
+| RF input level at RFIN | -22 dBm | See the text below. |
+| IREF | 100 uA | The design value. No higher level was simulated. |
+| junction temperature | -40 to 105 C | The operating range. |
+| ESD | not characterised | The pad has grounded-gate nfet and gate-tied pfet clamps, and the ground pins have clamps between them. No zap test was run on the drawn pad beyond a DC sweep of ±200 mA (esd_cap bench). |
+
+**RF input level.** The ceiling is the level of the compression specification (-22 dBm), and it is not a
+reliability rating. At 1.98 V the off bank switches' drains already sit at VDD, so they peak at 2.05 V at
+-40 dBm and 2.55 V at -22 dBm (ff_cold). That is above the 1.8 V devices' 1.98 V operating range. No input level
+keeps every device within 1.98 V at the top of the supply range. The overstress is listed on signoff/pending
+(s8_device_voltage).
+
+## Production trim procedure
+
+The trim runs once per part, on the tester, at 27 C and 1.8 V. The code it finds is stored off-chip (or in fuses
+outside this macro) and applied through TC[2:0] at every power-up. The trim bench also runs the search at each
+corner's own supply and temperature and applies the code found at 27 C and 1.8 V through TC.
+
+1. **Supply.** Set VDD to 1.8 V and let it settle. During the search, about 3 us, hold VDD steady within 3 mV peak
+   to peak. While the sample holds, DETI follows VDD one for one, and the detector's 1 dB step is 19 mV at the
+   slowest corner. 3 mV of drift is 0.16 of a step, inside the comparator's dead band (review S9).
+2. **Bias.** Apply IREF = 100 uA and BT = 8, then raise EN.
+3. **Reset.** Hold RST_N low for at least 10 us after EN rises: 10 RB·Cdc with RB = 10 kohm and the board's
+   Cdc = 100 pF. This lets the gate's DC level settle through RB. Keep TC at the default code 4 for a first
+   trim.
+4. **Tone.** Apply 1.2276 GHz at -30 dBm available at the antenna port. The search is designed for -30 dBm. The
+   logic bench covers -33 and -27 dBm and a tone 1 dB weak (review R8); the transistor benches run at -30 dBm.
+5. **Search.** Raise ENCAL with TCLK running at 50 MHz, then release RST_N. The search starts 20 TCLK cycles
+   later (two synchroniser flops each for RST_N and ENCAL, and 16 cycles of settling). It tries codes 0 to 7,
+   16 cycles each. It ends after a code decided worse, or after code 7.
+6. **DONE.** DONE rises at most 148 TCLK edges after RST_N's release (2.96 us at 50 MHz). On transistors it rose
+   1.9 to 3.0 us after the release (run C7, done_us). Allow 4 us.
+7. **Read and store.** With DONE high, lower ENCAL. CODE and DONE freeze, and the detector, sample and
+   comparator turn off. Read CODE[2:0] and store it.
+8. **In use.** Apply the stored code on TC[2:0] with ENCAL low, and pulse RST_N low after power-up. CODE = TC
+   from then on, with no tone needed.
+
+**A failed trim.** If DONE is still low 4 us after RST_N's release, no comparison was decided. The cause is a
+missing tone, or one far too weak for the comparator's dead band (4.8 to 7.6 mV, review S7). CODE is then TC, so
+the part keeps its stored code. Check the tone and repeat from step 3. The transistor run with no tone at tt
+ended on TC = 5 with DONE low (rows s7_no_tone_code and s7_no_tone_done, run C7).
+
+A part whose random comparator offset happens to cancel the designed one can still decide on the sample's
+pedestal with no tone. It then ends on code 0 with DONE high. This is estimated at a few percent of parts at
+ss_cold and under 1% at tt, and it is listed as s7_dead_band. Production should therefore check the tone's
+presence independently.
+
+## Open items
+
+Items that stand open are on signoff/pending, each with its reason and figure:
+- Budgets of the plan: gain ceiling, R'S, the bank's spare step at one crossing, DETI's spread, the detector
+  step at one crossing, the held sample's drift per swap, the comparator's dead band, and device voltages at
+  -22 dBm.
+- The R8 record on the worst mismatch seed, not run.
+- Two notes on the extraction tool.
+
+The crossings record (doc/crossings.md) holds the blocks' shortest benches at the corners where process, supply,
+temperature and passives cross.
