@@ -8,7 +8,8 @@ the test, row or run that covers it, and its state. Severity: S1 to S10 and R12 
 for R1 to R11 and the five cases, which were given none, the project's grading: *serious* where the failing
 case misses a locked row or loses the trim, *moderate* where it costs margin or a procedure, *minor* otherwise.
 
-Figures name their run. **Run C6** is `bash .ci/run` (``make test``, then ``signoff run`` on each
+Figures name their run. **Run C8** is `bash .ci/run` on a clean clone of commit c935c5b (2026-12-24 (15:10 to 15:47 UTC)), after the
+model, the logic bench, the flow and the datasheet were built; where a state names C8 it is that run. **Run C6** is `bash .ci/run` (``make test``, then ``signoff run`` on each
 configuration) on a clean clone of commit f3821b1, 2026-12-24 (07:29 to 07:53 UTC), with an empty HOME: every bench simulates the
 three drawn leaves (funl_esd, funl_core, funl_bank) as their extraction, with the package's bondwires on every
 pin (benches/board.spice). Rows named here are the specification's (locked) or the project's own in
@@ -31,9 +32,9 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - Ld 1.75 nH at Q 12; the C1/C2 divider puts the 50 ohm port at about 580 ohm at D (loaded Q near 9);
        VCAS from its own low-overdrive feed (S6).
      - p1db row (the model); the R10 record; s21 row
-     - p1db and the record are not built (pending: p1db, record_r10_p1db). S21 at the best code reaches
-       18.50 dB at ss_cold and 18.44 dB at ff_cold (C6), above the 17 dB budget ceiling (pending: gain_ceiling); a scratch
-       transient at -22 dBm (not a bench) gave 0.33 dB of compression at ss_cold and 0.38 dB at ff_cold.
+     - p1db met in C8 (model: -19.58 dBm worst, ff_cold). The R10 record (doc/records/r10_p1db.md, commit 5a8fd28):
+       the transistors' P1dB -17.72 dBm at ss_cold and -17.94 dBm at ff_cold. S21 at the best code is still
+       18.50 dB at ss_cold and 18.44 dB at ff_cold, above the 17 dB budget ceiling (pending: gain_ceiling).
    * - R2
      - VDD decoupling inside the tank: 10 pF behind the 1 nH bond moves the tank 8.7% and closes a loop
        through the gate-tied clamp.
@@ -83,9 +84,10 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
        or after code 7.
      - Icarus tests/rtl/tb_search.sv (peak at each code and half-code, loaded Q 8 and 10, tone -31 to -29
        dBm, offset -1, 0, +1 step); make record-r8
-     - the logic tests pass in C6. The record on the worst detcomp seed is built but not run, and detcomp
-       measures a second comparator, not the macro's (pending: record_r8_worst_seed); the Verilator bench
-       around the model is the next issue's (pending: logic_bench, logic_cases).
+     - met in C8: the Verilator bench around the model (benches/logic: offset +/-1 step, loaded Q 8 and 10,
+       tones -33, -31 and -27 dBm, the peak at each code and half-code) 47 cases, 0 failures; the tie fault
+       (tests/faults/tie_resample.patch) caught by it. The record on the worst detcomp seed is built but not
+       run, and detcomp measures a second comparator, not the macro's (pending: record_r8_worst_seed).
    * - R9
      - S11 bounds: R'S 27 ohm with the input resonance 3.5% off gives -7.0 dB; R'S sags at ss_hot.
      - serious
@@ -99,7 +101,8 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - serious
      - A make target recording transistor transients at -22 dBm at ss_cold and ff_cold against the model.
      - that record
-     - not built: the model is the next issue's (pending: record_r10_p1db, p1db, model).
+     - met: make record-r10 (doc/records/r10_p1db.md, commit 5a8fd28): transistors -17.72 / -17.94 dBm at
+       ss_cold / ff_cold against the model's -19.07 / -19.58 dBm; the model is the more pessimistic.
    * - R11
      - ENCAL, reset and power-up lose the trim (CODE back to 4 after ENCAL falls).
      - serious
@@ -147,7 +150,7 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - serious
      - M1 144 um at about 6.5 mA, MCX restoring Ct; the divider holds D near 580 ohm.
      - p1db row (the model); R10 record
-     - not built (pending: p1db, record_r10_p1db); the scratch transient of R1 stands as the only figure.
+     - met in C8 (p1db -19.58 dBm worst, model) and by the R10 record (transistors -17.94 dBm worst).
    * - case 5
      - Raising ENCAL after reset had no agreed result.
      - minor
@@ -207,20 +210,25 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - moderate
      - The search ends on TC with DONE low when no comparison was decided.
      - a logic-bench case and a trim transient with no tone
-     - not built: the logic change and its bench are the next issue's (pending: logic_bench, logic_cases).
+     - met in C8: the logic's S7 rule (tests/rtl/tb_s7.sv, the logic bench's no-tone case) and the trim
+       transient with no tone at tt (rows s7_no_tone_code, s7_no_tone_done: CODE stayed TC = 5, DONE low). On
+       transistors it first failed: a nominal comparator has no offset, so the sample's pedestal was decided;
+       funl_cmp now has a designed offset of 4.8 to 7.6 mV, a dead band (design notes). A part whose random
+       offset cancels it can still decide (pending: s7_dead_band).
    * - S8
      - M2 and the off bank switches see VDD plus the drain swing at -22 dBm (about 2.5 V).
      - moderate
      - The peak device voltages go into the -22 dBm record; the datasheet states the maximum input level.
      - R10 record; datasheet
-     - not built (pending: record_r10_p1db, datasheet). The scratch transient of R1 saw D swing to 2.70 V at
-       ff_cold.
+     - recorded (doc/records/r10_p1db.md) and stated in the datasheet: at -22 dBm the off bank switches see
+       2.22 V (ss_cold) and 2.55 V (ff_cold), M2 2.19 V; over the 1.8 V devices' range at ff_cold even at
+       -40 dBm (pending: s8_device_voltage).
    * - S9
      - DETI follows VDD one for one while the sample holds.
      - minor
      - The trim procedure states the supply stability the search needs.
      - the datasheet's trim procedure
-     - not written (pending: datasheet).
+     - written: the datasheet's trim procedure asks for VDD within 3 mV peak to peak during the search.
    * - S10
      - NF leaves out M1's gate resistance.
      - minor

@@ -51,15 +51,14 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 
 ## Results
 
-Every figure below is from run **C6**: `bash .ci/run` (so `make test`, then `signoff run` on each configuration
-in signoff/) on a clean clone of commit f3821b1, 2026-12-24 (07:29 to 07:53 UTC), with an empty HOME, on an 8-core
-machine: exit 0 in 1446 s (24.1 minutes). The commits after it change documents and the layout picture's
-script only.
-Every figure comes from transistors with the three drawn leaves (funl_esd, funl_core, funl_bank) as their
-**extraction** (Magic, capacitance only, parallel fingers merged), the other leaves as schematics under the
-hand-SPICE top, lumped coils, and the bondwires of the pin table; none comes from the model, which is not built
-yet. Verdict: **SIGNOFF OPEN** for funl (not signed off: every row that has a bench is met at every corner,
-and what failed stands on signoff/pending), **SIGNOFF PASS** for funl_esd, funl_core and funl_bank.
+Every figure below is from run **C8**: `bash .ci/run` (so `make test`, then `signoff run` on each configuration
+in signoff/) on a clean clone of commit c935c5b, 2026-12-24 (15:10 to 15:47 UTC), with an empty HOME, on an 8-core machine: exit 0 in 2207 s (36.8 minutes), over the 30-minute aim (signoff/pending: ci_time).
+Transistor figures come from the three drawn leaves (funl_esd, funl_core, funl_bank) as their **extraction**
+(Magic, capacitance only, parallel fingers merged), the other leaves as schematics under the hand-SPICE top,
+lumped coils, and the bondwires of the pin table; the compression, IIP3 and agreement rows come from the
+**model** (model/funl_model.sv) with parameters from block runs at the same corner, on the same extracted core.
+Verdict: **SIGNOFF PASS** for funl (every row met at every corner; the faults caught) and for funl_esd, funl_core and funl_bank. The project's own open items (budgets of the plan, one record, two tool notes) stand on signoff/pending. The engineering datasheet (doc/datasheet.md) gives every figure before and after trim, the
+production trim procedure and the main curves.
 
 Locked rows (the specification's), worst over the run where a row has several figures:
 
@@ -69,51 +68,60 @@ Locked rows (the specification's), worst over the run where a row has several fi
 | noise figure at the best code (290 K source) | <= 4.5 dB | 1.72 | 2.04 | 1.34 | 1.44 |
 | worst S11, 1.21-1.25 GHz, all eight codes | <= -8 dB | -18.34 | -16.50 | -15.44 | -16.74 |
 | S21 below the best of the eight codes after the search | <= 1 dB | 0.00 | 0.00 | 0.00 | 0.00 |
-| comparator offset over the 1 dB detector step: the larger of \|mean +/- 3 sigma\| (30 samples) | within +/- 1 step | 0.17 | 0.35 | 0.10 | 0.10 |
+| comparator offset over the 1 dB detector step: the larger of \|mean +/- 3 sigma\| (30 samples) | within +/- 1 step | 0.42 | 0.78 | 0.19 | 0.23 |
+| input 1-dB compression at the best code (model) | >= -22 dBm | -18.94 | -18.66 | -19.07 | -19.58 |
+| model S21 against transistors, worst of eight codes | <= 1 dB | 0.06 | 0.12 | 0.07 | 0.13 |
 | whole circuit: tone gain after the search, ENCAL low | >= 12 dB | 16.51 | 14.60 | 18.53 | 18.47 |
 | least mu, 0.1-6 GHz, all codes, with the bondwires | >= 1 | 1.0037 | 1.0046 | 1.0034 | 1.0029 |
-| supply power, every block on (tt only) | <= 17 mW | 11.83 | - | - | - |
+| supply power, every block on (tt only) | <= 17 mW | 11.82 | - | - | - |
 | stretch: noise figure at tt | <= 3.0 dB | 1.72 | - | - | - |
-| input 1-dB compression; model S21 against transistors; stretch IIP3 (model) | | not measured: the model is not built | | | |
+| stretch: IIP3 at the best code (model) | >= -12 dBm | -9.54 | -9.28 | -9.38 | -10.19 |
+| the logic's bench around the model: failures; cases (no corners) | 0; >= 16 | 0; 47 | - | - | - |
+| the logic's stock OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; >= 0; >= 0 | 0; 3.34 ns; 0.12 ns | - | - | - |
 
-The project's own rows (signoff/funl.toml; review of the first circuit, S2 and S3; second review, cases 2 and 3):
+The project's own rows (signoff/funl.toml; review of the first circuit, S2, S3 and S7; second review, cases 2
+and 3):
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| ring-down of RFOUT 200 ns after a 50 mV supply step, no tone | <= -40 dB | -135.3 | -112.0 | -125.0 | -132.7 |
+| ring-down of RFOUT 200 ns after a 50 mV supply step, no tone | <= -40 dB | -126.4 | -115.4 | -122.5 | -124.1 |
 | worst S11 with RFIN's capacitance 40 fF below its value | <= -8 dB | -10.26 | -10.94 | -11.06 | -9.40 |
 | worst S11 with RFIN's capacitance 40 fF above its value | <= -8 dB | -10.52 | -9.44 | -9.59 | -11.20 |
-| RFOUT's residual after the tone fit, search and stored-code transients | <= -40 dBc | -66.44 | -66.66 | -66.39 | -66.43 |
+| RFOUT's residual after the tone fit, search and stored-code transients | <= -40 dBc | -66.45 | -66.66 | -66.41 | -66.43 |
 | tone gain with the code found at 27 C and 1.8 V applied through TC at the corner | >= 12 dB | 16.51 | 14.60 | 18.53 | 18.47 |
 | EN stepped from low, RST_N held 10 us, then the search: tone gain | >= 12 dB | 16.51 | 14.60 | - | - |
 | the same: S21 below the best code | <= 1 dB | 0.00 | 0.00 | - | - |
+| the search with no tone (TC = 5): CODE left TC; DONE rose (S7) | 0; 0 | 0; 0 | - | - | - |
 
 signoff prints each transistor row as "met on the schematic", its words for a run in which some leaves have no
 layout: funl_decap, funl_bias, funl_det, funl_sh, funl_cmp and the kit's buffers are simulated from their
 schematics, while the three drawn leaves of the RF core are their extraction in every bench.
 
 Corners (locked): tt 1.8 V 27 C; ss_hot 1.62 V 105 C, res/cap high; ss_cold 1.62 V -40 C, high; ff_cold 1.98 V
--40 C, low. The search chose code 3 at tt, 1 at ss_hot and ss_cold, 6 at ff_cold, the best of the eight each time (at ff_cold
-code 7 is 0.02 dB below code 6), and the search at 27 C and 1.8 V chose the same code at each process corner;
-DONE rose 1.35 to 2.95 us after RST_N's release.
+-40 C, low. The search chose code 3 at tt, 1 at ss_hot and ss_cold, 6 at ff_cold, the best of the eight each
+time, and the search at 27 C and 1.8 V chose the same code at each process corner; DONE rose 1.35 to 2.95 us
+after RST_N's release.
 
-The drawn leaves' own configurations (signoff/funl_esd.toml, funl_core.toml, funl_bank.toml), run C6: DRC and LVS
-clean and their row met at the four corners: funl_esd's RF pad capacitance at 0.93 V 206.6 to 226.6 fF (window 176.6 to 256.6 fF); funl_core's
-transconductance at its bias 34.9 mS at ss_hot to 49.5 mS at ff_cold (at least 25 mS); funl_bank's tuning from
-code 0 to code 7 17.52% (ff_cold) to 18.16% (ss_hot), at least 17%.
+The drawn leaves' own configurations (signoff/funl_esd.toml, funl_core.toml, funl_bank.toml) gave DRC and LVS
+clean and their row met at the four corners (run C8): funl_esd's RF pad capacitance, funl_core's
+transconductance at its bias, funl_bank's tuning range.
 
-The planted faults, run C6: Ls typed as 2.6 nH (tests/faults/ls_unit_slip.patch) was caught by the s11 row (-7.75 to -5.93 dB
-over the corners); a C2 drawn with one unit too few in layout/funl_core.tcl (tests/faults/c2_unit_count.patch)
-was caught by funl_core's LVS.
+The planted faults, each caught in run C8:
 
-Not measured yet (on signoff/pending): input 1-dB compression and IIP3 and the model's S21 agreement (the model is
-not built), the logic's Verilator bench around the model, the OpenROAD flow of the trim logic, the datasheet; and
-the plan's budgets still missed, each with its figure. A scratch transient at -22 dBm (not a committed bench)
-showed 0.33 dB of gain compression at ss_cold and 0.38 dB at ff_cold; that is no substitute for the p1db row.
+| fault | slip | caught by |
+|---|---|---|
+| tests/faults/ls_unit_slip.patch | Ls typed as 2.6 nH | the s11 row |
+| tests/faults/bank_bit_order.patch | the bank's bit pins wired in reverse order | the model_s21 row |
+| tests/faults/tie_resample.patch | the logic takes a tie as better | the logic bench |
+| tests/faults/c2_unit_count.patch | C2 drawn with one unit too few | funl_core's LVS |
 
-The project's own tests in the same run: 465 Icarus cases of the trim logic, 0 failed; the logic synthesises to
-97 sky130_fd_sc_hd cells (at most 200); the d_cosim smoke test passed; 129 tests of the measurement code,
-the finger merge and the crossings scripts passed.
+Compression on transistors (doc/records/r10_p1db.md, `make record-r10`): input P1dB -17.72 dBm at ss_cold and
+-17.94 dBm at ff_cold, against the model's -19.07 and -19.58 dBm. At -22 dBm the off bank switches see up to
+2.55 V (ff_cold), over the 1.8 V devices' range (signoff/pending: s8_device_voltage).
+
+The project's own tests in the same run: 472 Icarus cases of the trim logic, 0 failed; the logic synthesises to
+110 sky130_fd_sc_hd cells (at most 200); the d_cosim smoke test passed; the logic bench's 47 cases; 204 tests of
+the measurement code, the model bench, the flow's report reader and the curves' readers passed.
 
 Records outside CI, in doc/, each written by its make target: the crossings record (`make crossings`: the
 blocks' shortest benches at the crossing corners), the stability record (`make record-mu20`: least mu from 0.1 to
@@ -132,6 +140,8 @@ failure met, with its cause and fix.
   signoff/pending.
 - `make layout`: the three drawn leaves into build/layout (layout/funl_core.tcl); `make layout-png` redraws
   doc/layout.png from them.
+- `make plots RUN=build/signoff/funl`: the datasheet's curves (doc/plots/) from a signoff run's folders
+  (needs matplotlib); `make record-r10`: the compression and device-voltage record.
 
 The project needs `signoff`, the project's sign-off tool (`signoff help`), besides ngspice 45, xschem, Magic,
 Verilator, Icarus Verilog, Yosys, KLayout's Python module and the sky130A kit under $PDK_ROOT. signoff's last line
@@ -148,9 +158,11 @@ signoff/pending, the list of what is not met or not built yet, with its reason.
 | spice/funl_analog.spice | the analog top (hand SPICE): leaves, Ld, Ls, RB, RG, the strap, kit buffers |
 | layout/ | funl_core.tcl (Magic: funl_esd, funl_core, funl_bank) and merge_fingers.py (the extraction's fingers merged) |
 | rtl/ | the trim search (funl_trim.sv) and its d_cosim wrapper |
-| benches/ | board.spice (board and package, included by every deck), the ngspice decks (sp, nf, power, kick, detcomp), the trim bench's templates, the drawn leaves' block benches, the crossings |
+| model/ | the real-number model (funl_model.sv), its runner, and its parameters at tt (generated by make model-params) |
+| flow/ | the trim logic through the kit's stock OpenROAD flow (run.sh, config.mk, constraint.sdc, sta.tcl) |
+| benches/ | board.spice (board and package, included by every deck), the ngspice decks (sp, nf, power, kick, detcomp), the trim bench's templates, the model's block decks, the logic bench (Verilator), the records' decks, the block benches, the crossings |
 | funl_meas/ | the project's measurement code: S-parameters and mu, noise figure, tone gain and residual, the trim driver |
 | signoff/ | funl.toml and one configuration per drawn leaf, funl.limits.toml (the locked limits, a copy), pending |
 | tests/ | the project's tests and the planted faults (tests/faults) |
-| doc/ | design notes, the review table, the records, the layout picture and its script |
+| doc/ | the datasheet, design notes, the review table, the records, the curves and the layout picture with their scripts |
 | mk/ | the Makefile's fragments |

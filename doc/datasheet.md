@@ -16,7 +16,7 @@ names where it comes from:
   same corner.
 - **record**: a recorded transistor run outside CI, in doc/records/.
 
-Unless a row says otherwise, its figures are from run **C7**, defined under Conditions.
+Unless a row says otherwise, its figures are from run **C8**, defined under Conditions.
 
 ## Pins
 
@@ -61,7 +61,7 @@ The four corners judged:
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_cold | ff | 1.98 V | -40 C | low |
 
-Run **C7**: `bash .ci/run` on a clean clone of commit COMMIT_C7, DATE_C7, with an empty HOME, on 8 cores. It
+Run **C8**: `bash .ci/run` on a clean clone of commit c935c5b, 2026-12-24 (15:10 to 15:47 UTC), with an empty HOME, on 8 cores. It
 runs `make test`, then `signoff run` on each configuration in signoff/.
 
 ## Electrical characteristics
@@ -71,11 +71,41 @@ At 1.2276 GHz, 50 ohm ports, IREF 100 uA, BT = 8, -30 dBm tone for the search.
 **Before trim** means the reset code, TC = 4. **After trim** means the code that the search chose on transistors
 with the logic in the loop (trim bench).
 
-TABLE_C7
+| parameter | tt | ss_hot | ss_cold | ff_cold | limit | from |
+|---|---|---|---|---|---|---|
+| S21 before trim (code 4) | 16.45 dB | 11.11 dB | 13.87 dB | 16.17 dB | (none) | extraction, sp |
+| NF before trim (code 4) | 1.72 dB | 2.06 dB | 1.34 dB | 1.44 dB | (none) | extraction, nf |
+| code chosen by the search | 3 | 1 | 1 | 6 | | extraction + logic, trim |
+| S21 after trim | 16.48 dB | 14.63 dB | 18.50 dB | 18.44 dB | ≥ 12 dB | extraction + logic, trim |
+| loss against the best of the 8 codes | 0 dB | 0 dB | 0 dB | 0 dB | ≤ 1 dB | extraction + logic, trim |
+| -30 dBm tone's gain after the search, ENCAL low | 16.51 dB | 14.60 dB | 18.53 dB | 18.47 dB | ≥ 12 dB | extraction + logic, trim |
+| the same with the code found at 27 C, 1.8 V applied through TC | 16.51 dB | 14.60 dB | 18.53 dB | 18.47 dB | ≥ 12 dB | extraction + logic, trim |
+| NF after trim (the best code) | 1.72 dB | 2.04 dB | 1.34 dB | 1.44 dB | ≤ 4.5 dB (3.0 stretch at tt) | extraction, nf |
+| worst S11, 1.21 to 1.25 GHz, all 8 codes | -18.34 dB | -16.50 dB | -15.44 dB | -16.74 dB | ≤ -8 dB | extraction, sp |
+| the same with RFIN's capacitance -40 / +40 fF | -10.26 / -10.52 dB | -10.94 / -9.44 dB | -11.06 / -9.59 dB | -9.40 / -11.20 dB | ≤ -8 dB | extraction, sp |
+| least mu, 0.1 to 6 GHz, all codes | 1.0037 | 1.0046 | 1.0034 | 1.0029 | ≥ 1 | extraction, sp |
+| input P1dB at the best code | -18.94 dBm | -18.66 dBm | -19.07 dBm | -19.58 dBm | ≥ -22 dBm | model |
+| IIP3 at the best code | -9.54 dBm | -9.28 dBm | -9.38 dBm | -10.19 dBm | ≥ -12 dBm (stretch) | model |
+| model S21 against transistors, worst of 8 codes | 0.06 dB | 0.12 dB | 0.07 dB | 0.13 dB | ≤ 1 dB | model, extraction |
+| supply power, every block on, comparator clocked | 11.82 mW | | | | ≤ 17 mW at tt | extraction, power |
+| RFOUT ring-down 200 ns after a 50 mV supply step | -126.4 dB | -115.4 dB | -122.5 dB | -124.1 dB | ≤ -40 dB (project) | extraction, kick |
+| RFOUT residual beside the tone | -66.5 dBc | -66.7 dBc | -66.4 dBc | -66.4 dBc | ≤ -40 dBc (project) | extraction + logic, trim |
+| search time, RST_N release to DONE | 2.31 us | 1.35 us | 1.35 us | 2.95 us | | extraction + logic, trim |
+| detector step, 1 dB at -30 dBm (30 seeds) | 33.9 to 38.8 mV | 18.5 to 20.0 mV | 49.2 to 74.4 mV | 56.7 to 67.3 mV | | extraction, detcomp |
+| comparator offset, mean ± 3 sigma, in 1 dB steps (30 seeds) | 0.00 to 0.42 | -0.05 to 0.78 | -0.06 to 0.19 | 0.00 to 0.23 | within ±1 step | extraction, detcomp |
+| comparator offset, mean (sigma), with the designed dead band | 7.6 (2.5) mV | 7.0 (2.7) mV | 4.4 (2.8) mV | 7.3 (2.4) mV | | extraction, detcomp |
+
+With no tone at tt, the search ended on TC = 5 with DONE low (review S7; rows s7_no_tone_code and
+s7_no_tone_done).
+
+The logic has been through the kit's stock OpenROAD flow (sky130hd, slow and fast corners, 5% derate). It
+routed with 0 violations, with setup slack 3.34 ns and hold slack 0.12 ns at 50 MHz, and has 110 cells after
+Yosys synthesis. Its Verilator bench around the model ran 47 cases with 0 failures, together with the Icarus
+reset test.
 
 ## Main curves
 
-All from run C7's run folders, made by `make plots` (doc/plots/curves.py). The layout picture comes from
+All from run C8's run folders, made by `make plots` (doc/plots/curves.py). The layout picture comes from
 `make layout-png`.
 
 ![S21 against frequency at every tank code, tt](plots/s21_codes_tt.png)
@@ -96,8 +126,8 @@ model's figure is beside it.
 
 | corner, code | P1dB, transistors (record) | P1dB, model | compression at -22 dBm, transistors | IIP3, model |
 |---|---|---|---|---|
-| ss_cold, 1 | -17.72 dBm | -19.07 dBm | 0.31 dB | IIP3_SSC dBm |
-| ff_cold, 6 | -17.94 dBm | -19.58 dBm | 0.35 dB | IIP3_FFC dBm |
+| ss_cold, 1 | -17.72 dBm | -19.07 dBm | 0.31 dB | -9.38 dBm |
+| ff_cold, 6 | -17.94 dBm | -19.58 dBm | 0.35 dB | -10.19 dBm |
 
 The model fits the core's transfer as a DC sweep into the tank's resistance. It compresses about 1.4 to 1.6 dB
 earlier than the transistors' transient, so the p1db row, judged on the model, is the conservative figure.
@@ -144,7 +174,7 @@ corner's own supply and temperature and applies the code found at 27 C and 1.8 V
    later (two synchroniser flops each for RST_N and ENCAL, and 16 cycles of settling). It tries codes 0 to 7,
    16 cycles each. It ends after a code decided worse, or after code 7.
 6. **DONE.** DONE rises at most 148 TCLK edges after RST_N's release (2.96 us at 50 MHz). On transistors it rose
-   1.9 to 3.0 us after the release (run C7, done_us). Allow 4 us.
+   1.35 to 2.95 us after the release (run C8, done_us). Allow 4 us.
 7. **Read and store.** With DONE high, lower ENCAL. CODE and DONE freeze, and the detector, sample and
    comparator turn off. Read CODE[2:0] and store it.
 8. **In use.** Apply the stored code on TC[2:0] with ENCAL low, and pulse RST_N low after power-up. CODE = TC
@@ -153,11 +183,11 @@ corner's own supply and temperature and applies the code found at 27 C and 1.8 V
 **A failed trim.** If DONE is still low 4 us after RST_N's release, no comparison was decided. The cause is a
 missing tone, or one far too weak for the comparator's dead band (4.8 to 7.6 mV, review S7). CODE is then TC, so
 the part keeps its stored code. Check the tone and repeat from step 3. The transistor run with no tone at tt
-ended on TC = 5 with DONE low (rows s7_no_tone_code and s7_no_tone_done, run C7).
+ended on TC = 5 with DONE low (rows s7_no_tone_code and s7_no_tone_done, run C8).
 
 A part whose random comparator offset happens to cancel the designed one can still decide on the sample's
-pedestal with no tone. It then ends on code 0 with DONE high. This is estimated at a few percent of parts at
-ss_cold and under 1% at tt, and it is listed as s7_dead_band. Production should therefore check the tone's
+pedestal with no tone. It then ends on code 0 with DONE high. By the normal estimate from run C8's offsets, this is about 13% of parts at
+ss_cold and under 1% at tt. It is listed as s7_dead_band. Production should therefore check the tone's
 presence independently.
 
 ## Open items
