@@ -100,7 +100,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1480 -150 0 0 {name=MEN W=1 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MEN: the tail's enable, 1/0.15 in series with RT: on at VGS = VDD its 16 uA drop a few mV against RT's
+T {MEN: the tail's enable, 1/0.15 in series with RT: on at VGS = VDD (about 0.6 kohm) its 4 to 16 uA drop under 10 mV against RT's
 0.24 to 0.9 V; ENCAL low leaves the preamp's outputs at VDD through RAN/RAP and the StrongARM reset} 1520 -110 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 -180 0 1 {name=l193 lab=ST}
 C {devices/lab_pin.sym} 1460 -150 0 0 {name=l194 lab=ENCAL}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1500 -150 0 1 {name=l196 lab=VSS}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l35 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=RAN W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
 T {RAN 90 kohm, RAP 108 kohm (20% more, on purpose): a designed input offset of 4.8 to 7.6 mV at DETI's level
-(nominal devices: tt 6.7, ss_hot 7.6, ss_cold 4.8, ff_cold 6.3 mV), a dead band that the two crossbar orders turn into
+(nominal devices, make cmp-offset: tt 7.2, ss_hot 7.6, ss_cold 4.8, ff_cold 6.0 mV), a dead band that the two crossbar orders turn into
 ties, so that a search with no tone (every difference a sample pedestal under 1.5 mV) decides nothing (review S7);
 under 0.4 of the 1 dB step at ss_hot (19 mV). RAN/RAP: outputs 0.2 to 0.6 V below VDD (a good StrongARM input level);
 with the 24/1 pair, 60 kohm gave sigma_os 1.76 mV and a 0.7 mV mean at ss_hot, 90 kohm 1.37 mV and 0 (30 seeds)} 1540 -780 0 0 0.2 0.2 {}

@@ -655,7 +655,8 @@ session, clocks propagated; funl_meas.flow_figures prints the worst over both co
   series with the 60 kohm tail RT, takes ENCAL (a new port, after STROBE). With ENCAL low the preamp's outputs sit
   at VDD through RAN/RAP, and the StrongARM draws nothing while STROBE is held low. `make cmp-enable`
   (benches/blocks/cmp_enable.sp, inputs at 1.2 V, STROBE low) gave the static supply current with ENCAL high and
-  low: 7.85 / 0.0062 uA at tt, 8.04 / 0.0124 at ss_hot, 7.50 / 0.0051 at ss_cold, 7.52 / 0.0046 at ff_cold. The
+  low: 7.85 / 0.0062 uA at tt, 8.04 / 0.0124 at ss_hot, 7.50 / 0.0051 at ss_cold, 7.52 / 0.0046 at ff_cold (the
+  same to 0.003 uA after RAP's change below). The
   switch's on-resistance (a few kohm against RT's 60) leaves the preamp's bias as it was: a two-sample detcomp
   run at ss_hot (`signoff sim ... detcomp --corner ss_hot --samples 2`) gave det_step 19.1 to 19.8 mV/dB and
   offsets -3.4 and +0.13 mV, inside the 30-sample spread of run C4.
@@ -678,6 +679,21 @@ session, clocks propagated; funl_meas.flow_figures prints the worst over both co
   D), so M2's drain-source peaks at 1.79 / 2.19 V and the off bank switches' drains at 2.22 / 2.55 V: above the
   1.8 V devices' 1.98 V operating maximum at ff_cold even for small inputs (the off switches' drains sit at VDD,
   2.05 V peak at -40 dBm). The datasheet states this with the absolute maximum input level.
+- **S7 on transistors failed first: the search with no tone ended on code 0 with DONE high** (trim bench at tt,
+  `--no-tone-at tt`, before funl_cmp's RAP change: notone_code 0, notone_done 1). Cause: with nominal devices
+  the comparator has no offset, so no difference is a tie: the held sample sits 0.4 mV under DETI (the hold
+  pedestal, sh_track's hold_step), and code 1 was decided worse in both crossbar orders; the logic's S7 rule
+  (no decided comparison: CODE = TC, DONE low) never came into play. Fix: a designed offset, RAP 108 kohm against
+  RAN's 90 (nominal devices, at each corner's DETI level: tt 7.2, ss_hot 7.6, ss_cold 4.8, ff_cold 6.0 mV;
+  `make cmp-offset`, benches/blocks/cmp_offset.sp: funl_cmp alone, 6.8 kohm each side, 0.4 mV a strobe), which the two crossbar orders turn
+  into a dead band of that half-width. With it the same trim bench run gave notone_code 5 (= TC) and
+  notone_done 0, and the search with the tone still chose code 3 with 0 dB loss (DONE at 2.31 us: code 4, one
+  step past the peak, is now a tie, and code 5 is decided worse). A four-sample detcomp run at ss_hot gave
+  offsets 3.5 to 7.4 mV, 0.18 to 0.39 step. What it leaves: s7_dead_band on the pending list.
+- **Run C7 failed on detcomp: 3 of 120 runs gave no value** (seed 25 at tt, ss_hot and ff_cold: "CMP never
+  rose (offset above +12 mV)"). Cause: the comparator's designed offset (S7's dead band, 4.8 to 7.6 mV) plus
+  seed 25's random offset passed the end of detcomp's ±12 mV input ramp. Fix: the ramp spans ±24 mV at the same
+  length (0.4 mV a strobe period, 0.02 of a step at ss_hot).
 
 ## The model (model/funl_model.sv) and its bench (funl_meas/model_bench.py)
 
@@ -738,17 +754,6 @@ Design failures of the model, each with its cause and fix:
 - Tool facts met: Verilator 5.046's $sscanf returns -1 when a line ends before every conversion, although it
   assigned them (read_params counts the words it got); a // comment that starts with the word Verilator is read
   as a pragma and fails the build.
-- **S7 on transistors failed first: the search with no tone ended on code 0 with DONE high** (trim bench at tt,
-  `--no-tone-at tt`, before funl_cmp's RAP change: notone_code 0, notone_done 1). Cause: with nominal devices
-  the comparator has no offset, so no difference is a tie: the held sample sits 0.4 mV under DETI (the hold
-  pedestal, sh_track's hold_step), and code 1 was decided worse in both crossbar orders; the logic's S7 rule
-  (no decided comparison: CODE = TC, DONE low) never came into play. Fix: a designed offset, RAP 108 kohm against
-  RAN's 90 (nominal, at each corner's DETI level: tt 6.7, ss_hot 7.6, ss_cold 4.8, ff_cold 6.3 mV; a scratch
-  ramp deck on funl_cmp alone, through 6.8 kohm each side, 0.4 mV a strobe), which the two crossbar orders turn
-  into a dead band of that half-width. With it the same trim bench run gave notone_code 5 (= TC) and
-  notone_done 0, and the search with the tone still chose code 3 with 0 dB loss (DONE at 2.31 us: code 4, one
-  step past the peak, is now a tie, and code 5 is decided worse). A four-sample detcomp run at ss_hot gave
-  offsets 3.5 to 7.4 mV, 0.18 to 0.39 step. What it leaves: s7_dead_band on the pending list.
 
 
 ## The datasheet's curves (doc/plots/curves.py)
@@ -776,7 +781,3 @@ before anything is drawn; the PNGs replace the old ones only when all four are d
 - Committed: s21_codes_tt.png, s11_band.png and search_tt.png, from `signoff sim` runs on this branch (sp at the
   four corners, trim at tt). trim_corners.png is not committed: no trial run here gave nf and the trim bench at
   all four corners; it is to be drawn from the CI run's values.csv with the others.
-- **Run C7 failed on detcomp: 3 of 120 runs gave no value** (seed 25 at tt, ss_hot and ff_cold: "CMP never
-  rose (offset above +12 mV)"). Cause: the comparator's designed offset (S7's dead band, 4.8 to 7.6 mV) plus
-  seed 25's random offset passed the end of detcomp's ±12 mV input ramp. Fix: the ramp spans ±24 mV at the same
-  length (0.4 mV a strobe period, 0.02 of a step at ss_hot).
