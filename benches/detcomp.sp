@@ -8,6 +8,9 @@
 * ramp from -24 to +24 mV (0.4 mV a strobe), through 6.8 kohm; SWAP = 0; STROBE at 50 MHz from a 50 ohm source
 * with 0.2 ns edges through a kit buf_2, as in the macro. offset_mv = v(INA) - v(SMP) just before the strobe
 * whose decision first sets CMP (signed: CMP = 1 when INA > INB + offset).
+* The two parts stay apart: the fixture has its own ideal supply, and its SAMPLE and STROBE stay low while the
+* tone is on (ton = 1), so it neither loads the macro's supply nor sets part 1's time steps; in part 2 the macro
+* is idle. Part 2's largest step is 400 ps (the strobe's edges are breakpoints; the ramp moves 8 uV in a step).
 * Prints det_step_mv, offset_mv, offset_steps = offset_mv / det_step_mv. Any failed measure stops the run
 * (quit 1) before a figure is printed.
 .include $ROOT/spice/funl_analog.spice
@@ -40,8 +43,10 @@ vsample sample 0 0
 vswap swap 0 0
 vstrobe strobe 0 0
 
-* ---- part 2: a separate sample and comparator on the macro's supply and the board's ground (a test fixture:
-* its switching currents kept out of the macro's ground bondwires, which the detector of part 1 returns through) ----
+* ---- part 2: a separate sample and comparator, a test fixture on its own ideal supply and the board's ground
+* (the offset measured is the comparator's own; its switching currents stay out of the macro's supply and ground
+* bondwires) ----
+vddf vdd_f 0 {vdd}
 vlev lev 0 {vlev}
 * ramp: -24 mV until 195 ns, then +20 uV/ns (0.4 mV a strobe period) to +24 mV at 2595 ns; +/-24 mV holds
 * funl_cmp's designed offset (4.8 to 7.6 mV, review S7) with 5 sigma of the random one
@@ -50,20 +55,20 @@ rina ina_s ina2 6.8k
 cina ina2 0 10f
 rinb lev inb_s 6.8k
 cinb inb_s 0 10f
-* SAMPLE high from 10 ns to 150 ns (a kit buf_2 and inv_2 as in the macro), then the sample holds
-vsmp2 smp2_s 0 pwl(0 0 10n 0 10.2n {vdd} 150n {vdd} 150.2n 0)
+* SAMPLE high from 10 ns to 150 ns (a kit buf_2 and inv_2 as in the macro), then the sample holds; low in part 1
+vsmp2 smp2_s 0 pwl(0 0 10n 0 10.2n {vdd*(1-ton)} 150n {vdd*(1-ton)} 150.2n 0)
 rsmp2 smp2_s smp2_in 50
-xbs2 smp2_in 0 0 vdd_c vdd_c sa2 sky130_fd_sc_hd__buf_2
-xis2 smp2_in 0 0 vdd_c vdd_c sb2 sky130_fd_sc_hd__inv_2
-xsh2 inb_s sa2 sb2 smp2 vdd_c 0 funl_sh
-* SWAP = 0 and STROBE (50 MHz, first rising edge at 205 ns) through kit buf_2s
+xbs2 smp2_in 0 0 vdd_f vdd_f sa2 sky130_fd_sc_hd__buf_2
+xis2 smp2_in 0 0 vdd_f vdd_f sb2 sky130_fd_sc_hd__inv_2
+xsh2 inb_s sa2 sb2 smp2 vdd_f 0 funl_sh
+* SWAP = 0 and STROBE (50 MHz, first rising edge at 205 ns) through kit buf_2s; STROBE low in part 1
 vsw2 sw2_in 0 0
-xbw2 sw2_in 0 0 vdd_c vdd_c swp2 sky130_fd_sc_hd__buf_2
-vst2 st2_s 0 pulse(0 {vdd} 205n 0.2n 0.2n 9.8n 20n)
+xbw2 sw2_in 0 0 vdd_f vdd_f swp2 sky130_fd_sc_hd__buf_2
+vst2 st2_s 0 pulse(0 {vdd*(1-ton)} 205n 0.2n 0.2n 9.8n 20n)
 rst2 st2_s st2_in 50
-xbt2 st2_in 0 0 vdd_c vdd_c stb2 sky130_fd_sc_hd__buf_2
-xcmp2 ina2 smp2 swp2 stb2 vdd_c cmp2 vdd_c 0 funl_cmp
-xbc2 cmp2 0 0 vdd_c vdd_c cmpo2 sky130_fd_sc_hd__buf_2
+xbt2 st2_in 0 0 vdd_f vdd_f stb2 sky130_fd_sc_hd__buf_2
+xcmp2 ina2 smp2 swp2 stb2 vdd_f cmp2 vdd_f 0 funl_cmp
+xbc2 cmp2 0 0 vdd_f vdd_f cmpo2 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
@@ -142,7 +147,7 @@ alterparam ton = 0
 alterparam vlev = $deti30
 reset
 save v(ina2) v(smp2) v(cmpo2) v(stb2)
-tran 20p 2600n 0 100p
+tran 20p 2600n 0 400p
 let c0 = -1
 let tflip = -1
 let vin_a = -1

@@ -50,6 +50,21 @@ module tb_logic;
   bit clk_run = 1'b1;
   int edge_n = 0;  // TCLK rising edges since time 0
 
+  // The model's figures called from setup's loops, each kept as one call: Verilator would otherwise inline the
+  // whole model at every call site (about 50 MB of C++ and minutes of compiling).
+  function automatic real s21_at(input params_t pp, input int k);
+    /*verilator no_inline_task*/
+    return s21_db(pp, k, F0);
+  endfunction
+  function automatic real q_at(input params_t pp, input int k);
+    /*verilator no_inline_task*/
+    return q_loaded(pp, k);
+  endfunction
+  function automatic real ct_at(input params_t pp, input int k);
+    /*verilator no_inline_task*/
+    return c_tank_f(pp, k);
+  endfunction
+
   function automatic real rabs(input real x);
     return (x < 0.0) ? -x : x;
   endfunction
@@ -161,13 +176,13 @@ module tb_logic;
     p = pm;
     w0 = 2.0 * 3.141592653589793 * F0;
     if (peak2 >= 0) begin
-      c = (peak2 % 2 == 0) ? c_tank_f(p, peak2 / 2)
-                           : 0.5 * (c_tank_f(p, peak2 / 2) + c_tank_f(p, peak2 / 2 + 1));
+      c = (peak2 % 2 == 0) ? ct_at(p, peak2 / 2)
+                           : 0.5 * (ct_at(p, peak2 / 2) + ct_at(p, peak2 / 2 + 1));
       p.ld_h = 1.0 / (w0 * w0 * c);
     end
     best = 0;
     for (int k = 0; k < 8; k++) begin
-      s21[k] = s21_db(p, k, F0);
+      s21[k] = s21_at(p, k);
       if (s21[k] > s21[best]) best = k;
     end
     if (q > 0.0) begin
@@ -177,27 +192,27 @@ module tb_logic;
       // peaks at r = w0 Ld. The search stays on that side (at r = w0 Ld / 2 the coil's own Q is 2).
       hi = 0.5 * w0 * p.ld_h;
       p.rld_ohm = lo;
-      ql = q_loaded(p, qc);
+      ql = q_at(p, qc);
       p.rld_ohm = hi;
-      if (!(ql > q && q_loaded(p, qc) < q)) begin
+      if (!(ql > q && q_at(p, qc) < q)) begin
         why = $sformatf("loaded Q %0.1f not reached by rld_ohm %g to %g (Q %0.2f to %0.2f)", q, lo, hi, ql,
-                        q_loaded(p, qc));
+                        q_at(p, qc));
         return 0;
       end
       for (int i = 0; i < 100; i++) begin  // Q falls as the coil's loss rises
         mid = $sqrt(lo * hi);
         p.rld_ohm = mid;
-        if (q_loaded(p, qc) > q) lo = mid;
+        if (q_at(p, qc) > q) lo = mid;
         else hi = mid;
       end
-      ql = q_loaded(p, qc);
+      ql = q_at(p, qc);
       if (rabs(ql - q) > 0.01 * q) begin
         why = $sformatf("loaded Q %0.3f after bisection, not %0.1f", ql, q);
         return 0;
       end
       best = 0;
       for (int k = 0; k < 8; k++) begin
-        s21[k] = s21_db(p, k, F0);
+        s21[k] = s21_at(p, k);
         if (s21[k] > s21[best]) best = k;
       end
     end
