@@ -3,22 +3,24 @@
 * the code of highest |S21| set, then a transient with the -30 dBm tone (20 mV peak EMF behind 50 ohm) and, from
 * T1 = 300 ns on, -31 dBm (17.83 mV). DETI is averaged over 40 whole carrier cycles before T1 and before 600 ns;
 * det_step_mv = DETI(-31 dBm) - DETI(-30 dBm) (more power gives a lower DETI, so the step is positive).
-* Part 2, a second funl_cmp with its own mismatch draw: INB is the SMP of a second funl_sh that samples the part-1
-* DETI level (through 6.8 kohm, about the DETI follower's 5 to 7 kohm) and then holds; INA is that level plus a
-* ramp from -24 to +24 mV (0.4 mV a strobe), through 6.8 kohm; SWAP = 0; STROBE at 50 MHz from a 50 ohm source
-* with 0.2 ns edges through a kit buf_2, as in the macro. offset_mv = v(INA) - v(SMP) just before the strobe
-* whose decision first sets CMP (signed: CMP = 1 when INA > INB + offset).
-* The two parts stay apart: the fixture has its own ideal supply, and its SAMPLE and STROBE stay low while the
-* tone is on (ton = 1), so it neither loads the macro's supply nor sets part 1's time steps; in part 2 the macro
-* is idle. Part 2's largest step is 400 ps (the strobe's edges are breakpoints; the ramp moves 8 uV in a step).
+* Part 2, the macro's own sample and comparator in place, with the same mismatch draw as part 1 (`reset` re-reads
+* the deck with the same seed), so the trim bench on this sample's header meets this comparator (review R8's
+* record). The tone is off; the detector's filter node F (xdut.xdet.f, the gate of the DETI and DET followers) is
+* driven through 1 kohm (against about 180 kohm of R2 from the detector's drain) at its part-1 level at -30 dBm,
+* so DETI comes out of its own follower at about its part-1 level. SAMPLE (the macro's pin) is high from 10 to
+* 150 ns, and SMP holds that level; then F steps 26 mV down and ramps to 26 mV up (about 0.43 mV a strobe);
+* SWAP = 0; STROBE at 50 MHz with 0.2 ns edges from 205 ns, through the macro's own buffers. offset_mv =
+* v(DETI) - v(SMP) just before the strobe whose decision first sets CMP (CMP = 1 when DETI > SMP + offset), read
+* at the nodes, so the follower's gain and the 1 kohm's drop do not enter. Part 2's largest step is 400 ps (the
+* strobe's edges are breakpoints; the ramp moves 9 uV in a step).
 * Prints det_step_mv, offset_mv, offset_steps = offset_mv / det_step_mv. Any failed measure stops the run
 * (quit 1) before a figure is printed.
 .include $ROOT/spice/funl_analog.spice
 .include $ROOT/benches/board.spice
 .param f0 = 1.2276e9
-* ton: tone on (part 1) or off (part 2); vlev: part 2's input level, set from part 1's DETI
+* ton: tone on (part 1) or off (part 2); flev: part 2's level at F, set from part 1's F at -30 dBm
 .param ton = 1
-.param vlev = 1.3
+.param flev = 1.0
 
 * ---- board: benches/board.spice, and here the ports' sources and the controls ----
 * the tone: -30 dBm until T1 = 300 ns, then -31 dBm (EMF peak 20 mV, 17.83 mV); AC 2 V for the code scan
@@ -39,36 +41,17 @@ vbt3 bt3 0 {vdd}
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
-vsample sample 0 0
 vswap swap 0 0
-vstrobe strobe 0 0
+* SAMPLE high from 10 ns to 150 ns, then the sample holds; STROBE at 50 MHz, first rising edge at 205 ns; both
+* low in part 1
+vsample sample 0 pwl(0 0 10n 0 10.2n {vdd*(1-ton)} 150n {vdd*(1-ton)} 150.2n 0)
+vstrobe strobe 0 pulse(0 {vdd*(1-ton)} 205n 0.2n 0.2n 9.8n 20n)
 
-* ---- part 2: a separate sample and comparator, a test fixture on its own ideal supply and the board's ground
-* (the offset measured is the comparator's own; its switching currents stay out of the macro's supply and ground
-* bondwires) ----
-vddf vdd_f 0 {vdd}
-vlev lev 0 {vlev}
-* ramp: -24 mV until 195 ns, then +20 uV/ns (0.4 mV a strobe period) to +24 mV at 2595 ns; +/-24 mV holds
-* funl_cmp's designed offset (4.8 to 7.6 mV, review S7) with 5 sigma of the random one
-vramp ina_s lev pwl(0 -24m 195n -24m 2595n 24m)
-rina ina_s ina2 6.8k
-cina ina2 0 10f
-rinb lev inb_s 6.8k
-cinb inb_s 0 10f
-* SAMPLE high from 10 ns to 150 ns (a kit buf_2 and inv_2 as in the macro), then the sample holds; low in part 1
-vsmp2 smp2_s 0 pwl(0 0 10n 0 10.2n {vdd*(1-ton)} 150n {vdd*(1-ton)} 150.2n 0)
-rsmp2 smp2_s smp2_in 50
-xbs2 smp2_in 0 0 vdd_f vdd_f sa2 sky130_fd_sc_hd__buf_2
-xis2 smp2_in 0 0 vdd_f vdd_f sb2 sky130_fd_sc_hd__inv_2
-xsh2 inb_s sa2 sb2 smp2 vdd_f 0 funl_sh
-* SWAP = 0 and STROBE (50 MHz, first rising edge at 205 ns) through kit buf_2s; STROBE low in part 1
-vsw2 sw2_in 0 0
-xbw2 sw2_in 0 0 vdd_f vdd_f swp2 sky130_fd_sc_hd__buf_2
-vst2 st2_s 0 pulse(0 {vdd*(1-ton)} 205n 0.2n 0.2n 9.8n 20n)
-rst2 st2_s st2_in 50
-xbt2 st2_in 0 0 vdd_f vdd_f stb2 sky130_fd_sc_hd__buf_2
-xcmp2 ina2 smp2 swp2 stb2 vdd_f cmp2 vdd_f 0 funl_cmp
-xbc2 cmp2 0 0 vdd_f vdd_f cmpo2 sky130_fd_sc_hd__buf_2
+* ---- part 2: F driven through 1 kohm (1 Tohm, nothing, in part 1): flev until 155 ns, then 26 mV down at
+* 160 ns, and from 195 ns +21.7 uV/ns to 26 mV up at 2595 ns; +/-26 mV at F (about +/-24 mV at DETI) holds
+* funl_cmp's designed offset (4.8 to 7.6 mV, review S7) with 5 sigma of the random one ----
+vf fsrc 0 pwl(0 {flev} 155n {flev} 160n {flev-26m} 195n {flev-26m} 2595n {flev+26m})
+rf fsrc xdut.xdet.f {ton > 0.5 ? 1e12 : 1e3}
 
 .control
 set num_threads=1
@@ -109,7 +92,7 @@ alter vb0 dc = $bb0 * $vh
 alter vb1 dc = $bb1 * $vh
 alter vb2 dc = $bb2 * $vh
 * ---- part 1b: the tone at -30 dBm, then -31 dBm from T1 = 300 ns; DETI over 40 carrier cycles ----
-save v(xdut.deti) v(det)
+save v(xdut.deti) v(det) v(xdut.xdet.f)
 tran 10p 600n 0 20p
 let d30 = -1
 let d30e = -1
@@ -121,7 +104,9 @@ meas tran d30e avg v(xdut.deti) from=234.832n to=267.416n
 meas tran d31 avg v(xdut.deti) from=567.416n to=600n
 meas tran d31e avg v(xdut.deti) from=534.832n to=567.416n
 meas tran dt30 avg v(det) from=267.416n to=300n
-if d30 lt 0 or d31 lt 0 or d30e lt 0 or d31e lt 0 or dt30 lt 0
+let f30 = -1
+meas tran f30 avg v(xdut.xdet.f) from=267.416n to=300n
+if d30 lt 0 or d31 lt 0 or d30e lt 0 or d31e lt 0 or dt30 lt 0 or f30 lt 0
   echo "detcomp: a DETI measure failed"
   quit 1
 end
@@ -130,9 +115,11 @@ let vd31 = d31
 let step = (d31 - d30)*1e3
 let drift = max(abs(d30 - d30e), abs(d31 - d31e))*1e3
 set deti30 = $&vd30
+let vf30 = f30
+set fl30 = $&vf30
 set step_mv = $&step
 set drift_mv = $&drift
-echo "DETI at -30 dBm = $deti30 V, DET = $&dt30 V, drift over the last 80 cycles = $drift_mv mV"
+echo "DETI at -30 dBm = $deti30 V, DET = $&dt30 V, F = $fl30 V, drift over the last 80 cycles = $drift_mv mV"
 if $step_mv le 0
   echo "detcomp: the detector step is not positive ($step_mv mV)"
   quit 1
@@ -142,34 +129,34 @@ if $drift_mv gt 0.3
   quit 1
 end
 destroy $curplot
-* ---- part 2: tone off, the part-2 level at DETI(-30 dBm), comparator ramp ----
+* ---- part 2: tone off, F at its -30 dBm level, then the ramp; the macro's own comparator ----
 alterparam ton = 0
-alterparam vlev = $deti30
+alterparam flev = $fl30
 reset
-save v(ina2) v(smp2) v(cmpo2) v(stb2)
+save v(xdut.deti) v(xdut.smp) v(cmp)
 tran 20p 2600n 0 400p
 let c0 = -1
 let tflip = -1
 let vin_a = -1
 let vin_b = -1
-meas tran c0 find v(cmpo2) at=224n
+meas tran c0 find v(cmp) at=224n
 if c0 lt -0.5
   echo "detcomp: CMP not measured at the first strobe"
   quit 1
 end
 if c0 gt 0.5*$vh
-  echo "detcomp: the comparator decided INA > INB at the first strobe (offset below -24 mV)"
+  echo "detcomp: the comparator decided INA > INB at the first strobe (offset below about -24 mV)"
   quit 1
 end
-meas tran tflip when v(cmpo2)=0.5*$vh rise=1 td=224n
+meas tran tflip when v(cmp)=0.5*$vh rise=1 td=224n
 if tflip lt 0
-  echo "detcomp: CMP never rose (offset above +24 mV)"
+  echo "detcomp: CMP never rose (offset above about +24 mV)"
   quit 1
 end
 let tstb = floor((tflip - 205n)/20n)*20n + 205n
 let tbefore = tstb - 0.1n
-meas tran vin_a find v(ina2) at=tbefore
-meas tran vin_b find v(smp2) at=tbefore
+meas tran vin_a find v(xdut.deti) at=tbefore
+meas tran vin_b find v(xdut.smp) at=tbefore
 if vin_a lt 0 or vin_b lt 0
   echo "detcomp: input levels not measured"
   quit 1

@@ -485,29 +485,31 @@ def _git(*args):
     return p.stdout.strip() if p.returncode == 0 else "unknown"
 
 
-def record_r8(path, n, corners, root):
-    """Runs detcomp's n samples at each corner (signoff sim, two processes), the trim bench on the sample of
+def record_r8(path, n, corners, root, jobs=2):
+    """Runs detcomp's n samples at each corner (signoff sim, jobs processes), the trim bench on the sample of
     largest |offset_steps|, and writes the record at path, a failure too. Returns 0 when it ran through."""
     import datetime
     start = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     commit = _git("rev-parse", "HEAD")
     dirty = _git("status", "--porcelain", "--untracked-files=no")
     cmd = f"make record-r8 (python3 -m funl_meas.trim_bench --record-r8 {path} --samples {n} " \
-          f"--corners {','.join(corners)})"
+          f"--corners {','.join(corners)} --jobs {jobs})"
     lines = ["# Record R8: the trim bench on the detcomp sample of largest |offset_steps|", "",
              f"Written by `{cmd}`; not edited by hand. Started {start}, at commit {commit}"
              + (" with uncommitted changes in tracked files." if dirty and dirty != "unknown" else "."), "",
              "Review R8 (the tie rule) is shown by the trim search on the mismatch sample whose comparator "
              "offset is the largest against the detector step. detcomp's samples come from `signoff sim "
-             f"signoff/funl.toml detcomp --corner C --samples {n}` (signoff's fixed seeds); the trim bench "
-             "(funl_meas.trim_bench) then runs with that sample's own header (its process, res/cap, seed and "
-             "mismatch switch) and cells.", ""]
+             f"signoff/funl.toml detcomp --corner C --samples {n}` (signoff's fixed seeds); detcomp measures the "
+             "macro's own sample and comparator in place. The trim bench (funl_meas.trim_bench) then runs with "
+             "that sample's own header (its process, res/cap, seed and mismatch switch) and cells; both decks "
+             "instantiate the macro first, so the seed gives the trim run's comparator the same mismatch draw "
+             "(the order of instances is what fixes the draws; no figure of the trim run checks it).", ""]
     rc = 1
     try:
         samples, notes = [], []
         for c in corners:
             out = os.path.join(R8_DIR, f"detcomp_{c}")
-            p = subprocess.run(["signoff", "sim", "-j", "2", "signoff/funl.toml", "detcomp", "--corner", c,
+            p = subprocess.run(["signoff", "sim", "-j", str(jobs), "signoff/funl.toml", "detcomp", "--corner", c,
                                 "--samples", str(n), "--out", out], capture_output=True, text=True)
             os.makedirs(R8_DIR, exist_ok=True)
             with open(os.path.join(R8_DIR, f"detcomp_{c}.log"), "w") as f:
@@ -556,14 +558,17 @@ def record_r8(path, n, corners, root):
 
 
 def main_record(argv):
-    """--record-r8 PATH --samples N --corners A,B,..."""
-    if len(argv) != 6 or argv[0] != "--record-r8" or argv[2] != "--samples" or argv[4] != "--corners":
-        raise MeasError("usage: python3 -m funl_meas.trim_bench --record-r8 PATH --samples N --corners A,B")
+    """--record-r8 PATH --samples N --corners A,B,... [--jobs J]"""
+    usage = "usage: python3 -m funl_meas.trim_bench --record-r8 PATH --samples N --corners A,B [--jobs J]"
+    if len(argv) not in (6, 8) or argv[0] != "--record-r8" or argv[2] != "--samples" or argv[4] != "--corners" \
+            or (len(argv) == 8 and argv[6] != "--jobs"):
+        raise MeasError(usage)
     n = int(argv[3])
     corners = [c for c in argv[5].split(",") if c]
-    if n < 1 or not corners:
-        raise MeasError("need at least one sample and one corner")
-    return record_r8(argv[1], n, corners, os.getcwd())
+    jobs = int(argv[7]) if len(argv) == 8 else 2
+    if n < 1 or not corners or jobs < 1:
+        raise MeasError("need at least one sample, one corner and one job")
+    return record_r8(argv[1], n, corners, os.getcwd(), jobs)
 
 
 def main(argv=None):

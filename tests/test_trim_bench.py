@@ -469,6 +469,8 @@ def test_record_usage_fails(capsys):
     assert tb.main(["--record-r8", "x.md"]) == 1
     assert tb.main(["--record-r8", "x.md", "--samples", "0", "--corners", "tt"]) == 1
     assert tb.main(["--record-r8", "x.md", "--samples", "two", "--corners", "tt"]) == 1
+    assert tb.main(["--record-r8", "x.md", "--samples", "2", "--corners", "tt", "--jobs", "0"]) == 1
+    assert tb.main(["--record-r8", "x.md", "--samples", "2", "--corners", "tt", "--cores", "2"]) == 1
 
 
 def test_snapshot_is_made_once(tmp_path):
