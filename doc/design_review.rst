@@ -86,8 +86,9 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
        dBm, offset -1, 0, +1 step); make record-r8
      - met in C8: the Verilator bench around the model (benches/logic: offset +/-1 step, loaded Q 8 and 10,
        tones -33, -31 and -27 dBm, the peak at each code and half-code) 47 cases, 0 failures; the tie fault
-       (tests/faults/tie_resample.patch) caught by it. The record on the worst detcomp seed is built but not
-       run, and detcomp measures a second comparator, not the macro's (pending: record_r8_worst_seed).
+       (tests/faults/tie_resample.patch) caught by it. The record on the worst detcomp seed
+       (doc/records/r8.md, commit 436e8b3, detcomp measuring the macro's own comparator in place, 120 samples):
+       seed 6 at ss_hot, offset 10.91 mV = 0.588 step; its trim search chose code 1, 0 dB from the best.
    * - R9
      - S11 bounds: R'S 27 ohm with the input resonance 3.5% off gives -7.0 dB; R'S sags at ss_hot.
      - serious

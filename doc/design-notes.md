@@ -617,6 +617,13 @@ Failures met, with cause and fix:
     design). Cause: trim_plant's ideal comparator resolved the sample's settling error (under a nanovolt) as a
     decided worse at code 1. A real comparator's offset and noise are far above it. Fix: the no-tone cases there
     take offsets of 1 and 5 mV; the Verilator bench's sample is exact, so its no-offset no-tone case ties.
+47. **The bench's build took 343 s once the model had landed** (run C8: 228 s in the project's tests, again in
+    signoff's logic bench and again in the tie_resample fault, one after another at the end of the run).
+    Cause: Verilator inlines every function at its call site, and setup's loops over the eight codes called
+    s21_db, q_loaded and c_tank_f, each a tree of the model's complex arithmetic: 51 MB of C++ from 0.12 MB of
+    sources. Fix: setup calls three wrappers (s21_at, q_at, ct_at) marked `/*verilator no_inline_task*/`, which
+    take all they use as arguments (Verilator refuses the mark on a function that reads the module's variables):
+    1.7 MB of C++, an 18 s build, and the same 47 results line for line (cases and their figures).
 
 ## The trim logic's flow (flow/run.sh, flow/config.mk, flow/constraint.sdc)
 
@@ -694,6 +701,44 @@ session, clocks propagated; funl_meas.flow_figures prints the worst over both co
   rose (offset above +12 mV)"). Cause: the comparator's designed offset (S7's dead band, 4.8 to 7.6 mV) plus
   seed 25's random offset passed the end of detcomp's ±12 mV input ramp. Fix: the ramp spans ±24 mV at the same
   length (0.4 mV a strobe period, 0.02 of a step at ss_hot).
+
+## CI time and detcomp in place (issue 7)
+
+Run C8 took 2207 s, over the specification's 30 minutes. Where the time went, from the file times of C8's run
+folders: the build 50 s; the project's tests 228 s, nearly all of it the logic bench's Verilator build (note 47);
+signoff's funl run 1884 s, of which the 120 detcomp runs (85 s each at tt, 8 at a time with the trim runs) took
+about 1420 s, and the logic bench and then the tie_resample fault, each another 220 s build, ran one after the
+other at its end; the three other configurations 45 s.
+
+- **The logic bench's build** (note 47): 343 s to 18 s.
+- **detcomp's part 2 simulated the whole macro for 2.6 us** (47 s of a run's 85 s at tt, ngspice with signoff's
+  .spiceinit, by hand in a scratch folder; 13 s for the fixture alone). Cause: the fixture, a second funl_sh and
+  funl_cmp, sat on the macro's supply node, so the macro stayed in the matrix, and its strobes ran in part 1 too
+  and set that part's time steps; part 2's 100 ps largest step gave 26 000 steps. First fix (commit a817a2d, run
+  C10): the fixture on its own ideal supply, its SAMPLE and STROBE low in part 1, part 2's largest step 400 ps.
+  Part 1 took 29 s instead of 38 and part 2 14 s instead of 47; the figures of seed 1 at tt moved by 0.001 mV
+  (step) and 0.02 mV (offset). Part 2's offset read 4.11, 4.27, 4.28 and 4.28 mV with largest steps of 50, 100,
+  200 and 400 ps: the held sample carries about 0.2 mV of the integration's error whatever the step, under the
+  ramp's 0.4 mV a strobe. C10 (commit a817a2d, a clean clone, empty HOME): exit 0 in 1113 s, SIGNOFF PASS on all
+  four configurations. `.if (ton == 1)` around the macro, to leave it out of part 2, was tried first: any `.if`
+  in a deck makes ngspice 45 read the kit's parameters in order, and the kit's model files use parameters that
+  its rescap files define later (`Undefined parameter [rrdl]`, the same with a two-line deck of one nfet).
+- **detcomp in place** (commit 436e8b3). The fixture's comparator had its own mismatch draw, so the seed with
+  the largest offset said nothing of the comparator that the trim bench meets on that seed (pending,
+  record_r8_worst_seed). Part 2 now runs the macro's own funl_sh and funl_cmp: with the tone off, the detector's
+  filter node F (xdut.xdet.f) is driven through 1 kohm at its mean at -30 dBm from part 1, so DETI comes out of
+  its own follower at the search's level (within a few mV), and F steps and ramps by +/-26 mV. `reset` re-reads
+  the deck with the same seed and gives every device the same draw (checked: two nfets' current at seed 7 read
+  5.434397497 uA at op before and after two resets, and 14.32 uA at seed 1). A run takes about 41 s at tt (8 at
+  a time). Two samples at each corner: offsets 6.3 to 7.4 mV (tt), 5.3 to 7.2 (ss_hot), 3.2 to 4.6 (ss_cold), 5.9
+  to 7.0 (ff_cold).
+- **Review R8's record** (`make record-r8 R8_JOBS=8`, doc/records/r8.md, commit 436e8b3, 25 minutes): 30
+  detcomp samples at each corner, the largest |offset_steps| seed 6 at ss_hot (10.91 mV over an 18.55 mV step,
+  0.588 step); the trim bench on that sample's header and cells chose code 1 with 0 dB loss, DONE at 1.35 us.
+  The record's trim deck and detcomp's deck give the macro the same draw: with their control blocks replaced by
+  an `op` (scratch copies, signoff's .spiceinit, seed 6 at ss_hot), VG, VCAS and VBD read the same to all ten
+  digits, and funl_cmp's preamp outputs AN and AP (1.61437 V and 0.647317 V, apart by the draw's offset and the
+  inputs' levels at that point) agree within 30 nV.
 
 ## The model (model/funl_model.sv) and its bench (funl_meas/model_bench.py)
 
