@@ -8,8 +8,10 @@ the test, row or run that covers it, and its state. Severity: S1 to S10 and R12 
 for R1 to R11 and the five cases, which were given none, the project's grading: *serious* where the failing
 case misses a locked row or loses the trim, *moderate* where it costs margin or a procedure, *minor* otherwise.
 
-Figures name their run. **Run C8** is `bash .ci/run` on a clean clone of commit c935c5b (2026-12-24 (15:10 to 15:47 UTC)), after the
-model, the logic bench, the flow and the datasheet were built; where a state names C8 it is that run. **Run C6** is `bash .ci/run` (``make test``, then ``signoff run`` on each
+Figures name their run. **Run C11** is `bash .ci/run` on a clean clone of commit 6749d46 (2026-12-24, 18:11 to 18:30 UTC, 1117 s),
+after detcomp was made to measure the macro's own comparator; every row but detector_step gave the same figure as
+**run C8**, `bash .ci/run` on a clean clone of commit c935c5b (2026-12-24 (15:10 to 15:47 UTC)), after the
+model, the logic bench, the flow and the datasheet were built; where a state names C8 or C11 it is that run. **Run C6** is `bash .ci/run` (``make test``, then ``signoff run`` on each
 configuration) on a clean clone of commit f3821b1, 2026-12-24 (07:29 to 07:53 UTC), with an empty HOME: every bench simulates the
 three drawn leaves (funl_esd, funl_core, funl_bank) as their extraction, with the package's bondwires on every
 pin (benches/board.spice). Rows named here are the specification's (locked) or the project's own in
@@ -55,7 +57,8 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - serious
      - funl_det sized for ss_hot; step budget 15 mV/dB there.
      - detector_step row (30 samples, four corners); crossings record
-     - row met in C6 (mean +/- 3 sigma within -0.33 and +0.35 of a step, at ss_hot; the mean step there 19.3 mV/dB). The budget is missed at one crossing (12.9 mV/dB, ss_hot with res and cap low;
+     - row met in C6 (mean +/- 3 sigma within -0.33 and +0.35 of a step, at ss_hot; the mean step there 19.3 mV/dB)
+       and in C11 with the designed offset of S7 and the macro's own comparator (0.05 to 0.67 of a step at ss_hot). The budget is missed at one crossing (12.9 mV/dB, ss_hot with res and cap low;
        pending: detector_step_crossing).
    * - R5
      - Comparator offset budget: a 4/0.5 pair gives 4 mV sigma alone.

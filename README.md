@@ -51,13 +51,13 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 
 ## Results
 
-Every figure below is from run **C8**: `bash .ci/run` (so `make test`, then `signoff run` on each configuration
-in signoff/) on a clean clone of commit c935c5b, 2026-12-24 (15:10 to 15:47 UTC), with an empty HOME, on an 8-core machine: exit 0 in 2207 s (36.8 minutes), over the 30-minute aim (signoff/pending: ci_time).
+Every figure below is from run **C11**: `bash .ci/run` (so `make test`, then `signoff run` on each configuration
+in signoff/) on a clean clone of commit 6749d46, 2026-12-24 (18:11 to 18:30 UTC), with an empty HOME, on an 8-core machine: exit 0 in 1117 s (18.6 minutes), within the 30-minute aim. Every row but the comparator offset's gave the same figure as run C8 (commit c935c5b, 2207 s); detcomp now measures the macro's own comparator in place (design notes, "CI time and detcomp in place").
 Transistor figures come from the three drawn leaves (funl_esd, funl_core, funl_bank) as their **extraction**
 (Magic, capacitance only, parallel fingers merged), the other leaves as schematics under the hand-SPICE top,
 lumped coils, and the bondwires of the pin table; the compression, IIP3 and agreement rows come from the
 **model** (model/funl_model.sv) with parameters from block runs at the same corner, on the same extracted core.
-Verdict: **SIGNOFF PASS** for funl (every row met at every corner; the faults caught) and for funl_esd, funl_core and funl_bank. The project's own open items (budgets of the plan, one record, two tool notes) stand on signoff/pending. The engineering datasheet (doc/datasheet.md) gives every figure before and after trim, the
+Verdict: **SIGNOFF PASS** for funl (every row met at every corner; the faults caught) and for funl_esd, funl_core and funl_bank. The project's own open items (budgets of the plan and two tool notes) stand on signoff/pending. The engineering datasheet (doc/datasheet.md) gives every figure before and after trim, the
 production trim procedure and the main curves.
 
 Locked rows (the specification's), worst over the run where a row has several figures:
@@ -68,7 +68,7 @@ Locked rows (the specification's), worst over the run where a row has several fi
 | noise figure at the best code (290 K source) | <= 4.5 dB | 1.72 | 2.04 | 1.34 | 1.44 |
 | worst S11, 1.21-1.25 GHz, all eight codes | <= -8 dB | -18.34 | -16.50 | -15.44 | -16.74 |
 | S21 below the best of the eight codes after the search | <= 1 dB | 0.00 | 0.00 | 0.00 | 0.00 |
-| comparator offset over the 1 dB detector step: the larger of \|mean +/- 3 sigma\| (30 samples) | within +/- 1 step | 0.42 | 0.78 | 0.19 | 0.23 |
+| comparator offset over the 1 dB detector step: the larger of \|mean +/- 3 sigma\| (30 samples) | within +/- 1 step | 0.36 | 0.67 | 0.16 | 0.20 |
 | input 1-dB compression at the best code (model) | >= -22 dBm | -18.94 | -18.66 | -19.07 | -19.58 |
 | model S21 against transistors, worst of eight codes | <= 1 dB | 0.06 | 0.12 | 0.07 | 0.13 |
 | whole circuit: tone gain after the search, ENCAL low | >= 12 dB | 16.51 | 14.60 | 18.53 | 18.47 |
@@ -103,10 +103,10 @@ time, and the search at 27 C and 1.8 V chose the same code at each process corne
 after RST_N's release.
 
 The drawn leaves' own configurations (signoff/funl_esd.toml, funl_core.toml, funl_bank.toml) gave DRC and LVS
-clean and their row met at the four corners (run C8): funl_esd's RF pad capacitance, funl_core's
+clean and their row met at the four corners (run C11): funl_esd's RF pad capacitance, funl_core's
 transconductance at its bias, funl_bank's tuning range.
 
-The planted faults, each caught in run C8:
+The planted faults, each caught in run C11:
 
 | fault | slip | caught by |
 |---|---|---|

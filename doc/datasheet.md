@@ -16,7 +16,7 @@ names where it comes from:
   same corner.
 - **record**: a recorded transistor run outside CI, in doc/records/.
 
-Unless a row says otherwise, its figures are from run **C8**, defined under Conditions.
+Unless a row says otherwise, its figures are from run **C11**, defined under Conditions.
 
 ## Pins
 
@@ -61,8 +61,9 @@ The four corners judged:
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_cold | ff | 1.98 V | -40 C | low |
 
-Run **C8**: `bash .ci/run` on a clean clone of commit c935c5b, 2026-12-24 (15:10 to 15:47 UTC), with an empty HOME, on 8 cores. It
-runs `make test`, then `signoff run` on each configuration in signoff/.
+Run **C11**: `bash .ci/run` on a clean clone of commit 6749d46, 2026-12-24 (18:11 to 18:30 UTC), with an empty HOME, on 8 cores. It
+runs `make test`, then `signoff run` on each configuration in signoff/. Every figure but the detector's and the
+comparator's is the same as in run C8 (commit c935c5b).
 
 ## Electrical characteristics
 
@@ -91,9 +92,9 @@ with the logic in the loop (trim bench).
 | RFOUT ring-down 200 ns after a 50 mV supply step | -126.4 dB | -115.4 dB | -122.5 dB | -124.1 dB | ≤ -40 dB (project) | extraction, kick |
 | RFOUT residual beside the tone | -66.5 dBc | -66.7 dBc | -66.4 dBc | -66.4 dBc | ≤ -40 dBc (project) | extraction + logic, trim |
 | search time, RST_N release to DONE | 2.31 us | 1.35 us | 1.35 us | 2.95 us | | extraction + logic, trim |
-| detector step, 1 dB at -30 dBm (30 seeds) | 33.9 to 38.8 mV | 18.5 to 20.0 mV | 49.2 to 74.4 mV | 56.7 to 67.3 mV | | extraction, detcomp |
-| comparator offset, mean ± 3 sigma, in 1 dB steps (30 seeds) | 0.00 to 0.42 | -0.05 to 0.78 | -0.06 to 0.19 | 0.00 to 0.23 | within ±1 step | extraction, detcomp |
-| comparator offset, mean (sigma), with the designed dead band | 7.6 (2.5) mV | 7.0 (2.7) mV | 4.4 (2.8) mV | 7.3 (2.4) mV | | extraction, detcomp |
+| detector step, 1 dB at -30 dBm (30 seeds) | 33.9 to 38.8 mV | 18.5 to 20.1 mV | 49.3 to 74.4 mV | 56.9 to 68.1 mV | | extraction, detcomp |
+| comparator offset, mean ± 3 sigma, in 1 dB steps (30 seeds, the macro's own comparator) | 0.06 to 0.36 | 0.05 to 0.67 | -0.02 to 0.16 | 0.03 to 0.20 | within ±1 step | extraction, detcomp |
+| comparator offset, mean (sigma), with the designed dead band | 7.6 (1.7) mV | 7.0 (1.9) mV | 4.4 (2.1) mV | 7.1 (1.7) mV | | extraction, detcomp |
 
 With no tone at tt, the search ended on TC = 5 with DONE low (review S7; rows s7_no_tone_code and
 s7_no_tone_done).
@@ -105,7 +106,7 @@ reset test.
 
 ## Main curves
 
-All from run C8's run folders, made by `make plots` (doc/plots/curves.py). The layout picture comes from
+All from run C11's run folders (the same PNG files, byte for byte, as from run C8's), made by `make plots` (doc/plots/curves.py). The layout picture comes from
 `make layout-png`.
 
 ![S21 against frequency at every tank code, tt](plots/s21_codes_tt.png)
@@ -174,7 +175,7 @@ corner's own supply and temperature and applies the code found at 27 C and 1.8 V
    later (two synchroniser flops each for RST_N and ENCAL, and 16 cycles of settling). It tries codes 0 to 7,
    16 cycles each. It ends after a code decided worse, or after code 7.
 6. **DONE.** DONE rises at most 148 TCLK edges after RST_N's release (2.96 us at 50 MHz). On transistors it rose
-   1.35 to 2.95 us after the release (run C8, done_us). Allow 4 us.
+   1.35 to 2.95 us after the release (run C11, done_us). Allow 4 us.
 7. **Read and store.** With DONE high, lower ENCAL. CODE and DONE freeze, and the detector, sample and
    comparator turn off. Read CODE[2:0] and store it.
 8. **In use.** Apply the stored code on TC[2:0] with ENCAL low, and pulse RST_N low after power-up. CODE = TC
@@ -183,11 +184,11 @@ corner's own supply and temperature and applies the code found at 27 C and 1.8 V
 **A failed trim.** If DONE is still low 4 us after RST_N's release, no comparison was decided. The cause is a
 missing tone, or one far too weak for the comparator's dead band (4.8 to 7.6 mV, review S7). CODE is then TC, so
 the part keeps its stored code. Check the tone and repeat from step 3. The transistor run with no tone at tt
-ended on TC = 5 with DONE low (rows s7_no_tone_code and s7_no_tone_done, run C8).
+ended on TC = 5 with DONE low (rows s7_no_tone_code and s7_no_tone_done, run C11).
 
 A part whose random comparator offset happens to cancel the designed one can still decide on the sample's
-pedestal with no tone. It then ends on code 0 with DONE high. By the normal estimate from run C8's offsets, this is about 13% of parts at
-ss_cold and under 1% at tt. It is listed as s7_dead_band. Production should therefore check the tone's
+pedestal with no tone. It then ends on code 0 with DONE high. By the normal estimate from run C11's offsets, this is about 8% of parts at
+ss_cold (4 of its 30 seeds) and under 0.2% at the other corners. It is listed as s7_dead_band. Production should therefore check the tone's
 presence independently.
 
 ## Open items

@@ -739,6 +739,11 @@ other at its end; the three other configurations 45 s.
   an `op` (scratch copies, signoff's .spiceinit, seed 6 at ss_hot), VG, VCAS and VBD read the same to all ten
   digits, and funl_cmp's preamp outputs AN and AP (1.61437 V and 0.647317 V, apart by the draw's offset and the
   inputs' levels at that point) agree within 30 nV.
+- **Run C11** (`bash .ci/run` on a clean clone of commit 6749d46, empty HOME, 8 cores): exit 0 in 1117 s (18.6
+  min), SIGNOFF PASS on all four configurations (funl: 25 of 25 spec items, 3 of 3 faults). Every row but
+  detector_step gave C8's figure; detector_step's and the 120 offsets are those of the R8 record's detcomp runs,
+  to the last digit: mean +/- 3 sigma 0.06 to 0.36 (tt), 0.05 to 0.67 (ss_hot), -0.02 to 0.16 (ss_cold), 0.03
+  to 0.20 (ff_cold) steps. `make plots` from C11's folders wrote PNGs identical to C8's.
 
 ## The model (model/funl_model.sv) and its bench (funl_meas/model_bench.py)
 
