@@ -10,14 +10,15 @@ cmp-enable: build/xschem/funl_cmp.spice
 cmp-offset: build/xschem/funl_cmp.spice
 	@$(call run_block,cmp_offset,offset_mv)
 
-# run_block DECK FIGURES: the deck at every corner of BLOCK_CORNERS, its "$$ CORNER" lines replaced; each figure named
-# must be printed once as "name = number", or the target fails.
+# run_block DECK FIGURES: the deck at every corner of BLOCK_CORNERS, its "$$ CORNER" lines replaced and the kit's
+# /opt/pdk paths moved to $(PDK_ROOT); each figure named must be printed once as "name = number", or the target fails.
 define run_block
 mkdir -p build/blocks; \
 for c in $(BLOCK_CORNERS); do IFS=: read n p v t l <<< "$$c"; \
   sed -e "s#^\.lib \(.*\) tt   \$$ CORNER#.lib \1 $$p#" -e "s#^\.param vdd=1.8   \$$ CORNER#.param vdd=$$v#" \
       -e "s#^\.temp 27   \$$ CORNER#.temp $$t#" -e "s#^\.param vcm=1.21   \$$ CORNER#.param vcm=$$l#" \
-      -e "s#\.\./\.\./build/#$(CURDIR)/build/#" benches/blocks/$(1).sp > build/blocks/$(1)_$$n.sp; \
+      -e "s#\.\./\.\./build/#$(CURDIR)/build/#" -e "s#/opt/pdk/#$(PDK_ROOT)/#g" benches/blocks/$(1).sp \
+      > build/blocks/$(1)_$$n.sp; \
   grep -q '\$$ CORNER' build/blocks/$(1)_$$n.sp && { echo "$(1): a CORNER line was not replaced"; exit 1; }; \
   (cd build/blocks && ngspice -b $(1)_$$n.sp > $(1)_$$n.log 2>&1) || { echo "$(1): ngspice failed at $$n"; exit 1; }; \
   line=""; for f in $(2); do \

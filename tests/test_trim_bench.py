@@ -452,6 +452,19 @@ def write_sample(base, corner, k, seed, x, log_extra=""):
     (d / "run.log").write_text(f"det_step_mv = 40.0\noffset_mv = {40 * x}\noffset_steps = {x}\n{log_extra}")
 
 
+def test_worst_sample_both_orders():
+    a = dict(corner="tt", seed=1, offset_steps=-0.2)
+    b = dict(corner="tt", seed=2, offset_steps=0.3)
+    c = dict(corner="tt", seed=3, offset_steps=0.3)
+    assert tb.worst_sample([a, b])["seed"] == 2                 # a positive worst after a negative
+    assert tb.worst_sample([b, a])["seed"] == 2                 # and before it
+    assert tb.worst_sample([b, c])["seed"] == 2                 # a tie: the first
+    with pytest.raises(MeasError):
+        tb.worst_sample([])
+    with pytest.raises(MeasError):
+        tb.worst_sample([dict(corner="tt", seed=4, offset_steps=float("nan"))])
+
+
 def test_detcomp_samples_known_and_missing(tmp_path):
     write_sample(tmp_path, "tt", 1, 1, 0.05)
     write_sample(tmp_path, "tt", 2, 2, -0.2)

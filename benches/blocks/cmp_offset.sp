@@ -30,7 +30,7 @@ tran 0.1n 2700n
 let vh = v(vdd)[0] / 2
 set vhs = $&vh
 let tflip = -1
-meas tran tflip when v(cmpo)=$vhs cross=last
+meas tran tflip when v(cmpo)=$vhs rise=last
 if tflip lt 0
   echo "cmp_offset: CMP never crossed"
   quit 1

@@ -194,11 +194,14 @@ presence independently.
 ## Open items
 
 Items that stand open are on signoff/pending, each with its reason and figure:
-- Budgets of the plan: gain ceiling, R'S, the bank's spare step at one crossing, DETI's spread, the detector
-  step at one crossing, the held sample's drift per swap, the comparator's dead band, and device voltages at
-  -22 dBm.
-- The R8 record on the worst mismatch seed, not run.
+- Budgets of the plan: gain ceiling, the gain aim at one crossing, R'S, the bank's spare step at one crossing,
+  DETI's spread, the detector step at one crossing, the held sample's drift per swap, the comparator's dead band,
+  and device voltages at -22 dBm.
 - Two notes on the extraction tool.
+
+Review R8's record (doc/records/r8.md, `make record-r8`, commit 436e8b3) ran the trim search on the mismatch sample
+with the largest comparator offset of 120 (seed 6 at ss_hot, 0.588 of a step): it chose code 1, 0 dB from the
+best code.
 
 The crossings record (doc/crossings.md) holds the blocks' shortest benches at the corners where process, supply,
 temperature and passives cross.

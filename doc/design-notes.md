@@ -166,7 +166,8 @@ drawn leaves as signoff's extraction.
 40. **detcomp's DETI did not settle** (0.40 mV between its last two windows at tt, over the bench's 0.3 mV). Cause:
     the bench's second sample and comparator had been moved onto the macro's VSS node, so their switching
     currents rode on the ground bondwires that the detector returns through. Fix: they sit on the macro's supply
-    and the board's ground, a test fixture as before: 0.16 mV.
+    and the board's ground, a test fixture as before: 0.16 mV. (Since issue 7 there is no second comparator:
+    detcomp measures the macro's own in place; see "CI time and detcomp in place".)
 41. **The whole-circuit transients three times slower on the extracted core** (detcomp 6 min 11 s a sample at
     tt against 2 min 1 s on the schematic). Cause: Magic extracts every finger as a device of its own: 379
     BSIM4 instances in the three drawn leaves where the schematic has 11. Fix: layout/merge_fingers.py merges
@@ -744,6 +745,11 @@ other at its end; the three other configurations 45 s.
   detector_step gave C8's figure; detector_step's and the 120 offsets are those of the R8 record's detcomp runs,
   to the last digit: mean +/- 3 sigma 0.06 to 0.36 (tt), 0.05 to 0.67 (ss_hot), -0.02 to 0.16 (ss_cold), 0.03
   to 0.20 (ff_cold) steps. `make plots` from C11's folders wrote PNGs identical to C8's.
+- **Review pass after C11.** cmp_offset.sp's measure took CMP's last crossing in either direction while its
+  comment said the last rise; CMP comes out of an SR latch, so they agree, and the measure now says `rise=last`
+  (`make cmp-offset` printed 7.22, 7.63, 4.83 and 6.02 mV again). run_block moves the block decks' /opt/pdk paths
+  to $(PDK_ROOT). worst_sample has a test in both orders. Not changed: the crossings decks sh_track.sp and
+  cmp_speed.sp still include the kit's cells from /opt/pdk (benches/crossings/gen.py does not move the path).
 
 ## The model (model/funl_model.sv) and its bench (funl_meas/model_bench.py)
 
