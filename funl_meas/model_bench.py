@@ -9,7 +9,7 @@ front, so the drawn leaves are their extraction.
    macro (the fixed admittance at D, the bank's step at each code, VSS's bounce against D); the drain noise
    current. The element values it needs from spice/funl_analog.spice
    and benches/board.spice are copied from a snapshot of those files, as written there.
-2. benches/trim/ac.sp: the transistors' S21 at f0 at all eight codes (funl_meas.trim_bench's deck); best code.
+2. benches/trim/ac.sp: the transistors' S21 at f0 at all eight codes (funl_meas.decks.ac_s21); best code.
 3. The model, first pass (build/model/funl_model_run +tank_only): the load that the drain current sees at the
    best code and the gate's swing at -22 dBm.
 4. benches/model/transfer.sp: the core's drain current against the gate, with D fed through that load from
@@ -29,7 +29,7 @@ import sys
 import numpy as np
 
 from .ngdata import MeasError, read_figures, read_wrdata
-from .trim_bench import ac_all, run_deck, snapshot
+from .decks import ac_s21, fill_root, run_deck, snapshot
 
 F0 = 1.2276e9
 W0 = 2 * math.pi * F0
@@ -156,14 +156,11 @@ def fill(template, vals):
 
 
 def run_text(name, template_path, vals, env):
-    """Fill a template, run it with trim_bench.run_deck (header and cells in front), return the log."""
-    d = env["SIGNOFF_DIR"]
+    """Fill a template's words and its ROOT (the run's snapshot), run it with decks.run_deck (header and cells in
+    front), return the log."""
     with open(template_path) as f:
-        filled = fill(f.read(), vals)
-    path = os.path.join(d, f"{name}.template.sp")
-    with open(path, "w") as f:
-        f.write(filled)
-    return run_deck(name, path, env, os.getcwd())
+        filled = fill_root(fill(f.read(), vals), snapshot(env["SIGNOFF_DIR"], os.getcwd()))
+    return run_deck(name, filled, env)
 
 
 # ---- the parameters from the block runs ----
@@ -299,7 +296,7 @@ def bench(env):
     p["temp_c"] = float(env["SIGNOFF_TEMP"])
     p["vdd_v"] = float(env["SIGNOFF_VDD"])
     # 2. the transistors' S21
-    s21_tr = ac_all(run_deck("ac", os.path.join(root, "benches/trim/ac.sp"), env, root))
+    s21_tr = ac_s21(env, root)
     best, s21_tr_best = transistor_best(s21_tr)
     # 3. the model's first pass
     p1 = dict(p, a1_s=1.0, a2_a_v2=0.0, a3_a_v3=0.0, a4_a_v4=0.0, a5_a_v5=0.0, fit_v=1.0)

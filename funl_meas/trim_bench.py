@@ -40,12 +40,11 @@ Exits non-zero, printing no figure, when a simulation or a measurement fails.
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 
+from .decks import ac_s21, at_code, run_deck, snapshot
 from .ngdata import MeasError, read_figures, read_wrdata
-from .sparams import loss_db
 from .tone import tone, tone_gain_db, tone_residual_rms
 
 F0 = 1.2276e9
@@ -259,22 +258,11 @@ def notone_figures(text, vdd, tc):
 def notone(env, root, vdd):
     """Review S7's transient at this corner: [(notone_code_err, .), (notone_done, .), (notone_code, .)]."""
     run = notone_run()
-    log = run_deck("tran_notone", os.path.join(root, "benches/trim/tran.sp"), env, root, run=run)
+    log = run_template("tran_notone", os.path.join(root, "benches/trim/tran.sp"), env, root, run=run)
     err, done = notone_figures(log, vdd, run.tc)
     fig = read_figures(log, ["b0_end", "b1_end", "b2_end"])
     code = code_from_bits(fig["b0_end"], fig["b1_end"], fig["b2_end"], vdd)
     return [("notone_code_err", err), ("notone_done", done), ("notone_code", code)]
-
-
-def ac_all(text):
-    """S21 (dB) at f0 at the eight codes, from the ac deck's output."""
-    fig = read_figures(text, [f"s21_code{k}_db" for k in range(NCODES)])
-    return [fig[f"s21_code{k}_db"] for k in range(NCODES)]
-
-
-def at_code(s21, code):
-    """(S21 at code, how far it lies below the best of the eight codes) from ac_all's list."""
-    return s21[code], loss_db(s21, code)
 
 
 def worse(search, stored):
@@ -338,45 +326,16 @@ def fill(template, root, run=SEARCH, rfout="rfout.dat", src=None, wave="wave.dat
     return sub(sub(template))   # twice: the tokens inside SEARCH_MEAS
 
 
-SNAPSHOT = ("spice/funl_analog.spice", "benches/board.spice")
-
-
-def snapshot(d, root):
-    """A copy, made once in the run folder d, of the hand-SPICE files that the decks include, so that every deck
-    of one run sees one circuit even when the sources change during it (signoff writes the cells once too).
-    Returns the copy's root."""
-    import shutil
-    snap = os.path.join(d, "src")
-    for rel in SNAPSHOT:
-        dst = os.path.join(snap, rel)
-        if not os.path.exists(dst):
-            os.makedirs(os.path.dirname(dst), exist_ok=True)
-            shutil.copyfile(os.path.join(root, rel), dst)
-    return snap
-
-
-def run_deck(name, template_path, env, root, run=SEARCH, header=None):
-    """Write header + cells + the filled template as NAME.sp in the run folder, run ngspice, return its output."""
-    d = env["SIGNOFF_DIR"]
+def run_template(name, template_path, env, root, run=SEARCH, header=None):
+    """benches/trim/tran.sp (or another template of this bench) filled for run, on the run's snapshot of the
+    hand-SPICE files, as NAME.sp in the run folder (decks.run_deck: the header and the cells in front); RFOUT goes
+    to NAME_rfout.dat and a search run's waveforms to NAME_wave.dat. Returns ngspice's output."""
     with open(template_path) as f:
         body = f.read()
     title, rest = body.split("\n", 1)
-    deck = os.path.join(d, f"{name}.sp")
-    with open(deck, "w") as f:
-        f.write(f"{title}\n.include {header or env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n")
-        f.write(fill(rest, root, run, rfout=f"{name}_rfout.dat", src=snapshot(d, root),
-                     wave=f"{name}_wave.dat"))
-    p = subprocess.run(["ngspice", "-b", deck], cwd=d, capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    with open(os.path.join(d, f"{name}.log"), "w") as f:
-        f.write(log)
-    if p.returncode != 0:
-        raise MeasError(f"ngspice failed on {name}.sp (exit {p.returncode}); see {name}.log")
-    for line in log.splitlines():
-        low = line.lower()
-        if low.startswith("error") or "fatal" in low or "failed" in low:
-            raise MeasError(f"{name}.sp: {line.strip()}")
-    return log
+    text = title + "\n" + fill(rest, root, run, rfout=f"{name}_rfout.dat",
+                                src=snapshot(env["SIGNOFF_DIR"], root), wave=f"{name}_wave.dat")
+    return run_deck(name, text, env, header=header)
 
 
 def trim(env, root, vdd, with_ac=False):
@@ -390,19 +349,19 @@ def trim(env, root, vdd, with_ac=False):
     if env.get("SIGNOFF_TEMP") and abs(t - float(env["SIGNOFF_TEMP"])) > 1e-9:
         raise MeasError(f"the header's .temp {t:g} differs from SIGNOFF_TEMP {env['SIGNOFF_TEMP']}")
     tran = os.path.join(root, "benches/trim/tran.sp")
-    log = run_deck("tran", tran, env, root)
+    log = run_template("tran", tran, env, root)
     code, done_us, gain, resid = tran_figures(log, os.path.join(d, "tran_rfout.dat"), vdd)
-    s21 = ac_all(run_deck("ac", os.path.join(root, "benches/trim/ac.sp"), env, root))
+    s21 = ac_s21(env, root)
     if same:                    # 27 C and 1.8 V: the corner's own search serves
         code_nom = code
     else:
         hdr = os.path.join(d, "header_nominal.spice")
         with open(hdr, "w") as f:
             f.write(nom)
-        log = run_deck("tran_nominal", tran, env, root, header=hdr)
+        log = run_template("tran_nominal", tran, env, root, header=hdr)
         code_nom = tran_figures(log, os.path.join(d, "tran_nominal_rfout.dat"), VDD_NOM)[0]
     st = stored_run(code_nom)
-    log = run_deck("tran_stored", tran, env, root, run=st)
+    log = run_template("tran_stored", tran, env, root, run=st)
     gain_st, resid_st = stored_figures(log, os.path.join(d, "tran_stored_rfout.dat"), vdd, code_nom, st)
     search, stored = at_code(s21, code), at_code(s21, code_nom)
     s21_w, loss_w = worse(search, stored)
@@ -418,168 +377,19 @@ def en_step(env, root, vdd, s21_all=None):
     """The EN-step bench: the figures, in print order, as (name, value). s21_all: the corner's S21 at the eight
     codes when the trim bench has just run .ac at the same corner (else .ac runs here)."""
     run = en_step_run()
-    log = run_deck("tran_en", os.path.join(root, "benches/trim/tran.sp"), env, root, run=run)
+    log = run_template("tran_en", os.path.join(root, "benches/trim/tran.sp"), env, root, run=run)
     code, done_us, gain, resid = tran_figures(log, os.path.join(env["SIGNOFF_DIR"], "tran_en_rfout.dat"), vdd,
                                               run)
     if s21_all is None:
-        s21_all = ac_all(run_deck("ac", os.path.join(root, "benches/trim/ac.sp"), env, root))
+        s21_all = ac_s21(env, root)
     s21, loss = at_code(s21_all, code)
     return [("code", code), ("done_us", done_us), ("tone_gain_db", gain), ("rfout_resid_dbc", resid),
             ("s21_db", s21), ("s21_loss_db", loss)]
 
 
-# ---- review R8: the trim bench on the detcomp sample with the largest |offset_steps| (make record-r8) ----
-
-R8_DIR = "build/records/r8"
-_SEED = re.compile(r"\.option\s+seed\s*=\s*(\d+)\s*", re.I)
-
-
-def worst_sample(samples):
-    """The sample with the largest |offset_steps| of a list of dicts (corner, seed, offset_steps, ...); on a tie
-    the first. Fails on an empty list or a figure that is not finite."""
-    if not samples:
-        raise MeasError("no detcomp sample to choose from")
-    for s in samples:
-        x = s.get("offset_steps")
-        if not (isinstance(x, float) and math.isfinite(x)):
-            raise MeasError(f"sample {s.get('corner')} seed {s.get('seed')}: offset_steps {x!r}")
-    return max(samples, key=lambda s: abs(s["offset_steps"]))
-
-
-def header_from_deck(text):
-    """(header, seed) of a deck that signoff wrote for one sample: its lines before `.include cells.spice`,
-    which must set the seed once and end with `.temp` and `.param vdd`."""
-    lines = text.split("\n")
-    end = next((k for k, x in enumerate(lines) if x.strip().lower() == ".include cells.spice"), None)
-    if end is None:
-        raise MeasError("deck: no `.include cells.spice` line after the header")
-    head = "\n".join(lines[:end]) + "\n"
-    seeds = [int(m.group(1)) for m in (_SEED.fullmatch(x.strip()) for x in lines[:end]) if m]
-    if len(seeds) != 1:
-        raise MeasError(f"deck header sets the seed {len(seeds)} times, not once")
-    nominal_header(head)                # it must end with .temp and .param vdd
-    return head, seeds[0]
-
-
-def detcomp_samples(out, corner, n):
-    """Each of the n samples that `signoff sim ... detcomp --corner C --samples n --out OUT` left in OUT:
-    dicts of corner, seed, folder and the figures det_step_mv, offset_mv, offset_steps. Fails unless all n
-    are there with their figures."""
-    base = os.path.join(out, "spec", "detcomp")
-    rows = []
-    for k in range(1, n + 1):
-        d = os.path.join(base, f"{corner}_sample_{k}")
-        try:
-            with open(os.path.join(d, "run.sp")) as f:
-                _, seed = header_from_deck(f.read())
-            with open(os.path.join(d, "run.log")) as f:
-                fig = read_figures(f.read(), ["det_step_mv", "offset_mv", "offset_steps"])
-        except (OSError, MeasError) as e:
-            raise MeasError(f"detcomp {corner} sample {k}: {e}") from None
-        rows.append(dict(corner=corner, seed=seed, dir=d, **fig))
-    return rows
-
-
-def _git(*args):
-    p = subprocess.run(["git", *args], capture_output=True, text=True)
-    return p.stdout.strip() if p.returncode == 0 else "unknown"
-
-
-def record_r8(path, n, corners, root, jobs=2):
-    """Runs detcomp's n samples at each corner (signoff sim, jobs processes), the trim bench on the sample of
-    largest |offset_steps|, and writes the record at path, a failure too. Returns 0 when it ran through."""
-    import datetime
-    start = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    commit = _git("rev-parse", "HEAD")
-    dirty = _git("status", "--porcelain", "--untracked-files=no")
-    cmd = f"make record-r8 (python3 -m funl_meas.trim_bench --record-r8 {path} --samples {n} " \
-          f"--corners {','.join(corners)} --jobs {jobs})"
-    lines = ["# Record R8: the trim bench on the detcomp sample of largest |offset_steps|", "",
-             f"Written by `{cmd}`; not edited by hand. Started {start}, at commit {commit}"
-             + (" with uncommitted changes in tracked files." if dirty and dirty != "unknown" else "."), "",
-             "Review R8 (the tie rule) is shown by the trim search on the mismatch sample whose comparator "
-             "offset is the largest against the detector step. detcomp's samples come from `signoff sim "
-             f"signoff/funl.toml detcomp --corner C --samples {n}` (signoff's fixed seeds); detcomp measures the "
-             "macro's own sample and comparator in place. The trim bench (funl_meas.trim_bench) then runs with "
-             "that sample's own header (its process, res/cap, seed and mismatch switch) and cells; both decks "
-             "instantiate the macro first, so the seed gives the trim run's comparator the same mismatch draw "
-             "(the order of instances is what fixes the draws; no figure of the trim run checks it).", ""]
-    rc = 1
-    try:
-        samples, notes = [], []
-        for c in corners:
-            out = os.path.join(R8_DIR, f"detcomp_{c}")
-            p = subprocess.run(["signoff", "sim", "-j", str(jobs), "signoff/funl.toml", "detcomp", "--corner", c,
-                                "--samples", str(n), "--out", out], capture_output=True, text=True)
-            os.makedirs(R8_DIR, exist_ok=True)
-            with open(os.path.join(R8_DIR, f"detcomp_{c}.log"), "w") as f:
-                f.write(p.stdout + p.stderr)
-            rows = detcomp_samples(out, c, n)
-            xs = [r["offset_steps"] for r in rows]
-            notes.append(f"| {c} | {n} | {min(xs):.4g} | {max(xs):.4g} | "
-                         f"{max(rows, key=lambda r: abs(r['offset_steps']))['seed']} | {p.returncode} |")
-            samples += rows
-        w = worst_sample(samples)
-        with open(os.path.join(w["dir"], "run.sp")) as f:
-            head, seed = header_from_deck(f.read())
-        _, temp, vdd, _ = nominal_header(head)
-        d = os.path.abspath(os.path.join(R8_DIR, "trim"))
-        os.makedirs(d, exist_ok=True)
-        hdr = os.path.join(d, "header.spice")
-        with open(hdr, "w") as f:
-            f.write(head)
-        env = {"SIGNOFF_DIR": d, "SIGNOFF_HEADER": hdr, "SIGNOFF_NETLIST": os.path.abspath(
-               os.path.join(w["dir"], "cells.spice")), "SIGNOFF_VDD": f"{vdd:g}", "SIGNOFF_TEMP": f"{temp:g}"}
-        figs = dict(trim(env, root, vdd))
-        lines += ["| corner | samples | least offset_steps | largest | seed of the largest in magnitude | "
-                  "signoff sim exit |",
-                  "|---|---|---|---|---|---|", *notes, "",
-                  "The chosen sample and its trim run (transistors, the drawn leaves as their merged extraction, the "
-                  "other leaves as schematics, with the logic in d_cosim):", "",
-                  "| seed | corner | offset_steps | offset_mv | det_step_mv | code | s21_db | s21_loss_db |",
-                  "|---|---|---|---|---|---|---|---|",
-                  f"| {seed} | {w['corner']} | {w['offset_steps']:.4g} | {w['offset_mv']:.4g} | "
-                  f"{w['det_step_mv']:.4g} | {figs['code']} | {figs['s21_db']:.4g} | {figs['s21_loss_db']:.4g} |",
-                  "", "Every figure of that trim run: "
-                  + ", ".join(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.6g}" for k, v in figs.items())
-                  + ".", "",
-                  f"Verdict: s21_loss_db {figs['s21_loss_db']:.3g} dB against the search row's 1 dB: "
-                  + ("met." if figs["s21_loss_db"] <= 1 else "NOT met."), ""]
-        rc = 0
-    except (MeasError, OSError, ValueError) as e:
-        lines += [f"FAILED: {e}", "", "No figure is recorded from a run that failed.", ""]
-    end = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    lines += [f"Finished {end}."]
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    print(f"trim_bench: record written to {path}" + ("" if rc == 0 else " (a failure)"), file=sys.stderr)
-    return rc
-
-
-def main_record(argv):
-    """--record-r8 PATH --samples N --corners A,B,... [--jobs J]"""
-    usage = "usage: python3 -m funl_meas.trim_bench --record-r8 PATH --samples N --corners A,B [--jobs J]"
-    if len(argv) not in (6, 8) or argv[0] != "--record-r8" or argv[2] != "--samples" or argv[4] != "--corners" \
-            or (len(argv) == 8 and argv[6] != "--jobs"):
-        raise MeasError(usage)
-    n = int(argv[3])
-    corners = [c for c in argv[5].split(",") if c]
-    jobs = int(argv[7]) if len(argv) == 8 else 2
-    if n < 1 or not corners or jobs < 1:
-        raise MeasError("need at least one sample, one corner and one job")
-    return record_r8(argv[1], n, corners, os.getcwd(), jobs)
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     env = os.environ
-    if argv[:1] == ["--record-r8"]:
-        try:
-            return main_record(argv)
-        except (MeasError, ValueError) as e:
-            print(f"trim_bench: {e}", file=sys.stderr)
-            return 1
     try:
         en_at = None
         notone_at = []

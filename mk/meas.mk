@@ -2,4 +2,4 @@
 TESTS += test-meas
 .PHONY: test-meas
 test-meas:
-	$(PYTHON) -m pytest -q tests/test_meas.py tests/test_trim_bench.py tests/test_merge_fingers.py tests/test_crossings.py tests/test_records.py
+	$(PYTHON) -m pytest -q tests/test_meas.py tests/test_trim_bench.py tests/test_decks.py tests/test_r8_record.py tests/test_merge_fingers.py tests/test_crossings.py tests/test_records.py

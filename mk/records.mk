@@ -11,4 +11,4 @@ R8_JOBS ?= 2
 .PHONY: record-r8
 record-r8: all
 	rm -rf build/records/r8
-	$(PYTHON) -m funl_meas.trim_bench --record-r8 $(R8_RECORD) --samples $(R8_SAMPLES) --corners $(R8_CORNERS) --jobs $(R8_JOBS)
+	$(PYTHON) -m funl_meas.r8_record --record $(R8_RECORD) --samples $(R8_SAMPLES) --corners $(R8_CORNERS) --jobs $(R8_JOBS)

@@ -4,6 +4,7 @@ import math
 import numpy as np
 import pytest
 
+from funl_meas import decks
 from funl_meas import trim_bench as tb
 from funl_meas.ngdata import MeasError
 
@@ -89,29 +90,6 @@ def test_tran_figures_missing_inputs_fail(tmp_path):
     (tmp_path / "short.dat").write_text("1e-9 0.1\n2e-9 0.2\n")
     with pytest.raises(MeasError):
         tb.tran_figures(tran_text(), tmp_path / "short.dat", VDD)
-
-
-def ac_text(values):
-    return "\n".join(f"s21_code{k}_db = {v}" for k, v in enumerate(values)) + "\n"
-
-
-def test_at_code_known_both_orders():
-    up = [8.0, 10.0, 12.0, 14.5, 14.0, 12.0, 10.0, 8.0]
-    assert tb.at_code(tb.ac_all(ac_text(up)), 3) == (14.5, 0.0)
-    s21, loss = tb.at_code(tb.ac_all(ac_text(up)), 4)
-    assert (s21, loss) == (14.0, pytest.approx(0.5))
-    down = up[::-1]                      # the best now at code 4
-    s21, loss = tb.at_code(tb.ac_all(ac_text(down)), 3)
-    assert (s21, loss) == (14.0, pytest.approx(0.5))
-    assert tb.at_code(tb.ac_all(ac_text(down)), 4) == (14.5, 0.0)
-
-
-def test_ac_all_missing_or_garbled_fail():
-    vals = [1, 2, 3, 4, 5, 6, 7, 8]
-    with pytest.raises(MeasError):
-        tb.ac_all(ac_text(vals[:7]))
-    with pytest.raises(MeasError):
-        tb.ac_all(ac_text(vals).replace("s21_code5_db = 6", "s21_code5_db = nan"))
 
 
 def test_window_is_whole_periods_after_encal_falls():
@@ -399,107 +377,10 @@ def test_no_tone_at_runs_where_named(monkeypatch, capsys, tmp_path):
     assert "=" not in capsys.readouterr().out
 
 
-# ---- review R8: the worst detcomp sample ----
-
-def sample(corner, seed, x):
-    return dict(corner=corner, seed=seed, offset_steps=x)
-
-
-def test_worst_sample_both_orders_and_sign():
-    a, b = sample("tt", 3, 0.21), sample("ss_hot", 7, -0.35)
-    assert tb.worst_sample([a, b]) is b          # the larger magnitude, negative
-    assert tb.worst_sample([b, a]) is b
-    c = sample("ff_cold", 2, 0.5)
-    assert tb.worst_sample([a, b, c])["seed"] == 2
-    assert tb.worst_sample([c, b, a])["seed"] == 2
-
-
-def test_worst_sample_bad_fails():
-    with pytest.raises(MeasError):
-        tb.worst_sample([])
-    with pytest.raises(MeasError):
-        tb.worst_sample([sample("tt", 1, 0.1), sample("tt", 2, float("nan"))])
-    with pytest.raises(MeasError):
-        tb.worst_sample([sample("tt", 1, None)])
-
-
-DECK = "* run at ss_hot\n.param MC_MM_SWITCH=1\n.option seed=17 \n.temp 105\n.param vdd=1.62\n" \
-       ".include cells.spice\n.subckt x a\n.ends\n.option seed=99\n"
-
-
-def test_header_from_deck_known():
-    head, seed = tb.header_from_deck(DECK)
-    assert seed == 17                              # the header's, not a later line's
-    assert head.rstrip().endswith(".param vdd=1.62")
-    assert "cells.spice" not in head
-
-
-@pytest.mark.parametrize("bad", [
-    DECK.replace(".include cells.spice\n", ""),            # no end of header
-    DECK.replace(".option seed=17 \n", ""),                # no seed
-    DECK.replace(".param MC_MM_SWITCH=1", ".option seed=3"),  # two seeds
-    DECK.replace(".temp 105\n", ""),                       # no .temp
-])
-def test_header_from_deck_bad_fails(bad):
-    with pytest.raises(MeasError):
-        tb.header_from_deck(bad)
-
-
-def write_sample(base, corner, k, seed, x, log_extra=""):
-    d = base / "spec" / "detcomp" / f"{corner}_sample_{k}"
-    d.mkdir(parents=True)
-    (d / "run.sp").write_text(DECK.replace("seed=17", f"seed={seed}"))
-    (d / "run.log").write_text(f"det_step_mv = 40.0\noffset_mv = {40 * x}\noffset_steps = {x}\n{log_extra}")
-
-
-def test_worst_sample_both_orders():
-    a = dict(corner="tt", seed=1, offset_steps=-0.2)
-    b = dict(corner="tt", seed=2, offset_steps=0.3)
-    c = dict(corner="tt", seed=3, offset_steps=0.3)
-    assert tb.worst_sample([a, b])["seed"] == 2                 # a positive worst after a negative
-    assert tb.worst_sample([b, a])["seed"] == 2                 # and before it
-    assert tb.worst_sample([b, c])["seed"] == 2                 # a tie: the first
-    with pytest.raises(MeasError):
-        tb.worst_sample([])
-    with pytest.raises(MeasError):
-        tb.worst_sample([dict(corner="tt", seed=4, offset_steps=float("nan"))])
-
-
-def test_detcomp_samples_known_and_missing(tmp_path):
-    write_sample(tmp_path, "tt", 1, 1, 0.05)
-    write_sample(tmp_path, "tt", 2, 2, -0.2)
-    rows = tb.detcomp_samples(str(tmp_path), "tt", 2)
-    assert [(r["seed"], r["offset_steps"]) for r in rows] == [(1, 0.05), (2, -0.2)]
-    assert tb.worst_sample(rows)["seed"] == 2
-    with pytest.raises(MeasError, match="sample 3"):
-        tb.detcomp_samples(str(tmp_path), "tt", 3)          # a sample missing
-    write_sample(tmp_path, "ss_hot", 1, 1, 0.1, log_extra="offset_steps = 0.3\n")
-    with pytest.raises(MeasError, match="twice"):
-        tb.detcomp_samples(str(tmp_path), "ss_hot", 1)      # a garbled log
-
-
-def test_record_usage_fails(capsys):
-    assert tb.main(["--record-r8", "x.md"]) == 1
-    assert tb.main(["--record-r8", "x.md", "--samples", "0", "--corners", "tt"]) == 1
-    assert tb.main(["--record-r8", "x.md", "--samples", "two", "--corners", "tt"]) == 1
-    assert tb.main(["--record-r8", "x.md", "--samples", "2", "--corners", "tt", "--jobs", "0"]) == 1
-    assert tb.main(["--record-r8", "x.md", "--samples", "2", "--corners", "tt", "--cores", "2"]) == 1
-
-
-def test_snapshot_is_made_once(tmp_path):
-    root = tmp_path / "root"
-    for rel in tb.SNAPSHOT:
-        (root / rel).parent.mkdir(parents=True, exist_ok=True)
-        (root / rel).write_text("first\n")
-    snap = tb.snapshot(str(tmp_path / "run"), str(root))
-    for rel in tb.SNAPSHOT:
-        (root / rel).write_text("edited during the run\n")
-    assert tb.snapshot(str(tmp_path / "run"), str(root)) == snap
-    for rel in tb.SNAPSHOT:
-        assert open(f"{snap}/{rel}").read() == "first\n"
+def test_fill_puts_the_snapshot_in_the_includes_and_root_in_the_cosim(tmp_path):
     tpl = "x\n.include ROOT/spice/funl_analog.spice\nCOSIM_LINES\n"
-    deck = tb.fill(tpl, "/real", tb.SEARCH, src=snap)
-    assert f".include {snap}/spice/funl_analog.spice" in deck and "/real/build/cosim" in deck
+    deck = tb.fill(tpl, "/real", tb.SEARCH, src="/run/src")
+    assert ".include /run/src/spice/funl_analog.spice" in deck and "/real/build/cosim" in deck
 
 
 # ---- the search's waveforms for the datasheet (WAVE_DAT, T_WAVE0) ----
@@ -525,16 +406,16 @@ def test_fill_writes_the_search_waveforms_in_search_runs_only():
         assert "wave" not in live and not tb._TOKEN.search(live)
 
 
-def test_run_deck_names_the_wave_file_after_the_run(monkeypatch, tmp_path):
+def test_run_template_names_the_wave_file_after_the_run(monkeypatch, tmp_path):
     root = tmp_path / "root"
-    for rel in tb.SNAPSHOT:
+    for rel in decks.SNAPSHOT:
         (root / rel).parent.mkdir(parents=True, exist_ok=True)
         (root / rel).write_text("* x\n")
     env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice"}
 
     class Done:
         returncode, stdout, stderr = 0, "ok\n", ""
-    monkeypatch.setattr(tb.subprocess, "run", lambda *a, **k: Done())
-    tb.run_deck("tran_en", "benches/trim/tran.sp", env, str(root), run=tb.en_step_run())
+    monkeypatch.setattr(decks.subprocess, "run", lambda *a, **k: Done())
+    tb.run_template("tran_en", "benches/trim/tran.sp", env, str(root), run=tb.en_step_run())
     deck = (tmp_path / "tran_en.sp").read_text()
     assert "wrdata tran_en_wave.dat " in deck and "wrdata tran_en_rfout.dat v(p2)" in deck
