@@ -166,8 +166,8 @@ drawn leaves as signoff's extraction.
 40. **detcomp's DETI did not settle** (0.40 mV between its last two windows at tt, over the bench's 0.3 mV). Cause:
     the bench's second sample and comparator had been moved onto the macro's VSS node, so their switching
     currents rode on the ground bondwires that the detector returns through. Fix: they sit on the macro's supply
-    and the board's ground, a test fixture as before: 0.16 mV. (Since issue 7 there is no second comparator:
-    detcomp measures the macro's own in place; see "CI time and detcomp in place".)
+    and the board's ground, a test fixture as before: 0.16 mV. (detcomp has had no second comparator since:
+    it measures the macro's own in place; see "CI time and detcomp in place".)
 41. **The whole-circuit transients three times slower on the extracted core** (detcomp 6 min 11 s a sample at
     tt against 2 min 1 s on the schematic). Cause: Magic extracts every finger as a device of its own: 379
     BSIM4 instances in the three drawn leaves where the schematic has 11. Fix: layout/merge_fingers.py merges
@@ -250,8 +250,8 @@ Open:
 
 **Why.** S-parameters of the whole circuit, swept to 20 GHz on the extracted core, showed a negative input
 resistance at RFIN near 9-11 GHz (mu down to -0.54, |S11| 1.001). The pad and clamps return to VSSI. Its three 1 nH
-bonds let VSSI float at those frequencies, and M1's source current drives it. The lead tried an ideal 10 ohm and
-5 pF in series from VSSI to VSS in a scratch copy of the top. With it, mu stays above 1.003 from 0.1 to 20 GHz at tt
+bonds let VSSI float at those frequencies, and M1's source current drives it. An ideal 10 ohm and 5 pF in series from
+VSSI to VSS were tried in a scratch copy of the top. With it, mu stays above 1.003 from 0.1 to 20 GHz at tt
 and ss_hot, for about 0.1 dB of S21 at f0.
 
 **What is drawn.** The new devices are VSSI - CD - SNB - RD - VSS, plus DD. They sit in a column to the right of the
@@ -436,22 +436,26 @@ Figures (extracted layout unless marked; parasitics "c"):
   1.080 pF = 23.83 pF (+4.7%); OUT to VSSI adds another 95 fF. The ratio (C1 + C2) / C1 is 3.395 against the
   schematic's 3.400.
 
-Open points for the lead:
+Open points when the cell was first drawn, and where each went:
 - **Magic's over-count on the MIM units.** Magic's kit tech counts m4 over m3 (84 aF/um2) under every MIM top
   plate, although capm lies between the two. A lone 30.6 um unit extracts with 82 fF between its plates on top
   of the model's 1.896 pF (+4.4%). As a result, C1, C2 and CVC all read about 4.7% high in every extracted bench,
   and the tank centre reads about 2.3% low. This is likely an extraction artefact; funl_bank's units are
-  affected the same way.
+  affected the same way. Where it went: signoff/pending, tool_mim_overcount; the circuit is centred on the
+  extraction (note 36).
 - **S's junction area is counted twice.** Magic's netlist puts the whole S net's diffusion (as = 32.41 um2,
   ps = 222 um) on one MCX finger, while M1's fingers keep their own shares. With the wiring capacitances
   removed, the extracted netlist gives S 316 fF against the schematic's 238 fF, and G, D and OUT within 2 fF.
   Most of S's +103 fF is therefore this double count (about 28 um2 and 190 um of junction), not wiring.
+  Where it went: signoff/pending, tool_mcx_junction; the input match is centred with it in.
 - **G's extra 40 fF changes the input match.** Of it, 11.6 fF is G to S, which adds to Ct (0.25 pF, +4.6%),
   and about 21 fF goes to VSSI, N1 and VCAS, which acts like Cp. Both move the input resonance, which has a
   +/-3.5% budget: MCX may need about 12 fF less. Most of this capacitance is the fringe between the gate poly
-  and the contact strips inside the generator's fingers, not the straps.
+  and the contact strips inside the generator's fingers, not the straps. Where it went: MCX from 15 to 7 um
+  (note 37).
 - **The drawn G bars add gate resistance.** They are m1, 0.5 um by 24 um, fed from the left: an estimated 1 ohm
-  in series with the gate, plus about 0.5 ohm from MCX's bars. Add it to funl_analog's RG estimate of 6.7 ohm.
+  in series with the gate, plus about 0.5 ohm from MCX's bars. Where it went: funl_analog's RG estimate, 6.7 ohm
+  of fingers and 1.5 ohm of bars, 8.2 ohm.
 
 ## The trim bench: residual, stored code, EN step (review S2; second review, cases 2 and 3)
 
@@ -520,7 +524,8 @@ Open points for the lead:
    to end with those two lines, and signoff writes a corner's own parameters after them. Fix (crossings side):
    benches/crossings/trim.sh hands the bench a copy of the header with such `.param` lines moved in front of
    `.temp` (the same lines in another order); checked against nominal_header on a crossing's header, not yet in
-   a whole trim run. The bench itself still fails on any corner with params (the lead's to mend or list).
+   a whole trim run. Since then nominal_header finds the two lines anywhere in the header (a header with
+   `.param coil_k=0.82` after `.param vdd` reads), and trim.sh hands the header on unchanged.
 9. **A failed run's reason read as figures in the record.** Cause: signoff prints why a run gave nothing in the
    same "BENCH CORNER: ..." form as its figures. Fix: run.py takes a line as figures only when every item is
    `name=number`; any other such line is copied into the record as the run's reason.
@@ -657,7 +662,7 @@ session, clocks propagated; funl_meas.flow_figures prints the worst over both co
    set_max_delay path at the port's input delay, so the tester's 6 ns count in the 10 ns. Fix: the comment says
    so (4 ns inside the block).
 
-## The comparator's enable, the held sample's drift, S7 on transistors, and compression (issue 7)
+## The comparator's enable, the held sample's drift, S7 on transistors, and compression
 
 - **funl_cmp's preamp now has an enable** (the plan's budget cmp_preamp_enable). MEN, an nfet_01v8 1/0.15 in
   series with the 60 kohm tail RT, takes ENCAL (a new port, after STROBE). With ENCAL low the preamp's outputs sit
@@ -703,7 +708,7 @@ session, clocks propagated; funl_meas.flow_figures prints the worst over both co
   seed 25's random offset passed the end of detcomp's ±12 mV input ramp. Fix: the ramp spans ±24 mV at the same
   length (0.4 mV a strobe period, 0.02 of a step at ss_hot).
 
-## CI time and detcomp in place (issue 7)
+## CI time and detcomp in place
 
 Run C8 took 2207 s, over the specification's 30 minutes. Where the time went, from the file times of C8's run
 folders: the build 50 s; the project's tests 228 s, nearly all of it the logic bench's Verilator build (note 47);
