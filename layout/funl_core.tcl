@@ -210,9 +210,13 @@ proc funl_esd_draw {} {
 # plate over 14.6 um: the RF drain node, short and wide); the bottom plates (met3) are the bits' X nodes, joined
 # in met3 between units of one bit; in each switch, X on a met2 bar over the drains' upper half, up to the plate
 # through a met3 strap, and VSS on a met2 bar over the sources' lower half, straight down into the VSS bus.
-# Below the row: the VSS bus (met2), the gate lines B0 B1 B2 (met3), then one res_high_po per bit, reached from
-# its bit's plate by a met4 drop, and the VDD bus (met1). Each resistor is 25 snake segments of 7.75 um, which
-# Magic extracts as 189.9 um (100 kohm); keep l on the 0.01 um grid: an odd 0.005 step extracts 3 um longer.
+# Below the row: the VSS bus (met2), the gate lines B0 B1 B2 (met3), then each bit's divider, which holds its X
+# at VDD/2 while the bit is off: two res_high_po_0p35 side by side, RH (X to VDD) under the unit's met4 contact
+# strip, where the met4 drop from the bit's plate lands on its X terminal, and RL (X to VSS) to its right, its X
+# terminal joined to RH's in met2; last the VDD bus (met1). Each resistor is 13 snake segments of 7.1 um at
+# 0.35 um, which Magic extracts as 89.7 um (90 kohm at tt, as 190 um at 0.69 um, with a quarter of the area);
+# keep l on the 0.01 um grid (an odd 0.005 step extracted 3 um longer at 0.69 um). RH's lower terminal drops into
+# the VDD bus; RL's joins its ring in met1. Each ring's met1 side rises in met2 into the VSS bus.
 # The switch rings and the resistors' rings are the substrate ties, all to VSS; there is no n-well.
 
 proc funl_bank_rect {layer x1 y1 x2 y2} {
@@ -236,6 +240,7 @@ proc funl_bank_draw {} {
     set bits {0 1 1 2 2 2 2}
     set n [llength $bits]
     set W [expr {($n - 1) * $P + 16.86}]
+    set yr -14.5      ;# the dividers' row: the resistors' rings end 0.06 um under the switch cells (-6.0)
 
     # ---- the unit cell: switch ring at (1.6, 0), plate at (0, 7.2) ----
     load funl_bank_unit -force
@@ -288,32 +293,40 @@ proc funl_bank_draw {} {
         if {$u > 0 && [lindex $bits [expr {$u-1}]] == $b} {
             funl_bank_rect m3 [expr {$x0 - $P + 16.8}] 7.2 [expr {$x0 + 0.1}] 22.6
         }
-        # units 0, 2 and 4 carry their bit's resistor, flipped so that its X terminal lies under the unit's
-        # met4 contact strip: 100 kohm from X (upper terminal) to VDD (lower terminal)
+        # units 0, 2 and 4 carry their bit's divider, both resistors flipped so that their X terminal is the
+        # upper left one (offsets from the generator's GDS, the cell placed at (xr, yr) and flipped)
         if {$u in {0 2 4}} {
-            set xr [expr {$x0 + 15.69}]
-            set yr -20.5
-            box values ${xr}um ${yr}um ${xr}um ${yr}um
-            magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 rh$b w 0.69 l 7.75 nx 25 snake 1 viagl 100
-            select cell rh$b
-            sideways
-            # X: met4 drop from the plate's met4 contact strip to the upper terminal
-            set xt [expr {$xr + 0.91}]
-            set yt [expr {$yr + 12.445}]
-            funl_bank_rect m4 [expr {$x0 + 16.36}] [expr {$yt - 0.4}] [expr {$x0 + 16.84}] 7.4
-            funl_bank_stack $xt $yt 1
-            # VDD: lower terminal down to the VDD bus
-            set xv [expr {$xr + 28.99}]
-            funl_bank_rect mcon [expr {$xv-0.085}] [expr {$yr+1.56}] [expr {$xv+0.085}] [expr {$yr+1.73}]
-            funl_bank_rect m1 [expr {$xv-0.2}] [expr {$yr-1.2}] [expr {$xv+0.2}] [expr {$yr+1.9}]
-            # ring: via1 from its met1 side (the right, once flipped) to a met2 riser into the VSS bus
-            set xs [expr {$xr + 29.9}]
-            funl_bank_rect m1 [expr {$xs-0.15}] [expr {$yr+11.0}] [expr {$xs+0.15}] [expr {$yr+14.0}]
-            funl_bank_rect m2 [expr {$xs-0.2}] [expr {$yr+11.0}] [expr {$xs+0.2}] -1.0
-            foreach y {11.5 12.5 13.5} {
-                set yy [expr {$yr + $y}]
-                funl_bank_rect via1 [expr {$xs-0.13}] [expr {$yy-0.13}] [expr {$xs+0.13}] [expr {$yy+0.13}]
+            set xh [expr {$x0 + 15.86}]   ;# RH: its X terminal at x0 + 16.6, under the met4 contact strip
+            set xl [expr {$xh + 12.86}]   ;# RL: 1 um right of RH's ring
+            foreach {name xr} [list rh$b $xh rl$b $xl] {
+                box values ${xr}um ${yr}um ${xr}um ${yr}um
+                magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l 7.1 nx 13 snake 1 viagl 100
+                select cell $name
+                sideways
+                # the lower terminal's contact; the ring's met1 side (the right) up in met2 into the VSS bus
+                set xv [expr {$xr + 10.7}]
+                funl_bank_rect mcon [expr {$xv-0.085}] [expr {$yr+1.2}] [expr {$xv+0.085}] [expr {$yr+1.37}]
+                set xs [expr {$xr + 11.44}]
+                funl_bank_rect m1 [expr {$xs-0.15}] [expr {$yr+7.1}] [expr {$xs+0.15}] [expr {$yr+8.2}]
+                funl_bank_rect m2 [expr {$xs-0.2}] [expr {$yr+7.1}] [expr {$xs+0.2}] -1.0
+                foreach y {7.5 7.9} {
+                    set yy [expr {$yr + $y}]
+                    funl_bank_rect via1 [expr {$xs-0.13}] [expr {$yy-0.13}] [expr {$xs+0.13}] [expr {$yy+0.13}]
+                }
             }
+            # X: RH's upper terminal on the met4 drop from the plate's contact strip; RL's up to met2 and
+            # joined to RH's in met2 (below both risers)
+            set yt [expr {$yr + 6.585}]
+            funl_bank_stack [expr {$xh + 0.74}] $yt 1
+            funl_bank_rect m4 [expr {$x0 + 16.36}] [expr {$yt - 0.4}] [expr {$x0 + 16.84}] 7.4
+            set xt [expr {$xl + 0.74}]
+            funl_bank_rect mcon [expr {$xt-0.085}] [expr {$yt-0.085}] [expr {$xt+0.085}] [expr {$yt+0.085}]
+            funl_bank_rect m1 [expr {$xt-0.2}] [expr {$yt-0.4}] [expr {$xt+0.2}] [expr {$yt+0.4}]
+            funl_bank_rect via1 [expr {$xt-0.13}] [expr {$yt-0.13}] [expr {$xt+0.13}] [expr {$yt+0.13}]
+            funl_bank_rect m2 [expr {$xh + 0.54}] [expr {$yt-0.2}] [expr {$xt+0.2}] [expr {$yt+0.2}]
+            # RH's lower terminal down into the VDD bus; RL's joined in met1 to its ring's met1 side (VSS)
+            funl_bank_rect m1 [expr {$xh+10.5}] [expr {$yr-1.2}] [expr {$xh+10.9}] [expr {$yr+1.9}]
+            funl_bank_rect m1 [expr {$xl+10.5}] [expr {$yr+0.9}] [expr {$xl+11.555}] [expr {$yr+1.9}]
         }
     }
     # buses: VSS (met2), gate lines (met3), VDD (met1), D (met4 + met5 with via4)
@@ -322,7 +335,7 @@ proc funl_bank_draw {} {
         set yb [expr {-3.75 - 0.8 * $b}]
         funl_bank_rect m3 0 [expr {$yb-0.25}] $W [expr {$yb+0.25}]
     }
-    funl_bank_rect m1 0 -23.3 $W -21.5
+    funl_bank_rect m1 0 [expr {$yr - 2.8}] $W [expr {$yr - 1.0}]
     funl_bank_rect m4 0 23.0 $W 28.0
     funl_bank_rect m5 0 23.0 $W 28.0
     for {set x 1.0} {$x < $W - 1.5} {set x [expr {$x + 2.4}]} {
@@ -332,7 +345,7 @@ proc funl_bank_draw {} {
     set i 1
     foreach {name layer x1 y1 x2 y2} [list D m5 [expr {$W/2-1}] 24.5 [expr {$W/2+1}] 26.5 \
             B0 m3 0 -4.0 0.5 -3.5   B1 m3 0 -4.8 0.5 -4.3   B2 m3 0 -5.6 0.5 -5.1 \
-            VDD m1 0 -23.3 1 -21.5   VSS m2 0 -3.3 1 -0.5] {
+            VDD m1 0 [expr {$yr - 2.8}] 1 [expr {$yr - 1.0}]   VSS m2 0 -3.3 1 -0.5] {
         box values ${x1}um ${y1}um ${x2}um ${y2}um
         label $name c $layer
         port make $i
