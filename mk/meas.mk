@@ -1,5 +1,6 @@
-# funl_meas, layout/merge_fingers.py and the crossings scripts: their own tests (known answers, both orders of every worst, garbled inputs).
+# funl_meas, layout/merge_fingers.py, the crossings scripts and the bank_off deck's measurement: their own tests (known answers, both orders of every worst, garbled inputs).
 TESTS += test-meas
 .PHONY: test-meas
 test-meas:
-	$(PYTHON) -m pytest -q tests/test_meas.py tests/test_trim_bench.py tests/test_merge_fingers.py tests/test_crossings.py tests/test_records.py
+	$(PYTHON) -m pytest -q tests/test_meas.py tests/test_trim_bench.py tests/test_merge_fingers.py tests/test_crossings.py tests/test_records.py \
+	  tests/test_bank_off.py
