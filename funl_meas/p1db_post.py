@@ -9,6 +9,9 @@ Reads p1db.dat in $SIGNOFF_DIR (wrdata, 16 real vectors in the deck's order) and
   d_max        peak of D against VSS's pin (V)
   bank_off_vds_max  peak drain-to-VSS voltage over the bank's switches that are off at this code (V; 0 when
                every switch is on)
+  bank_xK_vds_max, bank_xK_vdb_min  for each switch K that is off at this code: its peak drain-to-source and
+               its lowest drain-to-body voltage (V); a switch's source and body are both VSS, so the first is
+               its drain-to-body peak too, and the second is the drain junction's forward side
   clamp_n_max  peak RFIN - VSSI (the grounded-gate nfet's drain to source, V)
   clamp_p_max  peak VDD - RFIN (the gate-tied pfet's source to drain, V); rfin_over_vdd peak RFIN - VDD
 It prints nothing and exits 1 on a missing, short or garbled input.
@@ -70,7 +73,10 @@ def figures(t, y, pin_dbm, vdd):
     for k in range(3):
         b = float(np.mean(v[f"b{k}"][w]))
         if b < 0.25 * vdd:
-            off.append(np.max((v[f"x{k}"] - v["vss"])[w]))
+            vx = (v[f"x{k}"] - v["vss"])[w]
+            out[f"bank_x{k}_vds_max"] = np.max(vx)
+            out[f"bank_x{k}_vdb_min"] = np.min(vx)
+            off.append(np.max(vx))
         elif b < 0.75 * vdd:
             raise MeasError(f"B{k} sits at {b:.3f} V, neither low nor high")
     out["bank_off_vds_max"] = max(off) if off else 0.0

@@ -22,6 +22,16 @@ LEVELS = (-40, -30, -26, -24, -22, -20, -18, -16, -14, -12, -10)
 CODES = {"ss_cold": 1, "ff_cold": 6}   # best codes on the sp bench, run C6
 VOLT_NAMES = ("m2_vds_max", "m2_vdg_max", "m1_vds_max", "d_max", "bank_off_vds_max", "clamp_n_max",
               "clamp_p_max", "rfin_over_vdd")
+OFF_NAMES = ("bank_x{k}_vds_max", "bank_x{k}_vdb_min")   # p1db_post's figures for each off bank switch
+
+
+def off_switch_names(code):
+    """The per-switch figures that p1db_post prints at a tank code: those of each switch whose bit is low."""
+    if not 0 <= code <= 7:
+        raise MeasError(f"tank code {code} is not 0 to 7")
+    return [n.format(k=k) for k in range(3) if not (code >> k) & 1 for n in OFF_NAMES]
+
+
 LINE = re.compile(r"^(\S+) (\S+) (.*?): (.*)$")
 
 
@@ -103,6 +113,10 @@ def main(argv=None):
                 raise MeasError(f"signoff sim exit {rc}; levels without figures: {missing}")
             gains = [res[float(x)]["gain_db"] for x in LEVELS]
             p1 = p1db_from_sweep(list(LEVELS), gains)
+            names = list(VOLT_NAMES) + off_switch_names(k)
+            absent = sorted({n for x in LEVELS for n in names if n not in res[float(x)]})
+            if absent:
+                raise MeasError(f"figures missing: {', '.join(absent)}")
         except (MeasError, KeyError) as e:
             lines += [f"FAILED: {e} (log {work}/{c}.log)", ""]
             failed = True
@@ -116,17 +130,20 @@ def main(argv=None):
         p1s = f"{p1:.2f} dBm" if p1 is not None else f"above {LEVELS[-1]} dBm (never 1 dB down)"
         lines += [f"Transistors' input P1dB: **{p1s}**; the model's: "
                   f"**{model + ' dBm' if model else 'FAILED (model bench, log ' + work + '/' + c + '_model.log)'}**.", "",
-                  "| Pin (dBm) | gain (dB) | compression (dB) | " + " | ".join(VOLT_NAMES) + " |",
-                  "|---" * (3 + len(VOLT_NAMES)) + "|"]
+                  "| Pin (dBm) | gain (dB) | compression (dB) | " + " | ".join(names) + " |",
+                  "|---" * (3 + len(names)) + "|"]
         for x, g in zip(LEVELS, gains):
             r = res[float(x)]
             lines.append(f"| {x} | {g:.2f} | {gains[0] - g:.2f} | " +
-                         " | ".join(f"{r[n]:.3f}" for n in VOLT_NAMES) + " |")
+                         " | ".join(f"{r[n]:.3f}" for n in names) + " |")
         lines.append("")
     lines += ["Voltages (V, peaks over the window): m2_vds_max D - N1 across M2, m2_vdg_max D - VCAS, m1_vds_max "
               "N1 - S across M1, d_max D against VSS, bank_off_vds_max the bank's off switches' drain to VSS, "
               "clamp_n_max RFIN - VSSI across the grounded-gate nfet, clamp_p_max VDD - RFIN across the gate-tied "
-              "pfet, rfin_over_vdd RFIN - VDD (the pfet's drain junction forward when positive)."]
+              "pfet, rfin_over_vdd RFIN - VDD (the pfet's drain junction forward when positive); for each bank "
+              "switch K off at the corner's code, bank_xK_vds_max its peak drain-to-source and bank_xK_vdb_min its "
+              "lowest drain-to-body (source and body are both VSS: the first is the drain-to-body peak too, and the "
+              "drain junction is forward when the second falls below about -0.5 V)."]
     os.makedirs(os.path.dirname(a.record) or ".", exist_ok=True)
     with open(a.record, "w") as f:
         f.write("\n".join(lines) + "\n")

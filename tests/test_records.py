@@ -4,7 +4,7 @@ import pytest
 
 from funl_meas.ngdata import MeasError
 from funl_meas.p1db_post import NAMES, figures, read_pin
-from funl_meas.r10_record import p1db_from_sweep, parse_lines
+from funl_meas.r10_record import off_switch_names, p1db_from_sweep, parse_lines
 
 F0 = 1.2276e9
 
@@ -54,6 +54,40 @@ def test_bank_off_switches_only_and_both_orders():
     assert figures(t, y, -22.0, 1.8)["bank_off_vds_max"] == pytest.approx(2.15, abs=1e-3)
     t, y = _vectors(bits=(1, 1, 1))
     assert figures(t, y, -22.0, 1.8)["bank_off_vds_max"] == 0.0
+
+
+def test_bank_each_off_switch_known_and_both_orders():
+    # x_k = D - 0.05 (k + 1) about D = 1.8 + 0.5 sin: peaks 2.25 / 2.15, lows 1.25 / 1.15; VSS bounced by 0.1 V
+    # at 2 f0, which the figures must take out (X - VSS, not X)
+    t, y = _vectors(bits=(0, 1, 0))
+    y2 = y.copy()
+    bounce = 0.1 * np.sin(2 * 2 * np.pi * F0 * t)
+    for n in ("vss", "x0", "x2"):
+        y2[NAMES.index(n)] += bounce
+    f = figures(t, y2, -22.0, 1.8)
+    assert f["bank_x0_vds_max"] == pytest.approx(2.25, abs=1e-3)
+    assert f["bank_x0_vdb_min"] == pytest.approx(1.25, abs=1e-3)
+    assert f["bank_x2_vds_max"] == pytest.approx(2.15, abs=1e-3)
+    assert f["bank_x2_vdb_min"] == pytest.approx(1.15, abs=1e-3)
+    assert "bank_x1_vds_max" not in f and "bank_x1_vdb_min" not in f      # bit 1 on
+    assert f["bank_off_vds_max"] == pytest.approx(2.25, abs=1e-3)
+    # the other order: x2 above x0
+    y3 = y2.copy()
+    y3[NAMES.index("x0")], y3[NAMES.index("x2")] = y2[NAMES.index("x2")].copy(), y2[NAMES.index("x0")].copy()
+    f = figures(t, y3, -22.0, 1.8)
+    assert f["bank_x2_vds_max"] == pytest.approx(2.25, abs=1e-3)
+    assert f["bank_x0_vds_max"] == pytest.approx(2.15, abs=1e-3)
+    assert f["bank_off_vds_max"] == pytest.approx(2.25, abs=1e-3)
+
+
+def test_off_switch_names():
+    assert off_switch_names(6) == ["bank_x0_vds_max", "bank_x0_vdb_min"]
+    assert off_switch_names(1) == ["bank_x1_vds_max", "bank_x1_vdb_min", "bank_x2_vds_max", "bank_x2_vdb_min"]
+    assert off_switch_names(7) == []
+    assert len(off_switch_names(0)) == 6
+    for bad in (-1, 8):
+        with pytest.raises(MeasError):
+            off_switch_names(bad)
 
 
 def test_bad_inputs_fail():
