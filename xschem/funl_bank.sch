@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 200 -70 0 1 {name=lr0m lab=X0}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=lr0b lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 350 -100 0 0 {name=RL0 W=0.35 L=89.7 mult=1 model=res_high_po spiceprefix=X}
 T {RL0: 90 kohm, X0 to VSS, the divider's lower half: 45 kohm behind X0, so X0 settles
-in about 30 ns (tau) after bit 0 turns off; 1.5 x 45 kohm in parallel at D} 390 -40 0 0 0.2 0.2 {}
+with tau about 25 ns after bit 0 turns off (a quarter of bit 2's 105 ns at tt); 1.5 x 45 kohm in parallel at D} 390 -40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 350 -130 0 1 {name=ll0p lab=X0}
 C {devices/lab_pin.sym} 350 -70 0 1 {name=ll0m lab=VSS}
 C {devices/lab_pin.sym} 330 -100 0 0 {name=ll0b lab=VSS}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 700 -70 0 1 {name=lr1m lab=X1}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=lr1b lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 850 -100 0 0 {name=RL1 W=0.35 L=89.7 mult=1 model=res_high_po spiceprefix=X}
 T {RL1: 90 kohm, X1 to VSS, the divider's lower half: 45 kohm behind X1, so X1 settles
-in about 60 ns (tau) after bit 1 turns off; 1.5 x 45 kohm in parallel at D} 890 -40 0 0 0.2 0.2 {}
+with tau about 50 ns after bit 1 turns off (half of bit 2's 105 ns at tt); 1.5 x 45 kohm in parallel at D} 890 -40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 850 -130 0 1 {name=ll1p lab=X1}
 C {devices/lab_pin.sym} 850 -70 0 1 {name=ll1m lab=VSS}
 C {devices/lab_pin.sym} 830 -100 0 0 {name=ll1b lab=VSS}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 1200 -70 0 1 {name=lr2m lab=X2}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=lr2b lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1350 -100 0 0 {name=RL2 W=0.35 L=89.7 mult=1 model=res_high_po spiceprefix=X}
 T {RL2: 90 kohm, X2 to VSS, the divider's lower half: 45 kohm behind X2, so X2 settles
-in about 120 ns (tau) after bit 2 turns off; 1.5 x 45 kohm in parallel at D} 1390 -40 0 0 0.2 0.2 {}
+with tau 105 ns after bit 2 turns off (tt, a transient from code 4 to 3); 1.5 x 45 kohm in parallel at D} 1390 -40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1350 -130 0 1 {name=ll2p lab=X2}
 C {devices/lab_pin.sym} 1350 -70 0 1 {name=ll2m lab=VSS}
 C {devices/lab_pin.sym} 1330 -100 0 0 {name=ll2b lab=VSS}
