@@ -115,9 +115,11 @@ The planted faults, each caught in run C11:
 | tests/faults/tie_resample.patch | the logic takes a tie as better | the logic bench |
 | tests/faults/c2_unit_count.patch | C2 drawn with one unit too few | funl_core's LVS |
 
-Compression on transistors (doc/records/r10_p1db.md, `make record-r10`): input P1dB -17.72 dBm at ss_cold and
--17.94 dBm at ff_cold, against the model's -19.07 and -19.58 dBm. At -22 dBm the off bank switches see up to
-2.55 V (ff_cold), over the 1.8 V devices' range (signoff/pending: s8_device_voltage).
+Compression on transistors (doc/records/r10_p1db.md, `make record-r10`, commit 8df2478): input P1dB -17.70 dBm at
+ss_cold and -17.94 dBm at ff_cold, against the model's -19.07 and -19.58 dBm. At -22 dBm M2's drain-source
+reaches 2.19 V (ff_cold), over the 1.8 V devices' range (signoff/pending: s8_device_voltage); the off bank
+switches, whose drains now sit at VDD/2, peak at 1.55 V there, and at 1.22 V with the -30 dBm tone (row
+bank_off_vds, benches/bank_off.sp, at most 1.98 V at ff_cold; `signoff sim`, commit 25f28cd, not yet a CI run).
 
 The project's own tests in the same run: 472 Icarus cases of the trim logic, 0 failed; the logic synthesises to
 110 sky130_fd_sc_hd cells (at most 200); the d_cosim smoke test passed; the logic bench's 47 cases; 204 tests of

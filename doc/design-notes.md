@@ -837,3 +837,88 @@ before anything is drawn; the PNGs replace the old ones only when all four are d
 - Committed: s21_codes_tt.png, s11_band.png and search_tt.png, from `signoff sim` runs on this branch (sp at the
   four corners, trim at tt). trim_corners.png is not committed: no trial run here gave nf and the trim bench at
   all four corners; it is to be drawn from the CI run's values.csv with the others.
+
+
+## The bank's off switches biased below VDD (device voltages)
+
+Review T2: an off switch's drain X follows D's swing through its unit capacitor, and D sits at VDD; with X held
+at VDD through 100 kohm, the off switches peaked at 2.05 V at -40 dBm, 2.21 V at -30 dBm and 2.55 V at -22 dBm at
+ff_cold (1.98 V), over the 1.8 V devices' 1.98 V (doc/records/r10_p1db.md as of commit 5a8fd28). Each bit's X now
+sits at VDD/2 on a divider: RH from VDD and RL to VSS, each 90 kohm at tt (res_high_po, 0.35 x 89.7 um). The
+circuit is that of commit 2625545; the later commits of this section change no device. Figures below are on the
+drawn bank, extracted, in the whole macro unless a line says otherwise.
+- **Why VDD/2.** X carries 0.81 of D's swing (bank_off at ff_cold, -30 dBm, code 6: D 0.285 V peak, X0
+  0.230 V). From VDD/2 it has 0.99 V to the 1.98 V limit and about 1.5 V to the drain junction's forward knee
+  at 1.98 V, the most swing before either limit (the record below: the reverse peak meets 1.98 V near -16 dBm,
+  and the drain's lowest, -0.40 V at -10 dBm, stays short of forward conduction).
+  A higher point buys little tuning: on the first draft's extracted bank, 0.6 VDD gave 17.17% at ff_cold
+  against 17.10% at VDD/2 (scratch runs, not signoff's settings).
+- **The row, bank_off_vds** (benches/bank_off.sp, signoff/funl.toml: <= 1.98 V at ff_cold). The deck runs the
+  -30 dBm tone at each of codes 0 to 6, so every switch is seen in every code that turns it off; it takes 48 s
+  a corner at one thread. `signoff sim signoff/funl.toml bank_off --corner C` (commit 25f28cd):
+
+  | corner | off_vds_max (V) | at code | per switch x0 / x1 / x2 (V) | off_vdg_max (V) | off_vd_min (V) | d_pk_max (V) |
+  |---|---|---|---|---|---|---|
+  | tt | 1.089 | 3 | 1.085 / 1.087 / 1.089 | 1.070 | 0.711 | 0.227 |
+  | ss_hot | 0.963 | 1 | 0.953 / 0.962 / 0.963 | 0.934 | 0.655 | 0.183 |
+  | ss_cold | 1.052 | 1 | 1.035 / 1.051 / 1.052 | 1.015 | 0.568 | 0.288 |
+  | ff_cold | 1.220 | 6 | 1.220 / 1.198 / 1.138 | 1.210 | 0.759 | 0.285 |
+
+  The worst code is each corner's best, where D swings most. A switch's source and body are both VSS, so its
+  drain-to-source and drain-to-body peaks are one figure; off_vd_min is the drain-to-body low.
+- **At -22 dBm** (`make record-r10`, commit 8df2478, doc/records/r10_p1db.md): ss_cold, code 1: 1.402 / 1.406 V
+  peak on X1 / X2, lowest 0.226 / 0.223 V; ff_cold, code 6: 1.554 V on X0, lowest 0.431 V. The reverse peak meets
+  1.98 V near -16 dBm at ff_cold (1.959 V at -16, 2.076 V at -14); the drain dips below VSS from -18 dBm at
+  ss_cold (-0.05 V) and reaches -0.40 V at -10 dBm, short of forward conduction. P1dB on transistors -17.70 and
+  -17.94 dBm (was -17.72 and -17.94), the model's -19.07 and -19.58 dBm (unchanged). M2's drain-source is as
+  before: 1.79 / 2.19 V at -22 dBm, 1.98 V at -26 dBm at ff_cold (funl_core's, still on the pending list).
+- **Tuning** (`signoff run -j 2 signoff/funl_bank.toml`, commit 0d31834: DRC and LVS clean, 5683 um2, was 6436):
+
+  | corner | tune_pct (was) | bank C at codes 0 ... 7, pF at 1.2276 GHz | f0 code 0 / code 7 (GHz) |
+  |---|---|---|---|
+  | tt | 17.56 (17.83) | 0.580 0.978 1.385 1.781 2.195 2.592 2.997 3.393 | 1.353 / 1.151 |
+  | ss_hot | 17.87 (18.16) | 0.624 1.074 1.533 1.981 2.448 2.898 3.355 3.803 | 1.278 / 1.084 |
+  | ss_cold | 17.77 (18.04) | 0.620 1.070 1.531 1.980 2.449 2.899 3.358 3.807 | 1.283 / 1.089 |
+  | ff_cold | 17.27 (17.52) | 0.537 0.886 1.243 1.590 1.955 2.303 2.659 3.006 | 1.436 / 1.224 |
+
+  At half the reverse bias the off junctions add 4 to 6 fF a unit at D: code 0 rises 28 fF (ff_cold) to 40 fF
+  (ss_hot); code 7, every switch on, is unchanged. The old figures: the same bench on commit 83917ae's extracted
+  bank (tt and ff_cold by signoff sim; ss_hot and ss_cold by ngspice on signoff's deck, scratch).
+- **The tank and the best codes** (`signoff sim signoff/funl.toml sp --corner C`, circuit of 2625545): S21 at
+  codes 0 to 7, tt 13.05 14.38 15.66 **16.49** 16.42 15.43 13.86 12.21 dB; ss_hot 14.18 **14.61** 14.06 12.76
+  11.05 9.40 7.80 6.35; ss_cold 17.36 **18.51** 18.00 16.12 13.79 11.71 9.83 8.19; ff_cold 11.24 12.27 13.46 14.74
+  16.20 17.53 **18.44** 18.42. The best codes stay 3, 1, 1 and 6 and the best S21 moved 0.02 dB or less (run C11:
+  16.48, 14.63, 18.50, 18.44); the added capacitance at the off codes moves the centre a small part of a code
+  (at tt, code 3 now leads code 4 by 0.08 dB, by 0.03 dB in C11), so Ld was left alone. Worst S11 -18.33, -16.52, -15.47, -16.75 dB; least mu as before (1.0037, 1.0046,
+  1.0034, 1.0029). ff_cold's code 7 stays 0.02 dB under code 6, as in C11.
+- **Loss, noise and current.** The divider puts about 1.5 x 45 kohm behind each off bit at D: the bank's Q at
+  code 0 went from 29.1 to 27.2 at tt (bank_tune's q_off), against the tank's loaded Q of about 9. NF at the best
+  code (`signoff sim ... nf`): 1.716 dB at tt, 2.041 at ss_hot, 1.444 at ff_cold (run C11: 1.72, 2.04, 1.44). Each
+  divider draws VDD/180 kohm off (10 uA at 1.8 V) and VDD/90 kohm through RH when its bit is on (20 uA, as the old
+  pull-up did); the power bench (code 4) read 11.858 mW at tt against 11.82 in C11.
+- **Settling when a bit turns off.** The divider's 45 kohm charges X2 (about 2.3 pF with its four units) with tau
+  105 ns, against about 230 ns through the old 100 kohm (an estimate; the trim bench's note 3 saw about 300 ns
+  to 1.7 V). A
+  scratch transient of the macro at tt with the -30 dBm tone, code 4 stepped to 3 at 50 ns (signoff's p1db_tran
+  deck and its .spiceinit, the B pins stepped in 0.2 ns), read the tone's gain over 40-period windows: 16.534 dB
+  10 ns after the step, 16.521 dB 250 ns after, 16.519 dB in a run held at code 3 throughout. A code lasts 320 ns.
+
+Failures met, each with its cause and fix:
+
+1. **The first divider took the tuning margin to 0.10%.** The first draft repeated the old resistor (100 kohm,
+   0.69 x 190 um) as RL in a second row under the VDD bus: `signoff run signoff/funl_bank.toml` on that draft (not
+   committed) passed DRC and LVS with tune_pct 17.10% at ff_cold (8720 um2). Cause: besides the junction, the
+   second resistor's own poly-to-substrate capacitance sits at X (the kit's model lumps half of each resistor's at
+   each end). Fix: both resistors at 0.35 um for the same resistance (89.7 um, a quarter of the area), side by side
+   in the old resistor row: code 0 at ff_cold fell from 0.556 to 0.537 pF and the tuning rose to 17.27%.
+2. **Scratch decks read 0.08 dB off signoff's runs.** A copy of p1db_tran's run.sp run by hand gave 16.596 dB at
+   tt, code 3, where signoff's run of the same deck gave 16.519 dB; on the bank, q_sw at ff_cold read 74.98
+   against 77.00. Cause: signoff's runs read its spice/.spiceinit (ngbehavior=hsa, among others), which the
+   scratch folder lacked. Fix: scratch runs copy that .spiceinit (the settling figures above come from such runs;
+   the scratch choices of note 1 and of the bias point did not, and only their capacitances were compared, which
+   agreed with signoff's runs to the digits printed).
+3. **The first bank_off transients each stopped at their stop time with "Timestep too small"** (ff_cold, stop at
+   100.73 ns, 20 ps steps; the figures printed all the same). Cause not established: the step collapsed at the
+   stop time itself. Fix: each transient runs to 101 ns, 1 ns past the window, and the deck checks that it
+   reached the window's end, printing no figure otherwise (tests/test_bank_off.py runs the deck's measurement on a
+   stand-in with known peaks, in both orders of the worst, and with a drain node missing).
