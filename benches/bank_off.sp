@@ -3,9 +3,9 @@
 * (the operating state after the trim: detector, sample and comparator off), bias trim code 8. The tone at f0,
 * EMF peak sqrt(8 R P) behind 50 ohm (P = pin dBm available, -30 as the search's), starts at 0 as in
 * benches/records/p1db_tran.sp. One transient a tank code, codes 0 to 6 (code 7 has no switch off), so every
-* switch is seen in every code that turns it off; the window is 60 to 100 ns (49 periods) (the input loop's Q of
-* about 3 and the tank's loaded Q of about 10 settle in under 10 ns; each off drain starts at its divider's
-* value from the operating point). The transient runs 1 ns past the window.
+* switch is seen in every code that turns it off. The window is 60 to 100 ns, 49 periods: the input loop's Q of
+* about 3 and the tank's loaded Q of about 10 settle in under 10 ns, and each off drain starts at its divider's
+* value from the operating point. The transient runs 1 ns past the window.
 * A switch's source and body are one net in funl_bank, VSS (its own substrate ring, tied in metal): its
 * drain-to-source and drain-to-body voltages are one figure, X - VSS, taken against the macro's own VSS
 * (vss_c, inside the ground bondwires, which bounce with the RF current). The gate is its buffer's output,
@@ -14,8 +14,9 @@
 *   vds_max_x0, vds_max_x1, vds_max_x2  the peak drain-to-source (= drain-to-body) of each switch (V)
 *   off_vds_max   the largest of them (the row); off_vds_code the code where it is
 *   off_vdg_max   the peak drain-to-gate over the off switches (V)
-*   off_vd_min    the lowest drain-to-body over the off switches (V): the drain junction is forward below it
+*   off_vd_min    the lowest drain-to-body over the off switches (V): the drain junction conducts below about -0.5 V
 *   d_pk_max      the peak of D's swing about its mean over the codes (V), for the ratio X follows
+* and nothing of these when a node is missing or a transient stops short of the window.
 .include $ROOT/spice/funl_analog.spice
 .include $ROOT/benches/board.spice
 
