@@ -11,7 +11,7 @@ module funl_trim #(
     input  logic [2:0] TC,      // stored production code: CODE while idle or in reset
     input  logic       CMP,     // comparator: 1 when its + input > its - input
     output logic [2:0] CODE,    // tank code, B[2:0] of funl_bank
-    output logic       DONE,    // search finished: CODE is the best
+    output logic       DONE,    // search finished: CODE is the stored code
     output logic       SAMPLE,  // funl_sh tracks DETI while high
     output logic       SWAP,    // funl_cmp crossbar: 0 = DETI on +, 1 = SMP on +
     output logic       STROBE   // funl_cmp evaluates while high
@@ -43,19 +43,24 @@ module funl_trim #(
   logic          done_q;  // search over (DONE, or a failed search): ENCAL is ignored until RST_N
   logic          dec;     // some comparison of this search was decided (better or worse)
   logic [CW-1:0] cnt;     // cycle within the settling wait or the code slot
-  logic [   2:0] k;       // code under test; the best once done
-  logic [   2:0] best;    // best code so far, whose DETI the sample holds
+  logic [   2:0] k;       // code under test; the stored code once done
+  logic [   2:0] best;    // last code decided better (code 0 at first), whose DETI the sample holds
   logic          cmp0;    // comparator decision with SWAP = 0
   logic          stop;    // this code was decided worse: end at the slot's end
   logic          last;    // the slot's end ends the search
   logic          sample_q, swap_q, strobe_q;
 
   logic run, first, better, worse;
+  logic [3:0] span;  // best + the run's last code: k - 1 after a decided worse at k, else k (code 7)
+  logic [2:0] mid;   // the stored code: the middle of the run of ties best .. the run's last code, rounded
+                     // down (toward the code decided better)
   assign run    = act & ~done_q & enc;  // searching, and not told to stop
   assign first  = (k == 3'd0);          // code-0 slot: sample only
   assign better = ~cmp0 & CMP;          // CMP0 = 0, CMP1 = 1: DETI < SMP
   assign worse  = cmp0 & ~CMP;          // CMP0 = 1, CMP1 = 0: DETI > SMP
   assign last   = stop | (k == 3'd7);
+  assign span   = {1'b0, best} + {1'b0, k} - {3'b000, stop};  // stop only at k >= 1: no underflow
+  assign mid    = 3'(span >> 1);
 
   always_ff @(posedge TCLK or negedge rst_s)
     if (!rst_s) begin
@@ -105,7 +110,7 @@ module funl_trim #(
         end
         if (cnt == SLOT_END) begin
           if (last) begin
-            k      <= best;
+            k      <= mid;
             done_q <= 1'b1;
             // S7: no decided comparison in the whole search: CODE goes back to TC on this edge (the select
             // drops), DONE stays low, and the state is frozen as after DONE until RST_N.

@@ -8,13 +8,18 @@
 //   detector:   square law, DETI = V_Q - K P_out, P_out the tone's power at the output (W); K gives a 1 dB step
 //               at the best code of 35 mV at -30 dBm (typical; 19 mV in the weakest-corner cases)
 //   filter:     first order, tau 15 ns, stepped on every TCLK edge (10 ns) with the code of the half cycle past
-//   sample:     SMP = DETI while SAMPLE is high, held while it is low; empty (0 V) at power-up
+//   sample:     SMP = DETI while SAMPLE is high, held while it is low; empty (0 V) at power-up; each change of
+//               SWAP while it holds moves it a fraction `drift` of (DETI - SMP) toward DETI (the comparator's
+//               input gates handed between the inputs: 3.9 to 6.1% a swap on transistors, pending
+//               smp_crossbar_drift; 0 unless a case sets it)
 //   comparator: on STROBE rising, CMP = (V+ - V- + offset > 0), V+ = SWAP ? SMP : DETI, V- the other; held
-//               until the next strobe. Equal reads at SWAP 0 and 1 are a tie.
+//               until the next strobe. Equal reads at SWAP 0 and 1 are a tie: the offset's magnitude is the
+//               half-width of the dead band whatever its sign.
 // TCLK 50 MHz. Each case prints "PASS name[: detail]" or "FAIL name: why"; the last line is
 // "RESULT tb_logic cases=N failed=M". A case checks the final CODE against the model's best code (within 1 dB of
-// its S21; the best itself with no offset), DONE and the edge it rose on, against the search rule on settled
-// levels wherever no comparison is within 0.2 mV of the offset, and the monitor's waveform rules (below).
+// its S21; the best itself with no offset; within 0.5 dB in the tone-tolerance cases), DONE and the edge it
+// rose on, against the search rule on settled levels (with the case's drift) wherever no comparison is within
+// 0.2 mV of the offset, and the monitor's waveform rules (below).
 `timescale 1ns / 1ps
 
 module tb_logic;
@@ -45,6 +50,7 @@ module tb_logic;
   bit tone_on = 1'b1;
   real tone_dbm = -30.0;
   real vos = 0.0;  // comparator input offset, V
+  real drift = 0.0;  // the held sample's move toward DETI at each change of SWAP, a fraction of DETI - SMP
   real kdet = 0.0;  // V/W
   real deti = VQ, smp = 0.0;
   bit clk_run = 1'b1;
@@ -90,6 +96,8 @@ module tb_logic;
   always @(posedge tclk) edge_n++;
 
   always @(posedge strobe) cmp <= ((swap ? smp : deti) - (swap ? deti : smp) + vos) > 0.0;
+
+  always @(swap) if (!sample) smp = smp + drift * (deti - smp);
 
   task automatic power_up();  // detector settled at the stored code, hold capacitor empty, latch at 0
     deti = level(int'(tc));
@@ -169,7 +177,7 @@ module tb_logic;
   // peak2: twice the peak's position in codes (0..14), or -1 for the model's own tank; q: loaded Q, 0 for
   // the model's own. Returns 0 with a reason when the set-up can't be made.
   function automatic bit setup(input int peak2, input real q, input real tone, input bit on, input real off_steps,
-                               input real step, output string why);
+                               input real step, output string why, input real drift_frac = 0.0);
     real w0, c, lo, hi, mid, ql, p_best;
     int qc;
     why = "";
@@ -226,29 +234,49 @@ module tb_logic;
     tone_dbm = tone;
     tone_on = on;
     vos = off_steps * step;
+    drift = drift_frac;
     return 1;
   endfunction
 
-  // The search rule on settled levels: code 0 is the first best; code k = 1..7 against the held best,
-  // d = SMP - DETI = L(best) - L(k); CMP0 = (vos - d > 0) with DETI on +, CMP1 = (d + vos > 0) with SMP on +;
-  // better (0, 1) takes k, worse (1, 0) ends, a tie keeps the best. dec: some comparison was decided; clear:
-  // none within MARGIN of the offset (an exact tie of equal levels and no offset is clear too).
-  task automatic reference(output int rbest, output int last, output bit dec, output bit clear);
-    real d;
+  // The search rule on settled levels: code 0 is the first best and is sampled; code k = 1..7 against the held
+  // sample s of the best: CMP0 = (vos - (s - L(k)) > 0) with DETI on +; then SWAP rises and s moves by drift
+  // toward L(k); CMP1 = ((s - L(k)) + vos > 0) with SMP on +; better (0, 1) takes k and samples it, worse (1, 0)
+  // ends, a tie keeps the best (and SWAP's fall moves s again). The stored code is the middle of the run from
+  // the last code decided better to the run's last code (the code before the one decided worse, or code 7),
+  // rounded down. rcode: that code; last: the last code tried; ref_best, ref_hi, ref_stop: the run's ends and
+  // whether a decided worse ended it; dec: some comparison was decided; clear: none within MARGIN of the
+  // offset (an exact tie of equal levels and no offset is clear too).
+  int ref_best, ref_hi;
+  bit ref_stop;
+  task automatic reference(output int rcode, output int last, output bit dec, output bit clear);
+    real d0, d1, sm;
     bit c0, c1;
-    rbest = 0;
+    ref_best = 0;
+    ref_stop = 0;
+    sm = level(0);
     dec = 0;
     clear = 1;
     for (last = 1; last <= 7; last++) begin
-      d = level(rbest) - level(last);
-      if (!(d == 0.0 && vos == 0.0) && rabs(rabs(d) - rabs(vos)) < MARGIN) clear = 0;
-      c0 = (vos - d > 0.0);
-      c1 = (d + vos > 0.0);
+      d0 = sm - level(last);
+      sm = sm + drift * (level(last) - sm);
+      d1 = sm - level(last);
+      if (!(d0 == 0.0 && vos == 0.0) && rabs(rabs(d0) - rabs(vos)) < MARGIN) clear = 0;
+      if (!(d1 == 0.0 && vos == 0.0) && rabs(rabs(d1) - rabs(vos)) < MARGIN) clear = 0;
+      c0 = (vos - d0 > 0.0);
+      c1 = (d1 + vos > 0.0);
       if (c0 != c1) dec = 1;
-      if (!c0 && c1) rbest = last;
-      if (c0 && !c1) break;
+      if (!c0 && c1) begin
+        ref_best = last;
+        sm = level(last);
+      end else sm = sm + drift * (level(last) - sm);
+      if (c0 && !c1) begin
+        ref_stop = 1;
+        break;
+      end
     end
     if (last > 7) last = 7;
+    ref_hi = ref_stop ? last - 1 : 7;
+    rcode = (ref_best + ref_hi) / 2;
   endtask
 
   // Reset with ENCAL given and TC given, analog powered up; release on a falling edge. rel: edge_n then.
@@ -289,9 +317,10 @@ module tb_logic;
     end
   endtask
 
-  // The outcome of a search that started `act_edge` edges after `from`, against the model and the rule.
+  // The outcome of a search that started `act_edge` edges after `from`, against the model and the rule; aim:
+  // the most that the stored code may lie below the model's best code, in dB (the search row's 1 dB, or less).
   function automatic bit judge(input int act_edge, input real off_steps, input int rbest, input int last,
-                               input bit dec, input bit clear, output string why);
+                               input bit dec, input bit clear, output string why, input real aim = 1.0);
     real loss;
     bit ok;
     ok = 1;
@@ -316,9 +345,10 @@ module tb_logic;
       ok  = 0;
       why = {why, $sformatf("DONE rose on edge %0d, not at a slot's end; ", t_done)};
     end
-    if (loss > 1.0) begin
+    if (loss > 1.0 || loss > aim) begin
       ok  = 0;
-      why = {why, $sformatf("code %0d is %0.3f dB below the model's best code %0d; ", code, loss, best)};
+      why = {why, $sformatf("code %0d is %0.3f dB below the model's best code %0d (at most %0.2f dB); ", code,
+                            loss, best, (aim < 1.0) ? aim : 1.0)};
     end
     if (off_steps == 0.0 && loss > 0.01) begin
       ok  = 0;
@@ -338,22 +368,34 @@ module tb_logic;
   endfunction
 
   // ---- a search case: set up, reset with ENCAL high, run to past code 7's slot end, judge, hold ----
+  // aim: the loss allowed (dB); drift_frac: the held sample's drift a swap; run_end: the run of ties the case
+  // is meant to show, checked on the rule's levels: 1 a run from code 0 (no code decided better) past code 1,
+  // 2 a run that reaches code 7 with no code decided worse, from a code below 7 (0: no check).
   task automatic search_case(input string name, input int peak2, input real q, input real tone, input bit on,
-                             input real off_steps, input real step, input logic [2:0] tcv);
+                             input real off_steps, input real step, input logic [2:0] tcv, input real aim = 1.0,
+                             input real drift_frac = 0.0, input int run_end = 0);
     string why, w2;
     int rbest, last, errs;
     bit dec, clear, ok;
     logic [2:0] c_end;
     logic d_end;
     errs = mon_err;
-    if (!setup(peak2, q, tone, on, off_steps, step, why)) begin
+    if (!setup(peak2, q, tone, on, off_steps, step, why, drift_frac)) begin
       result(name, 0, why);
       return;
     end
     reference(rbest, last, dec, clear);
+    if ((run_end == 1 && !(ref_best == 0 && ref_hi >= 2 && dec))
+        || (run_end == 2 && !(!ref_stop && ref_best < 7 && dec))) begin
+      result(name, 0, $sformatf("the case shows no run of ties at the bank's %s end (run %0d .. %0d, %s)",
+                                (run_end == 1) ? "low" : "high", ref_best, ref_hi,
+                                ref_stop ? "a decided worse" : "no decided worse"));
+      return;
+    end
     reset_release(tcv, 1'b1);
     run_to(rel, END_EDGE + 8);
-    ok = judge(ACT_EDGE, off_steps, rbest, last, dec, clear, why);
+    ok = judge(ACT_EDGE, off_steps, rbest, last, dec, clear, why, aim);
+    why = {why, $sformatf(" [run %0d .. %0d]", ref_best, ref_hi)};
     c_end = code;
     d_end = done;
     w2 = "";
@@ -533,6 +575,25 @@ module tb_logic;
     search_case("r8_q8_off_m1_peak3_tone_m31_weak", 6, 8.0, -31.0, 1'b1, -1.0, STEP_WEAK, 3'd4);
     search_case("r8_q8_off_p1_peak3_tone_m31_tt", 6, 8.0, -31.0, 1'b1, 1.0, STEP_TT, 3'd4);
     search_case("r8_q8_off_p1_peak3_5_tone_m31_weak", 7, 8.0, -31.0, 1'b1, 1.0, STEP_WEAK, 3'd4);
+    // reviews T1 and C4: the tone at -32 and -28 dBm (the ends of the tolerance) at the weakest corner's step (19
+    // mV a dB at -30 dBm, so 12 mV at -32 dBm), a dead band of 0.7 of that step of either sign (ss_hot's designed
+    // offset and 3 sigma of mismatch: 12.7 mV over 18.5 mV a dB), the held sample drifting 6% toward DETI a swap;
+    // the model's own loaded Q and Q 10; the peak at every code and half-code: the stored code within 0.5 dB of
+    // the best
+    for (int iq = 0; iq < 2; iq++)
+      for (int h = 0; h <= 14; h++)
+        for (int t = 0; t < 2; t++)
+          for (int sg = 0; sg < 2; sg++)
+            search_case($sformatf("tol_%s_tone_m%0d_off_%s07_peak_%0d_%0d", (iq == 0) ? "qmodel" : "q10",
+                                  (t == 0) ? 32 : 28, (sg == 0) ? "p" : "m", h / 2, (h % 2) * 5), h,
+                        (iq == 0) ? 0.0 : 10.0, (t == 0) ? -32.0 : -28.0, 1'b1, (sg == 0) ? 0.7 : -0.7, STEP_WEAK,
+                        3'((h / 2 + 3) % 8), 0.5, 0.06);
+    // runs of ties that reach an end of the bank (the same conditions, -32 dBm): from code 0, which no comparison
+    // decided better, and up to code 7 with no code decided worse; the stored code is still the run's middle
+    search_case("run_low_end_off_p07", 2, 0.0, -32.0, 1'b1, 0.7, STEP_WEAK, 3'd5, 0.5, 0.06, 1);
+    search_case("run_low_end_off_m07", 2, 0.0, -32.0, 1'b1, -0.7, STEP_WEAK, 3'd5, 0.5, 0.06, 1);
+    search_case("run_high_end_off_p07", 12, 0.0, -32.0, 1'b1, 0.7, STEP_WEAK, 3'd2, 0.5, 0.06, 2);
+    search_case("run_high_end_off_m07", 12, 0.0, -32.0, 1'b1, -0.7, STEP_WEAK, 3'd2, 0.5, 0.06, 2);
     // review S7: no tone, or one far too weak: CODE = TC, DONE low, frozen until RST_N
     case_no_tone("s7_no_tone", 0.0, -30.0, 1'b0);
     case_no_tone("s7_no_tone_off_p1", 1.0, -30.0, 1'b0);

@@ -1,6 +1,6 @@
 // tb_search: the search against a behavioural tank and detector (trim_plant), for the peak at each code and
 // half-code (and half a code past each end), loaded Q 8 and 10, tone -31, -30 and -29 dBm, and comparator
-// offset -1, 0 and +1 detector steps of that tone (review R8). Each case: DONE rises in time, the chosen code
+// offset -1, 0 and +1 detector steps of that tone (review R8). Each case: DONE rises in time, the stored code
 // is within 1 dB of the best of all eight codes, and with no offset it is the best (within 0.01 dB); where no
 // comparison is marginal, the code and DONE's cycle are exactly those of the search rule (reference below);
 // the monitor's timing rules hold throughout.
@@ -34,14 +34,17 @@ module tb_search;
 
   // The search rule on ideal detector levels: code 0 is the first best; code k = 1..7 against the held best:
   // d = SMP - DETI = L(best) - L(k); CMP0 = (vos - d > 0) with DETI on +; CMP1 = (d + vos > 0) with SMP on +;
-  // better (0, 1) takes k, worse (1, 0) ends, a tie keeps the best. Returns the best and the last code tried;
-  // clear = 0 when some |d| lies within `margin` of |vos|, where the sample's settling error (under 1 mV here)
-  // could flip a decision.
-  task automatic reference(input real margin, output int best, output int last, output bit clear);
+  // better (0, 1) takes k, worse (1, 0) ends, a tie keeps the best. The stored code is the middle of the run
+  // from the best to the run's last code (the code before the one decided worse, or code 7), rounded down.
+  // Returns the stored code and the last code tried; clear = 0 when some |d| lies within `margin` of |vos|,
+  // where the sample's settling error (under 1 mV here) could flip a decision.
+  task automatic reference(input real margin, output int code, output int last, output bit clear);
     real d, lb, lk;
-    bit c0, c1;
+    bit c0, c1, stop;
+    int best;
     best  = 0;
     clear = 1;
+    stop  = 0;
     for (last = 1; last <= 7; last++) begin
       lb = plant.v0 - plant.amp * plant.rel_power(best);
       lk = plant.v0 - plant.amp * plant.rel_power(last);
@@ -50,9 +53,13 @@ module tb_search;
       c0 = (plant.vos - d > 0.0);
       c1 = (d + plant.vos > 0.0);
       if (!c0 && c1) best = last;
-      if (c0 && !c1) break;
+      if (c0 && !c1) begin
+        stop = 1;
+        break;
+      end
     end
     if (last > 7) last = 7;
+    code = (best + last - int'(stop)) / 2;
   endtask
 
   initial begin

@@ -538,8 +538,17 @@ reverse; CMP = 1 when + > -. With CMP0 read at SWAP = 0 and CMP1 at SWAP = 1:
   CMP0 = CMP1        : tie (the comparator offset outweighs the difference)
 Code 0 is the first best and is sampled. Each code k = 1..7 is compared against the held best: better makes
 k the best and samples it; a tie keeps the best and its sample (R8: the reference never walks down a slope);
-worse ends the search. The search ends on the best after a decided worse or after code 7: CODE shows the
-best and DONE rises.
+worse ends the search. The search ends after a decided worse or after code 7, and stores the middle of the
+run of ties: from the best (the last code decided better, or code 0) to the run's last code (the code before
+the one decided worse, or code 7), rounded down, toward the best: CODE = (best + last of the run) / 2, and
+DONE rises. With no tie after the best (a decided worse at best + 1) that is the best itself. Why the middle
+(reviews T1, C4): near the peak adjacent codes can differ by less than the comparator's dead band (its
+designed offset and mismatch), so the codes tied with the best lie on both sides of the peak; the best alone
+sits at the run's low end. Why down: the bank's loss grows with the code, so the response falls faster above
+the peak than below it, and the run's upper end overreaches; a run from code 0 may also start below the bank.
+The model's sweep that chose it (tb_logic's tone-tolerance cases): with a dead band of 0.7 of the weakest
+step, the tone at -32 or -28 dBm and the peak at every code and half-code, the stored code lies at most 0.43
+dB below the best, where the best alone lost up to 1.16 dB.
 A search with no decided comparison (S7: every comparison a tie, as with no tone or one far too weak) ends at
 code 7's slot end on TC with DONE low: the part keeps its stored code and a tester sees the failed trim. The
 state is then frozen as after DONE (ENCAL changes nothing) until RST_N. A decided worse at code 1 is a
@@ -574,7 +583,7 @@ In the code-0 slot there are no strobes; SAMPLE tracks 13 cycles (>= 7 tau_track
 A better code is tracked 3 cycles (60 ns, >= 5 tau_track). CMP0 is read two cycles after its strobe rose,
 CMP1 one cycle after (the comparator decides in <= 2 ns and its SR latch holds while STROBE is low).
 The search ends at the end of the slot (the edge that would start the next code) after a decided worse or
-after code 7: CODE <- best and DONE rises, with SAMPLE, SWAP and STROBE already low.
+after code 7: CODE <- the run's middle and DONE rises, with SAMPLE, SWAP and STROBE already low.
 Counted in TCLK rising edges after RST_N rises with ENCAL high: act rises on edge SETTLE + 4 (2 + 2
 synchroniser edges, SETTLE settling), CODE leaves TC for 0 on edge SETTLE + 5, and DONE rises on edge
 SETTLE + 4 + 16 (last + 1), last being the code decided worse, or 7: at most 148 edges, 2.96 us at 50 MHz.
