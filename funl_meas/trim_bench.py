@@ -35,13 +35,25 @@ ngspice runs each deck in $SIGNOFF_DIR with the deck's own `set num_threads=1` a
 (a command bench gets none): the trim bench's .ac gave the sp bench's S21 at the searched code to the printed
 digits at all four corners (run C5).
 
-Exits non-zero, printing no figure, when a simulation or a measurement fails.
+Options, for the records of the search's tolerance (mk/searchrecords.mk), from the environment: signoff sets
+SIGNOFF_<NAME> from `signoff sim ... --at name=value`, and the records set them themselves. None is set when
+signoff runs the bench of signoff/funl.toml, and then every deck is the one of the bench without options, to the
+byte.
+- SIGNOFF_TONE_DBM: the tone's available power in dBm (default -30); the search, the 27 C / 1.8 V search and the
+  stored-code transient all use it, and the tone gains are referred to it.
+- SIGNOFF_RIPPLE_MV, SIGNOFF_RIPPLE_HZ, SIGNOFF_RIPPLE_DEG: a sine ripple on VDD, its peak in mV, its frequency
+  and its phase in degrees at RST_N's release (default 0), from the start of the transient to its end, in every
+  search run: the corner's search, the 27 C / 1.8 V search (off tt) and the EN-step search. The stored-code run
+  and the no-tone run have none. It is vkick of benches/board.spice (in series with vsup, at the board side of
+  VDD's bondwire) altered to a sine before the transient; a ripple of 0 mV is no ripple.
+
+Exits non-zero, printing no figure, when a simulation or a measurement fails, or an option does not read.
 """
 import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .decks import ac_s21, at_code, run_deck, snapshot
 from .ngdata import MeasError, read_figures, read_wrdata
@@ -116,10 +128,46 @@ echo "p_search = $&m_p_search"
 """ + WAVE_LINES
 
 
+def tone_emf(dbm):
+    """The tone source's EMF peak, as the deck's text, for dbm available from 50 ohm: 20 mV peak behind 50 ohm
+    is 1 uW (-30 dBm), written "20m" as the bench always has; another level sqrt(8 R P), to 9 digits; None is
+    no tone ("0")."""
+    if dbm is None:
+        return "0"
+    if not (isinstance(dbm, (int, float)) and math.isfinite(dbm)):
+        raise MeasError(f"tone level {dbm!r} dBm is not a finite number")
+    if dbm == P_TONE_DBM:
+        return "20m"
+    return f"{math.sqrt(8.0 * R_LOAD * 1e-3 * 10.0 ** (dbm / 10.0)):.9g}"
+
+
+@dataclass(frozen=True)
+class Ripple:
+    """A sine on VDD: peak (V), frequency (Hz) and phase (degrees) at RST_N's release of the run."""
+    peak: float
+    freq: float
+    phase_deg: float = 0.0
+
+    def __post_init__(self):
+        for name, x in (("peak", self.peak), ("frequency", self.freq), ("phase", self.phase_deg)):
+            if isinstance(x, bool) or not (isinstance(x, (int, float)) and math.isfinite(x)):
+                raise MeasError(f"ripple {name} {x!r} is not a finite number")
+        if self.peak <= 0 or self.freq <= 0:
+            raise MeasError(f"ripple of {self.peak!r} V at {self.freq!r} Hz: both must be above 0")
+
+    def alter_line(self, t_ref):
+        """The control line that makes vkick (benches/board.spice) this sine, of phase_deg at t_ref: ngspice's
+        sin(VO VA FREQ TD THETA PHASE) with TD = 0 runs from the start, so its phase at 0 is set back by
+        360 f t_ref."""
+        ph0 = (self.phase_deg - 360.0 * self.freq * t_ref) % 360.0
+        return f"alter @vkick[sin] = [ 0 {self.peak:.6g} {self.freq:.6g} 0 0 {ph0:.6g} ]"
+
+
 @dataclass(frozen=True)
 class Run:
     """One transient of tran.sp: its sources, RST_N's release t_rst, t_off (ENCAL's fall in a search, the
-    window's start in the stored run) and the tone window."""
+    window's start in the stored run), the tone window, the tone's level (dBm available; None: no tone) and a
+    ripple on VDD (None: none)."""
     en: str
     rst: str
     encal: str
@@ -127,7 +175,13 @@ class Run:
     t_rst: float
     t_off: float
     search: bool
-    tone: str = "20m"   # the tone's EMF peak: 20 mV behind 50 ohm is -30 dBm available
+    tone_dbm: float = P_TONE_DBM
+    ripple: Ripple = None
+
+    @property
+    def tone(self):
+        """The tone's EMF peak as the deck's text (tone_emf)."""
+        return tone_emf(self.tone_dbm)
 
     def window(self):
         t0 = self.t_off + T_EDGE + T_SETTLE if self.search else self.t_off
@@ -171,7 +225,7 @@ def stored_run(tc):
 def notone_run(tc=NOTONE_TC):
     """Review S7: the search run of SEARCH with no tone at all, TC = tc; every comparison must tie."""
     return Run(en=SEARCH.en, rst=SEARCH.rst, encal=SEARCH.encal, tc=tc, t_rst=T_RST, t_off=T_OFF, search=False,
-               tone="0")
+               tone_dbm=None)
 
 
 def window(run=SEARCH):
@@ -221,7 +275,7 @@ def tran_figures(text, rfout_path, vdd, run=SEARCH):
     t, (v,) = read_wrdata(rfout_path, 1, cplx=False, increasing="nondecreasing")
     t0, t1 = run.window()
     amp, resid = resid_dbc(t, v, t0, t1)
-    return code_end, (fig["t_done"] - run.t_rst) * 1e6, tone_gain_db(amp, R_LOAD, P_TONE_DBM), resid
+    return code_end, (fig["t_done"] - run.t_rst) * 1e6, tone_gain_db(amp, R_LOAD, run.tone_dbm), resid
 
 
 def stored_figures(text, rfout_path, vdd, tc, run=None):
@@ -240,7 +294,7 @@ def stored_figures(text, rfout_path, vdd, tc, run=None):
     t, (v,) = read_wrdata(rfout_path, 1, cplx=False, increasing="nondecreasing")
     t0, t1 = run.window()
     amp, resid = resid_dbc(t, v, t0, t1)
-    return tone_gain_db(amp, R_LOAD, P_TONE_DBM), resid
+    return tone_gain_db(amp, R_LOAD, run.tone_dbm), resid
 
 
 def notone_figures(text, vdd, tc):
@@ -304,14 +358,18 @@ def nominal_header(text, temp=T_NOM, vdd=VDD_NOM):
 
 
 _TOKEN = re.compile(r"\b(ROOT|TONE_AMP|COSIM_LINES|SEARCH_MEAS|EN_WAVE|RST_WAVE|ENCAL_WAVE|TC[012]_V|T_RST|T_OFF_E|T_OFF|"
-                    r"TSTOP|T_END|RFOUT_DAT|WAVE_DAT|T_WAVE0)\b")
+                    r"TSTOP|T_END|RFOUT_DAT|WAVE_DAT|T_WAVE0|RIPPLE_ALTER)\b")
 
 
 def fill(template, root, run=SEARCH, rfout="rfout.dat", src=None, wave="wave.dat"):
     """The template with its tokens filled for run (ac.sp uses ROOT alone); RFOUT is written to rfout, and a
     search run's waveforms to wave. src, if given, stands for ROOT in the decks' includes (a snapshot of the
-    hand-SPICE files); the cosim library is always root's."""
-    vals = {"ROOT": src or root, "RFOUT_DAT": rfout, "WAVE_DAT": wave,
+    hand-SPICE files); the cosim library is always root's. A line that holds RIPPLE_ALTER alone becomes the
+    ripple's alter line, or is dropped when the run has no ripple (the deck is then the bench's of old)."""
+    if run.ripple is None:
+        template = "\n".join(x for x in template.split("\n") if x.strip() != "RIPPLE_ALTER")
+    vals = {"RIPPLE_ALTER": run.ripple.alter_line(run.t_rst) if run.ripple else "* (no ripple)",
+            "ROOT": src or root, "RFOUT_DAT": rfout, "WAVE_DAT": wave,
             "T_WAVE0": f"{max(0.0, run.t_rst - WAVE_PRE):.6g}", "COSIM_LINES": COSIM_LINES.replace("ROOT", root),
             "SEARCH_MEAS": SEARCH_MEAS if run.search else "* (no search in this run)",
             "EN_WAVE": run.en, "RST_WAVE": run.rst, "ENCAL_WAVE": run.encal,
@@ -338,8 +396,53 @@ def run_template(name, template_path, env, root, run=SEARCH, header=None):
     return run_deck(name, text, env, header=header)
 
 
-def trim(env, root, vdd, with_ac=False):
-    """The trim bench: the figures, in print order, as (name, value); with_ac: also S21 at the eight codes."""
+@dataclass(frozen=True)
+class Options:
+    """The bench's options (module docstring): the tone's level (dBm available) and a ripple on VDD in the
+    searches (None: none)."""
+    tone_dbm: float = P_TONE_DBM
+    ripple: Ripple = None
+
+    def search(self, run):
+        """run with the tone's level and the ripple."""
+        return replace(run, tone_dbm=self.tone_dbm, ripple=self.ripple)
+
+
+def _env_number(env, name):
+    tok = env.get(name, "").strip()
+    if not tok:
+        return None
+    try:
+        x = float(tok)
+    except ValueError:
+        raise MeasError(f"{name}={tok!r} is not a number") from None
+    if not math.isfinite(x):
+        raise MeasError(f"{name}={tok!r} is not finite")
+    return x
+
+
+def options_from_env(env):
+    """Options from SIGNOFF_TONE_DBM, SIGNOFF_RIPPLE_MV, SIGNOFF_RIPPLE_HZ and SIGNOFF_RIPPLE_DEG (each unset or
+    empty: its default). A ripple needs its peak and its frequency; a phase or frequency with no peak, or a
+    peak with no frequency, fails; a peak of 0 is no ripple."""
+    dbm = _env_number(env, "SIGNOFF_TONE_DBM")
+    mv, hz, deg = (_env_number(env, f"SIGNOFF_RIPPLE_{k}") for k in ("MV", "HZ", "DEG"))
+    ripple = None
+    if mv is None:
+        if hz is not None or deg is not None:
+            raise MeasError("SIGNOFF_RIPPLE_HZ or _DEG set with no SIGNOFF_RIPPLE_MV")
+    elif mv < 0:
+        raise MeasError(f"SIGNOFF_RIPPLE_MV={mv:g}: a peak is not negative")
+    elif mv > 0:
+        if hz is None:
+            raise MeasError("SIGNOFF_RIPPLE_MV set with no SIGNOFF_RIPPLE_HZ")
+        ripple = Ripple(mv * 1e-3, hz, 0.0 if deg is None else deg)
+    return Options(P_TONE_DBM if dbm is None else dbm, ripple)
+
+
+def trim(env, root, vdd, with_ac=False, opts=Options()):
+    """The trim bench: the figures, in print order, as (name, value); with_ac: also S21 at the eight codes.
+    opts: the tone's level in every run, the ripple in the two searches."""
     d = env["SIGNOFF_DIR"]
     # case 3: the header of the search at 27 C and 1.8 V with the corner's process and res/cap
     with open(env["SIGNOFF_HEADER"]) as f:
@@ -349,8 +452,9 @@ def trim(env, root, vdd, with_ac=False):
     if env.get("SIGNOFF_TEMP") and abs(t - float(env["SIGNOFF_TEMP"])) > 1e-9:
         raise MeasError(f"the header's .temp {t:g} differs from SIGNOFF_TEMP {env['SIGNOFF_TEMP']}")
     tran = os.path.join(root, "benches/trim/tran.sp")
-    log = run_template("tran", tran, env, root)
-    code, done_us, gain, resid = tran_figures(log, os.path.join(d, "tran_rfout.dat"), vdd)
+    search_run = opts.search(SEARCH)
+    log = run_template("tran", tran, env, root, run=search_run)
+    code, done_us, gain, resid = tran_figures(log, os.path.join(d, "tran_rfout.dat"), vdd, search_run)
     s21 = ac_s21(env, root)
     if same:                    # 27 C and 1.8 V: the corner's own search serves
         code_nom = code
@@ -358,9 +462,9 @@ def trim(env, root, vdd, with_ac=False):
         hdr = os.path.join(d, "header_nominal.spice")
         with open(hdr, "w") as f:
             f.write(nom)
-        log = run_template("tran_nominal", tran, env, root, header=hdr)
-        code_nom = tran_figures(log, os.path.join(d, "tran_nominal_rfout.dat"), VDD_NOM)[0]
-    st = stored_run(code_nom)
+        log = run_template("tran_nominal", tran, env, root, run=search_run, header=hdr)
+        code_nom = tran_figures(log, os.path.join(d, "tran_nominal_rfout.dat"), VDD_NOM, search_run)[0]
+    st = replace(stored_run(code_nom), tone_dbm=opts.tone_dbm)
     log = run_template("tran_stored", tran, env, root, run=st)
     gain_st, resid_st = stored_figures(log, os.path.join(d, "tran_stored_rfout.dat"), vdd, code_nom, st)
     search, stored = at_code(s21, code), at_code(s21, code_nom)
@@ -373,10 +477,11 @@ def trim(env, root, vdd, with_ac=False):
     return (figs, s21) if with_ac else figs
 
 
-def en_step(env, root, vdd, s21_all=None):
+def en_step(env, root, vdd, s21_all=None, opts=Options()):
     """The EN-step bench: the figures, in print order, as (name, value). s21_all: the corner's S21 at the eight
-    codes when the trim bench has just run .ac at the same corner (else .ac runs here)."""
-    run = en_step_run()
+    codes when the trim bench has just run .ac at the same corner (else .ac runs here). opts: the tone's level
+    and the ripple."""
+    run = opts.search(en_step_run())
     log = run_template("tran_en", os.path.join(root, "benches/trim/tran.sp"), env, root, run=run)
     code, done_us, gain, resid = tran_figures(log, os.path.join(env["SIGNOFF_DIR"], "tran_en_rfout.dat"), vdd,
                                               run)
@@ -393,11 +498,11 @@ def main(argv=None):
     try:
         en_at = None
         notone_at = []
-        opts = dict(zip(argv[0::2], argv[1::2])) if len(argv) % 2 == 0 else None
+        kv = dict(zip(argv[0::2], argv[1::2])) if len(argv) % 2 == 0 else None
         if argv in ([], ["--en-step"]):
             pass
-        elif opts and set(opts) <= {"--en-step-at", "--no-tone-at"} and len(opts) * 2 == len(argv):
-            for k, v in opts.items():
+        elif kv and set(kv) <= {"--en-step-at", "--no-tone-at"} and len(kv) * 2 == len(argv):
+            for k, v in kv.items():
                 cs = [c for c in v.split(",") if c]
                 if not cs:
                     raise MeasError(f"{k} needs at least one corner")
@@ -413,17 +518,18 @@ def main(argv=None):
             if not env.get(k):
                 raise MeasError(f"{k} is not set")
         vdd = float(env["SIGNOFF_VDD"])
+        opts = options_from_env(env)
         root = os.getcwd()
         if argv == ["--en-step"]:
-            figs = en_step(env, root, vdd)
+            figs = en_step(env, root, vdd, opts=opts)
         elif en_at is None:
-            figs = trim(env, root, vdd)
+            figs = trim(env, root, vdd, opts=opts)
         else:
             if not env.get("SIGNOFF_CORNER"):
                 raise MeasError("SIGNOFF_CORNER is not set")
-            figs, s21_all = trim(env, root, vdd, with_ac=True)
+            figs, s21_all = trim(env, root, vdd, with_ac=True, opts=opts)
             if env["SIGNOFF_CORNER"] in en_at:
-                figs += [("en_" + n, v) for n, v in en_step(env, root, vdd, s21_all)]
+                figs += [("en_" + n, v) for n, v in en_step(env, root, vdd, s21_all, opts)]
             if env["SIGNOFF_CORNER"] in notone_at:
                 figs += notone(env, root, vdd)
     except (MeasError, OSError, ValueError) as e:

@@ -296,10 +296,11 @@ def test_en_step_at_runs_where_named(monkeypatch, capsys, tmp_path):
         monkeypatch.setenv(k, str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.62")
     s21 = [10.0 + k for k in range(8)]
-    monkeypatch.setattr(tb, "trim", lambda env, root, vdd, with_ac=False: ([("code", 7), ("s21_db", 17.0)], s21))
+    monkeypatch.setattr(tb, "trim", lambda env, root, vdd, with_ac=False, opts=None:
+                        ([("code", 7), ("s21_db", 17.0)], s21))
     seen = []
 
-    def fake_en(env, root, vdd, s21_all=None):
+    def fake_en(env, root, vdd, s21_all=None, opts=None):
         seen.append(s21_all)
         return [("code", 6), ("s21_loss_db", 1.0)]
     monkeypatch.setattr(tb, "en_step", fake_en)
@@ -362,8 +363,8 @@ def test_no_tone_at_runs_where_named(monkeypatch, capsys, tmp_path):
     for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(k, str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(tb, "trim", lambda env, root, vdd, with_ac=False: ([("code", 3)], [0.0] * 8))
-    monkeypatch.setattr(tb, "en_step", lambda env, root, vdd, s21_all=None: [("code", 3)])
+    monkeypatch.setattr(tb, "trim", lambda env, root, vdd, with_ac=False, opts=None: ([("code", 3)], [0.0] * 8))
+    monkeypatch.setattr(tb, "en_step", lambda env, root, vdd, s21_all=None, opts=None: [("code", 3)])
     monkeypatch.setattr(tb, "notone", lambda env, root, vdd: [("notone_code_err", 0), ("notone_done", 0)])
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert tb.main(["--en-step-at", "tt,ss_hot", "--no-tone-at", "tt"]) == 0
@@ -419,3 +420,121 @@ def test_run_template_names_the_wave_file_after_the_run(monkeypatch, tmp_path):
     tb.run_template("tran_en", "benches/trim/tran.sp", env, str(root), run=tb.en_step_run())
     deck = (tmp_path / "tran_en.sp").read_text()
     assert "wrdata tran_en_wave.dat " in deck and "wrdata tran_en_rfout.dat v(p2)" in deck
+
+
+# ---- the bench's options: the tone's level and a ripple on VDD (the records of the search's tolerance) ----
+
+def live_lines(text):
+    return [x for x in text.split("\n") if not x.lstrip().startswith("*")]
+
+
+def template():
+    return open("benches/trim/tran.sp").read().split("\n", 1)[1]
+
+
+def test_tone_emf_known():
+    assert tb.tone_emf(-30.0) == "20m"                  # the bench's text of old, to the character
+    assert tb.tone_emf(None) == "0"
+    # 20 mV at -30 dBm; 2 dB down is 10^(-0.1) in voltage, 2 dB up 10^(0.1)
+    assert float(tb.tone_emf(-32.0)) == pytest.approx(0.02 * 10 ** -0.1, rel=1e-8)
+    assert float(tb.tone_emf(-28.0)) == pytest.approx(0.02 * 10 ** 0.1, rel=1e-8)
+    for bad in (float("nan"), float("inf"), "-32"):
+        with pytest.raises(MeasError):
+            tb.tone_emf(bad)
+
+
+def test_options_from_env_known_and_garbled():
+    assert tb.options_from_env({}) == tb.Options(-30.0, None)
+    assert tb.options_from_env({"SIGNOFF_TONE_DBM": "", "SIGNOFF_RIPPLE_MV": " "}) == tb.Options()
+    o = tb.options_from_env({"SIGNOFF_TONE_DBM": "-32.0", "SIGNOFF_RIPPLE_MV": "20", "SIGNOFF_RIPPLE_HZ": "1e6",
+                             "SIGNOFF_RIPPLE_DEG": "270"})
+    assert o.tone_dbm == -32.0 and o.ripple == tb.Ripple(0.02, 1e6, 270.0)
+    assert tb.options_from_env({"SIGNOFF_RIPPLE_MV": "20", "SIGNOFF_RIPPLE_HZ": "3e5"}).ripple.phase_deg == 0.0
+    assert tb.options_from_env({"SIGNOFF_RIPPLE_MV": "0", "SIGNOFF_RIPPLE_HZ": "3e5"}).ripple is None
+    for bad in ({"SIGNOFF_TONE_DBM": "-3x"}, {"SIGNOFF_TONE_DBM": "nan"}, {"SIGNOFF_RIPPLE_MV": "20"},
+                {"SIGNOFF_RIPPLE_HZ": "1e6"}, {"SIGNOFF_RIPPLE_DEG": "90"},
+                {"SIGNOFF_RIPPLE_MV": "-20", "SIGNOFF_RIPPLE_HZ": "1e6"},
+                {"SIGNOFF_RIPPLE_MV": "20", "SIGNOFF_RIPPLE_HZ": "0"},
+                {"SIGNOFF_RIPPLE_MV": "20", "SIGNOFF_RIPPLE_HZ": "inf"}):
+        with pytest.raises(MeasError):
+            tb.options_from_env(bad)
+
+
+def test_deck_without_options_has_no_ripple_line():
+    for run in (tb.SEARCH, tb.stored_run(3), tb.notone_run(), tb.en_step_run()):
+        live = live_lines(tb.fill(template(), "/r", run))
+        assert not [x for x in live if "RIPPLE_ALTER" in x or "alter" in x or "vkick" in x]
+        k = live.index("set num_threads=1")
+        assert live[k + 1].startswith("tran 20p ")           # nothing between: the deck of old
+    assert "vs1 s1 0 dc 0 sin(0 20m 1.2276e9)" in live_lines(tb.fill(template(), "/r", tb.SEARCH))
+    # the options at their defaults change nothing
+    assert tb.fill(template(), "/r", tb.Options().search(tb.SEARCH)) == tb.fill(template(), "/r", tb.SEARCH)
+
+
+@pytest.mark.parametrize("f, deg", [(1e6, 0.0), (3e5, 90.0), (1e6, 270.0), (4.9e6, 180.0)])
+def test_deck_with_ripple(f, deg):
+    run = tb.Options(-28.0, tb.Ripple(0.02, f, deg)).search(tb.SEARCH)
+    live = live_lines(tb.fill(template(), "/r", run))
+    k = live.index("set num_threads=1")
+    alter = live[k + 1]
+    assert live[k + 2].startswith("tran 20p ")
+    m = alter.split()
+    assert m[:4] == ["alter", "@vkick[sin]", "=", "["] and m[-1] == "]"
+    vo, va, freq, td, theta, ph0 = (float(x) for x in m[4:10])
+    assert (vo, va, td, theta) == (0.0, 0.02, 0.0, 0.0) and freq == pytest.approx(f, rel=1e-6)
+    # the sine's phase at RST_N's release is the one asked for
+    assert math.cos(math.radians(ph0 + 360 * f * tb.T_RST - deg)) == pytest.approx(1.0, abs=1e-9)
+    assert f"vs1 s1 0 dc 0 sin(0 {tb.tone_emf(-28.0)} 1.2276e9)" in live
+
+
+def test_tran_figures_refer_the_gain_to_the_tone(tmp_path):
+    amp = math.sqrt(2 * 50 * 1e-5)                          # 10 uW out
+    write_rfout(tmp_path / "rfout.dat", amp)
+    run = tb.Options(-32.0).search(tb.SEARCH)
+    gain = tb.tran_figures(tran_text(), tmp_path / "rfout.dat", VDD, run)[2]
+    assert gain == pytest.approx(12.0, abs=0.01)             # 10 uW out of 0.631 uW in
+
+
+def test_trim_puts_the_options_in_the_searches_only(monkeypatch, tmp_path):
+    hdr = tmp_path / "h.spice"
+    hdr.write_text(".temp 105\n.param vdd=1.62\n")
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(hdr), "SIGNOFF_TEMP": "105"}
+    runs = {}
+
+    def fake_run(name, path, env, root, run=tb.SEARCH, header=None):
+        runs[name] = run
+        return name
+    monkeypatch.setattr(tb, "run_template", fake_run)
+    monkeypatch.setattr(tb, "tran_figures", lambda log, path, vdd, run=tb.SEARCH:
+                        (2 if log == "tran" else 3, 1.0, 15.0, -60.0))
+    monkeypatch.setattr(tb, "stored_figures", lambda log, path, vdd, tc, run=None: (14.0, -61.0))
+    monkeypatch.setattr(tb, "ac_s21", lambda env, root: [10.0, 12.0, 14.0, 14.5, 13.0, 11.0, 9.0, 8.0])
+    rip = tb.Ripple(0.02, 1e6, 90.0)
+    figs = dict(tb.trim(env, ".", 1.62, opts=tb.Options(-32.0, rip)))
+    assert runs["tran"].ripple == rip and runs["tran_nominal"].ripple == rip
+    assert runs["tran"].tone_dbm == runs["tran_nominal"].tone_dbm == runs["tran_stored"].tone_dbm == -32.0
+    assert runs["tran_stored"].ripple is None and runs["tran_stored"].tc == 3
+    assert (figs["code"], figs["code_nominal"]) == (2, 3)
+    assert figs["loss_search_db"] == pytest.approx(0.5) and figs["loss_stored_db"] == 0.0
+    # with no option, the runs of old
+    runs.clear()
+    tb.trim(env, ".", 1.62)
+    assert runs["tran"] == tb.SEARCH and runs["tran_nominal"] == tb.SEARCH
+    assert runs["tran_stored"] == tb.stored_run(3)
+
+
+def test_main_reads_the_options(monkeypatch, capsys, tmp_path):
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(k, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    seen = []
+    monkeypatch.setattr(tb, "trim", lambda env, root, vdd, with_ac=False, opts=None: seen.append(opts) or
+                        [("code", 3)])
+    monkeypatch.setenv("SIGNOFF_TONE_DBM", "-28.0")
+    monkeypatch.setenv("SIGNOFF_RIPPLE_MV", "20.0")
+    monkeypatch.setenv("SIGNOFF_RIPPLE_HZ", "300000.0")
+    assert tb.main([]) == 0
+    assert seen == [tb.Options(-28.0, tb.Ripple(0.02, 3e5, 0.0))]
+    monkeypatch.delenv("SIGNOFF_RIPPLE_HZ")
+    assert tb.main([]) == 1                                   # a ripple with no frequency: fails, no figure
+    assert capsys.readouterr().out == "code = 3\n"

@@ -9,12 +9,15 @@
 *   stored:  ENCAL low throughout, TC = the stored code, RST_N pulsed low from 20 to 60 ns (second review,
 *            case 3): CODE must stay TC and DONE low; T_OFF is then the tone window's start
 *   en-step: EN low until 20 ns, RST_N held low 10 RB Cdc = 10 us after EN (second review, case 2); the search
+* RIPPLE_ALTER, with a ripple on VDD (the trim bench's options), turns vkick (benches/board.spice, in series
+* with the supply) into a sine before the transient; with none, the line is dropped and the deck is as before.
+* TONE_AMP is the tone's EMF peak: 20m at -30 dBm, another level when the bench's option sets one.
 .include ROOT/spice/funl_analog.spice
 .include ROOT/benches/board.spice
 
 * ---- board: benches/board.spice, and here the ports' sources and the controls ----
 * the -30 dBm trim tone: TONE_AMP = 20 mV peak EMF behind 50 ohm (1 uW available), present from the start
-* (0 in review S7's run with no tone)
+* (0 in review S7's run with no tone; another level with the bench's option)
 vs1 s1 0 dc 0 sin(0 TONE_AMP 1.2276e9)
 rs1 s1 p1 50
 vs2 s2 0 dc 0
@@ -52,6 +55,7 @@ vbt3 bt3 0 {vdd}
 .save v(xdut.deti) v(xdut.smp) v(sample) v(swap) v(strobe) v(cmp)
 .control
 set num_threads=1
+RIPPLE_ALTER
 tran 20p TSTOP 0 25p
 SEARCH_MEAS
 meas tran m_b0_end find v(b0) at=T_END
