@@ -936,3 +936,49 @@ Failures met, each with its cause and fix:
    stop time itself. Fix: each transient runs to 101 ns, 1 ns past the window, and the deck checks that it
    reached the window's end, printing no figure otherwise (tests/test_bank_off.py runs the deck's measurement on a
    stand-in with known peaks, in both orders of the worst, and with a drain node missing).
+
+## The records of the search over tone, offset and supply (make tone-tolerance, make supply-ripple)
+
+The design review's section "Review of the landed macro" found two ways for the search to store a code short of
+the best that no row sees: a tone weaker than -30 dBm shrinks the detector's step against the comparator's dead
+band and offset (T1, with the offsets in "Review of the plan's extension", C4), and a supply ripple during the
+search is read as a gain change (T7). Each trim run is a few minutes of transistor transient, and a record needs
+sixteen, so the two are make targets outside CI (mk/searchrecords.mk, funl_meas/search_records.py) that write
+doc/records/tone_tolerance.md and doc/records/supply_ripple.md with the command, commit, date and every case, a
+miss or a case that failed to run too (the latter also makes the target fail). JOBS (default 8) cases run at
+once, each in its own folder, one ngspice thread each.
+
+- **What a case measures.** The trim bench as signoff runs it, with options (below): the search at the corner,
+  off tt the search at 27 C and 1.8 V with the corner's process whose code is applied at the corner, and .ac at
+  all eight codes. The stored loss is the bench's s21_loss_db, S21 at the best code less S21 at the stored code,
+  the worse of the two searches; the aim is 0.5 dB, half the locked row's 1 dB. The record reads the eight S21s
+  from the run's ac.log as well, and fails a case whose printed losses do not follow from them.
+- **tone-tolerance: -32 and -28 dBm.** 2 dB either side of the trim procedure's -30 dBm; the step falls in
+  proportion to the tone's power, so -32 dBm is where T1's failure (0.94 dB at ff_cold) lives, and -28 dBm
+  checks that a stronger tone does not push the detector out of its square law. At the four locked corners with
+  nominal devices, and at ss_hot (the smallest step against the offset, C4) and ff_cold (where T1 stored a code
+  short) with the detcomp seeds of the largest and least offset_steps: drawn from detcomp's samples at that
+  corner as record R8 draws its seed (`signoff sim signoff/funl.toml detcomp --corner C --samples 30`, signoff's
+  fixed seeds), the trim run then taking that sample's own header and cells. Record R8 found every sample at
+  ss_hot and ff_cold of one sign (0.17 to 0.59 and 0.06 to 0.18 steps), so "each sign" is then the largest and
+  the nearest to the other sign; the record prints both. 16 trim runs and 60 detcomp runs.
+- **supply-ripple: 20 mV peak at 0.3 and 1 MHz, four phases.** T7 saw the failure near 1 MHz, where the ripple's
+  period is near the search's length; at 0.3 MHz the period (3.3 us) is longer than the search, so the search
+  sees a slope whose sign the phase (0, 90, 180 and 270 degrees at RST_N's release) picks. At ss_hot and ff_cold
+  with nominal devices and the -30 dBm tone, and the ripple is on during both searches (the corner's own, and
+  the one at 27 C and 1.8 V whose code is stored); the stored-code run has none. 16 trim runs; the record gives
+  the worst phase at each corner and frequency.
+- **The trim bench's options** (funl_meas/trim_bench.py), from SIGNOFF_TONE_DBM and SIGNOFF_RIPPLE_MV, _HZ,
+  _DEG, which signoff sets from `--at` (the bench trim_options of benches/records/records.toml runs the trim bench
+  alone with them; the seeded cases set them themselves). The tone's level applies to every transient of the
+  bench, and the tone gains are referred to it. The ripple is the board's vkick (in series with vsup, on the board
+  side of VDD's bondwire) made a sine by an `alter` line before the transient, since a source in series with the
+  supply could not be added without editing benches/board.spice, which every bench shares. With no option the
+  line is dropped and the tone stays 20m: the decks' non-comment lines are those of the bench before the options
+  (compared for the search, stored-code, no-tone and EN-step runs), so signoff's trim bench prints what it
+  printed. A short transient of the filled ripple deck (tt, 20 mV, 1 MHz, 90 degrees) read v(vdd_b) 1.820 V at
+  RST_N's release, 1.800 V a quarter period later and 1.780 V half a period later.
+- **Time** (commit df350f3, this machine, two runs at once): one case at tt, -32 dBm, nominal devices, 3.5
+  minutes (`signoff sim benches/records/records.toml trim_options --corner tt --at tone_dbm=-32`: code 3, the
+  best, loss 0, done 2.31 us); with 20 mV of ripple at 1 MHz, 90 degrees, 3.6 minutes (code 3, loss 0, done
+  1.99 us). Off tt a case runs two searches. Neither record has been run whole.
