@@ -981,4 +981,9 @@ once, each in its own folder, one ngspice thread each.
 - **Time** (commit df350f3, this machine, two runs at once): one case at tt, -32 dBm, nominal devices, 3.5
   minutes (`signoff sim benches/records/records.toml trim_options --corner tt --at tone_dbm=-32`: code 3, the
   best, loss 0, done 2.31 us); with 20 mV of ripple at 1 MHz, 90 degrees, 3.6 minutes (code 3, loss 0, done
-  1.99 us). Off tt a case runs two searches. Neither record has been run whole.
+  1.99 us). Off tt a case runs two searches: ff_cold, -32 dBm, nominal devices, 6.5 minutes alone (through the
+  record's own case runner at commit bf58a07: codes 6 and 6, the best, loss 0, done 2.95 us). A seeded case at tt
+  (detcomp's seed 2 of two samples, 0.26 steps; -32 dBm) took 2.6 minutes alone (code 3, the best, loss 0), and
+  two detcomp samples at tt 70 s. So a record takes about 10 minutes of detcomp (tone only) and two waves of
+  eight cases on 8 cores, some 30 minutes in all. These were development runs; neither record has been run
+  whole.
