@@ -283,12 +283,12 @@ def fmt(x, digits=4):
 
 def case_row(r):
     c = r.case
-    lead = f"| {c.corner} | {c.devices()} | {c.tone_dbm:g} | {c.ripple()} |"
+    first = f"| {c.corner} | {c.devices()} | {c.tone_dbm:g} | {c.ripple()} |"
     if not r.ok:
-        return lead + f" FAILED: {r.error} | | | | | | |"
+        return first + f" FAILED: {r.error} | | | | | | |"
     f = r.figs
     verdict = "met" if r.loss() <= AIM_DB else "MISSED"
-    return (lead + f" {f['code']} | {f['code_nominal'] if c.corner != 'tt' else '-'} | {f['best_code']} | "
+    return (first + f" {f['code']} | {f['code_nominal'] if c.corner != 'tt' else '-'} | {f['best_code']} | "
             f"{f['loss_search_db']:.3f} / {f['loss_stored_db']:.3f} | **{r.loss():.3f}** {verdict} | "
             f"{f['done_us']:.3f} | {f['tone_gain_db']:.2f} |")
 
