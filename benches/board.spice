@@ -15,8 +15,9 @@
 xdut vdd_c vss_c vssi_c rfin rfout det iref en encal bt0 bt1 bt2 bt3 b0 b1 b2 sample swap strobe cmp funl_analog
 + kstrap={strap_scale}
 
-* antenna side: the 100 pF DC block, the off-chip 33 nH gate coil (Q 30) and RFIN's bondwire
-cdc p1 n1 100p
+* antenna side: the 25 pF DC block (-j5.2 ohm at f0 against the coil's +j262; with RB 40 kohm it keeps RB Cdc at
+* 1 us, the settling time the trim procedure allows after EN), the off-chip 33 nH gate coil (Q 30) and RFIN's bondwire
+cdc p1 n1 25p
 llg n1 n2 33n
 rlg n2 n3 {w0*33n/30}
 llb n3 n4 1n

@@ -39,7 +39,7 @@ FIT_SPAN = 2.0             # the fit window: this many times the gate's swing at
 FIT_DEGREE = 5
 N_SWEEP = 201              # points of the transfer's sweep over 1.1 fit windows each side
 MODEL_BIN = "build/model/funl_model_run"
-RB_OHM = 10e3              # RB (res_high_po, 55 squares at 0.69 um: spice/funl_analog.spice's note), nominal
+RB_OHM = 40e3              # RB (res_high_po, L 83.8 at W 0.69: spice/funl_analog.spice's note), nominal at tt
 RS_OHM = 50.0              # the antenna's source resistance and the RF port's load (benches/board.spice, ac.sp)
 
 CORE_FIGS = ["vg_v", "vcas_v", "id_a", "gm_s", "cgg_f", "r_g_ohm", "cgs_f", "gd_s", "c1_f", "cd_f", "g2_s", "c2_f",

@@ -365,15 +365,18 @@ proc funl_bank_draw {} {
 # In the ring: S bus (m2), M1 (G bars m1, dummy end fingers), N1 plate (m2), M2 (VCAS bars m1), D bus (m2).
 
 # Sizes: one line each, the schematic's (xschem/funl_core.sch gives each one's reason).
-set funl_core_p(wf)   3.0    ;# M1 and M2 finger width (um): 3 um fingers, the bias replica is one finger
-set funl_core_p(nf1)  48     ;# M1 fingers at L 0.15 (144 um), plus one dummy finger at each end
-set funl_core_p(nf2)  48     ;# M2 (cascode) fingers at L 0.15 (144 um)
-set funl_core_p(wx)   7.0    ;# MCX finger width (um)
-set funl_core_p(nfx)  1      ;# MCX fingers at L 0.5 (7 um: Ct centred on the extracted core)
+set funl_core_p(wf1)  2.25   ;# M1 finger width (um): the bias replica (funl_bias MR) is one such finger
+set funl_core_p(wf2)  4.2    ;# M2 (cascode) finger width (um)
+set funl_core_p(l2)   0.25   ;# M2's length (um)
+set funl_core_p(pp2)  0.54   ;# the generator's finger pitch at M2's length (0.48 at L 0.15; width = nf x pitch + 0.29)
+set funl_core_p(nf1)  48     ;# M1 fingers at L 0.15 (108 um), plus one dummy finger at each end
+set funl_core_p(nf2)  48     ;# M2 (cascode) fingers at L 0.25 (201.6 um)
+set funl_core_p(wx)   4.3    ;# MCX finger width (um)
+set funl_core_p(nfx)  5      ;# MCX fingers at L 0.5 (21.5 um: Ct centred on the extracted core)
 set funl_core_p(lx)   0.5    ;# MCX length
 set funl_core_p(cu)   30.6   ;# C1/C2 unit side (um), cap_mim_m3_1
 set funl_core_p(nc1)  5      ;# C1 units (D to OUT)
-set funl_core_p(nc2)  12     ;# C2 units (OUT to VSS)
+set funl_core_p(nc2)  9      ;# C2 units (OUT to VSS)
 set funl_core_p(ncol) 6      ;# columns of the unit array (C1 in one row of at most ncol)
 set funl_core_p(cv)   30.0   ;# CVC unit side (um)
 set funl_core_p(ncv)  3      ;# CVC units (VCAS to VSSI)
@@ -431,7 +434,7 @@ proc funl_core_ring {x0 y0 x1 y1} {
 
 proc funl_core_draw {} {
     upvar #0 funl_core_p p
-    set wf $p(wf); set nf1 $p(nf1); set nf2 $p(nf2); set wx $p(wx); set nfx $p(nfx)
+    set wf $p(wf1); set wf2 $p(wf2); set nf1 $p(nf1); set nf2 $p(nf2); set wx $p(wx); set nfx $p(nfx)
     if {$nf1 % 2 || $nf2 % 2} { error "funl_core: M1 and M2 need even finger counts (source strips at both ends)" }
     cellname create funl_core
     load funl_core
@@ -494,30 +497,31 @@ proc funl_core_draw {} {
 
     # ---- transistors: block origin (bx, by) = D bus lower left ----
     set w1 [expr {($nf1 + 1) * $pp + 0.77}]      ;# M1 with its two dummies
-    set w2 [expr {($nf2 - 1) * $pp + 0.77}]
+    set pp2 $p(pp2)
+    set w2 [expr {$nf2 * $pp2 + 0.29}]
     set wxx [expr {($nfx - 1) * $px + 1.08}]
-    set bx [expr {$xcv - $w1 - 14.0}]; set by [expr {$y0 + 2.5}]
+    set bx [expr {$xcv - max($w1, $w2) - $wxx - 12.92}]; set by [expr {$y0 + 2.5}]
     set xm [expr {$bx + $wxx + 2.0}]             ;# M1's and M2's left edge
-    set ym2 [expr {$by + 2.8}]; set ym1 [expr {$ym2 + $wf + 0.88 + 1.32}]
+    set ym2 [expr {$by + 2.8}]; set ym1 [expr {$ym2 + $wf2 + 0.88 + 1.32}]
     set yx [expr {$ym1 + $wf - $wx}]             ;# MCX's top level with M1's
-    funl_core_dev M2 $xm $ym2 sky130_fd_pr__nfet_01v8 w $wf l 0.15 nf $nf2 guard 0 full_metal 1
+    funl_core_dev M2 $xm $ym2 sky130_fd_pr__nfet_01v8 w $wf2 l $p(l2) nf $nf2 guard 0 full_metal 1
     funl_core_dev M1 $xm $ym1 sky130_fd_pr__nfet_01v8 w $wf l 0.15 nf [expr {$nf1 + 2}] guard 0 full_metal 1
     funl_core_dev MCX $bx $yx sky130_fd_pr__nfet_01v8 w $wx l $p(lx) nf $nfx guard 0 topc 1 botc 1 full_metal 1
 
     # M2: S strips (even, N1) up to the N1 plate, D strips (odd) down to the D bus; gate bars VCAS (m1)
-    set yn0 [expr {$ym2 + $wf + 0.44 + 0.26}]; set yn1 [expr {$ym1 + 0.44 - 0.24}]
+    set yn0 [expr {$ym2 + $wf2 + 0.44 + 0.26}]; set yn1 [expr {$ym1 + 0.44 - 0.24}]
     for {set i 0} {$i <= $nf2} {incr i} {
-        set x [expr {$xm + 0.015 + $i * $pp}]
-        funl_core_r $x [expr {$ym2 + 0.44}] [expr {$x + 0.26}] [expr {$ym2 + 0.44 + $wf}] via1
+        set x [expr {$xm + 0.015 + $i * $pp2}]
+        funl_core_r $x [expr {$ym2 + 0.44}] [expr {$x + 0.26}] [expr {$ym2 + 0.44 + $wf2}] via1
         if {$i % 2} { funl_core_r $x $by [expr {$x + 0.26}] [expr {$ym2 + 0.5}] m2
         } else { funl_core_r $x [expr {$ym2 + 1}] [expr {$x + 0.26}] $yn1 m2 }
     }
     set xg1 [expr {$xm + $w2 + 0.45}]
     funl_core_r [expr {$xm + 0.24}] [expr {$ym2 - 0.45}] $xg1 [expr {$ym2 + 0.28}] m1
-    funl_core_r [expr {$xm + 0.24}] [expr {$ym2 + $wf + 0.6}] $xg1 [expr {$ym2 + $wf + 1.23}] m1
-    funl_core_r $xg1 [expr {$ym2 - 0.45}] [expr {$xg1 + 4.2}] [expr {$ym2 + $wf + 1.23}] m1
-    funl_core_stack [expr {$xg1 + 0.1}] [expr {$ym2 - 0.35}] [expr {$xg1 + 4.1}] [expr {$ym2 + $wf + 1.13}] 1 5
-    funl_core_r [expr {$xg1 - 0.2}] [expr {$ym2 - 0.45}] [expr {$xcv + 4}] [expr {$ym2 + $wf + 1.23}] m5
+    funl_core_r [expr {$xm + 0.24}] [expr {$ym2 + $wf2 + 0.6}] $xg1 [expr {$ym2 + $wf2 + 1.23}] m1
+    funl_core_r $xg1 [expr {$ym2 - 0.45}] [expr {$xg1 + 4.2}] [expr {$ym2 + $wf2 + 1.23}] m1
+    funl_core_stack [expr {$xg1 + 0.1}] [expr {$ym2 - 0.35}] [expr {$xg1 + 4.1}] [expr {$ym2 + $wf2 + 1.13}] 1 5
+    funl_core_r [expr {$xg1 - 0.2}] [expr {$ym2 - 0.45}] [expr {$xcv + 4}] [expr {$ym2 + $wf2 + 1.23}] m5
     # N1: one m2 plate between the two devices
     funl_core_r $xm $yn0 [expr {$xm + $w2 + 0.1}] $yn1 m2
 

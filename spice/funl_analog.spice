@@ -12,28 +12,35 @@
 
 * ---- RF path ----
 xesd  RFIN VDD VSSI VSS funl_esd
-* RB 10 kohm (res_high_po, 55 squares at 0.69 um): bias feed to M1's gate, well above Req 162 ohm so that its
-* noise current costs < 0.1 dB; RB x Cdc = 1 us sets the settling time after EN (trim procedure).
-xrb   VG RFIN VSSI sky130_fd_pr__res_high_po W=0.69 L=19.1 mult=1 m=1
-* RG: M1's gate resistance, an estimate (review S10; Magic extracts capacitance only): 48 fingers of 3 um at
-* L 0.15, poly 48 ohm/sq, each contacted at one end (R/3 distributed): 320 ohm a finger, 6.7 ohm in all; and the
-* drawn G bars (0.5 um met1 in funl_core), about 1.5 ohm: 8.2 ohm. MCX's gate sits behind it too (its own
-* finger of 7 um at L 0.5, 14 squares contacted at one end, adds about 220 ohm in series with about 30 fF,
-* left out: a Q near 19 on that small part of Ct).
-rg    RFIN G 8.2
+* RB 40 kohm (res_high_po, L 83.8 at W 0.69): bias feed to M1's gate. It hangs on RFIN, where the gate coil
+* transforms the 50 ohm source up to about 1.2 kohm in parallel, so its loss is about that ratio: at 10 kohm it
+* took 7.7 ohm of R'S and 0.5 dB of S21, and its noise most of the 0.35 dB of NF that 40 kohm gave back (sp, nf,
+* tt, extracted core). RB x Cdc = 1 us (the board's Cdc is 25 pF) sets the settling time after EN (trim procedure).
+xrb   VG RFIN VSSI sky130_fd_pr__res_high_po W=0.69 L=83.8 mult=1 m=1
+* RG: M1's gate resistance, an estimate (review S10; Magic extracts capacitance only): 48 fingers of 2.25 um at
+* L 0.15, poly 48 ohm/sq, each contacted at one end (R/3 distributed): 240 ohm a finger, 5.0 ohm in all; and the
+* drawn G bars (0.5 um met1 in funl_core), about 1.5 ohm: 6.5 ohm. MCX's gate sits behind it too (5 fingers of
+* 4.3 um at L 0.5, 8.6 squares each contacted at one end: about 28 ohm in series with about 90 fF, left out: a
+* Q near 50 on that part of Ct).
+rg    RFIN G 6.5
 xcore G S D RFOUT VCAS VSSI VSS funl_core
 * Ls: the degeneration is this on-chip coil plus VSSI's bondwires (3 x 1 nH in parallel, 0.33 nH, in the
-* benches): 0.26 + 0.33 = 0.59 nH; Rin = gm Ls / Ct at the gate plane maps to R'S of 48 to 58 ohm at the
-* antenna port at code 3 over the corners (sp, run C5). Q 12 at 27 C (0.16 ohm), with the thick metal's
+* benches): 0.20 + 0.33 = 0.53 nH. R'S at the antenna port at the stored code is 34 to 44 ohm over the corners
+* (sp, extracted core): gm Ls / Ct is a small part of it (the on-chip coil from 0.26 to 0.05 nH moved R'S by
+* about 6 ohm at tt); the rest is RG, RB, the pad's loss, and the corner spread of Req (Cp) and of gm. 0.20 nH
+* is the least that keeps S11 <= -8 dB with RFIN's capacitance 40 fF above its value at ss_hot, where R'S is
+* lowest (the rows s11_rfin_low and s11_rfin_high). Q 12 at 27 C (0.129 ohm), with the thick metal's
 * temperature coefficient (review S4).
-lls   S s_l 0.26n
-rls   s_l VSSI 0.16 tc1=3.5e-3 tc2=-7.5e-7
-* Ld 1.75 nH (Q 12 at 27 C: 1.12 ohm, with the thick metal's temperature coefficient), 1.85 nH with the strap
-* to funl_decap: w0 L = 14.3 ohm, 171 ohm in parallel at f0; with the divider's 580 ohm the tank's loaded Q is
-* about 9 and the load at D stays under 900 ohm (review R1). The value centres the tank on the extracted core
-* (the drawn bank and divider add about 0.7 pF at D) between codes 3 and 4 at tt.
-lld   VDD d_l 1.75n
-rld   d_l D 1.12 tc1=3.5e-3 tc2=-7.5e-7
+lls   S s_l 0.20n
+rls   s_l VSSI 0.129 tc1=3.5e-3 tc2=-7.5e-7
+* Ld 1.88 nH (Q 12 at 27 C: 1.21 ohm, with the thick metal's temperature coefficient), 1.98 nH with the strap
+* to funl_decap: w0 L = 15.3 ohm, 174 ohm in parallel at f0 from the coil's loss; the divider (C2/C1 = 9/5)
+* puts the 50 ohm load at D as 50 x 2.8^2 = 392 ohm, so the tank's loaded Q is about 8.5 and the load at D stays
+* under 900 ohm (review R1). The divider's ratio is lower than the coil's 580 ohm of before so that the load
+* takes a larger share against the coil's loss: the coil's temperature coefficient moves S21 less from 105 C to
+* -40 C. The value centres the tank on the extracted core between codes 3 and 4 at tt.
+lld   VDD d_l 1.88n
+rld   d_l D 1.21 tc1=3.5e-3 tc2=-7.5e-7
 * funl_decap against Ld's return; between them an estimated strap (about 100 um of wide top metal: 0.1 nH,
 * 0.05 ohm), which adds to Ld (review S5); kstrap scales it (1 in the product; the strap record doubles it).
 lstr  VDD vdc_l {0.1n*kstrap}

@@ -50,9 +50,9 @@ def test_board_and_deck_values_from_the_sources():
     b = mb.board_values(analog, board)
     assert b["lg_h"] == pytest.approx(34e-9)
     assert b["rlg_ohm"] == pytest.approx(7.7133e9 * 34e-9 / 30)
-    assert b["cdc_f"] == pytest.approx(100e-12)
+    assert b["cdc_f"] == pytest.approx(25e-12)
     d = mb.deck_values(analog, board)
-    assert d["LLD_V"] == "1.75n" and d["RB_V"].startswith("sky130_fd_pr__res_high_po")
+    assert d["LLD_V"] == "1.88n" and d["RB_V"].startswith("sky130_fd_pr__res_high_po")
 
 
 def test_fill_words():

@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 320 -330 0 1 {name=lMPDt lab=VDD}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=lMPDg lab=PB}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=lMPDs lab=PB}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=lMPDb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPR L=0.5 W=4 nf=1 mult=11 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPR L=0.5 W=4 nf=1 mult=10 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 2120 -680 0 1 {name=lMIN3t lab=BTB3}
 C {devices/lab_pin.sym} 2080 -650 0 0 {name=lMIN3g lab=BT3}
 C {devices/lab_pin.sym} 2120 -620 0 1 {name=lMIN3s lab=VSS}
 C {devices/lab_pin.sym} 2120 -650 0 1 {name=lMIN3b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MR L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MR L=0.15 W=2.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 2720 -330 0 1 {name=lMPCt lab=VDD}
 C {devices/lab_pin.sym} 2680 -300 0 0 {name=lMPCg lab=PBC}
 C {devices/lab_pin.sym} 2720 -270 0 1 {name=lMPCs lab=VCAS}
 C {devices/lab_pin.sym} 2720 -300 0 1 {name=lMPCb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MC L=0.15 W=0.63 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MC L=0.25 W=0.88 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

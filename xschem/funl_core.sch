@@ -19,7 +19,7 @@ C {devices/iopin.sym} -380 -430 0 0 {name=p4 lab=OUT}
 C {devices/iopin.sym} -380 -400 0 0 {name=p5 lab=VCAS}
 C {devices/iopin.sym} -380 -370 0 0 {name=p6 lab=VSSI}
 C {devices/iopin.sym} -380 -340 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=144 nf=48 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=108 nf=48 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=N1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=S}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSSI}
-C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MCX L=0.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MCX L=0.5 W=21.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} -180 -30 0 1 {name=l5 lab=S}
 C {devices/lab_pin.sym} -220 0 0 0 {name=l6 lab=G}
 C {devices/lab_pin.sym} -180 30 0 1 {name=l6b lab=S}
 C {devices/lab_pin.sym} -180 0 0 1 {name=l6c lab=VSSI}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 L=0.15 W=144 nf=48 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 L=0.25 W=201.6 nf=48 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -58,7 +58,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=C1 W=30.6 L=30.6 MF=5 model
 T {C1: 5 units of 1.87 pF (9.4 pF), D to OUT.} 440 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -230 0 1 {name=l11 lab=D}
 C {devices/lab_pin.sym} 400 -170 0 1 {name=l12 lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 W=30.6 L=30.6 MF=12 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 W=30.6 L=30.6 MF=9 model=cap_mim_m3_1 spiceprefix=X}
 T {C2: 12 units (22.5 pF), OUT to VSS. (C1 + C2)/C1 = 3.4 puts the 50 ohm load at D as about 580 ohm:
 with Ld's 185 ohm the loaded Q is about 9 and S21 about 1 dB above a 900 ohm load (gain kept for ss_hot).
 C1 in series with C2 (6.6 pF) is most of the tank; the unit size puts the tt centre between codes 3 and 4.
