@@ -1,10 +1,11 @@
-* sp: S-parameters of the Funl macro at all eight tank codes (schematic with estimated wire loads)
-* Port 1 is the antenna port: 50 ohm, then the board's 100 pF DC block, the 33 nH gate coil and the 1 nH
+* sp: S-parameters of the Funl macro at all eight tank codes (the drawn leaves as their extraction where drawn)
+* Port 1 is the antenna port: 50 ohm, then the board's 25 pF DC block, the 33 nH gate coil and the 1 nH
 * bondwire (both lumped, Q 30 at f0). Port 2 is RFOUT with 50 ohm. VDD comes through a 1 nH bond (Q 30).
 * For each code: a forward .ac (2 V EMF behind 50 ohm at port 1) and a reverse one (at port 2); the post script
 * (funl_meas.sp_post) turns the port voltages into S11, S21, S12, S22, mu and the figures.
 * Writes sp_band_K.dat (1.21..1.25 GHz, 1.6 MHz steps, f0 on the grid) and sp_wide_K.dat (0.1..6 GHz, 50 a decade),
-* and sp_mid_K.dat (0.9..1.6 GHz, 5 MHz steps, f0 not on the grid) for the datasheet's S21 plot alone (no figure).
+* and sp_mid_K.dat (0.9..1.6 GHz, 5 MHz steps, f0 not on the grid) for the datasheet's S21 plot and the input
+* resonance (where Im Z at the antenna port crosses zero, interpolated; funl_meas.sp_post's f_in_offset figures).
 .include $ROOT/spice/funl_analog.spice
 .include $ROOT/benches/board.spice
 

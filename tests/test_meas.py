@@ -184,13 +184,28 @@ F_BAND = 1.1876e9 + 1e6 * np.arange(81)
 F_WIDE = 1e8 * 60.0 ** (np.arange(89) / 88)
 
 
-def write_sp_case(folder, s11_spikes=(), s22_spikes=(), codes=range(8), shift=0.0):
-    """Eight codes of a unilateral two-port: S11 0.1, S22 0.2 (mu = 1/|S22| = 5), S21 rising with f, so that
-    the wrong point at f0 gives a wrong S21. Spikes: (code, f, value) set |S11| in the band file or |S22| in the
-    wide file at the point nearest f."""
+F_MID = 0.9e9 + 5e6 * np.arange(141)
+
+
+def zin_of(k, f, order=1):
+    """A known antenna-port impedance per code: R'S = 30 + k ohm (37 - k in the other order), a series
+    resonance at f0 (1 + 0.004 (k - 3)) with a reactance linear in f (so the interpolated crossing is exact)."""
+    r = 30.0 + k if order == 1 else 37.0 - k
+    fr = F0 * (1 + 0.004 * (k - 3))
+    return r + 1j * 550.0 * (f - fr) / F0
+
+
+def write_sp_case(folder, s11_spikes=(), s22_spikes=(), codes=range(8), shift=0.0, zin_order=0):
+    """Eight codes of a unilateral two-port: S11 0.1 (or, with zin_order 1 or 2, S11 of zin_of's impedance in
+    the band and mid files), S22 0.2 (mu = 1/|S22| = 5), S21 rising with f, so that the wrong point at f0 gives a
+    wrong S21. Spikes: (code, f, value) set |S11| in the band file or |S22| in the wide file at the point nearest
+    f. The mid file always has zin_of's resonance (order 1 unless zin_order is 2)."""
     for k in codes:
-        for name, f in (("band", F_BAND + shift), ("wide", F_WIDE)):
+        for name, f in (("band", F_BAND + shift), ("wide", F_WIDE), ("mid", F_MID)):
             s11 = np.full(f.size, 0.1 + 0j)
+            if name == "mid" or (name == "band" and zin_order):
+                z = zin_of(k, f, 2 if zin_order == 2 else 1)
+                s11 = (z - 50) / (z + 50)
             s22 = np.full(f.size, 0.2 + 0j)
             for code, fs, v in (s11_spikes if name == "band" else s22_spikes):
                 if code == k:
@@ -237,6 +252,8 @@ def test_sp_post_known_figures_both_orders(tmp_path, monkeypatch, capsys):
     ("off_f0", "no point within"),
     ("short_wide", "does not cover"),
     ("short_band", "does not cover"),
+    ("missing_mid", "sp_mid_2.dat"),
+    ("no_resonance", "no rising zero crossing"),
 ])
 def test_sp_post_fails_without_printing(tmp_path, monkeypatch, capsys, spoil, why):
     if spoil == "off_f0":
@@ -256,8 +273,51 @@ def test_sp_post_fails_without_printing(tmp_path, monkeypatch, capsys, spoil, wh
     if spoil == "short_band":
         p = tmp_path / "sp_band_5.dat"
         p.write_text("".join(p.read_text().splitlines(True)[:60]))
+    if spoil == "missing_mid":
+        os.remove(tmp_path / "sp_mid_2.dat")
+    if spoil == "no_resonance":                 # code 4's input a plain capacitance in the mid sweep
+        z = 40 + 1 / (2j * np.pi * F_MID * 0.3e-12)
+        write_wrdata(tmp_path / "sp_mid_4.dat", F_MID, [1 + (z - 50) / (z + 50), np.full(F_MID.size, 1 + 0j),
+                                                        np.zeros(F_MID.size, complex), np.full(F_MID.size, 1.2 + 0j)])
     rc, out, err = run_post(sp_post, tmp_path, monkeypatch, capsys)
     assert rc == 1 and out == "" and why in err
+
+
+@pytest.mark.parametrize("order", [1, 2])
+def test_sp_post_input_match_figures_both_orders(tmp_path, monkeypatch, capsys, order):
+    # S21 rises with the code, so the best code is 7; R'S = 30 + k (or 37 - k), resonance 0.4% a code from
+    # f0 at code 3: at code 7 +1.6%, least -1.2% (code 0)
+    write_sp_case(tmp_path, zin_order=order)
+    rc, out, err = run_post(sp_post, tmp_path, monkeypatch, capsys)
+    assert rc == 0, err
+    names = ["rs_prime_ohm", "rs_prime_min_ohm", "rs_prime_max_ohm", "rs_prime_code", "f_in_offset_pct",
+             "f_in_offset_min_pct", "f_in_offset_max_pct"]
+    got = read_figures(out, names)
+    assert got["rs_prime_code"] == 7
+    assert got["rs_prime_ohm"] == pytest.approx(37.0 if order == 1 else 30.0, abs=1e-6)
+    assert got["rs_prime_min_ohm"] == pytest.approx(30.0, abs=1e-6)
+    assert got["rs_prime_max_ohm"] == pytest.approx(37.0, abs=1e-6)
+    assert got["f_in_offset_pct"] == pytest.approx(1.6, abs=1e-6)
+    assert got["f_in_offset_min_pct"] == pytest.approx(-1.2, abs=1e-6)
+    assert got["f_in_offset_max_pct"] == pytest.approx(1.6, abs=1e-6)
+
+
+def test_resonance_picks_the_rising_crossing_nearest_f0():
+    f = np.linspace(1.0e9, 1.5e9, 501)
+    # rising crossings at 1.1 and 1.25 GHz, a falling one at 1.2 GHz
+    x = np.where(f < 1.15e9, f - 1.1e9, np.where(f < 1.2e9, 1.2e9 - f, f - 1.25e9))
+    assert sp_post.resonance(f, 40 + 1j * x) == pytest.approx(1.25e9, rel=1e-9)
+    assert sp_post.resonance(f, 40 + 1j * x, f0=1.12e9) == pytest.approx(1.1e9, rel=1e-9)
+    with pytest.raises(MeasError):
+        sp_post.resonance(f, 40 - 1j * (f - 1.25e9))   # only a falling crossing
+
+
+def test_port_impedance_known_values():
+    assert sp_post.port_impedance(0.0) == pytest.approx(50.0)
+    assert sp_post.port_impedance(-1 / 3) == pytest.approx(25.0)
+    assert sp_post.port_impedance(1j) == pytest.approx(50j)
+    with pytest.raises(MeasError):
+        sp_post.port_impedance(1.0)
 
 
 def test_sp_post_without_signoff_dir(monkeypatch, capsys):
