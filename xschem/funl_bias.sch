@@ -6,12 +6,13 @@ S {}
 E {}
 T {funl_bias: mirror bias of the core from IREF, with a 4-bit binary trim} -400 -820 0 0 0.6 0.6 {}
 T {Ports: IREF EN BT0 BT1 BT2 BT3 VG VCAS VBD VDD VSS. IREF (100 uA into the pin) is the only reference.
-VG: a one-finger replica of M1 (2 um x 0.15, ratio 48 in width) fed 141.9 uA + BT x 4.2 uA from a PMOS
-mirror of 12.5 uA units (4/0.5): code 8 gives 176 uA by ratio, about 0.88 of it at tt (the outputs sit at
-lower VDS than the diode). M1 sits at VDS 0.45 V and the replica at 1 V, so the current ratio is about 42,
-not 48: code 8 gives I_D about 6.5 mA; codes 0..15 span about -19% .. +17%.
-VCAS = VGS(replica of M2) + 37.5 uA x 12 kohm = VGS2 + 0.45 V. VBD: 5 uA into the detector's diode.
-EN low: PB to VDD (all mirrors off), IREF, VG, VCAS and VBD to VSS. About 0.28 mA from VDD at code 8.} -400 -780 0 0 0.3 0.3 {}
+VG: a one-finger replica of M1 (2.25 um x 0.15, ratio 48 in width) fed 129.4 uA + BT x 4.2 uA from a PMOS
+mirror of 12.5 uA units (4/0.5): code 8 gives 163 uA by ratio, less at tt (the outputs sit at lower VDS than
+the diode). M1 sits at VDS 0.39 V and the replica at about 1 V, so the current ratio is about 35, not 48: code 8
+gives I_D 5.7 mA at tt (model bench); codes 0..15 span about -21% .. +18%. The feed base was cut from 11 to 10
+units with the core's redesign (power 10.9 mW at tt, where 11.86 mW was the figure to give back).
+VCAS = VGS(replica of M2) + 30 uA x 13.3 kohm = VGS2 + 0.40 V. VBD: 5 uA into the detector's diode.
+EN low: PB to VDD (all mirrors off), IREF, VG, VCAS and VBD to VSS. About 0.27 mA from VDD at code 8.} -400 -780 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -380 -640 0 0 {name=p1 lab=IREF}
 C {devices/ipin.sym} -380 -610 0 0 {name=p2 lab=EN}
 C {devices/ipin.sym} -380 -580 0 0 {name=p3 lab=BT0}
@@ -54,7 +55,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPR L=0.5 W=4 nf=1 mult=10 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPR: replica feed base, 11 units (137.5 uA)} 640 -260 0 0 0.2 0.2 {}
+T {MPR: replica feed base, 10 units (125 uA)} 640 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -330 0 1 {name=lMPRt lab=VDD}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=lMPRg lab=PB}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=lMPRs lab=VG}
@@ -63,7 +64,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPR2 L=0.5 W=1.4 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPR2: 0.35 unit (4.4 uA): base 141.9 uA = 0.81 of code 8} 940 -260 0 0 0.2 0.2 {}
+T {MPR2: 0.35 unit (4.4 uA): base 129.4 uA = 0.79 of code 8} 940 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=lMPR2t lab=VDD}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=lMPR2g lab=PB}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=lMPR2s lab=VG}
@@ -81,7 +82,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MT0 L=0.5 W=1.35 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MT0: trim bit 0: 1 finger(s) of 1.35/0.5, 0.34 unit (4.2 uA, 2.4% of I_D) each} 1240 -260 0 0 0.2 0.2 {}
+T {MT0: trim bit 0: 1 finger(s) of 1.35/0.5, 0.34 unit (4.2 uA, 2.6% of I_D) each} 1240 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -330 0 1 {name=lMT0t lab=T0}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=lMT0g lab=PB}
 C {devices/lab_pin.sym} 1220 -270 0 1 {name=lMT0s lab=VG}
@@ -117,7 +118,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=MT1 L=0.5 W=1.35 nf=1 mult=2 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MT1: trim bit 1: 2 finger(s) of 1.35/0.5, 0.34 unit (4.2 uA, 2.4% of I_D) each} 1540 -260 0 0 0.2 0.2 {}
+T {MT1: trim bit 1: 2 finger(s) of 1.35/0.5, 0.34 unit (4.2 uA, 2.6% of I_D) each} 1540 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -330 0 1 {name=lMT1t lab=T1}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=lMT1g lab=PB}
 C {devices/lab_pin.sym} 1520 -270 0 1 {name=lMT1s lab=VG}
@@ -153,7 +154,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MT2 L=0.5 W=1.35 nf=1 mult=4 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MT2: trim bit 2: 4 finger(s) of 1.35/0.5, 0.34 unit (4.2 uA, 2.4% of I_D) each} 1840 -260 0 0 0.2 0.2 {}
+T {MT2: trim bit 2: 4 finger(s) of 1.35/0.5, 0.34 unit (4.2 uA, 2.6% of I_D) each} 1840 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 -330 0 1 {name=lMT2t lab=T2}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=lMT2g lab=PB}
 C {devices/lab_pin.sym} 1820 -270 0 1 {name=lMT2s lab=VG}
@@ -189,7 +190,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=MT3 L=0.5 W=1.35 nf=1 mult=8 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MT3: trim bit 3: 8 finger(s) of 1.35/0.5, 0.34 unit (4.2 uA, 2.4% of I_D) each} 2140 -260 0 0 0.2 0.2 {}
+T {MT3: trim bit 3: 8 finger(s) of 1.35/0.5, 0.34 unit (4.2 uA, 2.6% of I_D) each} 2140 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2120 -330 0 1 {name=lMT3t lab=T3}
 C {devices/lab_pin.sym} 2080 -300 0 0 {name=lMT3g lab=PB}
 C {devices/lab_pin.sym} 2120 -270 0 1 {name=lMT3s lab=VG}
@@ -216,7 +217,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MR L=0.15 W=2.25 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MR: one finger of M1 (3 um, L 0.15), diode: sets VG for I_D = 48 x its current (less M1's DIBL at VDS 0.4 V)} 640 40 0 0 0.2 0.2 {}
+T {MR: one finger of M1 (2.25 um, L 0.15), diode: sets VG for I_D = 48 x its current (less M1's DIBL at VDS 0.39 V)} 640 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=lMRt lab=VG}
 C {devices/lab_pin.sym} 580 0 0 0 {name=lMRg lab=VG}
 C {devices/lab_pin.sym} 620 30 0 1 {name=lMRs lab=VSS}
@@ -239,7 +240,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MC L=0.25 W=0.88 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MC: replica of M2 at its current density (30 uA in 0.63 um = 6.8 mA in 144 um)} 2740 40 0 0 0.2 0.2 {}
+T {MC: replica of M2 (L 0.25; 30 uA in 0.88 um, 1.2 times M2's density at 5.7 mA in 201.6 um): M1's VDS 0.39 V at tt, 0.43 at ss_hot, 0.35 at ff_cold (power bench)} 2740 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2720 -30 0 1 {name=lMCt lab=VCAS}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=lMCg lab=VCAS}
 C {devices/lab_pin.sym} 2720 30 0 1 {name=lMCs lab=NC}

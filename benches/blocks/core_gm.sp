@@ -2,7 +2,7 @@
 * Run by signoff (signoff/funl_core.toml), which supplies the kit models, the corner ({vdd}, temperature) and the
 * cell (extracted from build/layout/funl_core.gds, or its schematic with --schematic).
 * Bias: D held at the corner's VDD, S, VSSI and VSS at 0, OUT loaded by the 50 ohm port. G's DC level is stepped
-* until the drain current is 6.75 mA (the middle of 6.5 to 7 mA), and VCAS until N1 sits at 0.40 V
+* until the drain current is 5.7 mA (I_D at tt, bias code 8: the model bench), and VCAS until N1 sits at 0.40 V
 * (VCAS = VGS2 + 0.40 V, M1's VDS in the cascode, as funl_bias sets it: xschem/funl_core.sch, M2's note);
 * both are Newton steps on operating points.
 * gm_ms = |I(D)| / |V(G)| at 1.2276 GHz with 1 V AC on G: the drain current includes what N1's capacitance
@@ -22,7 +22,7 @@ repeat 30
   op
   let id = -i(vd)
   let dv = 0.03
-  let vgn = $vgs + (6.75e-3 - id) / dv
+  let vgn = $vgs + (5.7e-3 - id) / dv
   let vcn = $vcs + (0.40 - v(xdut.n1))
   set vgs = $&vgn
   set vcs = $&vcn
@@ -34,7 +34,7 @@ let id = -i(vd)
 let vn = v(xdut.n1)
 let idma = id * 1e3
 let vgs2 = $vcs - vn
-let ok = abs(id - 6.75e-3) lt 0.05e-3 & abs(vn - 0.40) lt 5e-3
+let ok = abs(id - 5.7e-3) lt 0.05e-3 & abs(vn - 0.40) lt 5e-3
 set okv = $&ok
 echo "id_ma = $&idma"
 echo "vg_v = $vgs"
