@@ -936,3 +936,93 @@ Failures met, each with its cause and fix:
    stop time itself. Fix: each transient runs to 101 ns, 1 ns past the window, and the deck checks that it
    reached the window's end, printing no figure otherwise (tests/test_bank_off.py runs the deck's measurement on a
    stand-in with known peaks, in both orders of the worst, and with a drain node missing).
+
+## The input match lowered toward the technique (R'S, the gain window and the cold corners' compression)
+
+The aims (reviews T3, C1, C3; the project's own rows rs_prime, input_resonance, s11_band, s21_trim_floor,
+s21_ceiling_search, s21_ceiling_stored and p1db_cold in signoff/funl.toml): R'S, the real part at the antenna
+port at the best code, 32 to 40 ohm at every locked corner and about 34 at tt, the input resonance within +-2%
+of f0, S11 at most -10 dB over the band, S21 after trim from 15 to 19.5 dB, the model's input P1dB at least
+-20 dBm at ss_cold and ff_cold; NF at tt no worse than 1.72 dB and the power at tt at most 11.82 mW; the rows
+s11_rfin_low and s11_rfin_high (S11 at most -8 dB with RFIN's capacitance 40 fF off its value) kept. Every figure
+below is `signoff sim signoff/funl.toml BENCH --corner C` on the extracted core, R'S and the resonance from
+funl_meas.sp_post (or the same reading of the sp bench's files before sp_post printed them). "Scratch" runs are
+the same benches on a copy of the configuration whose funl_core and funl_bias netlists were edited (build/, not
+committed).
+
+Where it started (commit e9c128b): R'S at tt 48.9, 48.7, 48.9, 50.2, 52.8, 55.0, 56.2, 56.3 ohm at codes 0 to 7,
+44 to 59 ohm over the corners; S21 after trim 16.48 (tt), 14.63 (ss_hot), 18.50 (ss_cold), 18.44 dB (ff_cold);
+model P1dB -19.07 (ss_cold) and -19.58 dBm (ff_cold); NF 1.72 dB and power 11.858 mW at tt.
+
+What sets R'S (sp, tt, code 3, one change at a time from the start): the on-chip Ls from 0.26 to 0.12 nH took
+R'S from 50.3 to 46.1 ohm and gave +0.42 dB of S21; the bias current 9.6% lower (BT code 4) took 0.4 ohm; RB as
+an ideal 1 Gohm took 7.7 ohm and gave +0.5 dB; RG at 0 took 2.5 ohm. So gm Ls / Ct is a small part of R'S: RB
+hangs on RFIN, where the gate coil transforms the 50 ohm source up to about 1.2 kohm in parallel, and a 10 kohm
+shunt there loses about a tenth of the power (and adds its noise). The plan's note that RB's noise costs under
+0.1 dB compared it with Req in series at the gate plane, the wrong node.
+
+Failures met, each with its cause and fix (attempts 1 to 4 are the rs_prime row's recorded attempts):
+
+1. **Attempt 1: the +40 fF row failed at ss_hot** (-7.82 dB). RB 40 kohm with the board's Cdc 25 pF (RB Cdc
+   stays 1 us, the settling time the trim procedure allows after EN), Ls 0.12 nH, M1 120 um (48 x 2.5 um, the
+   replica one such finger) with MCX 17.4 um for the resonance: R'S at the best code 38.1 (tt), 34.4 (ss_hot),
+   38.8 (ss_cold), 42.2 ohm (ff_cold); NF 1.34 dB at tt; best S21 at ss_hot 14.54 dB; P1dB -19.04 / -19.72 dBm.
+   Cause: a lower R'S tolerates less reactance at the band's edge, and 40 fF on RFIN moves the input resonance
+   3.5 to 4% (the pad's capacitance is in the gate coil's transformation); at ss_hot the resonance sits low and
+   R'S is lowest at code 0 (32.5 ohm), so 1.25 GHz with +40 fF fails first.
+2. **Attempt 2: on-chip Ls 0.05 nH put R'S inside 32 to 40 ohm at all four corners** (36.1, 32.7, 36.7,
+   39.8 ohm), **but the +40 fF row failed at ss_hot and ss_cold** (-7.44 and -7.78 dB) and ff_cold's P1dB came to
+   -19.97 dBm. The window and the +-40 fF rows cannot both hold with R'S spread over the corners as it is.
+3. **Attempt 3: the resonance moved up 0.5% (MCX 16.65 um) with Ls 0.08 nH**: R'S 37.0, 33.5, 37.7, 41.0 ohm;
+   the +40 fF row at ss_hot -7.85 dB and the -40 fF row at ff_cold -7.91 dB, both short. Cause: R'S moved 6 ohm
+   over the eight codes at tt and the resonance 0.7%, worst at the end codes that the +-40 fF rows take (the
+   rows are worst over all codes). The drain tank reaches the input through the cascode: M2 at L 0.15 has a low
+   output resistance, so N1 follows D and M1's Cgd carries it to the gate. In a scratch run with M2 at L 0.25
+   (and its replica MC) the spread over codes fell to 3.4 ohm at tt and both rows cleared -8 dB (-8.18 and
+   -8.05 dB). Fix: M2 201.6 um (48 x 4.2 um) at L 0.25, its width keeping VGS2 and so VCAS's headroom (VCAS
+   1.42 V at ss_hot, 0.2 V across funl_bias's feed, power bench); the layout script takes M2's own finger width,
+   length and pitch (the generator's pitch is 0.54 um at L 0.25: width = nf x 0.54 + 0.29 um, measured).
+4. **The gain window is narrower than the corners' spread unless the output helps.** With the input at
+   attempt 3's R'S and M2 at L 0.25, S21 at the best code went from 14.7 (ss_hot) to 19.0 dB (ff_cold), 4.3 dB
+   against the window's 4.5. Most of the hot-to-cold spread is the drain coil's loss with its temperature
+   coefficient: with the divider at 3.4 the 50 ohm load sat at D as 580 ohm against the coil's 174 ohm of
+   parallel loss, so the coil took most of the drain current and its loss set the gain. Fix: C2 12 to 9 units
+   (ratio 2.8, load at D 392 ohm) and Ld 1.75 to 1.88 nH to keep the tank's centre between codes 3 and 4 at tt;
+   the load's larger share raises S21 most where the coil is lossiest (scratch estimate +0.6 dB at 105 C, +0.4
+   at -40 C). The price is the loaded Q: 7.5 at tt and 8.7 to 8.9 at the cold corners (model bench), against
+   the specification's "near 10" and the 9 of before.
+5. **The first M2 at L 0.25 broke DRC** (capm.8 - via2.4, MIM spacing to via2, 18 places): M2 grew wider
+   than M1, and the ring's stack to CVC's bottom plates ran into CVC. Fix: the transistor block is placed from
+   the wider of M1 and M2 and from MCX's width (bx = xcv - max(w1, w2) - wxx - 12.92).
+6. **Attempt 4 (committed, b14310c): the +-40 fF rows met, R'S over 40 ohm at ff_cold.** M1 108 um (48 x 2.25
+   um, replica MR 2.25 um): the gate swing for a given input grows as R'S falls, and M1's larger overdrive at
+   the same current keeps P1dB; its lower gm also lowers gm Ls / Ct. MCX 21.5 um (5 x 4.3 um) for the
+   resonance; on-chip Ls 0.20 nH, the least that keeps the +40 fF row at ss_hot (0.15 nH gave -7.97 dB);
+   RB 40 kohm (res_high_po, L 83.8 at W 0.69); RG 6.5 ohm (2.25 um fingers); the replica feed 11 to 10 units,
+   which brings S21 at ff_cold under 19.5 dB and gives back 0.9 mW. Figures (sp, nf, power, model):
+
+   | | tt | ss_hot | ss_cold | ff_cold |
+   |---|---|---|---|---|
+   | R'S at the best code (ohm) | 38.2 | 33.8 | 39.1 | **42.9** |
+   | R'S over the 8 codes (ohm) | 37.5-40.0 | 33.2-35.1 | 38.2-41.6 | 41.7-44.0 |
+   | input resonance at the best code (%) | +0.63 | +0.02 | -0.21 | +1.21 |
+   | worst S11, band, 8 codes (dB) | -14.01 | -12.95 | -15.33 | -14.20 |
+   | the same, RFIN -40 / +40 fF (dB) | -8.44 / -9.86 | -8.61 / -8.25 | -9.79 / -9.23 | -8.16 / -11.57 |
+   | best code; S21 there (dB) | 3; 17.25 | 1; 15.21 | 1; 19.12 | 6; 19.43 |
+   | model P1dB (dBm) | -18.93 | - | -18.69 | -19.38 |
+   | least mu, 0.1-6 GHz | 1.0043 | 1.0056 | 1.0041 | 1.0032 |
+
+   NF at tt 1.325 dB (was 1.72), power at tt 10.94 mW (was 11.858), I_D 5.7 mA at tt (model bench). The rs_prime
+   row fails at ff_cold and stands on signoff/pending. Cause: R'S spreads 9 ohm over the corners at the stored
+   code, wider than the 8 ohm window: gm Ls / Ct follows gm (27 mS at ss_hot to 39 mS at ff_cold on core_gm at
+   5.7 mA), and the source's transformation Req follows the pad's capacitance (model bench: 180 ohm at ss_cold,
+   161 ohm at ff_cold, so the same gate-plane resistance shows 12% more at the antenna port at ff_cold). Lowering
+   R'S at ff_cold lowers it at ss_hot, where the +40 fF row sets the floor. A fix would narrow the spread, not
+   move the level: a gate-plane capacitance that falls at ff_cold where the pad's rises, or a bias whose gm holds
+   over the corners.
+
+The trade, in short: the input's loss went first (RB), which bought gain, noise and R'S together; lower R'S
+swings M1's gate further per input, so M1 narrowed to keep the compression; the cascode was lengthened so that
+the drain tank stops moving R'S with the code; the output divider gave the load a larger share against the coil
+so that the same die moves less from 105 C to -40 C. What is left is the corner spread of R'S (9 ohm) against
+the window (8 ohm) and the +-40 fF rows: R'S is placed where those rows still hold at ss_hot.
