@@ -43,8 +43,10 @@ xbank D B0A B1A B2A VDD VSS funl_bank
 xbias IREF EN BT0 BT1 BT2 BT3 VG VCAS VBD VDD VSS funl_bias
 
 * ---- detector, sample and comparator (the trim loop) ----
-xdet  RFOUT VBD ENCAL DETI DET VDD VSS funl_det
-xsh   DETI SAMPLEA SAMPLEB SMP VDD VSS funl_sh
+* DETR: funl_det's replica chain with no tone, the bottom plate of funl_sh's C_H, so that the held sample rides
+* on VDD as DETI does and a ripple on VDD is not read as a gain change (sh_supply).
+xdet  RFOUT VBD ENCAL DETI DET DETR VDD VSS funl_det
+xsh   DETI SAMPLEA SAMPLEB SMP DETR VDD VSS funl_sh
 xcmp  DETI SMP SWAPA STROBEA ENCAL CMPA VDD VSS funl_cmp
 
 * ---- kit buffers between the logic and the analog (sky130_fd_sc_hd, as transistors) ----
@@ -66,6 +68,7 @@ cw_rfout  RFOUT VSS 20f
 cw_vg     VG    VSS 10f
 cw_deti   DETI  VSS 10f
 cw_smp    SMP   VSS 5f
+cw_detr   DETR  VSS 10f
 cw_det    DET   VSS 20f
 cw_sa     SAMPLEA VSS 5f
 cw_sb     SAMPLEB VSS 5f

@@ -5,17 +5,21 @@ V {}
 S {}
 E {}
 T {funl_det: square-law power detector with RC filter and two source followers} -400 -900 0 0 0.6 0.6 {}
-T {Ports: IN VBD ENCAL DETI DET VDD VSS. IN is RFOUT (about 25 ohm). VBD: gate of a diode nfet_01v8 W 32 L 0.5 (twice MD)
+T {Ports: IN VBD ENCAL DETI DET DETR VDD VSS. IN is RFOUT (about 25 ohm). VBD: gate of a diode nfet_01v8 W 32 L 0.5 (twice MD)
 carrying 5 uA in funl_bias, so MD carries 2.5 uA. More RF power gives a LOWER DETI. ENCAL low: 0.03 to 0.2 uA.
-DETI drives funl_sh and funl_cmp; DET drives the pin (2 pF pad and probe). 30 to 34 uA from VDD.
+DETI drives funl_sh and funl_cmp; DET drives the pin (2 pF pad and probe); DETR, the same chain with no tone, is
+the bottom plate of funl_sh's C_H. 55 to 60 uA from VDD.
 DETI = VDD - IR(1 + dI/I) + VSG(MF1): 0.92 V (ss_hot) to 1.22 V (ff_cold) with the -30 dBm tone at the best code
 (detcomp), up to 1.61 V with no tone (ff_cold): the range of funl_sh's and funl_cmp's pfet_01v8_lvt switches and
-of the nfet preamp. 1 dB step at -30 dBm (detcomp): 18 mV ss_hot, 31 tt, 46 ss_cold, 50 ff_cold.} -400 -850 0 0 0.3 0.3 {}
+of the nfet preamp. 1 dB step at -30 dBm (detcomp): 18 mV ss_hot, 31 tt, 46 ss_cold, 50 ff_cold.
+DETI follows VDD by about 0.8 at low frequency (MD's output conductance against RL's 340 kohm) and falls behind it
+above a MHz (the filter): DETR follows VDD the same way, so the held comparison does not see VDD (sh_supply).} -400 -850 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -380 -660 0 0 {name=p1 lab=IN}
 C {devices/ipin.sym} -380 -630 0 0 {name=p2 lab=VBD}
 C {devices/ipin.sym} -380 -600 0 0 {name=p3 lab=ENCAL}
 C {devices/opin.sym} -380 -570 0 0 {name=p4 lab=DETI}
 C {devices/opin.sym} -380 -540 0 0 {name=p5 lab=DET}
+C {devices/opin.sym} -380 -420 0 0 {name=p8 lab=DETR}
 C {devices/iopin.sym} -380 -510 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -380 -480 0 0 {name=p7 lab=VSS}
 T {Enable: ENB inverter, VBD switch, pull-downs} 0 -720 0 0 0.4 0.4 {}
@@ -168,3 +172,80 @@ C {devices/lab_pin.sym} 2420 370 0 1 {name=l62 lab=DET}
 C {devices/lab_pin.sym} 2380 400 0 0 {name=l63 lab=F}
 C {devices/lab_pin.sym} 2420 430 0 1 {name=l64 lab=VSS}
 C {devices/lab_pin.sym} 2420 400 0 1 {name=l65 lab=DET}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 400 0 0 {name=CI model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {CI: 0.51 pF on DETI, the twin of CR on DETR: the comparator's and the sample's kicks land on
+equal capacitance on both sides of C_H, and both followers fall behind VDD alike (sh_supply)} 2840 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2800 370 0 1 {name=l66 lab=DETI}
+C {devices/lab_pin.sym} 2800 430 0 1 {name=l67 lab=VSS}
+T {Replica with no tone: DETR, the reference of the held sample} 0 670 0 0 0.4 0.4 {}
+T {A copy of the detector chain from the gate on (same devices, same bias, same filter, same follower),
+its gate at VBI with no RF. It carries no signal; it moves with VDD as DETI does, and funl_sh holds its
+sample on C_H between SMP and DETR, so that DETI - SMP keeps the tone's change and loses VDD's (review S9's
+one-for-one rise of DETI is about 0.8 of VDD at low frequency, and less above a MHz). 20 mV peak on VDD
+with the sample held moved DETI - SMP by 15.8 mV (C_H on VSS) and 0.12 / 0.14 / 0.44 mV at 0.1 / 1 / 5 MHz
+with this replica (sh_supply at tt). About 25 uA more from VDD while ENCAL is high; none when low.} 0 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=CCR model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {CCR: CC's twin, to VSS: the replica's gate sees the same
+capacitance behind RBR as MD's does behind RB} 40 1040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 970 0 1 {name=l68 lab=GR}
+C {devices/lab_pin.sym} 0 1030 0 1 {name=l69 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 1000 0 0 {name=RBR W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+T {RBR: RB's twin (60 kohm from VBI)} 440 1040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 970 0 1 {name=l70 lab=VBI}
+C {devices/lab_pin.sym} 400 1030 0 1 {name=l71 lab=GR}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MDR W=16 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MDR: MD's twin at 2.5 uA with no tone (its output conductance
+sets how far D, and so DETI, follows VDD); drawn beside MD} 840 1040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 970 0 1 {name=l73 lab=DR}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l74 lab=GR}
+C {devices/lab_pin.sym} 820 1030 0 1 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 820 1000 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=RLR W=0.35 L=340 model=res_high_po spiceprefix=X mult=1}
+T {RLR: RL's twin (340 kohm to VDD)} 1240 1040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 970 0 1 {name=l77 lab=VDD}
+C {devices/lab_pin.sym} 1200 1030 0 1 {name=l78 lab=DR}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l79 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1000 0 0 {name=CDR model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+T {CDR: CD's twin (8 fF)} 1640 1040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1600 970 0 1 {name=l80 lab=DR}
+C {devices/lab_pin.sym} 1600 1030 0 1 {name=l81 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2000 1000 0 0 {name=R2R W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+T {R2R: R2's twin (200 kohm)} 2040 1040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2000 970 0 1 {name=l82 lab=DR}
+C {devices/lab_pin.sym} 2000 1030 0 1 {name=l83 lab=FR}
+C {devices/lab_pin.sym} 1980 1000 0 0 {name=l84 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1000 0 0 {name=C2R model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+T {C2R: C2's twin (18 fF)} 2440 1040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2400 970 0 1 {name=l85 lab=FR}
+C {devices/lab_pin.sym} 2400 1030 0 1 {name=l86 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MS1R W=24 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MS1R: MS1's twin from PB (22 uA at tt): DETR drives C_H's bottom plate while the sample tracks,
+as DETI drives its top; ENCAL low turns it off with MS1} 40 1340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l87 lab=VDD}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l88 lab=PB}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l89 lab=DETR}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=l90 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1300 0 0 {name=MF1R W=6 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MF1R: MF1's twin, own well on its source} 440 1340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 1270 0 1 {name=l91 lab=DETR}
+C {devices/lab_pin.sym} 380 1300 0 0 {name=l92 lab=FR}
+C {devices/lab_pin.sym} 420 1330 0 1 {name=l93 lab=VSS}
+C {devices/lab_pin.sym} 420 1300 0 1 {name=l94 lab=DETR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1300 0 0 {name=CR model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {CR: 0.51 pF on DETR. The comparator's strobes and swaps kick SMP, and through C_H the follower:
+with no capacitor on DETR it swung 16 to 30 mV at each strobe and sat 0.5 mV low while strobing, the
+crossbar moved 64% of DETI - SMP onto SMP over 15 swaps (54% with C_H on VSS) and the hold step was
+-0.93 mV (tt). CR alone made DETR lag VDD above a MHz (1.4 mV at 5 MHz with CR to VDD); with CI, its
+twin on DETI, both followers lag alike: 0.44 mV at 5 MHz, 52% over 15 swaps (sh_supply, sh_track at tt)} 840 1340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 800 1270 0 1 {name=l95 lab=DETR}
+C {devices/lab_pin.sym} 800 1330 0 1 {name=l96 lab=VSS}

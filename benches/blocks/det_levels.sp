@@ -16,7 +16,7 @@ ven en_s 0 pwl(0 {vdd} 800n {vdd} 800.2n 0)
 ren en_s en 50
 btone src 0 v = (time < 400n ? amp : amp*0.891251) * sin(2*3.14159265358979*f0*time)
 rsrc src in 25
-xdet in vbd en deti det vdd 0 funl_det
+xdet in vbd en deti det detr vdd 0 funl_det
 cdet det 0 2p
 .save v(deti) v(det) i(vdd)
 .control

@@ -19,13 +19,13 @@ iref vdd vbd 5u
 xrep vbd vbd 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=8 ad=2.32 as=2.9 pd=24.64 ps=30.8
 btone src 0 v = (time < 400n ? amp : (time < 700n ? amp*0.891251 : amp)) * sin(2*3.14159265358979*f0*time)
 rsrc src in 25
-xdet in vbd vdd deti det vdd 0 funl_det
+xdet in vbd vdd deti det detr vdd 0 funl_det
 cdet det 0 2p
 vs s_s 0 pwl(0 0 60n 0 60.2n {vdd} 320n {vdd} 320.2n 0 580n 0 580.2n {vdd} 640n {vdd} 640.2n 0)
 rs s_s s_in 50
 xbs s_in 0 0 vdd vdd sa sky130_fd_sc_hd__buf_2
 xis s_in 0 0 vdd vdd sb sky130_fd_sc_hd__inv_2
-xsh deti sa sb smp vdd 0 funl_sh
+xsh deti sa sb smp detr vdd 0 funl_sh
 .ic v(smp)=0
 vsw sw_s 0 pulse(0 {vdd} 900n 0.2n 0.2n 19.8n 40n)
 rsw sw_s sw_in 50

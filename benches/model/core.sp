@@ -50,7 +50,7 @@ vs s 0 dc 0 ac 0
 vd d 0 dc {vdd} ac 0
 vo out 0 dc 0 ac 0
 xc g s d out vcasb 0 0 funl_core
-xdet out vbdb encal deti det vdd 0 funl_det
+xdet out vbdb encal deti det detr vdd 0 funl_det
 vencal encal 0 {vdd}
 cw_rfout out 0 20f
 cdet det 0 2p
@@ -112,7 +112,7 @@ vb1 b1s 0 0
 rb1 b1s b1 1k
 vb2 b2s 0 0
 rb2 b2s b2 1k
-xdet5 out5 vbdb5 encal deti5 det5 vddp5 vss5 funl_det
+xdet5 out5 vbdb5 encal deti5 det5 detr5 vddp5 vss5 funl_det
 cw_rfout5 out5 vss5 20f
 cdet5 det5 0 2p
 ro5 out5 0 50
