@@ -1077,3 +1077,41 @@ swings M1's gate further per input, so M1 narrowed to keep the compression; the 
 the drain tank stops moving R'S with the code; the output divider gave the load a larger share against the coil
 so that the same die moves less from 105 C to -40 C. What is left is the corner spread of R'S (9 ohm) against
 the window (8 ohm) and the +-40 fF rows: R'S is placed where those rows still hold at ss_hot.
+
+## The held sample referred to the supply (funl_det's DETR, funl_sh's REF)
+
+The aim (review T7; records: make supply-ripple): a ripple on VDD during the search, common to DETI and the held
+SMP, is not read as a gain change. DETI follows VDD through the detector's load and follower (about 0.8 of VDD at
+low frequency, less above a MHz), while SMP held on C_H to VSS stays put, so a 20 mV peak ripple put up to 16 mV
+between them: about one dB of tone at ss_hot.
+
+The fix: funl_det carries a replica of its chain with no tone (the gate bias, MD's twin at the same current, RL,
+the filter and the follower, 25 uA in all), whose output DETR is C_H's bottom plate (funl_sh's new port REF). The
+held sample then rides on VDD as DETI does, and the comparison keeps only the tone's part. A new block bench,
+benches/blocks/sh_supply.sp (`make sh-supply`), holds the sample and puts 20 mV peak of sine on VDD at 0.1, 1 and
+5 MHz, against a run with no ripple. Figures at tt (scratch runs of that deck at commit 76821e6):
+
+| C_H's bottom plate on | 0.1 MHz | 1 MHz | 5 MHz |
+|---|---|---|---|
+| VSS (before) | 15.8 mV | 15.5 mV | 12.2 mV |
+| VDD | -3.2 mV | | 13.3 mV |
+| DETR (the replica) | 0.12 mV | 0.14 mV | 0.44 mV |
+
+Failures met, each with its cause and fix:
+
+1. **C_H's bottom plate on VDD was not enough** (from -3.2 mV at 0.1 MHz to 13.3 mV at 5 MHz). Cause: DETI
+   follows VDD by about 0.8, not one for one, and falls behind it above a MHz (the follower's and the filter's
+   poles). Fix: a replica with the same devices, bias and filter, so that the held side follows VDD as DETI does
+   at every frequency.
+2. **The replica's follower was kicked by the comparator.** Cause: the preamp's input gates and the crossbar
+   hand charge onto SMP at each strobe and swap, and through C_H it lands on DETR, whose follower was lighter
+   than DETI's. Fix: 0.51 pF MIM on DETI and on DETR (funl_det's CI and CR), so that the two followers are alike
+   and stiff against the kicks.
+3. **With CI and CR in, the sample's dummy took back too much charge** (hold step -0.58 mV at tt, -0.57 at
+   ss_hot, -0.53 at ff_cold with MDM at 0.62 of MS, on sh_track). Cause: the hold step's split between C_H and
+   the source side changed with the source's new capacitance. Fix: MDM at half of MS (2.0 um): -0.24 mV at tt,
+   -0.20 mV at ff_cold.
+
+The price: 25 uA more in funl_det while ENCAL is high (off after the trim), and the block decks and the model
+bench's core deck take funl_det's new port. The whole search with the ripple is in the record of the search over
+supply (doc/records/supply_ripple.md).
