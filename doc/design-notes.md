@@ -1103,10 +1103,13 @@ Failures met, each with its cause and fix:
    follows VDD by about 0.8, not one for one, and falls behind it above a MHz (the follower's and the filter's
    poles). Fix: a replica with the same devices, bias and filter, so that the held side follows VDD as DETI does
    at every frequency.
-2. **The replica's follower was kicked by the comparator.** Cause: the preamp's input gates and the crossbar
-   hand charge onto SMP at each strobe and swap, and through C_H it lands on DETR, whose follower was lighter
-   than DETI's. Fix: 0.51 pF MIM on DETI and on DETR (funl_det's CI and CR), so that the two followers are alike
-   and stiff against the kicks.
+2. **The replica's follower was kicked by the comparator.** With no capacitor on DETR it swung 16 to 30 mV at
+   each strobe and sat 0.5 mV low while strobing; the crossbar moved 64% of DETI - SMP onto SMP over 15 swaps
+   (54% with C_H on VSS) and the hold step was -0.93 mV (tt). Cause: the preamp's input gates and the crossbar
+   hand charge onto SMP at each strobe and swap, and through C_H it lands on DETR's follower. A capacitor on DETR
+   alone made DETR lag VDD above a MHz (1.4 mV at 5 MHz). Fix: 0.51 pF MIM on DETR and its twin on DETI
+   (funl_det's CR and CI), so that both followers lag alike: 0.44 mV at 5 MHz, 52% over 15 swaps (sh_supply,
+   sh_track at tt).
 3. **With CI and CR in, the sample's dummy took back too much charge** (hold step -0.58 mV at tt, -0.57 at
    ss_hot, -0.53 at ff_cold with MDM at 0.62 of MS, on sh_track). Cause: the hold step's split between C_H and
    the source side changed with the source's new capacitance. Fix: MDM at half of MS (2.0 um): -0.24 mV at tt,
