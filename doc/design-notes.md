@@ -529,6 +529,12 @@ Open points when the cell was first drawn, and where each went:
 9. **A failed run's reason read as figures in the record.** Cause: signoff prints why a run gave nothing in the
    same "BENCH CORNER: ..." form as its figures. Fix: run.py takes a line as figures only when every item is
    `name=number`; any other such line is copied into the record as the run's reason.
+10. **gen.py stopped at the logic bench** ("bench logic: no rule to point 'bash benches/logic/run.sh' at the coil
+   copy"), so `make crossings` had not run since the logic bench, the flow and the model bench joined
+   signoff/funl.toml. Cause: gen.py points every bench of funl.toml at the snapshot and knew only decks and the
+   trim bench. Fix: the benches that the record never runs (logic, flow, model) are copied as they stand, so
+   that the locked rows on their figures still read in the configuration, and gen.py fails if run.py ever runs
+   one of them (tests/test_crossings.py).
 
 ## Trim logic: rules, reset and timing (rtl/funl_trim.sv)
 
