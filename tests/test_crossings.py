@@ -74,3 +74,11 @@ def test_amp_from_sp_known_both_orders():
 def test_amp_from_sp_short_fails():
     with pytest.raises(ValueError):
         run.amp_from_sp([(f"s21_code{k}_db", "10") for k in range(7)])
+
+
+def test_benches_left_unpointed_are_never_run():
+    # gen.py copies the logic, flow and model benches as they stand (not pointed at the coil copy); run.py must
+    # not run them
+    names = gen.run_benches()
+    assert "sp" in names and "trim" in names
+    assert not set(gen.NOT_RUN) & names

@@ -28,11 +28,24 @@ ANALOG = "$ROOT/spice/funl_analog.spice"
 BLOCKS = ("det_levels", "sh_track", "cmp_speed")
 AMP_BLOCKS = ("det_levels", "sh_track")
 TRIM_COMMAND = "python3 -m funl_meas.trim_bench"
+# command benches that the record never runs (the logic bench, the flow and the model bench hold no coil of the
+# snapshot's): copied as they stand, so that the locked rows on their figures still read in the configuration;
+# main() fails if benches/crossings/run.py names one of them
+NOT_RUN = ("logic", "flow", "model")
 DROP_INCLUDE = re.compile(r"^\.include\s+\S*(build/dev/|sky130_fd_sc_hd\.spice|build/xschem/)", re.I)
 
 
 class GenError(Exception):
     pass
+
+
+def run_benches():
+    """Every bench name that benches/crossings/run.py runs, at a crossing or at a locked corner."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("crossings_run", os.path.join(os.path.dirname(__file__), "run.py"))
+    run = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(run)
+    return {n for names in run.BENCHES.values() for n in names} | set(run.REF_BENCHES)
 
 
 def scale_coils(text):
@@ -124,6 +137,10 @@ def main():
         elif b.get("command", "").split()[:3] == TRIM_COMMAND.split():
             # its arguments, if any, go through to funl_meas.trim_bench
             b["command"] = " ".join(["sh benches/crossings/trim.sh"] + b["command"].split()[3:])
+        elif b["name"] in NOT_RUN:
+            if b["name"] in run_benches():
+                raise GenError(f"bench {b['name']}: benches/crossings/run.py runs it, but it is not pointed at the "
+                               "coil copy")
         else:
             raise GenError(f"bench {b['name']}: no rule to point '{b.get('command')}' at the coil copy")
         lines += table("[[bench]]", b)
