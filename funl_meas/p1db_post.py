@@ -1,12 +1,23 @@
 """Post script of the compression record's deck (benches/records/p1db_tran.sp): python3 -m funl_meas.p1db_post.
 
-Reads p1db.dat in $SIGNOFF_DIR (wrdata, 16 real vectors in the deck's order) and the input level from run.log's
-"pin_dbm = " line, and prints, over the window of 100 periods ending 1 ns before the run's end:
+Reads p1db.dat in $SIGNOFF_DIR (wrdata, 17 real vectors in the deck's order: 16 node voltages, then M1's drain
+current) and the input level from run.log's "pin_dbm = " line, and prints, over the window of 100 periods ending
+1 ns before the run's end:
   gain_db      the tone's power into RFOUT's 50 ohm load over the power available at the input (dB)
   pout_dbm     that power (dBm)
   m2_vds_max   peak D - N1 across the cascode M2 (V); m2_vdg_max peak D - VCAS
   m1_vds_max   peak N1 - S across M1 (V)
   d_max        peak of D against VSS's pin (V)
+  d_swing_pk   D's largest excursion from its mean over the window, above or below (V; D against VSS's pin, the
+               mean time-weighted; not half the peak-to-peak, which is less when the swing is lopsided)
+  m1_id_max, m1_id_min  M1's largest and least drain current over the window (mA), the current into its drain N1
+               positive: the vector @m...[id] of the kit's BSIM4 device in the funl_core instance that
+               funl_meas.core_probe finds by its nodes. ngspice gives [id] in the device's conducting sense (from
+               the higher of drain and source to the lower, whatever the extraction's order), so the current into
+               N1 is [id] with the sign of V(N1) - V(S). [id] is the device's conduction current: the charging
+               currents of its capacitances are not in it (M1's size held off, 0.3 V at f0 on its drain: [id] a
+               few pA, 95 uA at the drain terminal). A conducting-sense [id] below -1 uA means that sense no
+               longer holds, and fails.
   bank_off_vds_max  peak drain-to-VSS voltage over the bank's switches that are off at this code (V; 0 when
                every switch is on)
   bank_xK_vds_max, bank_xK_vdb_min  for each switch K that is off at this code: its peak drain-to-source and
@@ -29,7 +40,9 @@ F0 = 1.2276e9
 R_LOAD = 50.0
 N_PERIODS = 100
 T_GUARD = 1e-9
-NAMES = ("p2", "rfin", "vdd", "vssi", "vss", "d", "s", "g", "vcas", "n1", "x0", "x1", "x2", "b0", "b1", "b2")
+NAMES = ("p2", "rfin", "vdd", "vssi", "vss", "d", "s", "g", "vcas", "n1", "x0", "x1", "x2", "b0", "b1", "b2",
+         "m1_id")
+ID_SENSE_TOL = 1e-6   # A: the most negative conducting-sense [id] taken as leakage
 
 
 def read_pin(log_text):
@@ -46,6 +59,24 @@ def read_pin(log_text):
     return v
 
 
+def window_mean(t, x, t0, t1):
+    """Time-weighted mean of x over [t0, t1]: each sample in the window stands for half of each step beside it,
+    the first and last for the steps out to t0 and t1 (uneven steps count by their length)."""
+    w = (t >= t0) & (t <= t1)
+    if np.count_nonzero(w) < 2:
+        raise MeasError("fewer than 2 samples in the window")
+    tw = t[w]
+    edges = np.concatenate(([t0], (tw[:-1] + tw[1:]) / 2, [t1]))
+    return float(np.sum(np.diff(edges) * x[w]) / (t1 - t0))
+
+
+def m1_drain_current(i_sense, v_n1, v_s):
+    """The current into M1's drain N1 (A) from ngspice's conducting-sense [id] and the voltages of N1 and S."""
+    if np.min(i_sense) < -ID_SENSE_TOL:
+        raise MeasError(f"M1's [id] reaches {np.min(i_sense) * 1e3:.4f} mA: not in the conducting sense")
+    return np.where(v_n1 >= v_s, i_sense, -i_sense)
+
+
 def figures(t, y, pin_dbm, vdd):
     """The figures from the time points t and the vectors y (rows in NAMES' order)."""
     if y.shape[0] != len(NAMES):
@@ -58,6 +89,7 @@ def figures(t, y, pin_dbm, vdd):
     amp, _, _ = tone(t, v["p2"], F0, t0, t1)
     gain = tone_gain_db(amp, R_LOAD, pin_dbm)
     w = (t >= t0) & (t <= t1)
+    i_m1 = m1_drain_current(v["m1_id"][w], v["n1"][w], v["s"][w])
     out = {
         "gain_db": gain,
         "pout_dbm": pin_dbm + gain,
@@ -65,6 +97,9 @@ def figures(t, y, pin_dbm, vdd):
         "m2_vdg_max": np.max((v["d"] - v["vcas"])[w]),
         "m1_vds_max": np.max((v["n1"] - v["s"])[w]),
         "d_max": np.max((v["d"] - v["vss"])[w]),
+        "d_swing_pk": np.max(np.abs((v["d"] - v["vss"])[w] - window_mean(t, v["d"] - v["vss"], t0, t1))),
+        "m1_id_max": 1e3 * np.max(i_m1),
+        "m1_id_min": 1e3 * np.min(i_m1),
         "clamp_n_max": np.max((v["rfin"] - v["vssi"])[w]),
         "clamp_p_max": np.max((v["vdd"] - v["rfin"])[w]),
         "rfin_over_vdd": np.max((v["rfin"] - v["vdd"])[w]),

@@ -6,8 +6,9 @@ At each corner named (default ss_cold and ff_cold, each with its best tank code 
 (drawn core extracted) at each input level; the first level is the small-signal reference. Then
 `signoff sim signoff/funl.toml model --corner C` gives the model's P1dB there. Writes the record (default
 doc/records/r10_p1db.md) with the commit and date, the gain and compression at each level, the input level where
-the transistors' gain has fallen 1 dB (interpolated between levels), the model's figure beside it, and the peak
-device voltages; a failed run is written into the record as a failure, and the command then exits 1.
+the transistors' gain has fallen 1 dB (interpolated between levels), the model's figure beside it, the peak
+device voltages, D's swing and M1's largest and least drain current; a failed run, or a figure missing at any
+level, is written into the record as a failure, and the command then exits 1.
 """
 import argparse
 import os
@@ -20,8 +21,8 @@ from .ngdata import MeasError
 
 LEVELS = (-40, -30, -26, -24, -22, -20, -18, -16, -14, -12, -10)
 CODES = {"ss_cold": 1, "ff_cold": 6}   # best codes on the sp bench, run C6
-VOLT_NAMES = ("m2_vds_max", "m2_vdg_max", "m1_vds_max", "d_max", "bank_off_vds_max", "clamp_n_max",
-              "clamp_p_max", "rfin_over_vdd")
+VOLT_NAMES = ("m2_vds_max", "m2_vdg_max", "m1_vds_max", "d_max", "d_swing_pk", "m1_id_max", "m1_id_min",
+              "bank_off_vds_max", "clamp_n_max", "clamp_p_max", "rfin_over_vdd")
 OFF_NAMES = ("bank_x{k}_vds_max", "bank_x{k}_vdb_min")   # p1db_post's figures for each off bank switch
 
 
@@ -30,6 +31,24 @@ def off_switch_names(code):
     if not 0 <= code <= 7:
         raise MeasError(f"tank code {code} is not 0 to 7")
     return [n.format(k=k) for k in range(3) if not (code >> k) & 1 for n in OFF_NAMES]
+
+
+def table_names(code):
+    """The record's columns after the gain and compression at a tank code: VOLT_NAMES, then the off switches'."""
+    return list(VOLT_NAMES) + off_switch_names(code)
+
+
+def check_figures(res, levels, code):
+    """The gains at the levels and the table's columns; fails when a level or any column at any level is missing.
+    res is parse_lines' {pin: {figure: value}}."""
+    missing = [x for x in levels if float(x) not in res]
+    if missing:
+        raise MeasError(f"levels without figures: {missing}")
+    names = ["gain_db"] + table_names(code)
+    absent = sorted({n for x in levels for n in names if n not in res[float(x)]})
+    if absent:
+        raise MeasError(f"figures missing: {', '.join(absent)}")
+    return [res[float(x)]["gain_db"] for x in levels], names[1:]
 
 
 LINE = re.compile(r"^(\S+) (\S+) (.*?): (.*)$")
@@ -88,7 +107,7 @@ def main(argv=None):
     os.makedirs(work, exist_ok=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", ":!doc/records"]).returncode != 0
-    lines = ["# Compression and device voltages at -22 dBm (reviews R10 and S8)", "",
+    lines = ["# Compression, device voltages and M1's current at -22 dBm (reviews R10 and S8)", "",
              f"Written by `make record-r10` (funl_meas/r10_record.py) on "
              f"{datetime.now(timezone.utc):%Y-%m-%d}, commit {commit}{' with uncommitted changes' if dirty else ''}.",
              "The whole macro on transistors (drawn core extracted, board and bonds of every bench), ENCAL low, the tank",
@@ -108,15 +127,11 @@ def main(argv=None):
         lines += [f"## {c}, code {k}", ""]
         try:
             res = parse_lines(text, "p1db_tran", c)
-            missing = [x for x in LEVELS if float(x) not in res]
-            if rc != 0 or missing:
+            if rc != 0:
+                missing = [x for x in LEVELS if float(x) not in res]
                 raise MeasError(f"signoff sim exit {rc}; levels without figures: {missing}")
-            gains = [res[float(x)]["gain_db"] for x in LEVELS]
+            gains, names = check_figures(res, LEVELS, k)
             p1 = p1db_from_sweep(list(LEVELS), gains)
-            names = list(VOLT_NAMES) + off_switch_names(k)
-            absent = sorted({n for x in LEVELS for n in names if n not in res[float(x)]})
-            if absent:
-                raise MeasError(f"figures missing: {', '.join(absent)}")
         except (MeasError, KeyError) as e:
             lines += [f"FAILED: {e} (log {work}/{c}.log)", ""]
             failed = True
@@ -138,12 +153,20 @@ def main(argv=None):
                          " | ".join(f"{r[n]:.3f}" for n in names) + " |")
         lines.append("")
     lines += ["Voltages (V, peaks over the window): m2_vds_max D - N1 across M2, m2_vdg_max D - VCAS, m1_vds_max "
-              "N1 - S across M1, d_max D against VSS, bank_off_vds_max the bank's off switches' drain to VSS, "
+              "N1 - S across M1, d_max D against VSS, d_swing_pk D's swing: its largest excursion from its "
+              "time-weighted mean over the window, above or below (D against VSS; not half the peak-to-peak), "
+              "bank_off_vds_max the bank's off switches' drain to VSS, "
               "clamp_n_max RFIN - VSSI across the grounded-gate nfet, clamp_p_max VDD - RFIN across the gate-tied "
               "pfet, rfin_over_vdd RFIN - VDD (the pfet's drain junction forward when positive); for each bank "
               "switch K off at the corner's code, bank_xK_vds_max its peak drain-to-source and bank_xK_vdb_min its "
               "lowest drain-to-body (source and body are both VSS: the first is the drain-to-body peak too, and the "
-              "drain junction is forward when the second falls below about -0.5 V)."]
+              "drain junction is forward when the second falls below about -0.5 V).", "",
+              "Currents (mA, over the window): m1_id_max and m1_id_min M1's largest and least drain current, the "
+              "current into its drain N1 positive. It is ngspice's @m...[id] of the kit's BSIM4 device in the "
+              "funl_core instance found by its nodes (gate G, drain and source N1 and S; funl_meas.core_probe), "
+              "given by ngspice in the conducting sense and signed by V(N1) - V(S): the conduction current, "
+              "without the charging currents of the device's capacitances. A least near 0 "
+              "is M1 cut off for part of the period: its current clips at zero."]
     os.makedirs(os.path.dirname(a.record) or ".", exist_ok=True)
     with open(a.record, "w") as f:
         f.write("\n".join(lines) + "\n")

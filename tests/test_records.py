@@ -4,13 +4,13 @@ import pytest
 
 from funl_meas.ngdata import MeasError
 from funl_meas.p1db_post import NAMES, figures, read_pin
-from funl_meas.r10_record import off_switch_names, p1db_from_sweep, parse_lines
+from funl_meas.r10_record import VOLT_NAMES, check_figures, off_switch_names, p1db_from_sweep, parse_lines
 
 F0 = 1.2276e9
 
 
-def _vectors(amp_out=1.0, vdd=1.8, bits=(0, 1, 0), d_swing=0.5):
-    t = np.arange(0, 182e-9, 20e-12)
+def _vectors(amp_out=1.0, vdd=1.8, bits=(0, 1, 0), d_swing=0.5, step=20e-12):
+    t = np.arange(0, 182e-9, step)
     w = 2 * np.pi * F0
     v = {n: np.zeros_like(t) for n in NAMES}
     v["p2"] = amp_out * np.sin(w * t)
@@ -22,6 +22,7 @@ def _vectors(amp_out=1.0, vdd=1.8, bits=(0, 1, 0), d_swing=0.5):
     for k, b in enumerate(bits):
         v[f"b{k}"][:] = vdd * b
         v[f"x{k}"] = np.zeros_like(t) if b else v["d"] - 0.05 * (k + 1)
+    v["m1_id"] = 6e-3 + 4e-3 * np.sin(w * t)      # ngspice's [id], in the conducting sense (A)
     return t, np.array([v[n] for n in NAMES])
 
 
@@ -44,6 +45,77 @@ def test_peaks_and_signs():
     assert f["clamp_n_max"] == pytest.approx(1.0, abs=1e-3)
     assert f["clamp_p_max"] == pytest.approx(1.8 - 0.8, abs=1e-3)
     assert f["rfin_over_vdd"] == pytest.approx(1.0 - 1.8, abs=1e-3)
+
+
+def test_d_swing_known_both_orders():
+    # D = 1.8 + 0.4 sin(wt) + B cos(2wt): mean 1.8 over whole periods; with sin = u the excursion is
+    # 0.4 u + B (1 - 2 u^2): for B = 0.2 it is -0.6 at u = -1 and at most +0.3 (u = 0.5), so the swing is 0.6 below
+    # the mean (half the peak-to-peak is 0.45); for B = -0.2 it is +0.6 at u = 1 and at least -0.3
+    t, y = _vectors(step=2e-12)
+    w = 2 * np.pi * F0
+    for b in (0.2, -0.2):
+        y2 = y.copy()
+        d = 1.8 + 0.4 * np.sin(w * t) + b * np.cos(2 * w * t)
+        y2[NAMES.index("d")] = d
+        f = figures(t, y2, -22.0, 1.8)
+        assert f["d_swing_pk"] == pytest.approx(0.6, abs=1e-4)
+        assert f["d_max"] == pytest.approx(2.4 if b < 0 else 2.1, abs=1e-4)
+    # VSS bounced at 2 f0 is taken out (D - VSS); a plain sine of 0.5 V peak about VDD
+    t, y = _vectors(d_swing=0.5, step=2e-12)
+    bounce = 0.1 * np.sin(2 * w * t)
+    y[NAMES.index("vss")] += bounce
+    y[NAMES.index("d")] += bounce
+    assert figures(t, y, -22.0, 1.8)["d_swing_pk"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_d_swing_mean_on_uneven_steps():
+    # the mean is time-weighted: fine steps crowded on D's upper half must not pull it up
+    tf = np.arange(0, 182e-9, 2e-12)
+    w = 2 * np.pi * F0
+    keep = (np.sin(w * tf) > 0) | (np.arange(tf.size) % 10 == 0)
+    t, y = _vectors(d_swing=0.5)
+    tt = tf[keep]
+    yy = np.array([np.interp(tt, t, r) for r in y])
+    yy[NAMES.index("d")] = 1.8 + 0.5 * np.sin(w * tt)
+    assert figures(tt, yy, -22.0, 1.8)["d_swing_pk"] == pytest.approx(0.5, abs=2e-3)
+
+
+def test_m1_current_known_peak_and_trough_both_orders():
+    # [id] = 6 + 4 sin mA in the conducting sense; N1 above S: into N1 is +[id]: 10 mA peak, 2 mA trough
+    t, y = _vectors(step=2e-12)
+    f = figures(t, y, -22.0, 1.8)
+    assert f["m1_id_max"] == pytest.approx(10.0, abs=1e-3)
+    assert f["m1_id_min"] == pytest.approx(2.0, abs=1e-3)
+    # the other order: N1 below S, the device conducts from S to N1, the current into N1 is -[id]
+    y2 = y.copy()
+    y2[NAMES.index("s")][:] = 0.6
+    f = figures(t, y2, -22.0, 1.8)
+    assert f["m1_id_max"] == pytest.approx(-2.0, abs=1e-3)
+    assert f["m1_id_min"] == pytest.approx(-10.0, abs=1e-3)
+
+
+def test_m1_current_through_zero():
+    # a current into N1 of 2 + 5 sin mA: where it is negative N1 sits below S and [id] (a magnitude) is 5 sin - 2
+    t, y = _vectors(step=2e-12)
+    w = 2 * np.pi * F0
+    i = 2e-3 + 5e-3 * np.sin(w * t)
+    y2 = y.copy()
+    y2[NAMES.index("m1_id")] = np.abs(i)
+    y2[NAMES.index("s")][:] = 0.0
+    y2[NAMES.index("n1")] = 20.0 * i                # V(N1) - V(S) with the current's sign
+    f = figures(t, y2, -22.0, 1.8)
+    assert f["m1_id_max"] == pytest.approx(7.0, abs=1e-3)
+    assert f["m1_id_min"] == pytest.approx(-3.0, abs=1e-3)
+
+
+def test_m1_current_missing_or_wrong_sense_fails():
+    t, y = _vectors()
+    with pytest.raises(MeasError):
+        figures(t, y[:NAMES.index("m1_id")], -22.0, 1.8)       # the current's column missing
+    y2 = y.copy()
+    y2[NAMES.index("m1_id")] = -y[NAMES.index("m1_id")]         # [id] signed by the netlist's order
+    with pytest.raises(MeasError):
+        figures(t, y2, -22.0, 1.8)
 
 
 def test_bank_off_switches_only_and_both_orders():
@@ -130,3 +202,24 @@ def test_parse_lines():
         parse_lines("p1db_tran ss_cold pin=-22.0: gain_db=abc\n", "p1db_tran", "ss_cold")
     with pytest.raises(MeasError):
         parse_lines("p1db_tran ss_cold code=1.0: gain_db=1\n", "p1db_tran", "ss_cold")
+
+
+def _level_figures(names, skip=()):
+    return {n: 1.0 for n in ["gain_db"] + names if n not in skip}
+
+
+def test_record_columns_and_missing_figures_fail():
+    names = list(VOLT_NAMES) + off_switch_names(6)
+    # D's swing and M1's current beside d_max
+    i = names.index("d_max")
+    assert names[i + 1:i + 4] == ["d_swing_pk", "m1_id_max", "m1_id_min"]
+    levels = [-40, -22]
+    res = {-40.0: _level_figures(names), -22.0: _level_figures(names)}
+    gains, cols = check_figures(res, levels, 6)
+    assert gains == [1.0, 1.0] and cols == names
+    for gone in ("d_swing_pk", "m1_id_max", "m1_id_min", "gain_db", "bank_x0_vds_max"):
+        bad = {-40.0: _level_figures(names), -22.0: _level_figures(names, skip=(gone,))}
+        with pytest.raises(MeasError, match=gone):
+            check_figures(bad, levels, 6)
+    with pytest.raises(MeasError):
+        check_figures({-40.0: _level_figures(names)}, levels, 6)     # a level with no line

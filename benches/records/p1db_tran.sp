@@ -1,12 +1,12 @@
 * p1db_tran: the whole Funl macro driven by a tone at one available input level, for the compression record
 * (review R10) and the peak device voltages (review S8). Run by `make record-r10` (mk/rfrecords.mk) through
-* benches/records/records.toml, one level and tank code a run: --at pin=DBM,code=K.
+* benches/records/records.toml, one level and tank code a run: --at pin=DBM --at code=K.
 * The board of every bench (benches/board.spice); EN high, ENCAL low (the operating state after the trim: the
 * detector, sample and comparator off), bias trim code 8, the tank code K on B2..B0. The tone (f0, EMF peak
 * sqrt(8 R P) behind 50 ohm, so P dBm available) starts at 0; the window is 100 periods after 100 ns of settling
 * (input loop Q about 3, tank loaded Q about 10: both settle within about 10 ns).
-* Writes p1db.dat (time and the nodes below); funl_meas.p1db_post fits the tone at RFOUT's port and prints the
-* gain and the peak voltages.
+* Writes p1db.dat (time, the nodes below and M1's drain current); funl_meas.p1db_post fits the tone at RFOUT's
+* port and prints the gain, the peak voltages and M1's peak and least drain current.
 .include $ROOT/spice/funl_analog.spice
 .include $ROOT/benches/board.spice
 
@@ -41,9 +41,18 @@ vstrobe strobe 0 0
 + v(xdut.xbank.x0) v(xdut.xbank.x1) v(xdut.xbank.x2) v(b0) v(b1) v(b2) v(pin_n)
 .control
 set num_threads=1
+* M1's drain current: funl_meas.core_probe finds M1 by its nodes in funl_core as filled into this run
+* (cells.spice: the merged extraction) and writes a script that sets m1_id to its vector,
+* @m.xdut.xcore.INST.msky130_fd_pr__nfet_01v8[id]. `source` reads that script as a circuit of its own and makes
+* it current; remcirc drops it, and this deck's circuit is current again. When the probe fails it writes no script,
+* and ngspice stops at `source` with a fatal error.
+shell PYTHONPATH=$ROOT python3 -m funl_meas.core_probe cells.spice xdut.xcore m1_probe.ctl
+source m1_probe.ctl
+remcirc
+save $m1_id
 tran 20p 182n 0 25p
 wrdata p1db.dat v(p2) v(rfin) v(vdd_c) v(vssi_c) v(vss_c) v(xdut.d) v(xdut.s) v(xdut.g) v(xdut.vcas)
-+ v(xdut.xcore.n1) v(xdut.xbank.x0) v(xdut.xbank.x1) v(xdut.xbank.x2) v(b0) v(b1) v(b2)
++ v(xdut.xcore.n1) v(xdut.xbank.x0) v(xdut.xbank.x1) v(xdut.xbank.x2) v(b0) v(b1) v(b2) $m1_id
 let pin_v = v(pin_n)[0]
 echo "pin_dbm = $&pin_v"
 .endc

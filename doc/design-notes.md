@@ -701,6 +701,10 @@ session, clocks propagated; funl_meas.flow_figures prints the worst over both co
   D), so M2's drain-source peaks at 1.79 / 2.19 V and the off bank switches' drains at 2.22 / 2.55 V: above the
   1.8 V devices' 1.98 V operating maximum at ff_cold even for small inputs (the off switches' drains sit at VDD,
   2.05 V peak at -40 dBm). The datasheet states this with the absolute maximum input level.
+  The record also gives D's swing (its largest excursion from its mean) and M1's largest and least drain
+  current, the cause of the compression: single levels at ff_cold, code 6, gave a swing of 0.639 V and M1 at
+  10.56 / 1.21 mA at -22 dBm (gain 19.09 dB), and 1.473 V and 18.40 / 0.00 mA at -10 dBm (14.33 dB), the
+  current clipped at zero for part of each period.
 - **S7 on transistors failed first: the search with no tone ended on code 0 with DONE high** (trim bench at tt,
   `--no-tone-at tt`, before funl_cmp's RAP change: notone_code 0, notone_done 1). Cause: with nominal devices
   the comparator has no offset, so no difference is a tie: the held sample sits 0.4 mV under DETI (the hold
