@@ -535,6 +535,12 @@ Open points when the cell was first drawn, and where each went:
    trim bench. Fix: the benches that the record never runs (logic, flow, model) are copied as they stand, so
    that the locked rows on their figures still read in the configuration, and gen.py fails if run.py ever runs
    one of them (tests/test_crossings.py).
+11. **cmp_speed gave no figure at any corner** in the rerun (commit 460e971: "the measure tc1, tc2, nr found
+   nothing"). Cause: the bench's input alternates 1 mV either side of the common mode, and funl_cmp has carried a
+   designed offset of 4.8 to 7.6 mV since the dead band of review S7 (commit 5a8fd28), so CMP never changes.
+   Not fixed: a fair decision-time test needs the input centred on each corner's own offset, which the bench
+   does not know at a crossing; it stands on signoff/pending (cmp_speed_offset), with the trim bench's search,
+   which decides on this comparator at 50 MHz, as the stand-in.
 
 ## Trim logic: rules, reset and timing (rtl/funl_trim.sv)
 
