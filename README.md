@@ -14,16 +14,17 @@ level and a StrongARM comparator let a small SystemVerilog search pick the code 
 
 ```
  board and package (benches/board.spice)              | macro funl_analog
- 50 ohm src - 100 pF - 33 nH (Q30) - 1 nH bond (Q30) --+- RFIN -+- funl_esd: GGNMOS + gate-tied PMOS clamps, pad,
+ 50 ohm src - 25 pF -- 33 nH (Q30) - 1 nH bond (Q30) --+- RFIN -+- funl_esd: GGNMOS + gate-tied PMOS clamps, pad,
                                                        |        |  ground clamps and a 9 ohm / 5 pF snubber VSSI-VSS
- VDD 1.8 V - 1 nH bond (Q30) --------------------------+- VDD   +- RB 10 kohm - VG <- funl_bias (IREF, BT[3:0], EN)
- board ground - 3 x 1 nH bonds (Q30) ------------------+- VSSI  +- RG 8.2 ohm (estimate) - M1 gate   VCAS, VBD ->
- board ground - 4 x 1 nH bonds (Q30) ------------------+- VSS   |  funl_core: M1 144 um / L 0.15, Ls 0.26 nH (Q12) to
- IREF 100 uA (|| 1 Mohm) ------------------------------+- IREF  |  VSSI, M2 cascode, C1/C2 divider; Ld 1.75 nH (Q12)
-                                                       |        |  from VDD; funl_decap (300 pF, damped) on a 0.1 nH strap
+ VDD 1.8 V - 1 nH bond (Q30) --------------------------+- VDD   +- RB 40 kohm - VG <- funl_bias (IREF, BT[3:0], EN)
+ board ground - 3 x 1 nH bonds (Q30) ------------------+- VSSI  +- RG 6.5 ohm (estimate) - M1 gate   VCAS, VBD ->
+ board ground - 4 x 1 nH bonds (Q30) ------------------+- VSS   |  funl_core: M1 108 um / L 0.15, Ls 0.20 nH (Q12) to
+ IREF 100 uA (|| 1 Mohm) ------------------------------+- IREF  |  VSSI, M2 cascode (L 0.25), C1/C2 divider; Ld 1.88 nH
+                                                       |        |  (Q12) from VDD; funl_decap (300 pF, damped), 0.1 nH strap
                                                        |        |  funl_bank B[2:0]: 1, 2, 4 MIM units with nfet switches
- 50 ohm load ------------------------------------------+- RFOUT - Cc - funl_det (square law, RC, two followers) -+- DET
-                                                       |              DETI -+- funl_sh (switch, 1 pF hold) - SMP
+ 50 ohm load ------------------------------------------+- RFOUT - Cc - funl_det (square law, RC, two followers, -+- DET
+                                                       |              a replica with no tone: DETR)
+                                                       |              DETI -+- funl_sh (switch, 1.15 pF hold on DETR) - SMP
                                                        |                    +- funl_cmp: crossbar (SWAP), StrongARM, SR - CMP
  TCLK 50 MHz, RST_N, ENCAL, TC[2:0] -------------------+- funl_trim (rtl/funl_trim.sv): CMP -> CODE[2:0] (= B), DONE,
                                                        |  SAMPLE, SWAP, STROBE, through sky130_fd_sc_hd buffers
@@ -36,7 +37,7 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 
 | pin | dir | what | bondwires in the benches |
 |---|---|---|---|
-| RFIN | in | antenna port, behind the off-chip 33 nH gate coil and a 100 pF DC block | 1 |
+| RFIN | in | antenna port, behind the off-chip 33 nH gate coil and a 25 pF DC block | 1 |
 | RFOUT | out | 50 ohm RF port, DC-free (C1 in series) | none: the port is at the pin |
 | VDD | supply | 1.8 V (1.62 to 1.98 V) | 1 |
 | VSSI | ground | the input's ground: Ls's return (its wires are part of the degeneration), the RF pad and clamps, RB, the bodies of M1, MCX and M2, M2's gate decoupling | 3 |

@@ -25,10 +25,10 @@ f0; parallel wires are lumped as one coil, with no mutual coupling counted.
 
 | pin | dir | function | bondwires assumed |
 |---|---|---|---|
-| RFIN | in | Antenna port, behind an off-chip 33 nH gate coil (Q 30) and a 100 pF DC block on the board. | 1 |
+| RFIN | in | Antenna port, behind an off-chip 33 nH gate coil (Q 30) and a 25 pF DC block on the board. | 1 |
 | RFOUT | out | 50 ohm RF output, DC-free (series MIM C1). | none: the port is at the pin |
 | VDD | supply | 1.8 V nominal, 1.62 to 1.98 V. The drain coil returns here through on-chip decoupling. | 1 |
-| VSSI | ground | The input's ground: Ls's return, the RF pad and its clamps, the bias resistor RB, the core's bodies and the cascode gate's decoupling. Its wires are part of the source degeneration (0.33 nH of the 0.59 nH). | 3 |
+| VSSI | ground | The input's ground: Ls's return, the RF pad and its clamps, the bias resistor RB, the core's bodies and the cascode gate's decoupling. Its wires are part of the source degeneration (0.33 nH of the 0.53 nH). | 3 |
 | VSS | ground | The output's ground and everything else: bank, decoupling, bias, detector, comparator, logic. | 4 |
 | IREF | in | 100 uA reference current into the macro. Every bias mirrors it. | none |
 | EN | in | High enables the bias. Low pulls the gate to VSS and turns the core off. | none |
@@ -171,8 +171,8 @@ corner's own supply and temperature and applies the code found at 27 C and 1.8 V
    to peak. While the sample holds, DETI follows VDD one for one, and the detector's 1 dB step is 19 mV at the
    slowest corner. 3 mV of drift is 0.16 of a step, inside the comparator's dead band (review S9).
 2. **Bias.** Apply IREF = 100 uA and BT = 8, then raise EN.
-3. **Reset.** Hold RST_N low for at least 10 us after EN rises: 10 RB·Cdc with RB = 10 kohm and the board's
-   Cdc = 100 pF. This lets the gate's DC level settle through RB. Keep TC at the default code 4 for a first
+3. **Reset.** Hold RST_N low for at least 10 us after EN rises: 10 RB·Cdc with RB = 40 kohm and the board's
+   Cdc = 25 pF. This lets the gate's DC level settle through RB. Keep TC at the default code 4 for a first
    trim.
 4. **Tone.** Apply 1.2276 GHz at -30 dBm available at the antenna port. The search is designed for -30 dBm. The
    logic bench covers -33 and -27 dBm and a tone 1 dB weak (review R8); the transistor benches run at -30 dBm.
