@@ -20,7 +20,7 @@ from datetime import datetime, timezone
 from .ngdata import MeasError
 
 LEVELS = (-40, -30, -26, -24, -22, -20, -18, -16, -14, -12, -10)
-CODES = {"ss_cold": 1, "ff_cold": 6}   # best codes on the sp bench, run C6
+CODES = {"ss_cold": 1, "ff_cold": 6}   # best codes on the sp bench: run C6, and the crossings record of commit 460e971
 VOLT_NAMES = ("m2_vds_max", "m2_vdg_max", "m1_vds_max", "d_max", "d_swing_pk", "m1_id_max", "m1_id_min",
               "bank_off_vds_max", "clamp_n_max", "clamp_p_max", "rfin_over_vdd")
 OFF_NAMES = ("bank_x{k}_vds_max", "bank_x{k}_vdb_min")   # p1db_post's figures for each off bank switch
@@ -111,7 +111,7 @@ def main(argv=None):
              f"Written by `make record-r10` (funl_meas/r10_record.py) on "
              f"{datetime.now(timezone.utc):%Y-%m-%d}, commit {commit}{' with uncommitted changes' if dirty else ''}.",
              "The whole macro on transistors (drawn core extracted, board and bonds of every bench), ENCAL low, the tank",
-             "at the corner's best code on the sp bench (run C6), a tone at each available input level: "
+             "at the corner's best code on the sp bench (CODES in funl_meas/r10_record.py: the same at ss_cold and ff_cold since run C6, and in the crossings record of commit 460e971), a tone at each available input level: "
              "`signoff sim benches/records/records.toml p1db_tran --corner C --at code=K --at pin=LEVELS`",
              f"(levels {', '.join(str(x) for x in LEVELS)} dBm; 100 periods after 100 ns). The transistors' P1dB is "
              "where the gain has fallen 1 dB below its value at -40 dBm, interpolated between levels. The model's "
