@@ -167,15 +167,22 @@ The trim runs once per part, on the tester, at 27 C and 1.8 V. The code it finds
 outside this macro) and applied through TC[2:0] at every power-up. The trim bench also runs the search at each
 corner's own supply and temperature and applies the code found at 27 C and 1.8 V through TC.
 
-1. **Supply.** Set VDD to 1.8 V and let it settle. During the search, about 3 us, hold VDD steady within 3 mV peak
-   to peak. While the sample holds, DETI follows VDD one for one, and the detector's 1 dB step is 19 mV at the
-   slowest corner. 3 mV of drift is 0.16 of a step, inside the comparator's dead band (review S9).
+1. **Supply.** Set VDD to 1.8 V and let it settle. During the search, about 3 us, VDD may carry a ripple of up to
+   20 mV peak, as a sine at 0.3 or 1 MHz (the two frequencies run). The held sample's capacitor is referred to DETR, the detector's replica
+   with no tone, so a ripple that DETI and SMP share is not read as a gain change. The supply-ripple record
+   (doc/records/supply_ripple.md, `make supply-ripple`) ran 20 mV peak at 0.3 and 1 MHz, four phases each, at
+   ss_hot and ff_cold (the search at the corner and at 27 C and 1.8 V with the corner's process): no case lost
+   gain. Larger ripple, other frequencies and supply steps during the search were not run as a whole search (the
+   block bench sh_supply puts 0.44 mV of error on the held comparison at 5 MHz, tt).
 2. **Bias.** Apply IREF = 100 uA and BT = 8, then raise EN.
 3. **Reset.** Hold RST_N low for at least 10 us after EN rises: 10 RB·Cdc with RB = 40 kohm and the board's
    Cdc = 25 pF. This lets the gate's DC level settle through RB. Keep TC at the default code 4 for a first
    trim.
-4. **Tone.** Apply 1.2276 GHz at -30 dBm available at the antenna port. The search is designed for -30 dBm. The
-   logic bench covers -33 and -27 dBm and a tone 1 dB weak (review R8); the transistor benches run at -30 dBm.
+4. **Tone.** Apply 1.2276 GHz at -30 dBm available at the antenna port, within -32 to -28 dBm. The
+   tone-tolerance record (doc/records/tone_tolerance.md, `make tone-tolerance`) ran -32 and -28 dBm at the four
+   corners with nominal devices, and at ss_hot and ff_cold with the comparators of the largest and least offset of
+   30 mismatch samples: the stored code lost at most 0.134 dB. The logic bench also covers -33 and -27 dBm on the
+   model (review R8).
 5. **Search.** Raise ENCAL with TCLK running at 50 MHz, then release RST_N. The search starts 20 TCLK cycles
    later (two synchroniser flops each for RST_N and ENCAL, and 16 cycles of settling). It tries codes 0 to 7,
    16 cycles each. It ends after a code decided worse, or after code 7.
