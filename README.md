@@ -128,8 +128,13 @@ the measurement code, the model bench, the flow's report reader and the curves' 
 
 Records outside CI, in doc/, each written by its make target: the crossings record (`make crossings`: the
 blocks' shortest benches at the crossing corners), the stability record (`make record-mu20`: least mu from 0.1 to
-20 GHz at every corner) and the strap record (`make record-strap`: the decoupling's strap doubled at ss_hot). The
-Funl review table holds every finding of the three reviews with its state; the Funl design notes, each design
+20 GHz at every corner), the strap record (`make record-strap`: the decoupling's strap doubled at ss_hot), the
+compression record (`make record-r10`: the whole macro at rising input levels at ss_cold and ff_cold, with the
+peak device voltages, D's swing and M1's current), and the records of the search in doc/records/ (`make
+tone-tolerance`: the tone at -32 and -28 dBm at the four corners, and at ss_hot and ff_cold with the comparators of
+the largest and least offset; `make supply-ripple`: 20 mV peak of sine ripple on VDD at 0.3 and 1 MHz, four phases,
+at ss_hot and ff_cold; about 20 and 10 minutes on 8 cores, run of 2026-12-25). The
+Funl review table holds every finding of the four reviews with its state; the Funl design notes, each design
 failure met, with its cause and fix.
 
 ## Use
@@ -144,7 +149,8 @@ failure met, with its cause and fix.
 - `make layout`: the three drawn leaves into build/layout (layout/funl_core.tcl); `make layout-png` redraws
   doc/layout.png from them.
 - `make plots RUN=build/signoff/funl`: the datasheet's curves (doc/plots/) from a signoff run's folders
-  (needs matplotlib); `make record-r10`: the compression and device-voltage record.
+  (needs matplotlib); `make record-r10`, `make tone-tolerance`, `make supply-ripple`, `make crossings`: the
+  records above.
 
 The project needs `signoff`, the project's sign-off tool (`signoff help`), besides ngspice 45, xschem, Magic,
 Verilator, Icarus Verilog, Yosys, KLayout's Python module and the sky130A kit under $PDK_ROOT. signoff's last line
