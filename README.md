@@ -133,7 +133,7 @@ compression record (`make record-r10`: the whole macro at rising input levels at
 peak device voltages, D's swing and M1's current), and the records of the search in doc/records/ (`make
 tone-tolerance`: the tone at -32 and -28 dBm at the four corners, and at ss_hot and ff_cold with the comparators of
 the largest and least offset; `make supply-ripple`: 20 mV peak of sine ripple on VDD at 0.3 and 1 MHz, four phases,
-at ss_hot and ff_cold; about 20 and 10 minutes on 8 cores, run of 2026-12-25). The
+at ss_hot and ff_cold; 19 minutes with 6 cases at once and 9 minutes with 8, on 2026-12-25). The
 Funl review table holds every finding of the four reviews with its state; the Funl design notes, each design
 failure met, with its cause and fix.
 
