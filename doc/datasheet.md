@@ -121,24 +121,27 @@ All from run C11's run folders (the same PNG files, byte for byte, as from run C
 
 ## Compression and device voltages
 
-Compression of the macro at its best code, from doc/records/r10_p1db.md (`make record-r10`, commit 8df2478).
+Compression of the macro at its best code, from doc/records/r10_p1db.md (`make record-r10`, commit e8f7b67).
 That record holds the whole macro on transistors, drawn core extracted, ENCAL low, at each input level. The
 model's figure is beside it.
 
 | corner, code | P1dB, transistors (record) | P1dB, model | compression at -22 dBm, transistors | IIP3, model |
 |---|---|---|---|---|
-| ss_cold, 1 | -17.70 dBm | -19.07 dBm | 0.31 dB | -9.38 dBm |
-| ff_cold, 6 | -17.94 dBm | -19.58 dBm | 0.35 dB | -10.19 dBm |
+| ss_cold, 1 | -17.66 dBm | -18.69 dBm | 0.32 dB | @IIP3SC@ dBm |
+| ff_cold, 6 | -18.28 dBm | -19.38 dBm | 0.39 dB | @IIP3FC@ dBm |
 
-The model fits the core's transfer as a DC sweep into the tank's resistance. It compresses about 1.4 to 1.6 dB
+The model fits the core's transfer as a DC sweep into the tank's resistance. It compresses about 1.0 to 1.1 dB
 earlier than the transistors' transient, so the p1db row, judged on the model, is the conservative figure.
 
 Peak device voltages at -22 dBm, from the same record:
 
-| corner | D (drain) to VSS | M2 drain-source | off bank switches' drain to source and body (lowest) | RFIN to VSSI (nfet clamp) | VDD to RFIN (pfet clamp) |
-|---|---|---|---|---|---|
-| ss_cold (1.62 V) | 2.32 V | 1.79 V | 1.41 V (0.22 V) | 1.10 V | 0.79 V |
-| ff_cold (1.98 V) | 2.67 V | 2.19 V | 1.55 V (0.43 V) | 1.03 V | 1.21 V |
+| corner | D (drain) to VSS | D's swing | M1's drain current, peak (least) | M2 drain-source | off bank switches' drain to source and body (lowest) | RFIN to VSSI (nfet clamp) | VDD to RFIN (pfet clamp) |
+|---|---|---|---|---|---|---|---|
+| ss_cold (1.62 V) | 2.24 V | 0.62 V | 10.6 mA (1.5 mA) | 1.74 V | 1.34 V (0.29 V) | 1.15 V | 0.77 V |
+| ff_cold (1.98 V) | 2.61 V | 0.64 V | 10.6 mA (1.2 mA) | 2.16 V | 1.51 V (0.48 V) | 1.08 V | 1.19 V |
+
+D's swing is its largest excursion from its mean over the window. M1's current is the device's conduction current
+(no charging current of its capacitances); it rests at 5.7 mA (tt) and does not yet clip at zero at -22 dBm.
 
 The off bank switches' drains sit at VDD/2 on a divider in each bit. With the -30 dBm trim tone their peak
 drain-to-source (and drain-to-body: a switch's source and body are both VSS) is 1.09, 0.96, 1.05 and 1.22 V at tt,
@@ -156,9 +159,9 @@ ss_hot, ss_cold and ff_cold, worst over codes 0 to 6 (bank_off bench, `signoff s
 | ESD | not characterised | The pad has grounded-gate nfet and gate-tied pfet clamps, and the ground pins have clamps between them. No zap test was run on the drawn pad beyond a DC sweep of ±200 mA (esd_cap bench). |
 
 **RF input level.** The ceiling is the level of the compression specification (-22 dBm), and it is not a
-reliability rating. At -22 dBm and 1.98 V, M2's drain-source peaks at 2.19 V (ff_cold), above the 1.8 V devices'
-1.98 V operating range; it reaches 1.98 V at about -26 dBm. The off bank switches stay within it up to about
--16 dBm at ff_cold (1.96 V peak at -16 dBm, 2.08 V at -14 dBm). The overstress is listed on signoff/pending
+reliability rating. At -22 dBm and 1.98 V, M2's drain-source peaks at 2.16 V (ff_cold), above the 1.8 V devices'
+1.98 V operating range; it reaches 1.98 V at about -26 dBm (1.85 V at -30 dBm). The off bank switches stay within it up to about
+-14 dBm at ff_cold (1.88 V peak at -16 dBm, 1.99 V at -14 dBm). The overstress is listed on signoff/pending
 (s8_device_voltage).
 
 ## Production trim procedure
