@@ -1,14 +1,22 @@
 Funl review table
 =================
 
-One table for the three reviews held on Funl: the Funl design review of the architecture plan (R1 to R12), its
-second review of the plan (cases 1 to 5), and the Funl design review of the first landed circuit (S1 to S10).
+One table for the reviews held on Funl: the Funl design review of the architecture plan (R1 to R12), its
+second review of the plan (cases 1 to 5), the Funl design review of the first landed circuit (S1 to S10), the
+review of the landed macro (T1 to T7) and the review of the plan's extension (C1 to C6).
 Each finding has its failing case in brief, its severity, the fix in this design or the reason there is none,
-the test, row or run that covers it, and its state. Severity: S1 to S10 and R12 as their reviews graded them;
+the test, row or run that covers it, and its state. Severity: S1 to S10, R12, T1 to T7 and C1 to C6 as their
+reviews graded them;
 for R1 to R11 and the five cases, which were given none, the project's grading: *serious* where the failing
 case misses a locked row or loses the trim, *moderate* where it costs margin or a procedure, *minor* otherwise.
 
-Figures name their run. **Run C11** is `bash .ci/run` on a clean clone of commit 6749d46 (2026-12-24, 18:11 to 18:30 UTC, 1117 s),
+Figures name their run. **Run C12** is `bash .ci/run` on a clean clone of commit 023bdbe (2026-12-25, 01:57
+to 02:15 UTC, exit 0 in 1093 s, on 8 cores, with an empty HOME), after the repairs of the review of the landed
+macro (the input match lowered toward the technique, the search's middle of ties, the held sample referred to
+DETR); that clone did not sit beside the shared lock, so its lock comparison read N/A. Every row of signoff/funl.toml
+was met in C12 at every corner except rs_prime at ff_cold (42.9 ohm; signoff/pending): so a state below that
+names an earlier run for a row holds in C12 too, while a record named with its commit was not rerun unless its
+state names a commit of 2026-12-25. **Run C11** is `bash .ci/run` on a clean clone of commit 6749d46 (2026-12-24, 18:11 to 18:30 UTC, 1117 s),
 after detcomp was made to measure the macro's own comparator; every row but detector_step gave the same figure as
 **run C8**, `bash .ci/run` on a clean clone of commit c935c5b (2026-12-24 (15:10 to 15:47 UTC)), after the
 model, the logic bench, the flow and the datasheet were built; where a state names C8 or C11 it is that run. **Run C6** is `bash .ci/run` (``make test``, then ``signoff run`` on each
@@ -31,12 +39,13 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - Drain swing against gain and P1dB: a 10 nH drain coil puts 4.6 kohm at D; at -22 dBm D would swing
        1.4 V against 1.1 V of headroom.
      - serious
-     - Ld 1.75 nH at Q 12; the C1/C2 divider puts the 50 ohm port at about 580 ohm at D (loaded Q near 9);
-       VCAS from its own low-overdrive feed (S6).
+     - Ld at Q 12 (1.88 nH since T3); the C1/C2 divider (2.8 since T3) puts the 50 ohm port at about 390 ohm
+       at D (loaded Q 7.5 at tt, near 9 at the cold corners); VCAS from its own low-overdrive feed (S6).
      - p1db row (the model); the R10 record; s21 row
-     - p1db met in C8 (model: -19.58 dBm worst, ff_cold). The R10 record (doc/records/r10_p1db.md, commit 5a8fd28):
-       the transistors' P1dB -17.72 dBm at ss_cold and -17.94 dBm at ff_cold. S21 at the best code is still
-       18.50 dB at ss_cold and 18.44 dB at ff_cold, above the 17 dB budget ceiling (pending: gain_ceiling).
+     - p1db met in C12 (model: -19.38 dBm worst, ff_cold). The R10 record (doc/records/r10_p1db.md, commit e8f7b67): the
+       transistors' P1dB -17.66 dBm at ss_cold and -18.28 dBm at ff_cold. S21 at the best code is 19.1 dB at
+       ss_cold and 19.4 dB at ff_cold, above the 17 dB budget ceiling and inside the project's 19.5 dB rows
+       (pending: gain_ceiling).
    * - R2
      - VDD decoupling inside the tank: 10 pF behind the 1 nH bond moves the tank 8.7% and closes a loop
        through the gate-tied clamp.
@@ -95,18 +104,19 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
    * - R9
      - S11 bounds: R'S 27 ohm with the input resonance 3.5% off gives -7.0 dB; R'S sags at ss_hot.
      - serious
-     - Ls 0.26 nH on chip with VSSI's three bondwires (0.59 nH in all); M1 144 um with MCX setting Ct;
-       RG 8.2 ohm (S10); input recentred for RFIN's capacitance +/-40 fF (S3).
+     - Ls on chip with VSSI's three bondwires, M1 with MCX setting Ct, RG (S10); input recentred for RFIN's
+       capacitance +/-40 fF (S3). Since T3: Ls 0.20 nH (0.53 nH in all), M1 108 um, MCX 21.5 um, RG 6.5 ohm,
+       RB 40 kohm.
      - s11 row (worst over codes and the band, four corners); s11_rfin_low, s11_rfin_high
-     - met in C6 (worst -15.44 dB). R'S at f0 is 48 to 58 ohm at code 3, above the review's 31 to 36 ohm budget
-       (pending: rs_prime); the match is better for it, not worse.
+     - met in C12 (worst -12.95 dB). R'S at the best code is 38.2, 33.8, 39.1 and 42.9 ohm at tt, ss_hot, ss_cold and
+       ff_cold (it was 48 to 58 ohm); over the project's 40 ohm at ff_cold (T3, C1; pending: rs_prime).
    * - R10
      - Model P1dB never compared with the transistors.
      - serious
      - A make target recording transistor transients at -22 dBm at ss_cold and ff_cold against the model.
      - that record
-     - met: make record-r10 (doc/records/r10_p1db.md, commit 5a8fd28): transistors -17.72 / -17.94 dBm at
-       ss_cold / ff_cold against the model's -19.07 / -19.58 dBm; the model is the more pessimistic.
+     - met: make record-r10 (doc/records/r10_p1db.md, commit e8f7b67): transistors -17.66 / -18.28 dBm at
+       ss_cold / ff_cold against the model's -18.69 / -19.38 dBm; the model is the more pessimistic.
    * - R11
      - ENCAL, reset and power-up lose the trim (CODE back to 4 after ENCAL falls).
      - serious
@@ -152,9 +162,11 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - The compression budget used a transconductance 2.5 times too low; the drain current would swing past
        I_D at -22 dBm.
      - serious
-     - M1 144 um at about 6.5 mA, MCX restoring Ct; the divider holds D near 580 ohm.
+     - M1 at its current with MCX restoring Ct, the divider holding D's resistance down: since T3 M1 108 um at
+       about 5.7 mA, D near 390 ohm.
      - p1db row (the model); R10 record
-     - met in C8 (p1db -19.58 dBm worst, model) and by the R10 record (transistors -17.94 dBm worst).
+     - met in C12 (p1db -19.38 dBm worst, ff_cold, model) and by the R10 record (transistors -18.28 dBm worst, commit
+       e8f7b67; at -22 dBm M1's drain current peaks at 10.6 mA, its least 1.2 to 1.5 mA).
    * - case 5
      - Raising ENCAL after reset had no agreed result.
      - minor
@@ -183,15 +195,16 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - serious
      - Input recentred (MCX 7 um); the drawn pad's extraction replaces its estimate.
      - rows s11_rfin_low and s11_rfin_high (RFIN -40 and +40 fF) at every corner
-     - met in C6 (worst -9.40 dB, ff_cold with -40 fF; -9.44 dB, ss_hot with +40 fF).
+     - met in C12 (worst -8.16 dB, ff_cold with -40 fF; -8.25 dB, ss_hot with +40 fF).
    * - S4
      - The coils' loss had no temperature coefficient.
      - serious
      - Ld and Ls at Q 12 at 27 C with the thick metal's coefficients (tc1 3.5e-3, tc2 -7.5e-7); the metal's
        +/-18% sheet spread as coil_k in the crossings record; M1 and M2 widened to win the gain back.
      - s21, nf and function rows at ss_hot and ff_cold; crossings record
-     - met in C6 (S21 after trim 14.63 dB or more). The aim of 14 dB after trim at every crossing is missed at one (13.63 dB,
-       ss_hot with the coils 18% lossier; pending: gain_aim_crossing).
+     - met in C12 (S21 after trim 15.21 dB or more). The aim of 14 dB after trim at every crossing is met
+       in the crossings record (make crossings, commit 460e971): 14.30 dB at the best code at ss_hot with the
+       coils 18% lossier.
    * - S5
      - The drawn core must hold every device of funl_core, and the decoupling's strap was not drawn.
      - serious
@@ -204,11 +217,11 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
    * - S6
      - The cascode bias runs out of headroom at 1.62 V (0.13 V across its feed at ss_hot).
      - moderate
-     - VCAS's feed on its own low-overdrive gate line (PBC), RC 13.3 kohm, M2 144 um.
+     - VCAS's feed on its own low-overdrive gate line (PBC), RC 13.3 kohm; M2 201.6 um at L 0.25 since T3.
      - power bench prints vcas_v and vds1_v at every corner; crossings record
-     - power in C6 (tt only, where the power row bounds it): VCAS 1.342 V, M1's VDS 0.412 V. The crossings
-       record (its reference runs at the four locked corners, and the crossings): VCAS 1.426 V at ss_hot, 0.19 V
-       below VDD across the feed; M1's VDS 0.364 to 0.456 V.
+     - power in C12 (tt only, where the power row bounds it): VCAS 1.356 V, M1's VDS 0.389 V. The crossings record (make crossings,
+       commit 460e971; its reference runs at the four locked corners, and the crossings): VCAS 1.422 V at
+       ss_hot, 0.20 V below VDD across the feed; M1's VDS 0.346 to 0.430 V.
    * - S7
      - A search that decides nothing ends on code 0 with DONE high.
      - moderate
@@ -224,19 +237,118 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - moderate
      - The peak device voltages go into the -22 dBm record; the datasheet states the maximum input level.
      - R10 record; datasheet
-     - recorded (doc/records/r10_p1db.md) and stated in the datasheet: at -22 dBm the off bank switches see
-       2.22 V (ss_cold) and 2.55 V (ff_cold), M2 2.19 V; over the 1.8 V devices' range at ff_cold even at
-       -40 dBm (pending: s8_device_voltage).
+     - recorded (doc/records/r10_p1db.md, commit e8f7b67) and stated in the datasheet: at -22 dBm M2's
+       drain-source peaks at 1.74 V (ss_cold) and 2.16 V (ff_cold), over the 1.8 V devices' range at ff_cold
+       from about -26 dBm (pending: s8_device_voltage); the off bank switches, biased at VDD/2 since T2, at
+       1.34 and 1.51 V.
    * - S9
      - DETI follows VDD one for one while the sample holds.
      - minor
-     - The trim procedure states the supply stability the search needs.
-     - the datasheet's trim procedure
-     - written: the datasheet's trim procedure asks for VDD within 3 mV peak to peak during the search.
+     - The trim procedure states the supply stability the search needs; since T7 the held sample is referred
+       to DETR, the detector's replica with no tone.
+     - the datasheet's trim procedure; make supply-ripple
+     - written: the datasheet's trim procedure allows 20 mV peak of sine ripple at 0.3 or 1 MHz during the
+       search, what the supply-ripple record ran with no loss (T7).
    * - S10
      - NF leaves out M1's gate resistance.
      - minor
-     - RG 8.2 ohm beside M1 in spice/funl_analog.spice, with its reason (48 fingers contacted at one end, and
-       the gate bars).
+     - RG beside M1 in spice/funl_analog.spice, with its reason (48 fingers contacted at one end, and the gate
+       bars): 6.5 ohm since M1's fingers went to 2.25 um (T3).
      - nf row (RG is in every bench)
-     - met in C6 (NF 2.04 dB worst, ss_hot).
+     - met in C12 (NF 1.67 dB worst, ss_hot).
+   * - T1
+     - Near the peak adjacent codes differ by less than the comparator's dead band and offset; with the tone
+       weaker than nominal the search at ff_cold stopped one code short and stored a code 0.94 dB down.
+     - serious
+     - The logic stores the middle of the run of ties (from the best to the code before the one decided worse,
+       or code 7, rounded down toward the best), chosen by the figures: on the model's sweep the stored code
+       lies at most 0.43 dB below the best, where storing the best lost up to 1.16 dB.
+     - the logic bench's tone-tolerance cases (tone -32 and -28 dBm, dead band 0.7 of the weakest step, drift
+       a swap, loaded Q of the model and 10); Icarus tb_search (ties, runs of ties at either end, both orders);
+       make tone-tolerance (doc/records/tone_tolerance.md)
+     - met: make tone-tolerance (doc/records/tone_tolerance.md, commit f66070f): 16 cases, the tone at -32 and -28 dBm at the four corners and with detcomp's seeds of the largest and least offset at ss_hot (0.51 and 0.14 of a step) and ff_cold; worst stored loss 0.134 dB (ss_cold, -28 dBm), aim 0.5 dB. The logic bench's 171 cases and Icarus's 472 in run C12.
+   * - T2
+     - The off bank switches' drains sat at VDD: 2.05 V peak at -40 dBm and 2.55 V at -22 dBm at ff_cold,
+       over the 1.8 V devices' 1.98 V.
+     - serious
+     - The off drains biased near VDD/2 through the hold resistors; funl_bank redrawn.
+     - row bank_off_vds (the bank_off bench, ff_cold, -30 dBm, <= 1.98 V); make record-r10 at -22 dBm
+     - met in run C12 (row bank_off_vds: 1.20 V at ff_cold); at -22 dBm the off switches peak at 1.34 V (ss_cold) and 1.51 V (ff_cold) (make record-r10, commit e8f7b67), 1.99 V at -14 dBm at ff_cold. M2 still reaches 2.16 V at -22 dBm at ff_cold (pending: s8_device_voltage).
+   * - T3
+     - R'S 44 to 59 ohm over the corners and the codes (the match near 50 ohm), S21 after trim 14.63 dB at
+       ss_hot and 13.63 dB at one crossing.
+     - serious
+     - RB 10 to 40 kohm (its shunt at RFIN cost R'S 7.7 ohm and 0.5 dB), on-chip Ls 0.20 nH, M1 108 um, MCX
+       21.5 um, RG 6.5 ohm; M2 at L 0.25 so that the drain tank stops moving R'S with the code; the output
+       divider at 2.8 and Ld 1.88 nH (design notes, "The input match lowered toward the technique").
+     - rows rs_prime, input_resonance, s11_band, s21_trim_floor, s21_ceiling_search, s21_ceiling_stored at
+       every corner; s11_rfin_low and s11_rfin_high; make crossings
+     - partly met in run C12: R'S at the best code 38.2, 33.8, 39.1 and 42.9 ohm (tt, ss_hot, ss_cold, ff_cold): over 40 ohm at ff_cold (pending: rs_prime, four recorded attempts in the design notes); the input resonance within -0.21% to +1.21% at the best code (+1.68% at most over the codes, ff_cold); worst S11 -12.95 or better (ss_hot) dB; S21 after trim 15.21 (ss_hot) to 19.43 (ff_cold) dB; NF at tt 1.32 dB (was 1.72), power at tt 11.00 mW (was 11.82). The crossings (make crossings, commit 460e971): 15.38 dB or more after trim, 14.30 dB at the best code at ss_hot with the coils 18% lossier (the 14 dB aim met); 20.26 dB at ff_cold with the coils 18% less lossy (pending: gain_ceiling_crossing); R'S over 40 ohm at three crossings.
+   * - T4
+     - funl_core's sheet gave reasons for another circuit (Rin 70 ohm, I_D 6.5 mA, gm 28 mS).
+     - moderate
+     - funl_core's and funl_bias's sheets rewritten from the circuit as simulated after T3 (Req 172 ohm, Rin
+       109 ohm at the gate plane, R'S 38 ohm at tt, I_D 5.7 mA, gm 33 mS).
+     - the sheets; the core_gm row of funl_core's configuration
+     - written, commit 963a1b6.
+   * - T5
+     - The model's bench borrowed the trim bench's deck runner.
+     - minor
+     - The deck runner, snapshot and the .ac helpers in funl_meas/decks.py; each bench module holds its own
+       measurement.
+     - tests/test_decks.py and each bench module's tests (make test-meas)
+     - done; the measurement tests pass in run C12 (199 tests of the measurement code, 19 of the model bench).
+   * - T6
+     - The tool row on MCX's junction carried stale figures.
+     - minor
+     - Both tool rows kept, tool_mcx_junction's figures refreshed from the extraction of commit b14310c (funl_core's layout in run C12).
+     - signoff/pending, tool_mim_overcount and tool_mcx_junction
+     - refreshed: one of M1's dummy end fingers carries the S net's 27.44 um2 and ps 194.3 um (signoff extract signoff/funl_core.toml funl_core, commit b14310c); tool_mim_overcount's figures stand (Ld now 1.88 nH).
+   * - T7
+     - 20 mV peak of ripple near 1 MHz on VDD during the search: ff_cold stored code 0, 7.3 dB below the best.
+     - serious
+     - The held sample referred to the supply: funl_det's replica chain with no tone (DETR) is C_H's bottom
+       plate; 20 mV on VDD moves DETI - SMP by 0.44 mV or less up to 5 MHz, against 12 to 16 mV with C_H on VSS
+       (sh_supply, tt).
+     - make sh-supply; make supply-ripple (doc/records/supply_ripple.md)
+     - met: make supply-ripple (doc/records/supply_ripple.md, commit 460e971, with only the crossings record uncommitted in the tree): 20 mV peak at 0.3 and 1 MHz, four phases each, at ss_hot and ff_cold; every stored loss 0 dB. The datasheet's trim procedure allows what that record ran.
+   * - C1
+     - An R'S floor of 28 ohm fails the -8 dB row with the input resonance 3.5% low.
+     - serious
+     - R'S 32 to 40 ohm and the input resonance within +/-2% of f0, as rows of the project's own.
+     - rows rs_prime and input_resonance at every corner (sp bench); the low-power mode is not built yet
+     - partly met in run C12: input_resonance within -0.21% to +1.21% at the best code (+1.68% at most over the codes, ff_cold); rs_prime over 40 ohm at ff_cold (pending: rs_prime). The low-power mode is not built yet.
+   * - C2
+     - A positive strike on RFIN with VSS floating has one safe path, across the ground split on undersized
+       devices.
+     - serious
+     - Belongs to the supply clamp, not built yet: the clamp's aim derived from RFIN's, the VSS-VSSI path
+       sized for 1.33 A both ways.
+     - none yet
+     - open: not built yet.
+   * - C3
+     - A 15 to 18.5 dB gain window is narrower than one die's temperature spread (3.87 dB from ss_hot to
+       ss_cold).
+     - serious
+     - The ceiling at 19.5 dB; p1db at the cold corners at least -20 dBm (model and record), D's swing and
+       M1's current in the record; the output divider's larger load share narrows the spread.
+     - rows s21_trim_floor, s21_ceiling_search, s21_ceiling_stored, p1db_cold; make record-r10
+     - met in run C12: S21 after trim 15.21 (ss_hot) to 19.43 (ff_cold) dB (15 to 19.5); p1db_cold -18.69 / -19.38 dBm (model); the record (make record-r10, commit e8f7b67): transistors -17.66 / -18.28 dBm at ss_cold / ff_cold, at -22 dBm D swings 0.62 / 0.64 V and M1's current peaks at 10.6 mA (least 1.5 / 1.2 mA).
+   * - C4
+     - The tone tolerance was shown with nominal devices only, not with the comparator's offset.
+     - serious
+     - As T1; the record also runs detcomp's seeds of the largest and least offset at ss_hot and ff_cold.
+     - make tone-tolerance
+     - met: as T1 (seeds 7 and 1 at ss_hot and ff_cold, stored loss 0 dB at both tones).
+   * - C5
+     - A 0.3 us trigger holds the clamp on for about 0.21 us.
+     - minor
+     - Belongs to the supply clamp, not built yet (R_T C_T 0.75 to 1 us).
+     - none yet
+     - open: not built yet.
+   * - C6
+     - At 60% core current the low-power mode exceeds 7.5 mW.
+     - minor
+     - Belongs to the low-power mode, not built yet (the core at most about 57% there).
+     - none yet
+     - open: not built yet.
