@@ -1131,6 +1131,13 @@ Failures met, each with its cause and fix:
    the source side changed with the source's new capacitance. Fix: MDM at half of MS (2.0 um): -0.24 mV at tt,
    -0.20 mV at ff_cold.
 
+4. **The comparator's offset at ss_cold fell with the change** (not fixed). In run C12 detcomp's 30 ss_cold
+   samples gave a mean offset of 3.6 mV (sigma 1.9), against 4.4 (2.1) in run C11, so 4 of 30 fall under the
+   1.5 mV that the pedestal needs for a search with no tone to tie (13% of parts by the normal estimate, 8% in
+   C11); the other corners stay at 6.9 to 7.4 mV. Its cause was not run down (the new loads on DETI and SMP, CI
+   and the sample's smaller dummy, are the candidates). It stands on signoff/pending (s7_dead_band); the
+   detector_step row holds.
+
 The price: 25 uA more in funl_det while ENCAL is high (off after the trim), and the block decks and the model
 bench's core deck take funl_det's new port. The whole search with the ripple is in the record of the search over
 supply (doc/records/supply_ripple.md).
