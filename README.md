@@ -7,7 +7,7 @@ inductively degenerated cascode whose input match is deliberately imperfect: the
 transform the 50 ohm antenna through the off-chip gate coil, and the real part is placed above the
 non-quasi-static floor, which buys gain while S11 stays well under -8 dB (after Leroux, Janssens and Steyaert,
 "A 0.8-dB NF ESD-protected 9-mW CMOS LNA operating at 1.23 GHz", IEEE JSSC 2002). The drain tank's loaded Q of
-about 9 is usable because a 3-bit MIM bank recentres it: a square-law detector, a sample of the previous code's
+7.5 at tt to about 9 at the cold corners is usable because a 3-bit MIM bank recentres it: a square-law detector, a sample of the previous code's
 level and a StrongARM comparator let a small SystemVerilog search pick the code against a -30 dBm tone.
 
 ## Block diagram
@@ -52,47 +52,59 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 
 ## Results
 
-Every figure below is from run **C11**: `bash .ci/run` (so `make test`, then `signoff run` on each configuration
-in signoff/) on a clean clone of commit 6749d46, 2026-12-24 (18:11 to 18:30 UTC), with an empty HOME, on an 8-core machine: exit 0 in 1117 s (18.6 minutes), within the 30-minute aim. Every row but the comparator offset's gave the same figure as run C8 (commit c935c5b, 2207 s); detcomp now measures the macro's own comparator in place (design notes, "CI time and detcomp in place").
+Every figure below is from run **C12**: `bash .ci/run` (so `make test`, then `signoff run` on each configuration
+in signoff/) on a clean clone of commit 023bdbe, 2026-12-25 (01:57 to 02:15 UTC), with an empty HOME, on an 8-core
+machine: exit 0 in 1093 s (18.2 minutes), within the 30-minute aim. The clone did not sit beside the shared lock,
+so signoff's lock comparison read N/A in that run.
 Transistor figures come from the three drawn leaves (funl_esd, funl_core, funl_bank) as their **extraction**
 (Magic, capacitance only, parallel fingers merged), the other leaves as schematics under the hand-SPICE top,
 lumped coils, and the bondwires of the pin table; the compression, IIP3 and agreement rows come from the
 **model** (model/funl_model.sv) with parameters from block runs at the same corner, on the same extracted core.
-Verdict: **SIGNOFF PASS** for funl (every row met at every corner; the faults caught) and for funl_esd, funl_core and funl_bank. The project's own open items (budgets of the plan and two tool notes) stand on signoff/pending. The engineering datasheet (doc/datasheet.md) gives every figure before and after trim, the
-production trim procedure and the main curves.
+Verdict: **SIGNOFF PASS** for funl_esd, funl_core and funl_bank; **SIGNOFF OPEN** for funl, so funl is not signed
+off: every locked row is met at every corner and the faults are caught, but the project's own row rs_prime (R'S
+32 to 40 ohm) reads 42.9 ohm at ff_cold and stands on signoff/pending, with the project's other open items
+(budgets of the plan and two tool notes). The engineering datasheet (doc/datasheet.md) gives every figure before
+and after trim, the production trim procedure and the main curves.
 
 Locked rows (the specification's), worst over the run where a row has several figures:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 1.2276 GHz at the code the search chose (the worse of the corner's search and the code found at 27 C, 1.8 V) | >= 12 dB | 16.48 | 14.63 | 18.50 | 18.44 |
-| noise figure at the best code (290 K source) | <= 4.5 dB | 1.72 | 2.04 | 1.34 | 1.44 |
-| worst S11, 1.21-1.25 GHz, all eight codes | <= -8 dB | -18.34 | -16.50 | -15.44 | -16.74 |
+| S21 at 1.2276 GHz at the code the search chose (the worse of the corner's search and the code found at 27 C, 1.8 V) | >= 12 dB | 17.25 | 15.21 | 19.12 | 19.43 |
+| noise figure at the best code (290 K source) | <= 4.5 dB | 1.32 | 1.67 | 1.03 | 1.05 |
+| worst S11, 1.21-1.25 GHz, all eight codes | <= -8 dB | -14.01 | -12.95 | -15.33 | -14.20 |
 | S21 below the best of the eight codes after the search | <= 1 dB | 0.00 | 0.00 | 0.00 | 0.00 |
-| comparator offset over the 1 dB detector step: the larger of \|mean +/- 3 sigma\| (30 samples) | within +/- 1 step | 0.36 | 0.67 | 0.16 | 0.20 |
-| input 1-dB compression at the best code (model) | >= -22 dBm | -18.94 | -18.66 | -19.07 | -19.58 |
-| model S21 against transistors, worst of eight codes | <= 1 dB | 0.06 | 0.12 | 0.07 | 0.13 |
-| whole circuit: tone gain after the search, ENCAL low | >= 12 dB | 16.51 | 14.60 | 18.53 | 18.47 |
-| least mu, 0.1-6 GHz, all codes, with the bondwires | >= 1 | 1.0037 | 1.0046 | 1.0034 | 1.0029 |
-| supply power, every block on (tt only) | <= 17 mW | 11.82 | - | - | - |
-| stretch: noise figure at tt | <= 3.0 dB | 1.72 | - | - | - |
-| stretch: IIP3 at the best code (model) | >= -12 dBm | -9.54 | -9.28 | -9.38 | -10.19 |
-| the logic's bench around the model: failures; cases (no corners) | 0; >= 16 | 0; 47 | - | - | - |
-| the logic's stock OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; >= 0; >= 0 | 0; 3.34 ns; 0.12 ns | - | - | - |
+| comparator offset over the 1 dB detector step: the larger of \|mean +/- 3 sigma\| (30 samples) | within +/- 1 step | 0.30 | 0.60 | 0.14 | 0.16 |
+| input 1-dB compression at the best code (model) | >= -22 dBm | -18.93 | -18.53 | -18.69 | -19.38 |
+| model S21 against transistors, worst of eight codes | <= 1 dB | 0.06 | 0.06 | 0.07 | 0.06 |
+| whole circuit: tone gain after the search, ENCAL low | >= 12 dB | 17.28 | 15.20 | 19.16 | 19.43 |
+| least mu, 0.1-6 GHz, all codes, with the bondwires | >= 1 | 1.0043 | 1.0056 | 1.0041 | 1.0032 |
+| supply power, every block on (tt only) | <= 17 mW | 11.00 | - | - | - |
+| stretch: noise figure at tt | <= 3.0 dB | 1.32 | - | - | - |
+| stretch: IIP3 at the best code (model) | >= -12 dBm | -9.58 | -9.16 | -9.06 | -10.09 |
+| the logic's bench around the model: failures; cases (no corners) | 0; >= 16 | 0; 171 | - | - | - |
+| the logic's stock OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; >= 0; >= 0 | 0; 3.34 ns; 0.11 ns | - | - | - |
 
 The project's own rows (signoff/funl.toml; review of the first circuit, S2, S3 and S7; second review, cases 2
-and 3):
+and 3; review of the landed macro, T2 and T3; review of the plan's extension, C1 and C3):
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| ring-down of RFOUT 200 ns after a 50 mV supply step, no tone | <= -40 dB | -126.4 | -115.4 | -122.5 | -124.1 |
-| worst S11 with RFIN's capacitance 40 fF below its value | <= -8 dB | -10.26 | -10.94 | -11.06 | -9.40 |
-| worst S11 with RFIN's capacitance 40 fF above its value | <= -8 dB | -10.52 | -9.44 | -9.59 | -11.20 |
-| RFOUT's residual after the tone fit, search and stored-code transients | <= -40 dBc | -66.45 | -66.66 | -66.41 | -66.43 |
-| tone gain with the code found at 27 C and 1.8 V applied through TC at the corner | >= 12 dB | 16.51 | 14.60 | 18.53 | 18.47 |
-| EN stepped from low, RST_N held 10 us, then the search: tone gain | >= 12 dB | 16.51 | 14.60 | - | - |
+| ring-down of RFOUT 200 ns after a 50 mV supply step, no tone | <= -40 dB | -123.9 | -113.8 | -122.6 | -122.4 |
+| worst S11 with RFIN's capacitance 40 fF below its value | <= -8 dB | -8.44 | -8.61 | -9.79 | -8.16 |
+| worst S11 with RFIN's capacitance 40 fF above its value | <= -8 dB | -9.86 | -8.25 | -9.23 | -11.57 |
+| RFOUT's residual after the tone fit, search and stored-code transients | <= -40 dBc | -66.38 | -66.69 | -66.35 | -67.02 |
+| tone gain with the code found at 27 C and 1.8 V applied through TC at the corner | >= 12 dB | 17.28 | 15.20 | 19.16 | 19.43 |
+| EN stepped from low, RST_N held 10 us, then the search: tone gain | >= 12 dB | 17.28 | 15.20 | - | - |
 | the same: S21 below the best code | <= 1 dB | 0.00 | 0.00 | - | - |
 | the search with no tone (TC = 5): CODE left TC; DONE rose (S7) | 0; 0 | 0; 0 | - | - | - |
+| peak drain-to-source of the off bank switches, -30 dBm tone, codes 0 to 6 (T2) | <= 1.98 V | - | - | - | 1.20 |
+| R'S at the antenna port at the best code (rs_prime) | 32 to 40 ohm | 38.2 | 33.8 | 39.1 | **42.9 (missed)** |
+| the input resonance against f0 at the best code | within +/- 2% | +0.63 | +0.02 | -0.21 | +1.21 |
+| worst S11, 1.21-1.25 GHz, all eight codes (s11_band) | <= -10 dB | -14.01 | -12.95 | -15.33 | -14.20 |
+| S21 after trim (the worse of the two searches' codes) | >= 15 dB | 17.25 | 15.21 | 19.12 | 19.43 |
+| S21 at the corner's own search's code; at the 27 C, 1.8 V code | <= 19.5 dB | 17.25; 17.25 | 15.21; 15.21 | 19.12; 19.12 | 19.43; 19.43 |
+| input 1-dB compression at the best code, model (p1db_cold) | >= -20 dBm | - | - | -18.69 | -19.38 |
 
 signoff prints each transistor row as "met on the schematic", its words for a run in which some leaves have no
 layout: funl_decap, funl_bias, funl_det, funl_sh, funl_cmp and the kit's buffers are simulated from their
@@ -100,14 +112,16 @@ schematics, while the three drawn leaves of the RF core are their extraction in 
 
 Corners (locked): tt 1.8 V 27 C; ss_hot 1.62 V 105 C, res/cap high; ss_cold 1.62 V -40 C, high; ff_cold 1.98 V
 -40 C, low. The search chose code 3 at tt, 1 at ss_hot and ss_cold, 6 at ff_cold, the best of the eight each
-time, and the search at 27 C and 1.8 V chose the same code at each process corner; DONE rose 1.35 to 2.95 us
-after RST_N's release.
+time, and the search at 27 C and 1.8 V chose the same code at each process corner; DONE rose 1.67 to 2.95 us
+after RST_N's release (run C12). The search stores the middle of the run of codes tied with the best (reviews T1
+and C4): at tt it tried codes 0 to 5 and stored 3 (doc/plots/search_tt.png).
 
 The drawn leaves' own configurations (signoff/funl_esd.toml, funl_core.toml, funl_bank.toml) gave DRC and LVS
-clean and their row met at the four corners (run C11): funl_esd's RF pad capacitance, funl_core's
-transconductance at its bias, funl_bank's tuning range.
+clean and their row met at the four corners (run C12): funl_esd's RF pad capacitance (207 to 227 fF), funl_core's
+transconductance at its bias (26.9 mS at ss_hot to 39.1 mS at ff_cold, at least 25 mS), funl_bank's tuning range
+(17.27% or more, at least 17%).
 
-The planted faults, each caught in run C11:
+The planted faults, each caught in run C12:
 
 | fault | slip | caught by |
 |---|---|---|
@@ -116,14 +130,21 @@ The planted faults, each caught in run C11:
 | tests/faults/tie_resample.patch | the logic takes a tie as better | the logic bench |
 | tests/faults/c2_unit_count.patch | C2 drawn with one unit too few | funl_core's LVS |
 
-Compression on transistors (doc/records/r10_p1db.md, `make record-r10`, commit 8df2478): input P1dB -17.70 dBm at
-ss_cold and -17.94 dBm at ff_cold, against the model's -19.07 and -19.58 dBm. At -22 dBm M2's drain-source
-reaches 2.19 V (ff_cold), over the 1.8 V devices' range (signoff/pending: s8_device_voltage); the off bank
-switches, whose drains now sit at VDD/2, peak at 1.55 V there, and at 1.22 V with the -30 dBm tone (row
-bank_off_vds, benches/bank_off.sp, at most 1.98 V at ff_cold; `signoff sim`, commit 25f28cd, not yet a CI run).
+Compression on transistors (doc/records/r10_p1db.md, `make record-r10`, commit e8f7b67): input P1dB -17.66 dBm at
+ss_cold and -18.28 dBm at ff_cold, against the model's -18.69 and -19.38 dBm; at -22 dBm D swings 0.62 / 0.64 V
+and M1's drain current peaks at 10.6 mA. At -22 dBm M2's drain-source reaches 2.16 V (ff_cold), over the 1.8 V
+devices' range (signoff/pending: s8_device_voltage); the off bank switches, whose drains sit at VDD/2, peak at
+1.51 V there, and at 1.20 V with the -30 dBm tone (row bank_off_vds, run C12).
+
+The search over the tone and the supply (records of 2026-12-25, doc/records/): with the tone at -32 and -28 dBm at
+the four corners, and at ss_hot and ff_cold with the comparators of the largest and least offset, the stored code
+lost at most 0.134 dB (`make tone-tolerance`, commit f66070f); with 20 mV peak of sine ripple on VDD at 0.3 and
+1 MHz, four phases, at ss_hot and ff_cold, none lost (`make supply-ripple`, commit 460e971). The crossings record
+(`make crossings`, commit 460e971): S21 after trim 15.38 dB or more at the crossings, 14.30 dB at the best code at
+ss_hot with the coils 18% lossier; R'S over 40 ohm at three crossings as at ff_cold.
 
 The project's own tests in the same run: 472 Icarus cases of the trim logic, 0 failed; the logic synthesises to
-110 sky130_fd_sc_hd cells (at most 200); the d_cosim smoke test passed; the logic bench's 47 cases; 204 tests of
+120 sky130_fd_sc_hd cells (at most 200); the d_cosim smoke test passed; the logic bench's 171 cases; 260 tests of
 the measurement code, the model bench, the flow's report reader and the curves' readers passed.
 
 Records outside CI, in doc/, each written by its make target: the crossings record (`make crossings`: the
