@@ -16,7 +16,7 @@ names where it comes from:
   same corner.
 - **record**: a recorded transistor run outside CI, in doc/records/.
 
-Unless a row says otherwise, its figures are from run **C11**, defined under Conditions.
+Unless a row says otherwise, its figures are from run **C12**, defined under Conditions.
 
 ## Pins
 
@@ -61,9 +61,8 @@ The four corners judged:
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_cold | ff | 1.98 V | -40 C | low |
 
-Run **C11**: `bash .ci/run` on a clean clone of commit 6749d46, 2026-12-24 (18:11 to 18:30 UTC), with an empty HOME, on 8 cores. It
-runs `make test`, then `signoff run` on each configuration in signoff/. Every figure but the detector's and the
-comparator's is the same as in run C8 (commit c935c5b).
+Run **C12**: `bash .ci/run` on a clean clone of commit 023bdbe, 2026-12-25 (01:57 to 02:15 UTC), with an empty
+HOME, on 8 cores. It runs `make test`, then `signoff run` on each configuration in signoff/.
 
 ## Electrical characteristics
 
@@ -74,39 +73,42 @@ with the logic in the loop (trim bench).
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | limit | from |
 |---|---|---|---|---|---|---|
-| S21 before trim (code 4) | 16.45 dB | 11.11 dB | 13.87 dB | 16.17 dB | (none) | extraction, sp |
-| NF before trim (code 4) | 1.72 dB | 2.06 dB | 1.34 dB | 1.44 dB | (none) | extraction, nf |
+| S21 before trim (code 4) | 17.23 dB | 12.13 dB | 15.20 dB | 17.42 dB | (none) | extraction, sp |
+| NF before trim (code 4) | 1.33 dB | 1.69 dB | 1.04 dB | 1.04 dB | (none) | extraction, nf |
 | code chosen by the search | 3 | 1 | 1 | 6 | | extraction + logic, trim |
-| S21 after trim | 16.48 dB | 14.63 dB | 18.50 dB | 18.44 dB | ≥ 12 dB | extraction + logic, trim |
+| S21 after trim | 17.25 dB | 15.21 dB | 19.12 dB | 19.43 dB | ≥ 12 dB (project: 15 to 19.5 dB) | extraction + logic, trim |
 | loss against the best of the 8 codes | 0 dB | 0 dB | 0 dB | 0 dB | ≤ 1 dB | extraction + logic, trim |
-| -30 dBm tone's gain after the search, ENCAL low | 16.51 dB | 14.60 dB | 18.53 dB | 18.47 dB | ≥ 12 dB | extraction + logic, trim |
-| the same with the code found at 27 C, 1.8 V applied through TC | 16.51 dB | 14.60 dB | 18.53 dB | 18.47 dB | ≥ 12 dB | extraction + logic, trim |
-| NF after trim (the best code) | 1.72 dB | 2.04 dB | 1.34 dB | 1.44 dB | ≤ 4.5 dB (3.0 stretch at tt) | extraction, nf |
-| worst S11, 1.21 to 1.25 GHz, all 8 codes | -18.34 dB | -16.50 dB | -15.44 dB | -16.74 dB | ≤ -8 dB | extraction, sp |
-| the same with RFIN's capacitance -40 / +40 fF | -10.26 / -10.52 dB | -10.94 / -9.44 dB | -11.06 / -9.59 dB | -9.40 / -11.20 dB | ≤ -8 dB | extraction, sp |
-| least mu, 0.1 to 6 GHz, all codes | 1.0037 | 1.0046 | 1.0034 | 1.0029 | ≥ 1 | extraction, sp |
-| input P1dB at the best code | -18.94 dBm | -18.66 dBm | -19.07 dBm | -19.58 dBm | ≥ -22 dBm | model |
-| IIP3 at the best code | -9.54 dBm | -9.28 dBm | -9.38 dBm | -10.19 dBm | ≥ -12 dBm (stretch) | model |
-| model S21 against transistors, worst of 8 codes | 0.06 dB | 0.12 dB | 0.07 dB | 0.13 dB | ≤ 1 dB | model, extraction |
-| supply power, every block on, comparator clocked | 11.82 mW | | | | ≤ 17 mW at tt | extraction, power |
-| RFOUT ring-down 200 ns after a 50 mV supply step | -126.4 dB | -115.4 dB | -122.5 dB | -124.1 dB | ≤ -40 dB (project) | extraction, kick |
-| RFOUT residual beside the tone | -66.5 dBc | -66.7 dBc | -66.4 dBc | -66.4 dBc | ≤ -40 dBc (project) | extraction + logic, trim |
-| search time, RST_N release to DONE | 2.31 us | 1.35 us | 1.35 us | 2.95 us | | extraction + logic, trim |
-| detector step, 1 dB at -30 dBm (30 seeds) | 33.9 to 38.8 mV | 18.5 to 20.1 mV | 49.3 to 74.4 mV | 56.9 to 68.1 mV | | extraction, detcomp |
-| comparator offset, mean ± 3 sigma, in 1 dB steps (30 seeds, the macro's own comparator) | 0.06 to 0.36 | 0.05 to 0.67 | -0.02 to 0.16 | 0.03 to 0.20 | within ±1 step | extraction, detcomp |
-| comparator offset, mean (sigma), with the designed dead band | 7.6 (1.7) mV | 7.0 (1.9) mV | 4.4 (2.1) mV | 7.1 (1.7) mV | | extraction, detcomp |
+| -30 dBm tone's gain after the search, ENCAL low | 17.28 dB | 15.20 dB | 19.16 dB | 19.43 dB | ≥ 12 dB | extraction + logic, trim |
+| the same with the code found at 27 C, 1.8 V applied through TC | 17.28 dB | 15.20 dB | 19.16 dB | 19.43 dB | ≥ 12 dB | extraction + logic, trim |
+| NF after trim (the best code) | 1.32 dB | 1.67 dB | 1.03 dB | 1.05 dB | ≤ 4.5 dB (3.0 stretch at tt) | extraction, nf |
+| R'S, the real part at the antenna port, at the best code | 38.2 ohm | 33.8 ohm | 39.1 ohm | 42.9 ohm | project: 32 to 40 ohm (missed at ff_cold) | extraction, sp |
+| the same over the 8 codes | 37.5 to 40.0 ohm | 33.2 to 35.1 ohm | 38.2 to 41.6 ohm | 41.7 to 44.0 ohm | | extraction, sp |
+| input resonance against f0, at the best code | +0.63% | +0.02% | -0.21% | +1.21% | project: within ±2% | extraction, sp |
+| worst S11, 1.21 to 1.25 GHz, all 8 codes | -14.01 dB | -12.95 dB | -15.33 dB | -14.20 dB | ≤ -8 dB (project: ≤ -10 dB) | extraction, sp |
+| the same with RFIN's capacitance -40 / +40 fF | -8.44 / -9.86 dB | -8.61 / -8.25 dB | -9.79 / -9.23 dB | -8.16 / -11.57 dB | ≤ -8 dB | extraction, sp |
+| least mu, 0.1 to 6 GHz, all codes | 1.0043 | 1.0056 | 1.0041 | 1.0032 | ≥ 1 | extraction, sp |
+| input P1dB at the best code | -18.93 dBm | -18.53 dBm | -18.69 dBm | -19.38 dBm | ≥ -22 dBm (project: ≥ -20 dBm cold) | model |
+| IIP3 at the best code | -9.58 dBm | -9.16 dBm | -9.06 dBm | -10.09 dBm | ≥ -12 dBm (stretch) | model |
+| model S21 against transistors, worst of 8 codes | 0.06 dB | 0.06 dB | 0.07 dB | 0.06 dB | ≤ 1 dB | model, extraction |
+| supply power, every block on, comparator clocked | 11.00 mW | | | | ≤ 17 mW at tt | extraction, power |
+| RFOUT ring-down 200 ns after a 50 mV supply step | -123.9 dB | -113.8 dB | -122.6 dB | -122.4 dB | ≤ -40 dB (project) | extraction, kick |
+| RFOUT residual beside the tone | -66.4 dBc | -66.7 dBc | -66.3 dBc | -67.0 dBc | ≤ -40 dBc (project) | extraction + logic, trim |
+| search time, RST_N release to DONE | 2.31 us | 1.67 us | 1.67 us | 2.95 us | | extraction + logic, trim |
+| detector step, 1 dB at -30 dBm (30 seeds) | 41.5 to 45.9 mV | 21.2 to 22.7 mV | 39.6 to 77.0 mV | 73.1 to 83.5 mV | | extraction, detcomp |
+| comparator offset, mean ± 3 sigma, in 1 dB steps (30 seeds, the macro's own comparator) | 0.04 to 0.30 | 0.03 to 0.60 | -0.03 to 0.14 | 0.02 to 0.16 | within ±1 step | extraction, detcomp |
+| comparator offset, mean (sigma), with the designed dead band | 7.4 (1.9) mV | 7.0 (2.1) mV | 3.6 (1.9) mV | 6.9 (1.8) mV | | extraction, detcomp |
 
 With no tone at tt, the search ended on TC = 5 with DONE low (review S7; rows s7_no_tone_code and
 s7_no_tone_done).
 
 The logic has been through the kit's stock OpenROAD flow (sky130hd, slow and fast corners, 5% derate). It
-routed with 0 violations, with setup slack 3.34 ns and hold slack 0.12 ns at 50 MHz, and has 110 cells after
-Yosys synthesis. Its Verilator bench around the model ran 47 cases with 0 failures, together with the Icarus
+routed with 0 violations, with setup slack 3.34 ns and hold slack 0.11 ns at 50 MHz, and has 120 cells after
+Yosys synthesis. Its Verilator bench around the model ran 171 cases with 0 failures, together with the Icarus
 reset test.
 
 ## Main curves
 
-All from run C11's run folders (the same PNG files, byte for byte, as from run C8's), made by `make plots` (doc/plots/curves.py). The layout picture comes from
+All from run C12's run folders, made by `make plots` (doc/plots/curves.py). The layout picture comes from
 `make layout-png`.
 
 ![S21 against frequency at every tank code, tt](plots/s21_codes_tt.png)
@@ -190,7 +192,7 @@ corner's own supply and temperature and applies the code found at 27 C and 1.8 V
    later (two synchroniser flops each for RST_N and ENCAL, and 16 cycles of settling). It tries codes 0 to 7,
    16 cycles each. It ends after a code decided worse, or after code 7.
 6. **DONE.** DONE rises at most 148 TCLK edges after RST_N's release (2.96 us at 50 MHz). On transistors it rose
-   1.35 to 2.95 us after the release (run C11, done_us). Allow 4 us.
+   1.67 to 2.95 us after the release (run C12, done_us). Allow 4 us.
 7. **Read and store.** With DONE high, lower ENCAL. CODE and DONE freeze, and the detector, sample and
    comparator turn off. Read CODE[2:0] and store it.
 8. **In use.** Apply the stored code on TC[2:0] with ENCAL low, and pulse RST_N low after power-up. CODE = TC
@@ -199,19 +201,20 @@ corner's own supply and temperature and applies the code found at 27 C and 1.8 V
 **A failed trim.** If DONE is still low 4 us after RST_N's release, no comparison was decided. The cause is a
 missing tone, or one far too weak for the comparator's dead band (4.8 to 7.6 mV, review S7). CODE is then TC, so
 the part keeps its stored code. Check the tone and repeat from step 3. The transistor run with no tone at tt
-ended on TC = 5 with DONE low (rows s7_no_tone_code and s7_no_tone_done, run C11).
+ended on TC = 5 with DONE low (rows s7_no_tone_code and s7_no_tone_done, run C12).
 
 A part whose random comparator offset happens to cancel the designed one can still decide on the sample's
-pedestal with no tone. It then ends on code 0 with DONE high. By the normal estimate from run C11's offsets, this is about 8% of parts at
-ss_cold (4 of its 30 seeds) and under 0.2% at the other corners. It is listed as s7_dead_band. Production should therefore check the tone's
+pedestal with no tone. It then ends on code 0 with DONE high. By the normal estimate from run C12's offsets, this is about 13% of parts at
+ss_cold (4 of its 30 seeds) and under 0.5% at the other corners. It is listed as s7_dead_band. Production should therefore check the tone's
 presence independently.
 
 ## Open items
 
 Items that stand open are on signoff/pending, each with its reason and figure:
-- Budgets of the plan: gain ceiling, the gain aim at one crossing, R'S, the bank's spare step at one crossing,
-  DETI's spread, the detector step at one crossing, the held sample's drift per swap, the comparator's dead band,
-  and device voltages at -22 dBm.
+- The project's row rs_prime: R'S at the best code is 42.9 ohm at ff_cold, over the row's 40 ohm.
+- Budgets of the plan: the gain ceiling (and 20.26 dB at one crossing), DETI's spread, the held sample's drift per
+  swap, the comparator's dead band, device voltages at -22 dBm, and the comparator's speed bench, whose input sits
+  inside the designed offset.
 - Two notes on the extraction tool.
 
 Review R8's record (doc/records/r8.md, `make record-r8`, commit 436e8b3) ran the trim search on the mismatch sample
