@@ -190,7 +190,9 @@ corner's own supply and temperature and applies the code found at 27 C and 1.8 V
    model (review R8).
 5. **Search.** Raise ENCAL with TCLK running at 50 MHz, then release RST_N. The search starts 20 TCLK cycles
    later (two synchroniser flops each for RST_N and ENCAL, and 16 cycles of settling). It tries codes 0 to 7,
-   16 cycles each. It ends after a code decided worse, or after code 7.
+   16 cycles each. It ends after a code decided worse, or after code 7, and stores the middle of the run of
+   codes tied with the best (rounded down, toward the best): near the peak adjacent codes can differ by less than
+   the comparator's dead band (reviews T1, C4).
 6. **DONE.** DONE rises at most 148 TCLK edges after RST_N's release (2.96 us at 50 MHz). On transistors it rose
    1.67 to 2.95 us after the release (run C12, done_us). Allow 4 us.
 7. **Read and store.** With DONE high, lower ENCAL. CODE and DONE freeze, and the detector, sample and
