@@ -4,7 +4,7 @@
 * EMF peak sqrt(8 R P) behind 50 ohm (P = pin dBm available, -30 as the search's), starts at 0 as in
 * benches/records/p1db_tran.sp. One transient a tank code, codes 0 to 6 (code 7 has no switch off), so every
 * switch is seen in every code that turns it off. The window is 60 to 100 ns, 49 periods: the input loop's Q of
-* about 3 and the tank's loaded Q of about 10 settle in under 10 ns, and each off drain starts at its divider's
+* about 3 and the tank's loaded Q of 7.5 to 9 settle in under 10 ns, and each off drain starts at its divider's
 * value from the operating point. The transient runs 1 ns past the window.
 * A switch's source and body are one net in funl_bank, VSS (its own substrate ring, tied in metal): its
 * drain-to-source and drain-to-body voltages are one figure, X - VSS, taken against the macro's own VSS

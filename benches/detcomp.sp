@@ -49,7 +49,7 @@ vstrobe strobe 0 pulse(0 {vdd*(1-ton)} 205n 0.2n 0.2n 9.8n 20n)
 
 * ---- part 2: F driven through 1 kohm (1 Tohm, nothing, in part 1): flev until 155 ns, then 26 mV down at
 * 160 ns, and from 195 ns +21.7 uV/ns to 26 mV up at 2595 ns; +/-26 mV at F (about +/-24 mV at DETI) holds
-* funl_cmp's designed offset (4.8 to 7.6 mV, review S7) with 5 sigma of the random one ----
+* funl_cmp's designed offset (4.0 to 7.6 mV with nominal devices, make cmp-offset; review S7) with 5 sigma of the random one ----
 vf fsrc 0 pwl(0 {flev} 155n {flev} 160n {flev-26m} 195n {flev-26m} 2595n {flev+26m})
 rf fsrc xdut.xdet.f {ton > 0.5 ? 1e12 : 1e3}
 

@@ -3,7 +3,7 @@
 * At 20 ns the supply at the board steps up 50 mV in 0.1 ns: the step rings through the VDD bondwire, the
 * decoupling and the tank and every loop inside the two-port that an .ac cannot see. RFOUT's peak-to-peak is
 * taken over 10 ns just after the kick and over 10 ns at the end (200 ns later, over 80 tank time constants at a
-* loaded Q of 9); an oscillation keeps it up or grows it. Prints kick_pp_mv (the first), late_pp_uv (the last)
+* loaded Q of 9 or less); an oscillation keeps it up or grows it. Prints kick_pp_mv (the first), late_pp_uv (the last)
 * and ring_decay_db = 20 log10(late / first).
 .include $ROOT/spice/funl_analog.spice
 .include $ROOT/benches/board.spice

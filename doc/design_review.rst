@@ -230,7 +230,7 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - met in C8: the logic's S7 rule (tests/rtl/tb_s7.sv, the logic bench's no-tone case) and the trim
        transient with no tone at tt (rows s7_no_tone_code, s7_no_tone_done: CODE stayed TC = 5, DONE low). On
        transistors it first failed: a nominal comparator has no offset, so the sample's pedestal was decided;
-       funl_cmp now has a designed offset of 4.8 to 7.6 mV, a dead band (design notes). A part whose random
+       funl_cmp now has a designed offset of 4.0 to 7.6 mV, a dead band (design notes). A part whose random
        offset cancels it can still decide (pending: s7_dead_band).
    * - S8
      - M2 and the off bank switches see VDD plus the drain swing at -22 dBm (about 2.5 V).
@@ -308,8 +308,8 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - 20 mV peak of ripple near 1 MHz on VDD during the search: ff_cold stored code 0, 7.3 dB below the best.
      - serious
      - The held sample referred to the supply: funl_det's replica chain with no tone (DETR) is C_H's bottom
-       plate; 20 mV on VDD moves DETI - SMP by 0.44 mV or less up to 5 MHz, against 12 to 16 mV with C_H on VSS
-       (sh_supply, tt).
+       plate; 20 mV on VDD moves DETI - SMP by 0.52 mV or less up to 5 MHz at tt (1.30 mV at most over the
+       corners), against 12 to 16 mV with C_H on VSS (make sh-supply).
      - make sh-supply; make supply-ripple (doc/records/supply_ripple.md)
      - met: make supply-ripple (doc/records/supply_ripple.md, commit 460e971, with only the crossings record uncommitted in the tree): 20 mV peak at 0.3 and 1 MHz, four phases each, at ss_hot and ff_cold; every stored loss 0 dB. The datasheet's trim procedure allows what that record ran.
    * - C1

@@ -19,7 +19,7 @@ import os
 import re
 import sys
 
-from .ngdata import MeasError
+from .ngdata import MeasError, read_text
 
 SUBCKT = "funl_core"
 MODEL = "sky130_fd_pr__nfet_01v8"
@@ -117,11 +117,7 @@ def main(argv=None):
         cells, hier, out = argv
         if os.path.exists(out):
             os.remove(out)      # a script left from before must not stand in for this run's
-        try:
-            with open(cells) as f:
-                text = f.read()
-        except OSError as e:
-            raise MeasError(f"{cells}: cannot read ({e.strerror})") from None
+        text = read_text(cells, encoding="utf-8")
         inst, d, s = find_m1(text)
         body = script(inst, d, s, hier, cells)
         with open(out, "w") as f:

@@ -15,7 +15,7 @@ import math
 import re
 import sys
 
-from funl_meas.ngdata import MeasError
+from funl_meas.ngdata import MeasError, read_text
 
 ROUTE_KEY = "detailedroute__route__drc_errors"
 CORNERS = ("slow", "fast")
@@ -28,20 +28,10 @@ _STA_LINE = re.compile(
     + r" endpoints=(\d+) check_issues=(\d+)\s*$")
 
 
-def _read(path):
-    try:
-        with open(path, encoding="utf-8") as f:
-            return f.read()
-    except OSError as e:
-        raise MeasError(f"{path}: cannot read ({e.strerror or e})") from None
-    except UnicodeDecodeError:
-        raise MeasError(f"{path}: not a text file") from None
-
-
 def route_violations(path):
     """Violations left after detailed routing, from the flow's metrics of step 5_2_route."""
     try:
-        data = json.loads(_read(path))
+        data = json.loads(read_text(path, encoding="utf-8"))
     except json.JSONDecodeError as e:
         raise MeasError(f"{path}: not JSON ({e.msg})") from None
     if not isinstance(data, dict) or ROUTE_KEY not in data:
@@ -54,7 +44,7 @@ def route_violations(path):
 
 def sta_slacks(path):
     """(corner, setup_ns, hold_ns) from the last flow_sta line of a flow/sta.tcl log."""
-    lines = [ln for ln in _read(path).splitlines() if ln.startswith("flow_sta")]
+    lines = [ln for ln in read_text(path, encoding="utf-8").splitlines() if ln.startswith("flow_sta")]
     if not lines:
         raise MeasError(f"{path}: no flow_sta line")
     m = _STA_LINE.match(lines[-1])

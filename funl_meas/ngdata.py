@@ -12,9 +12,10 @@ class MeasError(ValueError):
     """A missing, short or garbled input: no figure is given."""
 
 
-def _read_text(path):
+def read_text(path, encoding="ascii"):
+    """The file's text; a file that cannot be read, or does not decode, fails (MeasError naming it)."""
     try:
-        with open(path, encoding="ascii") as f:
+        with open(path, encoding=encoding) as f:
             return f.read()
     except OSError as e:
         raise MeasError(f"{path}: cannot read ({e.strerror or e})") from None
@@ -32,7 +33,7 @@ def read_wrdata(path, nvec, cplx, increasing="strict"):
     """
     width = 3 if cplx else 2
     ncol = nvec * width
-    lines = _read_text(path).rstrip().splitlines()
+    lines = read_text(path).rstrip().splitlines()
     if not lines or not lines[0].strip():
         raise MeasError(f"{path}: no data rows")
     rows = []
@@ -95,7 +96,7 @@ def read_figures(text, names):
 
 def read_code(path, ncodes=8):
     """The tank code in a file of one line "k" (an integer 0 .. ncodes-1; "3" or "3.000000e+00")."""
-    lines = [x for x in _read_text(path).splitlines() if x.strip()]
+    lines = [x for x in read_text(path).splitlines() if x.strip()]
     if len(lines) != 1:
         raise MeasError(f"{path}: {len(lines)} lines, expected one")
     tok = lines[0].strip()

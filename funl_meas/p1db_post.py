@@ -33,7 +33,7 @@ import sys
 
 import numpy as np
 
-from .ngdata import MeasError, read_wrdata
+from .ngdata import MeasError, read_text, read_wrdata
 from .tone import tone, tone_gain_db
 
 F0 = 1.2276e9
@@ -126,11 +126,7 @@ def main():
         vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not np.isfinite(vdd) or vdd <= 0:
             raise MeasError("SIGNOFF_VDD is not set")
-        try:
-            with open(os.path.join(d, "run.log")) as f:
-                pin = read_pin(f.read())
-        except OSError as e:
-            raise MeasError(f"run.log: cannot read ({e.strerror})") from None
+        pin = read_pin(read_text(os.path.join(d, "run.log"), encoding="utf-8"))
         t, y = read_wrdata(os.path.join(d, "p1db.dat"), len(NAMES), False, increasing="nondecreasing")
         for name, val in figures(t, y, pin, vdd).items():
             print(f"{name} = {val:.4f}")

@@ -1,8 +1,8 @@
 """The compression record of review R10 and the device voltages of review S8: python3 -m funl_meas.r10_record
 (`make record-r10`, from the project root; outside CI).
 
-At each corner named (default ss_cold and ff_cold, each with its best tank code from the sp bench of run C6),
-`signoff sim benches/records/records.toml p1db_tran --corner C --at code=K --at pin=LEVELS` runs the whole macro
+At each corner named (default ss_cold and ff_cold), `signoff sim signoff/funl.toml sp --corner C` first gives
+the corner's best tank code K (sp_post's rs_prime_code), then `signoff sim benches/records/records.toml p1db_tran --corner C --at code=K --at pin=LEVELS` runs the whole macro
 (drawn core extracted) at each input level; the first level is the small-signal reference. Then
 `signoff sim signoff/funl.toml model --corner C` gives the model's P1dB there. Writes the record (default
 doc/records/r10_p1db.md) with the commit and date, the gain and compression at each level, the input level where
@@ -20,7 +20,6 @@ from datetime import datetime, timezone
 from .ngdata import MeasError
 
 LEVELS = (-40, -30, -26, -24, -22, -20, -18, -16, -14, -12, -10)
-CODES = {"ss_cold": 1, "ff_cold": 6}   # best codes on the sp bench: run C6, and the crossings record of commit 460e971
 VOLT_NAMES = ("m2_vds_max", "m2_vdg_max", "m1_vds_max", "d_max", "d_swing_pk", "m1_id_max", "m1_id_min",
               "bank_off_vds_max", "clamp_n_max", "clamp_p_max", "rfin_over_vdd")
 OFF_NAMES = ("bank_x{k}_vds_max", "bank_x{k}_vdb_min")   # p1db_post's figures for each off bank switch
@@ -52,6 +51,27 @@ def check_figures(res, levels, code):
 
 
 LINE = re.compile(r"^(\S+) (\S+) (.*?): (.*)$")
+
+
+def best_code_from_sp(text, corner):
+    """The best tank code (sp_post's rs_prime_code: the highest S21 at f0, the lower code on a tie) from the line
+    "sp CORNER: name=value, ..." that `signoff sim signoff/funl.toml sp --corner CORNER` printed (its variants
+    with RFIN's capacitance moved, "sp CORNER drfin=...:", are not it). Fails unless there is exactly one such
+    line and it gives a code 0 to 7."""
+    head = f"sp {corner}: "
+    found = [ln[len(head):] for ln in text.splitlines() if ln.startswith(head)]
+    if len(found) != 1:
+        raise MeasError(f"{len(found)} lines '{head.strip()}' from the sp bench, one expected")
+    figs = dict(kv.split("=", 1) for kv in found[0].split(", ") if "=" in kv)
+    if "rs_prime_code" not in figs:
+        raise MeasError(f"the sp bench at {corner} printed no rs_prime_code")
+    try:
+        k = float(figs["rs_prime_code"])
+    except ValueError:
+        raise MeasError(f"rs_prime_code = '{figs['rs_prime_code']}' is not a number") from None
+    if k != int(k) or not 0 <= k <= 7:
+        raise MeasError(f"rs_prime_code = {k:g} is not a code 0 to 7")
+    return int(k)
 
 
 def parse_lines(text, bench, corner):
@@ -111,16 +131,23 @@ def main(argv=None):
              f"Written by `make record-r10` (funl_meas/r10_record.py) on "
              f"{datetime.now(timezone.utc):%Y-%m-%d}, commit {commit}{' with uncommitted changes' if dirty else ''}.",
              "The whole macro on transistors (drawn core extracted, board and bonds of every bench), ENCAL low, the tank",
-             "at the corner's best code on the sp bench (CODES in funl_meas/r10_record.py: the same at ss_cold and ff_cold since run C6, and in the crossings record of commit 460e971), a tone at each available input level: "
+             "at the corner's best code on the sp bench, run first at the corner (`signoff sim signoff/funl.toml sp --corner C`: "
+             "its rs_prime_code), a tone at each available input level: "
              "`signoff sim benches/records/records.toml p1db_tran --corner C --at code=K --at pin=LEVELS`",
              f"(levels {', '.join(str(x) for x in LEVELS)} dBm; 100 periods after 100 ns). The transistors' P1dB is "
              "where the gain has fallen 1 dB below its value at -40 dBm, interpolated between levels. The model's "
              "is model.ip1db_dbm from `signoff sim signoff/funl.toml model --corner C`.", ""]
     failed = False
     for c in a.corners.split(","):
-        k = CODES.get(c)
-        if k is None:
-            raise SystemExit(f"r10_record: no best code known for corner {c}")
+        rcs, texts = run(["signoff", "sim", "--out", f"{work}/{c}_sp", "signoff/funl.toml", "sp", "--corner", c],
+                         f"{work}/{c}_sp.log")
+        try:
+            k = best_code_from_sp(texts, c)
+        except MeasError as e:
+            lines += [f"## {c}", "", f"FAILED: the best code from the sp bench: {e} (exit {rcs}, log {work}/{c}_sp.log)",
+                      ""]
+            failed = True
+            continue
         rc, text = run(["signoff", "sim", "-j", "2", "--out", f"{work}/{c}", "benches/records/records.toml",
                         "p1db_tran", "--corner", c, "--at", f"code={k}", "--at",
                         "pin=" + ",".join(str(x) for x in LEVELS)], f"{work}/{c}.log")

@@ -6,8 +6,9 @@ stored loss against the 0.5 dB aim, written to a markdown record, misses and fai
     python3 -m funl_meas.search_records ripple --record PATH [--jobs J]
 
 tone: the tone at -32 and -28 dBm at tt, ss_hot, ss_cold and ff_cold with nominal devices, and at ss_hot and
-  ff_cold with the detcomp mismatch seeds of the largest and of the least offset_steps (the largest offset of each
-  sign), chosen as record R8 chooses its seed: from `signoff sim signoff/funl.toml detcomp --corner C --samples N`
+  ff_cold with the detcomp mismatch seeds of the largest and of the least offset_steps (the largest of each sign
+  when both occur; with funl_cmp's designed offset every sample there has been positive, and the least is then
+  the nearest to the other sign), chosen as record R8 chooses its seed: from `signoff sim signoff/funl.toml detcomp --corner C --samples N`
   (signoff's fixed seeds), the trim run then taking that sample's own header and cells (r8_record). 16 cases.
 ripple: 20 mV peak of sine ripple on VDD at 0.3 and 1 MHz, phase 0, 90, 180 and 270 degrees at RST_N's release,
   the -30 dBm tone, nominal devices, at ss_hot and ff_cold; off tt the 27 C / 1.8 V search runs with the same

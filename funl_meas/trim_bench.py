@@ -329,12 +329,13 @@ _VDD = re.compile(r"\.param\s+vdd\s*=\s*(\S+)\s*", re.I)
 
 
 def _number(tok, what):
+    """tok as a finite float; else fails, naming what (e.g. "header: .temp" or "SIGNOFF_TONE_DBM")."""
     try:
         x = float(tok)
     except ValueError:
-        raise MeasError(f"header: {what} {tok!r} is not a number") from None
+        raise MeasError(f"{what} {tok!r} is not a number") from None
     if not math.isfinite(x):
-        raise MeasError(f"header: {what} {tok!r} is not finite")
+        raise MeasError(f"{what} {tok!r} is not finite")
     return x
 
 
@@ -351,7 +352,7 @@ def nominal_header(text, temp=T_NOM, vdd=VDD_NOM):
     mt, mv = _TEMP.fullmatch(lines[it[0]].strip()), _VDD.fullmatch(lines[iv[0]].strip())
     if not (mt and mv):
         raise MeasError(f"header's .temp or vdd line does not read: {lines[it[0]]!r}, {lines[iv[0]]!r}")
-    t, v = _number(mt.group(1), ".temp"), _number(mv.group(1), "vdd")
+    t, v = _number(mt.group(1), "header: .temp"), _number(mv.group(1), "header: vdd")
     lines[it[0]], lines[iv[0]] = f".temp {temp:g}", f".param vdd={vdd:g}"
     same = abs(t - temp) < 1e-9 and abs(v - vdd) < 1e-9
     return "\n".join(lines) + "\n", t, v, same
@@ -409,16 +410,9 @@ class Options:
 
 
 def _env_number(env, name):
+    """The environment's number under name (None when unset or empty)."""
     tok = env.get(name, "").strip()
-    if not tok:
-        return None
-    try:
-        x = float(tok)
-    except ValueError:
-        raise MeasError(f"{name}={tok!r} is not a number") from None
-    if not math.isfinite(x):
-        raise MeasError(f"{name}={tok!r} is not finite")
-    return x
+    return _number(tok, name) if tok else None
 
 
 def options_from_env(env):

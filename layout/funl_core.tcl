@@ -366,8 +366,8 @@ proc funl_bank_draw {} {
 
 # Sizes: one line each, the schematic's (xschem/funl_core.sch gives each one's reason).
 set funl_core_p(wf1)  2.25   ;# M1 finger width (um): the bias replica (funl_bias MR) is one such finger
-set funl_core_p(wf2)  4.2    ;# M2 (cascode) finger width (um)
-set funl_core_p(l2)   0.25   ;# M2's length (um)
+set funl_core_p(wf2)  4.2    ;# M2 (cascode) finger width (um): 201.6 um at L 0.25 keeps VGS2 and VCAS's headroom
+set funl_core_p(l2)   0.25   ;# M2's length (um): the cascode's output conductance low, so D stops moving R'S
 set funl_core_p(pp2)  0.54   ;# the generator's finger pitch at M2's length (0.48 at L 0.15; width = nf x pitch + 0.29)
 set funl_core_p(nf1)  48     ;# M1 fingers at L 0.15 (108 um), plus one dummy finger at each end
 set funl_core_p(nf2)  48     ;# M2 (cascode) fingers at L 0.25 (201.6 um)

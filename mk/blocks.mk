@@ -4,8 +4,9 @@
 #   cmp-offset   funl_cmp's input offset with nominal devices at each corner's DETI level (benches/blocks/cmp_offset.sp)
 #   sh-supply    the held comparison's supply error: DETI - SMP moved by 20 mV peak on VDD at 0.1, 1 and 5 MHz with
 #                the sample held (benches/blocks/sh_supply.sp; about 3 minutes a corner)
-# Each corner: name, process, supply, temperature, DETI level at the -30 dBm tone (sh_track's da, crossings record).
-BLOCK_CORNERS := tt:tt:1.8:27:1.21 ss_hot:ss:1.62:105:1.02 ss_cold:ss:1.62:-40:1.00 ff_cold:ff:1.98:-40:1.33
+# Each corner: name, process, supply, temperature, DETI level at the -30 dBm tone (sh_track's da, crossings record
+# of commit 460e971).
+BLOCK_CORNERS := tt:tt:1.8:27:1.17 ss_hot:ss:1.62:105:1.00 ss_cold:ss:1.62:-40:0.94 ff_cold:ff:1.98:-40:1.26
 .PHONY: cmp-enable cmp-offset sh-supply
 cmp-enable: build/xschem/funl_cmp.spice
 	@$(call run_block,cmp_enable,idd_encal_high_ua idd_encal_low_ua)
@@ -20,7 +21,7 @@ define run_block
 mkdir -p build/blocks; \
 for c in $(BLOCK_CORNERS); do IFS=: read n p v t l <<< "$$c"; \
   sed -e "s#^\.lib \(.*\) tt   \$$ CORNER#.lib \1 $$p#" -e "s#^\.param vdd=1.8   \$$ CORNER#.param vdd=$$v#" \
-      -e "s#^\.temp 27   \$$ CORNER#.temp $$t#" -e "s#^\.param vcm=1.21   \$$ CORNER#.param vcm=$$l#" \
+      -e "s#^\.temp 27   \$$ CORNER#.temp $$t#" -e "s#^\.param vcm=1.17   \$$ CORNER#.param vcm=$$l#" \
       -e "s#\.\./\.\./build/#$(CURDIR)/build/#" -e "s#/opt/pdk/#$(PDK_ROOT)/#g" benches/blocks/$(1).sp \
       > build/blocks/$(1)_$$n.sp; \
   grep -q '\$$ CORNER' build/blocks/$(1)_$$n.sp && { echo "$(1): a CORNER line was not replaced"; exit 1; }; \

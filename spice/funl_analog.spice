@@ -13,9 +13,10 @@
 * ---- RF path ----
 xesd  RFIN VDD VSSI VSS funl_esd
 * RB 40 kohm (res_high_po, L 83.8 at W 0.69): bias feed to M1's gate. It hangs on RFIN, where the gate coil
-* transforms the 50 ohm source up to about 1.2 kohm in parallel, so its loss is about that ratio: at 10 kohm it
-* took 7.7 ohm of R'S and 0.5 dB of S21, and its noise most of the 0.35 dB of NF that 40 kohm gave back (sp, nf,
-* tt, extracted core). RB x Cdc = 1 us (the board's Cdc is 25 pF) sets the settling time after EN (trim procedure).
+* transforms the 50 ohm source up to about 1.2 kohm in parallel, so its loss is about that ratio: with the rest of
+* the circuit as it is, 10 kohm gives R'S 43.8 ohm against 38.2, S21 0.52 dB lower at code 3 and NF 1.72 dB against
+* 1.32 dB (sp and nf at tt, extracted core, scratch runs of 2026-12-25). RB x Cdc = 1 us (the board's Cdc is 25 pF)
+* sets the settling time after EN (trim procedure).
 xrb   VG RFIN VSSI sky130_fd_pr__res_high_po W=0.69 L=83.8 mult=1 m=1
 * RG: M1's gate resistance, an estimate (review S10; Magic extracts capacitance only): 48 fingers of 2.25 um at
 * L 0.15, poly 48 ohm/sq, each contacted at one end (R/3 distributed): 240 ohm a finger, 5.0 ohm in all; and the
@@ -25,20 +26,21 @@ xrb   VG RFIN VSSI sky130_fd_pr__res_high_po W=0.69 L=83.8 mult=1 m=1
 rg    RFIN G 6.5
 xcore G S D RFOUT VCAS VSSI VSS funl_core
 * Ls: the degeneration is this on-chip coil plus VSSI's bondwires (3 x 1 nH in parallel, 0.33 nH, in the
-* benches): 0.20 + 0.33 = 0.53 nH. R'S at the antenna port at the stored code is 34 to 44 ohm over the corners
-* (sp, extracted core): gm Ls / Ct is a small part of it (the on-chip coil from 0.26 to 0.05 nH moved R'S by
-* about 6 ohm at tt); the rest is RG, RB, the pad's loss, and the corner spread of Req (Cp) and of gm. 0.20 nH
-* is the least that keeps S11 <= -8 dB with RFIN's capacitance 40 fF above its value at ss_hot, where R'S is
-* lowest (the rows s11_rfin_low and s11_rfin_high). Q 12 at 27 C (0.129 ohm), with the thick metal's
-* temperature coefficient (review S4).
+* benches): 0.20 + 0.33 = 0.53 nH. R'S at the antenna port at the stored code is 34 to 43 ohm over the corners
+* (sp, extracted core): gm Ls / Ct is a small part of it (the on-chip coil from 0.26 to 0.12 nH took R'S from
+* 50.3 to 46.1 ohm at tt, code 3, on the circuit of before); the rest is RG, RB, the pad's loss, and the corner
+* spread of Req (Cp) and of gm. 0.20 nH is the least that keeps S11 <= -8 dB with RFIN's capacitance 40 fF
+* above its value at ss_hot, where R'S is lowest (the rows s11_rfin_low and s11_rfin_high). Q 12 at 27 C
+* (0.129 ohm), with the thick metal's temperature coefficient (review S4).
 lls   S s_l 0.20n
 rls   s_l VSSI 0.129 tc1=3.5e-3 tc2=-7.5e-7
 * Ld 1.88 nH (Q 12 at 27 C: 1.21 ohm, with the thick metal's temperature coefficient), 1.98 nH with the strap
 * to funl_decap: w0 L = 15.3 ohm, 174 ohm in parallel at f0 from the coil's loss; the divider (C2/C1 = 9/5)
-* puts the 50 ohm load at D as 50 x 2.8^2 = 392 ohm, so the tank's loaded Q is about 8.5 and the load at D stays
-* under 900 ohm (review R1). The divider's ratio is lower than the coil's 580 ohm of before so that the load
-* takes a larger share against the coil's loss: the coil's temperature coefficient moves S21 less from 105 C to
-* -40 C. The value centres the tank on the extracted core between codes 3 and 4 at tt.
+* puts the 50 ohm load at D as 50 x 2.8^2 = 392 ohm, so the tank's loaded Q is 7.5 at tt and 8.7 to 8.9 at the
+* cold corners (model bench) and the load at D stays under 900 ohm (review R1). The divider's ratio is lower than
+* the 3.4 of before (580 ohm at D) so that the load takes a larger share against the coil's loss: the coil's
+* temperature coefficient moves S21 less from 105 C to -40 C. The value centres the tank on the extracted core
+* between codes 3 and 4 at tt.
 lld   VDD d_l 1.88n
 rld   d_l D 1.21 tc1=3.5e-3 tc2=-7.5e-7
 * funl_decap against Ld's return; between them an estimated strap (about 100 um of wide top metal: 0.1 nH,

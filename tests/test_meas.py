@@ -549,3 +549,18 @@ def test_ngspice_tone(ngspice_case):
     assert amp == pytest.approx(0.3, rel=3e-3)
     assert ph == pytest.approx(math.radians(-50), abs=3e-3)
     assert dc == pytest.approx(0.9, abs=1e-3)
+
+
+def test_read_text_known_missing_and_not_text(tmp_path):
+    from funl_meas.ngdata import read_text
+    p = tmp_path / "a.log"
+    p.write_text("pin_dbm = -22\n")
+    assert read_text(str(p)) == "pin_dbm = -22\n"
+    with pytest.raises(MeasError):
+        read_text(str(tmp_path / "none.log"))
+    b = tmp_path / "b.log"
+    b.write_bytes(b"\xff\xfe\x00")
+    with pytest.raises(MeasError):
+        read_text(str(b), encoding="utf-8")
+    with pytest.raises(MeasError):
+        read_text(str(b))

@@ -4,7 +4,8 @@ import pytest
 
 from funl_meas.ngdata import MeasError
 from funl_meas.p1db_post import NAMES, figures, read_pin
-from funl_meas.r10_record import VOLT_NAMES, check_figures, off_switch_names, p1db_from_sweep, parse_lines
+from funl_meas.r10_record import (VOLT_NAMES, best_code_from_sp, check_figures, off_switch_names, p1db_from_sweep,
+                                   parse_lines)
 
 F0 = 1.2276e9
 
@@ -223,3 +224,28 @@ def test_record_columns_and_missing_figures_fail():
             check_figures(bad, levels, 6)
     with pytest.raises(MeasError):
         check_figures({-40.0: _level_figures(names)}, levels, 6)     # a level with no line
+
+
+SP_LINES = ("sp ss_cold: s11_max_db=-15.328, s21_code1_db=19.122, rs_prime_ohm=39.126, rs_prime_code=1, "
+            "f_in_offset_pct=-0.20942\n"
+            "sp ss_cold drfin=-40f: s11_max_db=-9.79, rs_prime_code=2\n"
+            "sp ff_cold: s11_max_db=-14.197, rs_prime_code=6\n"
+            "row rs_prime, missed on the schematic: 42.9 ohm\n")
+
+
+def test_best_code_from_sp_known_and_variants_ignored():
+    assert best_code_from_sp(SP_LINES, "ss_cold") == 1
+    assert best_code_from_sp(SP_LINES, "ff_cold") == 6
+
+
+@pytest.mark.parametrize("text", [
+    "",                                                            # no sp line
+    "sp ss_cold: s11_max_db=-15.3\n",                              # no code printed
+    "sp ss_cold: rs_prime_code=1\nsp ss_cold: rs_prime_code=2\n",  # two lines
+    "sp ss_cold: rs_prime_code=8\n",                               # not a code
+    "sp ss_cold: rs_prime_code=1.5\n",
+    "sp ss_cold: rs_prime_code=x\n",
+])
+def test_best_code_from_sp_fails(text):
+    with pytest.raises(MeasError):
+        best_code_from_sp(text, "ss_cold")

@@ -10,7 +10,8 @@ VG: a one-finger replica of M1 (2.25 um x 0.15, ratio 48 in width) fed 129.4 uA 
 mirror of 12.5 uA units (4/0.5): code 8 gives 163 uA by ratio, less at tt (the outputs sit at lower VDS than
 the diode). M1 sits at VDS 0.39 V and the replica at about 1 V, so the current ratio is about 35, not 48: code 8
 gives I_D 5.7 mA at tt (model bench); codes 0..15 span about -21% .. +18%. The feed base was cut from 11 to 10
-units with the core's redesign (power 10.9 mW at tt, where 11.86 mW was the figure to give back).
+units with the core's redesign: it brings S21 at ff_cold under the 19.5 dB ceiling (19.43 dB); the power at
+tt is 11.00 mW after the redesign, 11.86 mW before (run C12).
 VCAS = VGS(replica of M2) + 30 uA x 13.3 kohm = VGS2 + 0.40 V. VBD: 5 uA into the detector's diode.
 EN low: PB to VDD (all mirrors off), IREF, VG, VCAS and VBD to VSS. About 0.27 mA from VDD at code 8.} -400 -780 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -380 -640 0 0 {name=p1 lab=IREF}

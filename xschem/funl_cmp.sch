@@ -108,10 +108,11 @@ C {devices/lab_pin.sym} 1500 -120 0 1 {name=l195 lab=VSS}
 C {devices/lab_pin.sym} 1500 -150 0 1 {name=l196 lab=VSS}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l35 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=RAN W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
-T {RAN 90 kohm, RAP 108 kohm (20% more, on purpose): a designed input offset of 4.8 to 7.6 mV at DETI's level
-(nominal devices, make cmp-offset: tt 7.2, ss_hot 7.6, ss_cold 4.8, ff_cold 6.0 mV), a dead band that the two crossbar orders turn into
+T {RAN 90 kohm, RAP 108 kohm (20% more, on purpose): a designed input offset of 4.0 to 7.6 mV at DETI's level
+(nominal devices, make cmp-offset at the DETI levels of the crossings record of commit 460e971: tt 6.8, ss_hot 7.6,
+ss_cold 4.0, ff_cold 5.6 mV; 7.2, 7.6, 4.8 and 6.0 mV at the levels of the input match of before), a dead band that the two crossbar orders turn into
 ties, so that a search with no tone (every difference a sample pedestal under 1.5 mV) decides nothing (review S7);
-under 0.4 of the 1 dB step at ss_hot (19 mV). RAN/RAP: outputs 0.2 to 0.6 V below VDD (a good StrongARM input level);
+under 0.4 of the 1 dB step at ss_hot (21 mV at least, run C12). RAN/RAP: outputs 0.2 to 0.6 V below VDD (a good StrongARM input level);
 with the 24/1 pair, 60 kohm gave sigma_os 1.76 mV and a 0.7 mV mean at ss_hot, 90 kohm 1.37 mV and 0 (30 seeds)} 1540 -780 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 -730 0 1 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 1500 -670 0 1 {name=l37 lab=AN}

@@ -11,7 +11,7 @@ DETI drives funl_sh and funl_cmp; DET drives the pin (2 pF pad and probe); DETR,
 the bottom plate of funl_sh's C_H. 55 to 60 uA from VDD.
 DETI = VDD - IR(1 + dI/I) + VSG(MF1): 0.92 V (ss_hot) to 1.22 V (ff_cold) with the -30 dBm tone at the best code
 (detcomp), up to 1.61 V with no tone (ff_cold): the range of funl_sh's and funl_cmp's pfet_01v8_lvt switches and
-of the nfet preamp. 1 dB step at -30 dBm (detcomp): 18 mV ss_hot, 31 tt, 46 ss_cold, 50 ff_cold.
+of the nfet preamp. 1 dB step at -30 dBm (detcomp, 30 samples, run C12): 21 to 23 mV ss_hot, 42 to 46 tt, 40 to 77 ss_cold, 73 to 84 ff_cold.
 DETI follows VDD by about 0.8 at low frequency (MD's output conductance against RL's 340 kohm) and falls behind it
 above a MHz (the filter): DETR follows VDD the same way, so the held comparison does not see VDD (sh_supply).} -400 -850 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -380 -660 0 0 {name=p1 lab=IN}
@@ -182,8 +182,8 @@ T {A copy of the detector chain from the gate on (same devices, same bias, same 
 its gate at VBI with no RF. It carries no signal; it moves with VDD as DETI does, and funl_sh holds its
 sample on C_H between SMP and DETR, so that DETI - SMP keeps the tone's change and loses VDD's (review S9's
 one-for-one rise of DETI is about 0.8 of VDD at low frequency, and less above a MHz). 20 mV peak on VDD
-with the sample held moved DETI - SMP by 15.8 mV (C_H on VSS) and 0.12 / 0.14 / 0.44 mV at 0.1 / 1 / 5 MHz
-with this replica (sh_supply at tt). About 25 uA more from VDD while ENCAL is high; none when low.} 0 720 0 0 0.2 0.2 {}
+with the sample held moved DETI - SMP by 15.8 mV (C_H on VSS) and, with this replica, 0.35 / 0.34 / 0.52 mV
+at 0.1 / 1 / 5 MHz at tt and 1.30 mV at most over the corners (5 MHz, ss_cold; make sh-supply, 2026-12-25). About 25 uA more from VDD while ENCAL is high; none when low.} 0 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=CCR model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 T {CCR: CC's twin, to VSS: the replica's gate sees the same
 capacitance behind RBR as MD's does behind RB} 40 1040 0 0 0.2 0.2 {}
@@ -199,7 +199,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {MDR: MD's twin at 2.5 uA with no tone (its output conductance
-sets how far D, and so DETI, follows VDD); drawn beside MD} 840 1040 0 0 0.2 0.2 {}
+sets how far D, and so DETI, follows VDD); to be drawn beside MD (funl_det has no layout yet)} 840 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 970 0 1 {name=l73 lab=DR}
 C {devices/lab_pin.sym} 780 1000 0 0 {name=l74 lab=GR}
 C {devices/lab_pin.sym} 820 1030 0 1 {name=l75 lab=VSS}

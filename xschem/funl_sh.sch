@@ -46,7 +46,7 @@ T {CH: 1.15 pF (1.02 pF at cap low, >= 1 pF): with MF1 (about 6.7 kohm) and MS, 
 to 14 ns at 0.85 V (ss_hot): a 60 ns sample is 4.4 to 6.7 tau, the 260 ns first one far over 7 tau (review R6).
 Bottom plate on REF (DETR), not VSS: with it on VSS a 20 mV peak sine on VDD moved DETI - SMP by 15.8 mV
 (0.1 MHz) to 12.2 mV (5 MHz), with it on VDD by -3.2 mV to 13.3 mV (DETI follows VDD by 0.8 and falls
-behind it above a MHz), on DETR by 0.44 mV or less up to 5 MHz (sh_supply at tt). The bottom plate
+behind it above a MHz), on DETR by 0.52 mV or less up to 5 MHz at tt, 1.30 mV at most over the corners (make sh-supply). The bottom plate
 (metal3) is the side with the larger parasitic: it goes on the driven node} 1240 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l9 lab=SMP}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l10 lab=REF}

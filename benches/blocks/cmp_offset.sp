@@ -1,15 +1,15 @@
 * cmp_offset: funl_cmp's input offset with nominal devices, its designed dead band (review S7) (block bench)
 * Not run by signoff: `make cmp-offset` (mk/blocks.mk) writes one copy a corner with the kit's .lib section, the
 * supply, the temperature and the input level in place of the four lines marked CORNER, and runs the four locked
-* corners, each at its DETI level with the -30 dBm tone at the best code (sh_track's da in the crossings record:
-* tt 1.21 V, ss_hot 1.02, ss_cold 1.00, ff_cold 1.33).
+* corners, each at its DETI level with the -30 dBm tone at the best code (sh_track's da in the crossings record
+* of commit 460e971: tt 1.17 V, ss_hot 1.00, ss_cold 0.94, ff_cold 1.26).
 * INA ramps from -25 to +25 mV about INB (0.4 mV a strobe period), both through 6.8 kohm (the DETI follower);
 * SWAP low; STROBE at 50 MHz through a kit buf_2 from a 50 ohm source; CMP into a kit buf_2.
 * offset_mv: INA - INB where CMP last rises (the ramp's value at that time).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt   $ CORNER
 .param vdd=1.8   $ CORNER
 .temp 27   $ CORNER
-.param vcm=1.21   $ CORNER
+.param vcm=1.17   $ CORNER
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../build/xschem/funl_cmp.spice
 vdd vdd 0 {vdd}

@@ -6,8 +6,9 @@
 * funl_bias must carry. 2 pF on DET. ENCAL falls at 800 ns to show the off current.
 .include ../../build/dev/header_tt.spice
 .include ../../build/xschem/funl_det.spice
-* AMP: RFOUT's peak at the best code, |S21| x 10 mV from detcomp's .ac: 62 mV tt, 54 ss_hot, 66 ss_cold, 74 ff_cold
-.param amp = 62m
+* AMP: RFOUT's peak at the best code, |S21| x 10 mV from the sp bench (run C12): 73 mV tt, 58 ss_hot, 90 ss_cold,
+* 94 ff_cold (the crossings record sets its own from its sp run)
+.param amp = 73m
 .param f0 = 1.2276e9
 vdd vdd 0 {vdd}
 iref vdd vbd 5u

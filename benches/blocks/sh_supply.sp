@@ -1,7 +1,8 @@
 * sh_supply: the held comparison's supply error, DETI - SMP moved by a sine on VDD while the sample holds (block bench)
 * Not run by signoff: `make sh-supply` (mk/blocks.mk) writes one copy a corner with the kit's .lib section, the
 * supply and the temperature in place of the three lines marked CORNER, and runs the four locked corners.
-* funl_det on a stand-in tone (25 ohm source, AMP peak: RFOUT at the best code with the -30 dBm tone), funl_sh
+* funl_det on a stand-in tone (25 ohm source, AMP peak: RFOUT at tt's best code with the -30 dBm tone, 10 mV x
+* |S21| 7.29 in run C12; the same AMP at every corner, where RFOUT's peak is 58 to 94 mV), funl_sh
 * on DETI, funl_cmp's inputs on DETI and SMP (ENCAL high, STROBE and SWAP low: its input load, idle) and the
 * top's wire loads on DETI, SMP and DETR (10, 5 and 10 fF to VSS). Everything, the kit buffers that drive SAMPLE included,
 * runs from one VDD. SAMPLE is high 60 to 320 ns (the first sample); from 400 ns VDD carries
@@ -21,7 +22,7 @@
 .include ../../build/xschem/funl_det.spice
 .include ../../build/xschem/funl_sh.spice
 .include ../../build/xschem/funl_cmp.spice
-.param amp = 62m
+.param amp = 73m
 .param f0 = 1.2276e9
 .param ar = 0 fr = 1e6 tr = 400n
 bvdd vdd 0 v = vdd + (time > tr ? ar*sin(2*3.14159265358979*fr*(time - tr)) : 0)

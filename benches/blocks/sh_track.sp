@@ -12,7 +12,9 @@
 .include ../../build/xschem/funl_det.spice
 .include ../../build/xschem/funl_sh.spice
 .include ../../build/xschem/funl_cmp.spice
-.param amp = 66m
+* AMP: RFOUT's peak at ss_cold's best code with the -30 dBm tone, 10 mV x |S21| (sp, run C12: 9.04); the crossings
+* record sets its own
+.param amp = 90m
 .param f0 = 1.2276e9
 vdd vdd 0 {vdd}
 iref vdd vbd 5u

@@ -4,7 +4,7 @@
 * The board of every bench (benches/board.spice); EN high, ENCAL low (the operating state after the trim: the
 * detector, sample and comparator off), bias trim code 8, the tank code K on B2..B0. The tone (f0, EMF peak
 * sqrt(8 R P) behind 50 ohm, so P dBm available) starts at 0; the window is 100 periods after 100 ns of settling
-* (input loop Q about 3, tank loaded Q about 10: both settle within about 10 ns).
+* (input loop Q about 3, tank loaded Q 7.5 to 9: both settle within about 10 ns).
 * Writes p1db.dat (time, the nodes below and M1's drain current); funl_meas.p1db_post fits the tone at RFOUT's
 * port and prints the gain, the peak voltages and M1's peak and least drain current.
 .include $ROOT/spice/funl_analog.spice

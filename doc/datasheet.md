@@ -178,7 +178,8 @@ corner's own supply and temperature and applies the code found at 27 C and 1.8 V
    (doc/records/supply_ripple.md, `make supply-ripple`) ran 20 mV peak at 0.3 and 1 MHz, four phases each, at
    ss_hot and ff_cold (the search at the corner and at 27 C and 1.8 V with the corner's process): no case lost
    gain. Larger ripple, other frequencies and supply steps during the search were not run as a whole search (the
-   block bench sh_supply puts 0.44 mV of error on the held comparison at 5 MHz, tt).
+   block bench sh_supply, `make sh-supply`, puts at most 1.30 mV of error on the held comparison at 5 MHz, ss_cold,
+   against a 1 dB step of 40 mV or more there).
 2. **Bias.** Apply IREF = 100 uA and BT = 8, then raise EN.
 3. **Reset.** Hold RST_N low for at least 10 us after EN rises: 10 RB·Cdc with RB = 40 kohm and the board's
    Cdc = 25 pF. This lets the gate's DC level settle through RB. Keep TC at the default code 4 for a first
@@ -201,7 +202,7 @@ corner's own supply and temperature and applies the code found at 27 C and 1.8 V
    from then on, with no tone needed.
 
 **A failed trim.** If DONE is still low 4 us after RST_N's release, no comparison was decided. The cause is a
-missing tone, or one far too weak for the comparator's dead band (4.8 to 7.6 mV, review S7). CODE is then TC, so
+missing tone, or one far too weak for the comparator's dead band (4.0 to 7.6 mV with nominal devices, review S7). CODE is then TC, so
 the part keeps its stored code. Check the tone and repeat from step 3. The transistor run with no tone at tt
 ended on TC = 5 with DONE low (rows s7_no_tone_code and s7_no_tone_done, run C12).
 
@@ -214,9 +215,9 @@ presence independently.
 
 Items that stand open are on signoff/pending, each with its reason and figure:
 - The project's row rs_prime: R'S at the best code is 42.9 ohm at ff_cold, over the row's 40 ohm.
-- Budgets of the plan: the gain ceiling (and 20.26 dB at one crossing), DETI's spread, the held sample's drift per
-  swap, the comparator's dead band, device voltages at -22 dBm, and the comparator's speed bench, whose input sits
-  inside the designed offset.
+- Budgets of the plan: the gain ceiling of the plan's first table (and 20.26 dB at one crossing, over the
+  extension's 19.5 dB), the held sample's drift per swap, the comparator's dead band, device voltages at -22 dBm,
+  and the comparator's speed bench, whose input sits inside the designed offset.
 - Two notes on the extraction tool.
 
 Review R8's record (doc/records/r8.md, `make record-r8`, commit 436e8b3) ran the trim search on the mismatch sample

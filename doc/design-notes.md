@@ -178,8 +178,11 @@ drawn leaves as signoff's extraction.
     pfet. A single L 2 device of four times the area gave 17% more current at ss_cold than the 0.5 um bins of
     PB's diode (the bins differ over temperature). Fix tried: four in series of five 1.6/0.5 in parallel, the
     same W/L in the same bins (current +5 to +11% over the corners), 20 times the gate area. It took sigma only
-    to 36 to 54 mV (run C4, 30 samples a corner): the feed was not most of it. What is left stands on the
-    pending list (deti_spread); the detector_step row, which the spread does not enter, holds.
+    to 36 to 54 mV (run C4, 30 samples a corner): the feed was not most of it. What was left stood on the
+    pending list (deti_spread) until run C12, where it is sigma 22 to 39 mV: no budget of the plan bounds it, and
+    3 sigma below DETI stays above the 0.85 V that funl_sh's switches are sized for (ss_cold 0.94 V, sigma 22 mV;
+    ss_hot 1.00 V, sigma 25 mV), so it left the list; the detector_step row, which the spread does not enter,
+    holds.
 
 ## funl_esd, drawn (the RF pad, its clamps and the ground clamps)
 
@@ -537,7 +540,7 @@ Open points when the cell was first drawn, and where each went:
    one of them (tests/test_crossings.py).
 11. **cmp_speed gave no figure at any corner** in the rerun (commit 460e971: "the measure tc1, tc2, nr found
    nothing"). Cause: the bench's input alternates 1 mV either side of the common mode, and funl_cmp has carried a
-   designed offset of 4.8 to 7.6 mV since the dead band of review S7 (commit 5a8fd28), so CMP never changes.
+   designed offset (4.0 to 7.6 mV now) since the dead band of review S7 (commit 5a8fd28), so CMP never changes.
    Not fixed: a fair decision-time test needs the input centred on each corner's own offset, which the bench
    does not know at a crossing; it stands on signoff/pending (cmp_speed_offset), with the trim bench's search,
    which decides on this comparator at 50 MHz, as the stand-in.
@@ -1088,6 +1091,15 @@ Failures met, each with its cause and fix (attempts 1 to 4 are the rs_prime row'
    move the level: a gate-plane capacitance that falls at ff_cold where the pad's rises, or a bias whose gm holds
    over the corners.
 
+7. **The block benches kept the old circuit's levels.** cmp-offset measured funl_cmp's designed offset at the
+   DETI levels of the input match of before (1.21, 1.02, 1.00, 1.33 V) and det_levels, sh_track and sh_supply
+   drove funl_det with the old RFOUT level, so the offset quoted (4.8 to 7.6 mV) and sh_supply's figures were
+   for a circuit no longer built. Cause: the higher gain raises RFOUT and lowers DETI, and those levels are
+   typed into the decks and mk/blocks.mk. Fix: the levels from the crossings record of commit 460e971 (DETI
+   1.17, 1.00, 0.94, 1.26 V) and run C12's sp (RFOUT 73 mV at tt, 90 mV at ss_cold); `make cmp-offset` gives
+   6.8, 7.6, 4.0 and 5.6 mV (tt, ss_hot, ss_cold, ff_cold), so the dead band is 4.0 to 7.6 mV, and `make
+   sh-supply` 0.52 mV at most at tt and 1.30 mV at ss_cold (5 MHz).
+
 The trade, in short: the input's loss went first (RB), which bought gain, noise and R'S together; lower R'S
 swings M1's gate further per input, so M1 narrowed to keep the compression; the cascode was lengthened so that
 the drain tank stops moving R'S with the code; the output divider gave the load a larger share against the coil
@@ -1112,6 +1124,11 @@ benches/blocks/sh_supply.sp (`make sh-supply`), holds the sample and puts 20 mV 
 | VSS (before) | 15.8 mV | 15.5 mV | 12.2 mV |
 | VDD | -3.2 mV | | 13.3 mV |
 | DETR (the replica) | 0.12 mV | 0.14 mV | 0.44 mV |
+
+The deck kept in the project (`make sh-supply`, 2026-12-25) takes AMP at tt's RFOUT level after the input match
+was lowered (73 mV; the scratch runs above took 62 mV) and runs the four corners: tt 0.35 / 0.34 / 0.52 mV,
+ss_hot 0.18 / 0.18 / 0.44, ss_cold 0.76 / 0.81 / 1.30, ff_cold 0.57 / 0.57 / 0.65 mV at 0.1 / 1 / 5 MHz (the
+first signed: -0.35 mV at tt), against a 1 dB step of 21 mV or more (ss_hot) and 40 mV or more (ss_cold).
 
 Failures met, each with its cause and fix:
 
@@ -1138,6 +1155,7 @@ Failures met, each with its cause and fix:
    and the sample's smaller dummy, are the candidates). It stands on signoff/pending (s7_dead_band); the
    detector_step row holds.
 
-The price: 25 uA more in funl_det while ENCAL is high (off after the trim), and the block decks and the model
-bench's core deck take funl_det's new port. The whole search with the ripple is in the record of the search over
+The price: 25 uA more in funl_det while ENCAL is high (none after the trim): 54.5 to 60.0 uA in all
+(det_levels in the crossings record of commit 460e971; 59.98 uA at ss_hot), at the plan's 60 uA budget for
+funl_det with no margin left. The block decks and the model bench's core deck take funl_det's new port. The whole search with the ripple is in the record of the search over
 supply (doc/records/supply_ripple.md).
