@@ -42,7 +42,7 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - Ld at Q 12 (1.88 nH since T3); the C1/C2 divider (2.8 since T3) puts the 50 ohm port at about 390 ohm
        at D (loaded Q 7.5 at tt, near 9 at the cold corners); VCAS from its own low-overdrive feed (S6).
      - p1db row (the model); the R10 record; s21 row
-     - p1db met in C12 (model: -19.38 dBm worst, ff_cold). The R10 record (doc/records/r10_p1db.md, commit e8f7b67): the
+     - p1db met in C12 (model: -19.38 dBm worst, ff_cold). The R10 record (doc/records/r10_p1db.md, commit b75c351): the
        transistors' P1dB -17.66 dBm at ss_cold and -18.28 dBm at ff_cold. S21 at the best code is 19.1 dB at
        ss_cold and 19.4 dB at ff_cold, above the 17 dB budget ceiling and inside the project's 19.5 dB rows
        (pending: gain_ceiling).
@@ -115,7 +115,7 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - serious
      - A make target recording transistor transients at -22 dBm at ss_cold and ff_cold against the model.
      - that record
-     - met: make record-r10 (doc/records/r10_p1db.md, commit e8f7b67): transistors -17.66 / -18.28 dBm at
+     - met: make record-r10 (doc/records/r10_p1db.md, commit b75c351): transistors -17.66 / -18.28 dBm at
        ss_cold / ff_cold against the model's -18.69 / -19.38 dBm; the model is the more pessimistic.
    * - R11
      - ENCAL, reset and power-up lose the trim (CODE back to 4 after ENCAL falls).
@@ -166,7 +166,7 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
        about 5.7 mA, D near 390 ohm.
      - p1db row (the model); R10 record
      - met in C12 (p1db -19.38 dBm worst, ff_cold, model) and by the R10 record (transistors -18.28 dBm worst, commit
-       e8f7b67; at -22 dBm M1's drain current peaks at 10.6 mA, its least 1.2 to 1.5 mA).
+       b75c351; at -22 dBm M1's drain current peaks at 10.6 mA, its least 1.2 to 1.5 mA).
    * - case 5
      - Raising ENCAL after reset had no agreed result.
      - minor
@@ -237,7 +237,7 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - moderate
      - The peak device voltages go into the -22 dBm record; the datasheet states the maximum input level.
      - R10 record; datasheet
-     - recorded (doc/records/r10_p1db.md, commit e8f7b67) and stated in the datasheet: at -22 dBm M2's
+     - recorded (doc/records/r10_p1db.md, commit b75c351) and stated in the datasheet: at -22 dBm M2's
        drain-source peaks at 1.74 V (ss_cold) and 2.16 V (ff_cold), over the 1.8 V devices' range at ff_cold
        from about -26 dBm (pending: s8_device_voltage); the off bank switches, biased at VDD/2 since T2, at
        1.34 and 1.51 V.
@@ -273,7 +273,7 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - serious
      - The off drains biased near VDD/2 through the hold resistors; funl_bank redrawn.
      - row bank_off_vds (the bank_off bench, ff_cold, -30 dBm, <= 1.98 V); make record-r10 at -22 dBm
-     - met in run C12 (row bank_off_vds: 1.20 V at ff_cold); at -22 dBm the off switches peak at 1.34 V (ss_cold) and 1.51 V (ff_cold) (make record-r10, commit e8f7b67), 1.99 V at -14 dBm at ff_cold. M2 still reaches 2.16 V at -22 dBm at ff_cold (pending: s8_device_voltage).
+     - met in run C12 (row bank_off_vds: 1.20 V at ff_cold); at -22 dBm the off switches peak at 1.34 V (ss_cold) and 1.51 V (ff_cold) (make record-r10, commit b75c351), 1.99 V at -14 dBm at ff_cold. M2 still reaches 2.16 V at -22 dBm at ff_cold (pending: s8_device_voltage).
    * - T3
      - R'S 44 to 59 ohm over the corners and the codes (the match near 50 ohm), S21 after trim 14.63 dB at
        ss_hot and 13.63 dB at one crossing.
@@ -333,7 +333,7 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - The ceiling at 19.5 dB; p1db at the cold corners at least -20 dBm (model and record), D's swing and
        M1's current in the record; the output divider's larger load share narrows the spread.
      - rows s21_trim_floor, s21_ceiling_search, s21_ceiling_stored, p1db_cold; make record-r10
-     - met in run C12: S21 after trim 15.21 (ss_hot) to 19.43 (ff_cold) dB (15 to 19.5); p1db_cold -18.69 / -19.38 dBm (model); the record (make record-r10, commit e8f7b67): transistors -17.66 / -18.28 dBm at ss_cold / ff_cold, at -22 dBm D swings 0.62 / 0.64 V and M1's current peaks at 10.6 mA (least 1.5 / 1.2 mA).
+     - met in run C12: S21 after trim 15.21 (ss_hot) to 19.43 (ff_cold) dB (15 to 19.5); p1db_cold -18.69 / -19.38 dBm (model); the record (make record-r10, commit b75c351): transistors -17.66 / -18.28 dBm at ss_cold / ff_cold, at -22 dBm D swings 0.62 / 0.64 V and M1's current peaks at 10.6 mA (least 1.5 / 1.2 mA).
    * - C4
      - The tone tolerance was shown with nominal devices only, not with the comparator's offset.
      - serious

@@ -130,7 +130,7 @@ The planted faults, each caught in run C12:
 | tests/faults/tie_resample.patch | the logic takes a tie as better | the logic bench |
 | tests/faults/c2_unit_count.patch | C2 drawn with one unit too few | funl_core's LVS |
 
-Compression on transistors (doc/records/r10_p1db.md, `make record-r10`, commit e8f7b67): input P1dB -17.66 dBm at
+Compression on transistors (doc/records/r10_p1db.md, `make record-r10`, commit b75c351): input P1dB -17.66 dBm at
 ss_cold and -18.28 dBm at ff_cold, against the model's -18.69 and -19.38 dBm; at -22 dBm D swings 0.62 / 0.64 V
 and M1's drain current peaks at 10.6 mA. At -22 dBm M2's drain-source reaches 2.16 V (ff_cold), over the 1.8 V
 devices' range (signoff/pending: s8_device_voltage); the off bank switches, whose drains sit at VDD/2, peak at

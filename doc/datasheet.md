@@ -123,7 +123,7 @@ All from run C12's run folders, made by `make plots` (doc/plots/curves.py). The 
 
 ## Compression and device voltages
 
-Compression of the macro at its best code, from doc/records/r10_p1db.md (`make record-r10`, commit e8f7b67).
+Compression of the macro at its best code, from doc/records/r10_p1db.md (`make record-r10`, commit b75c351).
 That record holds the whole macro on transistors, drawn core extracted, ENCAL low, at each input level. The
 model's figure is beside it.
 

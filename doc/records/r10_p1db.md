@@ -1,8 +1,8 @@
 # Compression, device voltages and M1's current at -22 dBm (reviews R10 and S8)
 
-Written by `make record-r10` (funl_meas/r10_record.py) on 2026-12-25, commit e8f7b67.
+Written by `make record-r10` (funl_meas/r10_record.py) on 2026-12-25, commit b75c351.
 The whole macro on transistors (drawn core extracted, board and bonds of every bench), ENCAL low, the tank
-at the corner's best code on the sp bench (CODES in funl_meas/r10_record.py: the same at ss_cold and ff_cold since run C6, and in the crossings record of commit 460e971), a tone at each available input level: `signoff sim benches/records/records.toml p1db_tran --corner C --at code=K --at pin=LEVELS`
+at the corner's best code on the sp bench, run first at the corner (`signoff sim signoff/funl.toml sp --corner C`: its rs_prime_code), a tone at each available input level: `signoff sim benches/records/records.toml p1db_tran --corner C --at code=K --at pin=LEVELS`
 (levels -40, -30, -26, -24, -22, -20, -18, -16, -14, -12, -10 dBm; 100 periods after 100 ns). The transistors' P1dB is where the gain has fallen 1 dB below its value at -40 dBm, interpolated between levels. The model's is model.ip1db_dbm from `signoff sim signoff/funl.toml model --corner C`.
 
 ## ss_cold, code 1
