@@ -7,13 +7,19 @@ which makes the whole-circuit transients three times slower than the schematic. 
 model, gate, body, length and width, and join the same two diffusion nets (in either order): each such group
 becomes one device with w the sum of the widths, nf the count, and ad/as/pd/ps the sums of the areas and
 perimeters that the fingers put on each of the two nets, which is what the kit's model takes for a multi-finger
-device. Everything else (capacitors, resistors, parasitic capacitances, comments) passes through unchanged.
+device. The kit's model finds no bin for an instance wider than about 1000 um in all (funl_clamp's MCL, 2.56 mm), so
+a group wider than WMAX becomes k to 2k instances, k = ceil(width / WMAX), written as one device with m when the
+fingers divide evenly among them (else k devices of nearly equal counts), each with its share of the areas and
+perimeters. Everything else (capacitors, resistors, parasitic capacitances, comments) passes through unchanged.
 A line that it cannot read fails the run.
 """
+import math
 import re
 import sys
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
+# the widest instance (um, all fingers) that the kit's model bins take: 1000 um simulated, 1020 um did not
+WMAX = 1000.0
 
 
 class MergeError(Exception):
@@ -92,8 +98,21 @@ def merge(text):
                 pd = ps = gr["perim"][a] / 2
             else:
                 ad, as_, pd, ps = gr["area"][a], gr["area"][c], gr["perim"][a], gr["perim"][c]
-            text_out.append(f"{gr['name']} {a} {g} {c} {b} {model} w={w * n:.6g} l={l:.6g} nf={n} "
-                            f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}")
+            k = max(1, math.ceil(w * n / WMAX - 1e-9))
+            # the fewest equal instances (up to twice k) whose finger count divides n; else k uneven devices
+            even = next((j for j in range(k, 2 * k + 1) if n % j == 0), None)
+            if k == 1:
+                parts = [(gr["name"], n, 1)]
+            elif even:
+                parts = [(gr["name"], n // even, even)]
+            else:
+                parts = [(f"{gr['name']}_{j}", n // k + (1 if j < n % k else 0), 1) for j in range(k)]
+            for name, nj, m in parts:
+                f = nj * m / n
+                mm = f" m={m}" if m > 1 else ""
+                text_out.append(f"{name} {a} {g} {c} {b} {model} w={w * nj:.6g} l={l:.6g} nf={nj} "
+                                f"ad={ad * f / m:.6g} as={as_ * f / m:.6g} pd={pd * f / m:.6g} "
+                                f"ps={ps * f / m:.6g}{mm}")
         else:
             text_out.append(item)
     return "\n".join(text_out) + "\n", n_in, len(order)

@@ -48,6 +48,11 @@ rld   d_l D 1.21 tc1=3.5e-3 tc2=-7.5e-7
 lstr  VDD vdc_l {0.1n*kstrap}
 rstr  vdc_l VDC {0.05*kstrap}
 xdec  VDC VSS funl_decap
+* funl_clamp: the RC-triggered supply clamp between VDD and VSS at the VDD pad (reviews C2, C5). A strike on VDD
+* ends in it, and so does a positive strike on RFIN: MP1's diode (funl_esd) into VDD, the clamp into VSS, funl_esd's
+* DD into VSSI. The bus from funl_esd's VDD to the clamp is not in this netlist (an estimate of its drop belongs
+* with the strike figures, which are estimates).
+xclamp VDD VSS funl_clamp
 xbank D B0A B1A B2A VDD VSS funl_bank
 xbias IREF EN BT0 BT1 BT2 BT3 VG VCAS VBD VDD VSS funl_bias
 

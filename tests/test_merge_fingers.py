@@ -88,3 +88,46 @@ def test_dummy_fingers_on_one_net():
     assert p["ad"] == pytest.approx(0.5) and p["as"] == pytest.approx(0.5)
     assert p["pd"] == pytest.approx(2.5) and p["ps"] == pytest.approx(2.5)
     assert "X8 " not in out
+
+
+def _wide(n, w=20):
+    lines = [".subckt c D G S B"]
+    for i in range(n):
+        lines.append(f"X{i} D G S B sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=0.5 ps=1 w={w} l=0.18")
+    return "\n".join(lines + [".ends c"]) + "\n"
+
+
+def test_a_group_wider_than_the_model_takes_becomes_m_equal_instances():
+    # 128 fingers of 20 um (MCL's 2.56 mm): four instances of 32 fingers, written once with m=4
+    out, n_in, n_out = mf.merge(_wide(128))
+    assert (n_in, n_out) == (128, 1)
+    rows = [ln for ln in out.splitlines() if ln.startswith("X")]
+    assert len(rows) == 1
+    _, p = dev(out, "X0")
+    assert p["w"] == pytest.approx(640) and p["nf"] == 32 and p["m"] == 4
+    # each instance carries a quarter of the areas and perimeters on each net
+    assert p["ad"] == pytest.approx(32) and p["as"] == pytest.approx(16)
+    assert p["pd"] == pytest.approx(64) and p["ps"] == pytest.approx(32)
+
+
+def test_an_uneven_wide_group_becomes_separate_devices_that_keep_every_finger():
+    out, _, _ = mf.merge(_wide(53))   # 1060 um, a prime count: two devices, 27 and 26 fingers
+    rows = [ln for ln in out.splitlines() if ln.startswith("X")]
+    assert len(rows) == 2
+    ps = [dev(out, r.split()[0])[1] for r in rows]
+    assert sorted(p["nf"] for p in ps) == [26, 27]
+    assert sum(p["w"] for p in ps) == pytest.approx(1060)
+    assert sum(p["ad"] for p in ps) == pytest.approx(53)
+    assert all("m" not in p for p in ps)
+
+
+def test_a_wide_group_takes_more_instances_when_they_divide_evenly():
+    out, _, _ = mf.merge(_wide(51))   # 1020 um: k = 2 does not divide 51, 3 does
+    _, p = dev(out, "X0")
+    assert p["nf"] == 17 and p["m"] == 3
+
+
+def test_a_group_of_exactly_the_widest_instance_stays_one():
+    out, _, _ = mf.merge(_wide(50))   # 1000 um
+    _, p = dev(out, "X0")
+    assert p["nf"] == 50 and "m" not in p
