@@ -16,7 +16,8 @@
 #
 # Floorplan: the 60 x 60 um met5 pad on the left; beside it one column of clamps with PAD in its middle:
 #   VDD bus | MP1 (drains down) | PAD strap, m2 to m5, into the pad | MN1 (drains up) | VSSI bus |
-#   MN2 and MN3 side by side (VSSI up, VSS down) | VSS bus.
+#   MN2 and MN3 side by side (VSSI up, VSS down) | VSS bus | the ground diodes DD (12 of its 16 stripes) and DN |
+#   a second VSSI bus, joined to the first by a strap left of the clamps.
 # Right of the clamps, the snubber between the grounds (funl_esd_snub): CD, then RD over DD.
 # Each clamp's 29 source/drain strips rise to m2 fingers, drains in one half and sources in the other, which
 # join 14 um wide m2 bars past the guard ring; the bars run straight on into the strap or a bus (about 5 um).
@@ -163,6 +164,24 @@ proc funl_esd_snub {} {
     funl_esd_rect via2 [expr {$cx2 + 0.2}] [expr {$gy1 + 0.1}] [expr {$dx1 + 0.2}] [expr {$gy2 - 0.1}]
 }
 
+# A ground diode below the VSS bus (review C2: the path between the grounds for 1.33 A either way): nx stripes of
+# 0.5 x l um from the kit's generator (narrow: the edge carries a strike's current and the area only adds
+# capacitance between the grounds), turned upside down so that its stripes (the VSS terminal, p+ in DD, n+ in DN)
+# reach up to the VSS bus in m2, and its rings (VSSI: DD's n-well taps, DN's p+ rings, the substrate ring) meet in
+# one m1 bar along its foot that drops in m2 into the VSSI bus below. Offsets are the generator's (read from its
+# GDS): stripes' m1 0.44 um wide at 1.355 + 2.16 k, the rings' m1 0.095 to 1.015 from the turned foot.
+proc funl_esd_gdiode {name x gen nx l} {
+    lassign [funl_esd_dev $name $x -36.0 upsidedown $gen w 0.5 l $l nx $nx guard 1 viagt 100] x1 y1 x2 y2
+    for {set k 0} {$k < $nx} {incr k} {
+        set sx [expr {$x1 + 1.355 + 2.16 * $k}]
+        funl_esd_rect via1 [expr {$sx + 0.09}] [expr {$y2 - 6.0}] [expr {$sx + 0.35}] [expr {$y2 - 1.6}]
+    }
+    funl_esd_rect m2 [expr {$x1 + 1.2}] [expr {$y2 - 6.2}] [expr {$x2 - 1.2}] 1.0
+    funl_esd_rect m1 [expr {$x1 + 0.235}] [expr {$y1 + 0.095}] [expr {$x2 - 0.235}] [expr {$y1 + 1.015}]
+    funl_esd_rect via1 [expr {$x1 + 0.5}] [expr {$y1 + 0.2}] [expr {$x2 - 0.5}] [expr {$y1 + 0.91}]
+    funl_esd_rect m2 [expr {$x1 + 0.235}] -42.5 [expr {$x2 - 0.235}] [expr {$y1 + 1.015}]
+}
+
 proc funl_esd_draw {} {
     load funl_esd -silent
     drc off
@@ -186,11 +205,24 @@ proc funl_esd_draw {} {
     funl_esd_rect via2 64.8 29.6 79.2 36.6
     funl_esd_rect via3 64.8 29.6 79.2 36.6
     funl_esd_rect via4 64.9 29.7 79.1 36.5
-    # Buses: VSS under MN2 and MN3 (and on under the snubber), VSSI between them and MN1, VDD above MP1
+    # Buses: VSS under MN2 and MN3 (and on under the snubber and over the ground diodes), VSSI between them and
+    # MN1, VDD above MP1
     funl_esd_bus VSS 4 64.5 0.5 168.5 5.5
-    funl_esd_bus VSSI 3 64.5 15 96.5 20
+    funl_esd_bus VSSI 3 60.5 15 96.5 20
     funl_esd_bus VDD 2 64.5 46 96.5 51
     funl_esd_snub
+    # The ground diodes below the VSS bus: DD's other 12 stripes (0.5 x 31.5 um; with the 4 under RD, 269 um2
+    # and 864 um of edge, the schematic's one DD) and DN (16 stripes of 0.5 x 26.5 um, 864 um of edge). Under them
+    # a second VSSI bus (m2, m3, 6 um), joined to the first by a strap (m2 to m4, 3.5 um) left of the clamps,
+    # clear of the pad.
+    funl_esd_gdiode DDB 65 sky130_fd_pr__diode_pd2nw_05v5 12 31.5
+    funl_esd_gdiode DN 95 sky130_fd_pr__diode_pw2nd_05v5 16 26.5
+    funl_esd_rect m2 60.5 -43.0 132.0 -37.0
+    funl_esd_rect m3 60.5 -43.0 132.0 -37.0
+    funl_esd_rect via2 60.8 -42.7 131.7 -37.3
+    foreach l {m2 m3 m4} { funl_esd_rect $l 60.5 -43.0 64.0 20 }
+    funl_esd_rect via2 60.8 -42.7 63.7 19.7
+    funl_esd_rect via3 60.8 -42.7 63.7 19.7
     select top cell
     file mkdir build/layout
     gds write build/layout/funl_esd.gds

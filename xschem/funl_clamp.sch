@@ -13,12 +13,13 @@ The cell's substrate ties (MCL's ring and the inverters') are VSS; the pfets' n-
 The BSIM models are outside their range at strike currents: every strike figure is an estimate.} -400 -570 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -380 -420 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -380 -390 0 0 {name=p2 lab=VSS}
-T {Trigger: RT x CT = 0.95 us at tt (189 kohm x 5.03 pF; review C5 asks 0.75 to 1 us)} -400 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RT W=0.69 L=400 mult=1 model=res_high_po spiceprefix=X}
-T {RT: res_high_po, 0.69 um wide, 400 um long (580 squares): 189 kohm at tt, 161 to 215 kohm
-over the res corners at 27 C. VDD to TRG. With CT, 0.72 us (res and cap low) to 1.21 us (high).
-INVA trips low (about 0.35 VDD), so MCL holds on for about half of RT x CT after a fast edge,
-and GCL then takes about 150 ns to fall: on 0.53 us or more at every corner (scratch runs, 2 V step).} 40 -240 0 0 0.2 0.2 {}
+T {Trigger: RT x CT = 1.0 us at tt (198 kohm x 5.03 pF; review C5 asks 0.75 to 1 us)} -400 -320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RT W=0.69 L=420 mult=1 model=res_high_po spiceprefix=X}
+T {RT: res_high_po, 0.69 um wide, 420 um long (609 squares): 198 kohm at tt, 169 to 226 kohm
+over the res corners at 27 C. VDD to TRG. With CT, 0.75 us (res and cap low) to 1.27 us (high).
+INVA trips low (about 0.35 VDD), so MCL holds on for about 0.4 of RT x CT after a fast edge, and
+GCL then takes about 200 ns to fall: 0.55 us or more at every corner (clamp bench, row clamp_on_time).
+At 400 um (0.95 us) and MNC 0.42/3, ff_cold gave 0.46 us: res and cap low shorten RT x CT by 25%.} 40 -240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -230 0 1 {name=lrtp lab=VDD}
 C {devices/lab_pin.sym} 0 -170 0 1 {name=lrtm lab=TRG}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=lrtb lab=VSS}
@@ -89,14 +90,14 @@ C {devices/lab_pin.sym} 1120 -230 0 1 {name=lmpcs lab=VDD}
 C {devices/lab_pin.sym} 1080 -200 0 0 {name=lmpcg lab=N2}
 C {devices/lab_pin.sym} 1120 -170 0 1 {name=lmpcd lab=GCL}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=lmpcb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MNC L=3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MNC L=5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNC 0.42/3: weak on purpose. MCL carries about 0.85 A from a 2 V supply step through
+T {MNC 0.42/5: weak on purpose. MCL carries about 0.85 A from a 2 V supply step through
 the 1 nH VDD bond; cut in a few ns, that current rang VDD to 2.7 V against funl_decap and
 retriggered the clamp (scratch run, MNC 20/0.15 and no MFB). This pull-down lets GCL fall
-over about 150 ns: L di/dt is then a few mV, and the clamp ends off. It holds GCL at VSS in
+over about 200 ns: L di/dt is then a few mV, and the clamp ends off (rows clamp_step_ring, clamp_step_end). It holds GCL at VSS in
 steady state; MCL's gate-drain capacitance puts under 1/6 of a VDD step on GCL.} 1140 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=lmncd lab=GCL}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=lmncg lab=N2}

@@ -72,19 +72,21 @@ Its 2 x 111 contacts (about 152 ohm each) add about 2.7 ohm that the model leave
 both within 20% of the 10 ohm asked for. Wide and short so that the contacts stay a small part.} 740 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 700 170 0 1 {name=l23 lab=SNB}
 C {devices/lab_pin.sym} 700 230 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/diode.sym} 700 400 0 0 {name=DD model=diode_pd2nw_05v5 area=800 perim=864 spiceprefix=X}
-T {DD: p+ on VSS in an n-well on VSSI, 16 stripes of 2 x 25 um (800 um2, 864 um of edge): the path from VSS to
-VSSI (review C2). A positive strike on RFIN against VSSI runs through MP1's diode into VDD, funl_clamp into VSS
-and then this diode into VSSI, all of 1.33 A; so does a strike from VSS to VSSI. Sized from the 80 um2 (96 um
-of edge) of before, which the design review puts at about 0.1 to 0.2 A: ten times its area and nine times its
-edge. The kit's diode model has no series resistance that limits it at these currents (1.33 A at about 1 V in
-the model), so the size rests on that scaling, not on a simulation. Its n-well sits in the VSSI substrate at
-no bias; reverse-biased in use (both grounds at 0), about 0.7 pF between the grounds.} 740 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 700 400 0 0 {name=DD model=diode_pd2nw_05v5 area=269 perim=864 spiceprefix=X}
+T {DD: p+ on VSS in an n-well on VSSI: 4 stripes of 2 x 10 um under RD and 12 of 0.5 x 31.5 um below the VSS bus (in all
+269 um2 and 864 um of edge, one device here): the path from VSS to VSSI (review C2). A positive strike on RFIN
+against VSSI runs through MP1's diode into VDD, funl_clamp into VSS and then this diode into VSSI, all of 1.33 A;
+so does a strike from VSS to VSSI. Sized by its edge, nine times the 96 um of before, which the design review puts
+at about 0.1 to 0.2 A; the kit's diode model has no series resistance that limits it at these currents (its
+forward current there is set by the edge term: 1.33 A at about 1.0 V at tt, 0.85 V at ss_hot), so the size rests
+on that scaling, not on a simulation. Narrow stripes: the area adds only capacitance between the grounds, about
+0.29 pF here. DD and DN with 800 um2 each (1.8 pF in all) took mu to 0.95 near 3.7 GHz at ff_cold.} 740 380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 700 370 0 1 {name=l25 lab=VSSI}
 C {devices/lab_pin.sym} 700 430 0 1 {name=l26 lab=VSS}
-C {sky130_fd_pr/diode.sym} 700 600 0 0 {name=DN model=diode_pw2nd_05v5 area=800 perim=864 spiceprefix=X}
-T {DN: n+ on VSS in the VSSI substrate, 16 stripes of 2 x 25 um like DD: the path from VSSI to VSS, for a negative
-strike on RFIN against VSS (MN1's drain diode, then this diode) and a strike from VSSI to VSS, 1.33 A (review C2).
-MN2's drain junction (about 20 um2) did this before. About 1.1 pF between the grounds at no bias.} 740 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 700 600 0 0 {name=DN model=diode_pw2nd_05v5 area=212 perim=864 spiceprefix=X}
+T {DN: n+ on VSS in the VSSI substrate, 16 stripes of 0.5 x 26.5 um (212 um2, 864 um of edge, like DD): the path
+from VSSI to VSS, for a strike from VSSI to VSS and a negative strike on RFIN against VSS (MN1's drain diode,
+then this diode), 1.33 A (review C2). MN2's drain junction (about 20 um2) did this before. About 0.32 pF between
+the grounds.} 740 580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 700 570 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 700 630 0 1 {name=l28 lab=VSSI}
