@@ -1,12 +1,13 @@
-# layout/funl_core.tcl: the drawn RF core of Funl (hand-written), three leaves in one Magic Tcl script, each
-# drawn with the kit's own device generators (sky130A.tcl, through magic::gencell):
-#   funl_esd   the RF pad, its clamps and the clamps between the two ground pins
-#   funl_bank  the 3-bit MIM bank (one unit cell, placed 1, 2 and 4 times)
-#   funl_core  M1 with its dummies, MCX, M2, C1 and C2 from one unit array, CVC
+# layout/funl_core.tcl: the drawn leaves of Funl (hand-written), four in one Magic Tcl script, each drawn with
+# the kit's own device generators (sky130A.tcl, through magic::gencell):
+#   funl_esd    the RF pad, its clamps and the clamps between the two ground pins
+#   funl_bank   the 3-bit MIM bank (one unit cell, placed 1, 2 and 4 times)
+#   funl_core   M1 with its dummies, MCX, M2, C1 and C2 from one unit array, CVC
+#   funl_clamp  the RC-triggered supply clamp (MCL drawn finger by finger for its drain ballast)
 # Magic in batch, from the project root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/funl_core.tcl
-# Writes build/layout/funl_esd.gds, funl_bank.gds and funl_core.gds. funl_core runs last: it sets Magic's
-# units and snap for itself.
+# Writes build/layout/funl_esd.gds, funl_bank.gds, funl_core.gds and funl_clamp.gds. funl_core sets Magic's
+# units and snap for itself; funl_clamp gives every coordinate in um.
 
 # ==============================================================================================================
 # funl_esd
@@ -592,7 +593,318 @@ proc funl_core_draw {} {
 }
 
 
-foreach leaf {funl_esd funl_bank funl_core} { ${leaf}_draw }
+# ==============================================================================================================
+# funl_clamp
+# ==============================================================================================================
+# funl_clamp: the RC-triggered supply clamp (xschem/funl_clamp.sch). Writes build/layout/funl_clamp.gds. Sizes in
+# um; y up. MCL is drawn finger by finger here (the kit's generator puts the drain contacts as close to the gate
+# as the source's); the inverters, RT and CT are the kit's generators.
+#
+# Floorplan, left to right: the VSS join (m2 + m3), MCL in its two rings, then a column of INVC, INVB, MFB and INVA
+# (pfets above, nfets below) with RT above it, then CT. MCL is two rows of 64 fingers (its 4 x 32 of the
+# schematic; LVS merges them): row B (y 0-20) with its drains up, row A (y 31-51) with its drains down. Buses,
+# each over the whole length of MCL:
+#   VDD  m2 10.4 um (y 20.3-30.7) between the rows and an m3 sheet 30 um (y 10.5-40.5) over the rows' drain halves
+#   VSS  m2 10.4 and 9.4 um under and over the rows, m3 sheets 20.5 and 19.5 um over their source halves, joined
+#        on the left in m2 and m3 (5 um) and on the right through CT's bottom plate (m3)
+# Every drain and source has its own m2 strip over its full 20 um, into its m2 bus and through via2 into its m3
+# sheet. The buses run on right into the inverters' column: VDD (m2 + m3) over the pfets, VSS under the nfets.
+# Rings round MCL: a p+ ring (VSS) with a p+ bar across the middle between the rows (every n+ of MCL within
+# 15 um of a tap), and outside it an n-well ring (VDD, the n-tap in a 2 um n-well) between MCL and the inverters,
+# which collects what MCL's drain junctions inject into the substrate when a strike forward-biases them.
+# Gates (GCL): poly bars along both ends of each row, contacted over every drain to an m1 bar; the four bars meet
+# m1 risers at both ends of the rows; GCL leaves on the right in m1 (over the rings' li) to MPC and MNC.
+# Channel of the inverters: N1 and N2 on m3 tracks, GCL on an m2 bar, TRG on m4 (from RT's head through CT's top
+# plate to INVA's gate).
+
+# Paint each layer named over the rectangle (x0, y0) - (x1, y1), um.
+proc funl_clamp_r {x0 y0 x1 y1 args} {
+    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    foreach l $args { paint $l }
+}
+
+# A device strip or head at x centre xc taken up to m2: m1 widened to 0.26 over y0-y1, via1 over v0-v1, m2 m0-m1.
+proc funl_clamp_pin {xc y0 y1 v0 v1 m0 m1} {
+    funl_clamp_r [expr {$xc - 0.13}] $y0 [expr {$xc + 0.13}] $y1 m1
+    funl_clamp_r [expr {$xc - 0.13}] $v0 [expr {$xc + 0.13}] $v1 via1
+    funl_clamp_r [expr {$xc - 0.13}] $m0 [expr {$xc + 0.13}] $m1 m2
+}
+
+# via2 from an m2 wire at x centre xc onto an m3 track at height yc
+proc funl_clamp_v2 {xc yc} {
+    funl_clamp_r [expr {$xc - 0.16}] [expr {$yc - 0.25}] [expr {$xc + 0.16}] [expr {$yc + 0.25}] m2
+    funl_clamp_r [expr {$xc - 0.14}] [expr {$yc - 0.14}] [expr {$xc + 0.14}] [expr {$yc + 0.14}] via2
+}
+
+# A gate riser (m1) at x0-x1 tapped at height yc and stacked up to metal hi at its left, x centre xs (0.5 um pads)
+proc funl_clamp_tap {x1 xs yc hi} {
+    funl_clamp_r [expr {$xs - 0.25}] [expr {$yc - 0.15}] $x1 [expr {$yc + 0.15}] m1
+    funl_clamp_r [expr {$xs - 0.13}] [expr {$yc - 0.13}] [expr {$xs + 0.13}] [expr {$yc + 0.13}] via1
+    funl_clamp_r [expr {$xs - 0.22}] [expr {$yc - 0.2}] [expr {$xs + 0.22}] [expr {$yc + 0.2}] m2
+    funl_clamp_r [expr {$xs - 0.14}] [expr {$yc - 0.14}] [expr {$xs + 0.14}] [expr {$yc + 0.14}] via2
+    funl_clamp_r [expr {$xs - 0.25}] [expr {$yc - 0.25}] [expr {$xs + 0.25}] [expr {$yc + 0.25}] m3
+    if {$hi == 4} {
+        funl_clamp_r [expr {$xs - 0.16}] [expr {$yc - 0.16}] [expr {$xs + 0.16}] [expr {$yc + 0.16}] via3
+    }
+}
+
+# One kit device through its generator, its cell's origin at (x, y)
+proc funl_clamp_dev {name x y gen args} {
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sky130::$gen $name {*}$args
+}
+
+# A ring of tap 0.6 um wide inside the box (x0, y0) - (x1, y1): p+ (VSS), or n+ in a 2 um n-well (VDD); li over
+# the tap, one column of contacts along its middle. Its m1 is drawn where a bus meets it.
+proc funl_clamp_ring {x0 y0 x1 y1 type} {
+    set t [expr {$type eq "p" ? "psd" : "nsd"}]
+    set c [expr {$type eq "p" ? "psc" : "nsc"}]
+    foreach {a b c2 d} [list $x0 $y0 $x1 [expr {$y0 + 0.6}] $x0 [expr {$y1 - 0.6}] $x1 $y1 \
+                            $x0 $y0 [expr {$x0 + 0.6}] $y1 [expr {$x1 - 0.6}] $y0 $x1 $y1] {
+        funl_clamp_r $a $b $c2 $d $t li
+        if {$type eq "n"} {
+            funl_clamp_r [expr {$a - 0.7}] [expr {$b - 0.7}] [expr {$c2 + 0.7}] [expr {$d + 0.7}] nwell
+        }
+    }
+    set i0 0.215; set i1 0.385
+    foreach {a b c2 d} [list [expr {$x0 + $i0}] [expr {$y0 + $i0}] [expr {$x1 - $i0}] [expr {$y0 + $i1}] \
+                            [expr {$x0 + $i0}] [expr {$y1 - $i1}] [expr {$x1 - $i0}] [expr {$y1 - $i0}] \
+                            [expr {$x0 + $i0}] [expr {$y0 + $i0}] [expr {$x0 + $i1}] [expr {$y1 - $i0}] \
+                            [expr {$x1 - $i1}] [expr {$y0 + $i0}] [expr {$x1 - $i0}] [expr {$y1 - $i0}]] {
+        funl_clamp_r $a $b $c2 $d $c
+    }
+}
+
+# m1 (with mcon on the tap's middle) and via1 up to m2 on a ring side along x (horiz 1) or y, from a to b;
+# (x0, y0) is the side's lower left corner
+proc funl_clamp_ringvia {x0 y0 a b horiz} {
+    if {$horiz} {
+        funl_clamp_r $a $y0 $b [expr {$y0 + 0.6}] m1
+        funl_clamp_r [expr {$a + 0.1}] [expr {$y0 + 0.215}] [expr {$b - 0.1}] [expr {$y0 + 0.385}] mcon
+        funl_clamp_r [expr {$a + 0.05}] [expr {$y0 + 0.05}] [expr {$b - 0.05}] [expr {$y0 + 0.55}] via1
+    } else {
+        funl_clamp_r $x0 $a [expr {$x0 + 0.6}] $b m1
+        funl_clamp_r [expr {$x0 + 0.215}] [expr {$a + 0.1}] [expr {$x0 + 0.385}] [expr {$b - 0.1}] mcon
+        funl_clamp_r [expr {$x0 + 0.05}] [expr {$a + 0.05}] [expr {$x0 + 0.55}] [expr {$b - 0.05}] via1
+    }
+}
+
+# One row of MCL: nf fingers (nf even) of W 20 um at L 0.18, the diffusion's lower left at (x0, y0); sources at
+# both ends. Each drain's m2 strip runs on to yd, each source's to ys. Returns the row's right end.
+# Drain ballast: each drain is 3.67 um wide, its one contact column in the middle, 1.75 um from either gate
+# edge; the sources' contacts sit at the rule's 0.06 um. A finger's drain current crosses 1.75 um of n+ diffusion
+# 20 um wide before it reaches metal: 0.0875 squares, about 10 ohm at the kit's 120 ohm/sq (res_generic_nd),
+# 0.1 V at a finger's 10 mA share of 1.33 A. The finger that conducts first (a hot spot, or the one nearest the
+# bond) is held back by its own drop, and the strike spreads over all 128 fingers. 1.5 to 2 um is the usual setback
+# for a sky130 ESD nfet; the drop (0.08 ohm over MCL, about 0.1 V at 1.33 A) is inside the 2.5 V aim with MCL's
+# 2.2 V at ss_hot. The capacitance extraction does not see it; the larger drain area (36.7 um2 a finger's share,
+# against the schematic's 5.8; about 3.4 pF more on VDD at 1.8 V) is in the extracted ad and pd.
+proc funl_clamp_row {x0 y0 nf yd ys} {
+    set W 20.0; set L 0.18; set sw 0.29; set b 1.75
+    set dw [expr {2 * $b + 0.17}]
+    set P [expr {$sw + 2 * $L + $dw}]
+    set np [expr {$nf / 2}]
+    set x1 [expr {$x0 + $np * $P + $sw}]
+    funl_clamp_r $x0 $y0 $x1 [expr {$y0 + $W}] ndiff
+    for {set k 0} {$k < $np} {incr k} {
+        set xs [expr {$x0 + $k * $P}]
+        foreach xg [list [expr {$xs + $sw}] [expr {$xs + $sw + $L + $dw}]] {
+            funl_clamp_r $xg [expr {$y0 - 0.13}] [expr {$xg + $L}] [expr {$y0 + $W + 0.13}] poly
+        }
+    }
+    # poly bars joining the gates at both ends, contacted over each drain (0.19 um from the diffusion) to li
+    # and the m1 gate bar, which runs 1.6 um past the row to the GCL risers
+    foreach {yp yc ym} [list [expr {$y0 - 0.68}] [expr {$y0 - 0.47}] [expr {$y0 - 1.2}] \
+                             [expr {$y0 + $W + 0.13}] [expr {$y0 + $W + 0.3}] [expr {$y0 + $W + 0.22}]] {
+        funl_clamp_r [expr {$x0 + $sw}] $yp [expr {$x1 - $sw}] [expr {$yp + 0.55}] poly
+        for {set k 0} {$k < $np} {incr k} {
+            set xd [expr {$x0 + $k * $P + $sw + $L}]
+            funl_clamp_r [expr {$xd + 0.2}] $yc [expr {$xd + $dw - 0.2}] [expr {$yc + 0.17}] pc mcon
+        }
+        funl_clamp_r [expr {$x0 + $sw + $L}] [expr {$yc - 0.08}] [expr {$x1 - $sw - $L}] [expr {$yc + 0.25}] li
+        funl_clamp_r [expr {$x0 - 1.6}] $ym [expr {$x1 + 1.6}] [expr {$ym + 0.98}] m1
+    }
+    # strips: even k the sources (m1 0.26, m2 1.0 wide), odd k the drains (m1 1.0, m2 2.4 wide)
+    for {set k 0} {$k <= 2 * $np} {incr k} {
+        set d [expr {$k % 2}]
+        set xc [expr {$x0 + ($k / 2) * $P + ($d ? $sw + $L + $dw / 2.0 : $sw / 2.0)}]
+        funl_clamp_r [expr {$xc - 0.085}] [expr {$y0 + 0.12}] [expr {$xc + 0.085}] [expr {$y0 + $W - 0.12}] ndc
+        funl_clamp_r [expr {$xc - 0.085}] [expr {$y0 + 0.04}] [expr {$xc + 0.085}] [expr {$y0 + $W - 0.04}] li
+        funl_clamp_r [expr {$xc - 0.085}] [expr {$y0 + 0.3}] [expr {$xc + 0.085}] [expr {$y0 + $W - 0.3}] mcon
+        set h1 [expr {$d ? 0.5 : 0.13}]
+        set h2 [expr {$d ? 1.2 : 0.5}]
+        set ye [expr {$d ? $yd : $ys}]
+        funl_clamp_r [expr {$xc - $h1}] [expr {$y0 + 0.24}] [expr {$xc + $h1}] [expr {$y0 + $W - 0.24}] m1
+        funl_clamp_r [expr {$xc - $h1}] [expr {$y0 + 0.3}] [expr {$xc + $h1}] [expr {$y0 + $W - 0.3}] via1
+        funl_clamp_r [expr {$xc - $h2}] [expr {min($y0 + 0.2, $ye)}] [expr {$xc + $h2}] \
+            [expr {max($y0 + $W - 0.2, $ye)}] m2
+        # via2 into the m3 sheet of the strip's net: the half of the finger nearer its bus
+        if {($ye > $y0 + 10) == 1} {
+            set v0 [expr {$y0 + 10.7}]; set v1 [expr {$y0 + $W - 0.4}]
+        } else {
+            set v0 [expr {$y0 + 0.4}]; set v1 [expr {$y0 + 9.3}]
+        }
+        funl_clamp_r [expr {$xc - $h2 + 0.1}] $v0 [expr {$xc + $h2 - 0.1}] $v1 via2
+    }
+    return $x1
+}
+
+proc funl_clamp_draw {} {
+    # the two sizes that move shapes here (the schematic's reasons): MNC's length, and RT's segment length
+    set lnc 3.0      ;# MNC 0.42/3: its ring is lnc + 1.6 um wide, its drain strip lnc + 0.86 um from its origin
+    set rl 20.14     ;# RT: 20 segments of rl extract as 20 rl - 2.79 um (400.0 um)
+    load funl_clamp -silent
+    drc off
+    # ---- MCL: rows B (drains up to the VDD bus) and A (drains down) ----
+    set X1 [funl_clamp_row 0 0 64 25 -5]
+    funl_clamp_row 0 31 64 26 56
+    # GCL risers at both ends of the rows
+    foreach x [list -1.6 [expr {$X1 + 0.8}]] { funl_clamp_r $x -1.2 [expr {$x + 0.8}] 52.2 m1 }
+    # p+ ring (VSS) with its bar between the rows; its m1 under the VSS buses
+    funl_clamp_ring -3.4 -3.4 [expr {$X1 + 3.4}] 54.4 p
+    funl_clamp_r -3.4 25.2 [expr {$X1 + 3.4}] 25.8 psd li
+    funl_clamp_r -3.185 25.415 [expr {$X1 + 3.185}] 25.585 psc
+    funl_clamp_ringvia -3.4 -3.4 -3.4 [expr {$X1 + 3.4}] 1
+    funl_clamp_ringvia -3.4 53.8 -3.4 [expr {$X1 + 3.4}] 1
+    # n-well ring (VDD); its m1 at both sides under the VDD bus
+    funl_clamp_ring -5.6 -5.6 [expr {$X1 + 5.6}] 56.6 n
+    funl_clamp_ringvia -5.6 0 21.0 30.0 0
+    funl_clamp_ringvia [expr {$X1 + 5.0}] 0 21.0 30.0 0
+
+    # ---- the inverters' column: origins of INVC, INVB, MFB, INVA; RT above; CT at xct ----
+    set XS [expr {$X1 + 8.5}]
+    # INVB 7 um right of INVC: MPB's n-well 1.3 um clear of MPC's, and room for MNC up to L 5
+    set xc [expr {$XS + 2.0}]; set xb [expr {$xc + 7.0}]; set xf [expr {$xb + 3.3}]; set xa [expr {$xf + 4.0}]
+    set xe [expr {$XS + 24.5}]                ;# right end of the column's buses
+    set xct [expr {$XS + 26.0}]
+    # pfets: the ring's top side (m1) at y 20.7, under the VDD bus; nfets: the ring's bottom side at y -1.0
+    funl_clamp_dev MPC $xc 14.04 sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 8 guard 1 viagt 100
+    funl_clamp_dev MNC $xc -1.0 sky130_fd_pr__nfet_01v8 w 0.42 l $lnc nf 1 guard 1 viagb 100
+    funl_clamp_dev MPB $xb 15.04 sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 1 guard 1 viagt 100
+    funl_clamp_dev MNB $xb -1.0 sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 1 viagb 100
+    funl_clamp_dev MFB $xf -1.0 sky130_fd_pr__nfet_01v8 w 0.42 l 1 nf 1 guard 1 viagb 100
+    funl_clamp_dev MPA $xa 18.54 sky130_fd_pr__pfet_01v8 w 0.5 l 0.15 nf 1 guard 1 viagt 100
+    funl_clamp_dev MNA $xa -1.0 sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 guard 1 viagb 100
+    # ring sides under the buses: via1 from the generators' m1
+    foreach {x w} [list $xc 5.15 $xb 1.75 $xa 1.75] {
+        funl_clamp_r [expr {$x - 0.085}] 20.54 [expr {$x + $w - 0.085}] 20.86 m1
+        funl_clamp_r [expr {$x - 0.035}] 20.57 [expr {$x + $w - 0.135}] 20.83 via1
+    }
+    foreach {x w} [list $xc [expr {$lnc + 1.6}] $xb 1.75 $xf 2.6 $xa 1.75] {
+        funl_clamp_r [expr {$x - 0.085}] -1.16 [expr {$x + $w - 0.085}] -0.84 m1
+        funl_clamp_r [expr {$x - 0.035}] -1.13 [expr {$x + $w - 0.135}] -0.87 via1
+    }
+    # INVC: MPC's outer (even) strips up to VDD, odd strips down to the GCL bar; MNC's left strip VSS, right GCL
+    for {set k 0} {$k <= 8} {incr k} {
+        set x [expr {$xc + 0.57 + 0.48 * $k}]
+        if {$k % 2} { funl_clamp_pin $x 14.87 17.05 14.95 17.0 11.2 17.05
+        } else { funl_clamp_pin $x 17.35 19.87 17.4 19.8 17.35 20.8 }
+    }
+    funl_clamp_pin [expr {$xc + 0.57}] -0.215 0.205 -0.155 0.105 -0.8 0.155
+    funl_clamp_pin [expr {$xc + $lnc + 0.86}] -0.215 0.205 -0.155 0.105 -0.205 11.5
+    # INVC's gate (N2): MPC's bottom and top contacts on m1 bars, a riser on the left down to MNC's top bar
+    funl_clamp_r [expr {$xc - 1.0}] 14.435 [expr {$xc + 3.835}] 14.665 m1
+    funl_clamp_r [expr {$xc - 1.0}] 20.075 [expr {$xc + 4.315}] 20.305 m1
+    funl_clamp_r [expr {$xc - 1.0}] 0.365 [expr {$xc + 0.735}] 0.595 m1
+    funl_clamp_r [expr {$xc - 1.0}] 0.365 [expr {$xc - 0.6}] 20.305 m1
+    # GCL: m1 from MCL's right riser over the rings' li, via1 to the m2 bar under MPC
+    funl_clamp_r [expr {$X1 + 0.8}] 11.25 [expr {$xc - 1.5}] 11.85 m1
+    funl_clamp_r [expr {$xc - 1.95}] 11.3 [expr {$xc - 1.55}] 11.8 via1
+    funl_clamp_r [expr {$xc - 2.0}] 11.2 [expr {$xc + max(4.06, $lnc + 1.06)}] 12.4 m2
+    # INVB: left strips VDD and VSS, right strips N2 joined in m2; the gate riser between the two devices
+    funl_clamp_pin [expr {$xb + 0.57}] 17.85 19.87 17.9 19.8 17.85 20.8
+    funl_clamp_pin [expr {$xb + 1.01}] 15.87 17.55 15.95 17.5 0.85 17.55
+    funl_clamp_pin [expr {$xb + 0.57}] -0.215 0.75 -0.135 0.7 -0.8 0.75
+    funl_clamp_pin [expr {$xb + 1.01}] 0.85 1.785 0.9 1.7 0.85 1.785
+    funl_clamp_r [expr {$xb + 0.645}] 1.945 [expr {$xb + 0.935}] 15.665 m1
+    # the gate contacts left unused (MPB's top, MNB's bottom) grown to m1's least area
+    funl_clamp_r [expr {$xb + 0.645}] 20.075 [expr {$xb + 0.935}] 20.4 m1
+    funl_clamp_r [expr {$xb + 0.645}] -0.69 [expr {$xb + 0.935}] -0.375 m1
+    # MFB: left strip VSS, right strip N1 up to the N1 track; its gate (top bar) up in m1 to the N2 track
+    funl_clamp_pin [expr {$xf + 0.57}] -0.215 0.205 -0.155 0.105 -0.8 0.155
+    funl_clamp_pin [expr {$xf + 1.86}] -0.215 0.205 -0.155 0.105 -0.205 6.25
+    funl_clamp_r [expr {$xf + 1.0}] 0.365 [expr {$xf + 1.4}] 8.25 m1
+    # INVA: left strips VDD and VSS, right strips N1 joined in m2; the gate riser between the two devices
+    funl_clamp_pin [expr {$xa + 0.57}] 19.37 19.87 19.49 19.75 19.44 20.8
+    funl_clamp_pin [expr {$xa + 1.01}] 19.37 19.87 19.49 19.75 1.95 19.8
+    funl_clamp_pin [expr {$xa + 0.57}] -0.215 1.55 -0.135 1.5 -0.8 1.55
+    funl_clamp_pin [expr {$xa + 1.01}] 1.95 3.785 2.0 3.7 1.95 3.785
+    funl_clamp_r [expr {$xa + 0.645}] 3.945 [expr {$xa + 0.935}] 19.165 m1
+    funl_clamp_r [expr {$xa + 0.645}] 20.075 [expr {$xa + 0.935}] 20.4 m1
+    funl_clamp_r [expr {$xa + 0.645}] -0.69 [expr {$xa + 0.935}] -0.375 m1
+    # channel: N1 track (m3, y 6) from INVB's gate to INVA's drain; N2 track (y 8) from INVC's gate to MFB's
+    funl_clamp_r [expr {$xb - 0.65}] 5.75 [expr {$xa + 1.25}] 6.25 m3
+    funl_clamp_r [expr {$xc - 1.05}] 7.75 [expr {$xf + 1.45}] 8.25 m3
+    funl_clamp_tap [expr {$xb + 0.935}] [expr {$xb - 0.4}] 6.0 3
+    funl_clamp_v2 [expr {$xf + 1.86}] 6.0
+    funl_clamp_v2 [expr {$xa + 1.01}] 6.0
+    funl_clamp_tap [expr {$xc - 0.6}] [expr {$xc - 0.8}] 8.0 3
+    funl_clamp_v2 [expr {$xb + 1.01}] 8.0
+    funl_clamp_tap [expr {$xf + 1.4}] [expr {$xf + 1.2}] 8.0 3
+    # TRG: INVA's gate up to m4 on its left, an m4 strap right into CT's top plate
+    funl_clamp_tap [expr {$xa + 0.935}] [expr {$xa - 0.4}] 10.0 4
+    funl_clamp_r [expr {$xa - 0.7}] 9.6 [expr {$xct + 1.0}] 10.4 m4
+
+    # ---- RT: res_high_po 0.69 um wide, a snake of 20 segments with both heads at its foot (VDD left, TRG right).
+    # Segments of 20.14 um: Magic extracts the snake as 400.0 um (397.2 um with 20 um segments: the bends count
+    # less than their centre line); keep rl on the 0.01 um grid.
+    set xr [expr {$XS + 0.1}]; set yr 31.585
+    funl_clamp_dev RT $xr $yr sky130_fd_pr__res_high_po_0p69 w 0.69 l $rl nx 20 snake 1 guard 1 viagt 100
+    foreach hx [list [expr {$xr + 0.565}] [expr {$xr + 22.795}]] {
+        funl_clamp_r [expr {$hx + 0.135}] 32.3 [expr {$hx + 0.555}] 34.15 mcon
+        funl_clamp_r [expr {$hx - 0.02}] 32.1 [expr {$hx + 0.71}] 34.36 m1
+        funl_clamp_r [expr {$hx + 0.05}] 32.2 [expr {$hx + 0.64}] 34.26 via1
+    }
+    funl_clamp_r [expr {$xr + 0.545}] 30.0 [expr {$xr + 1.275}] 34.36 m2
+    # TRG: the head's m2 on right over RT's ring to a stack (via2, via3 apart; its m3 1.7 um from CT's capm,
+    # capm.11) and an m4 strap into CT's top plate
+    funl_clamp_r [expr {$xr + 22.775}] 32.1 [expr {$XS + 24.5}] 34.36 m2
+    funl_clamp_r [expr {$XS + 22.9}] 32.1 [expr {$XS + 24.5}] 34.36 m3
+    funl_clamp_r [expr {$XS + 23.0}] 32.3 [expr {$XS + 23.6}] 34.16 via2
+    funl_clamp_r [expr {$XS + 23.8}] 32.3 [expr {$XS + 24.4}] 34.16 via3
+    funl_clamp_r [expr {$XS + 22.9}] 32.1 [expr {$xct + 1.0}] 34.36 m4
+    # RT's ring (VSS): its top side's m1 (centre rl + 3.81 um over its origin) under the VSS bus
+    set yt [expr {$yr + $rl + 3.81}]
+    funl_clamp_r [expr {$xr + 0.025}] [expr {$yt - 0.165}] [expr {$xr + 24.025}] [expr {$yt + 0.165}] m1
+    funl_clamp_r [expr {$xr + 0.075}] [expr {$yt - 0.13}] [expr {$xr + 23.975}] [expr {$yt + 0.13}] via1
+
+    # ---- CT: one 50 x 50 um cap_mim_m3_1; its bottom plate (m3) joins both VSS sheets, its top plate is TRG ----
+    funl_clamp_dev CT $xct -11.0 sky130_fd_pr__cap_mim_m3_1 w 50 l 50 wmax 50 lmax 50
+    funl_clamp_r $xct -11.0 [expr {$xct + 51.86}] 41.5 m3
+
+    # ---- buses ----
+    # VSS: the left join (m2 + m3), the bus under the rows (m2) and its m3 sheet over row B's source half, the bus
+    # over the rows and its sheet over row A's source half, on to CT
+    funl_clamp_r -12.0 -11.0 -7.0 61.0 m2 m3
+    funl_clamp_r -11.8 -10.8 -7.2 60.8 via2
+    funl_clamp_r -12.0 -11.0 [expr {$xct - 0.5}] -0.6 m2
+    funl_clamp_r -12.0 -11.0 [expr {$X1 + 7.0}] 9.5 m3
+    funl_clamp_r [expr {$X1 + 7.0}] -11.0 $xct -0.6 m3
+    funl_clamp_r -7.2 -10.8 [expr {$xct - 0.7}] -0.8 via2
+    funl_clamp_r -12.0 51.6 $xe 61.0 m2
+    funl_clamp_r -12.0 41.5 [expr {$xct + 51.86}] 61.0 m3
+    funl_clamp_r -7.2 51.8 [expr {$xe - 0.2}] 60.8 via2
+    # VDD: the bus between the rows (m2) and its m3 sheet over both drain halves, on over the pfets
+    funl_clamp_r -6.0 20.3 $xe 30.7 m2
+    funl_clamp_r -6.0 10.5 [expr {$X1 + 7.0}] 40.5 m3
+    funl_clamp_r [expr {$X1 + 7.0}] 20.3 $xe 30.7 m3
+    funl_clamp_r -5.8 20.5 [expr {$xe - 0.2}] 30.5 via2
+
+    # ---- ports, on m3, in the schematic's order ----
+    set i 1
+    foreach {name x y} [list VDD [expr {$X1 / 2}] 25.5 VSS -9.5 25.5] {
+        funl_clamp_r [expr {$x - 1}] [expr {$y - 1}] [expr {$x + 1}] [expr {$y + 1}]
+        label $name c m3
+        port make $i
+        incr i
+    }
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/funl_clamp.gds
+}
+
+
+foreach leaf {funl_esd funl_bank funl_core funl_clamp} { ${leaf}_draw }
 # mk/layout.mk reads this line: Magic exits 0 on a script error, so a run without it has failed
-puts "funl_core.tcl: all three leaves written"
+puts "funl_core.tcl: all four leaves written"
 quit -noprompt

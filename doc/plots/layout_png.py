@@ -1,8 +1,9 @@
-"""doc/layout.png: the three drawn leaves of Funl side by side (hand-written; run by `make layout-png`).
+"""doc/layout.png: the four drawn leaves of Funl side by side (hand-written; run by `make layout-png`).
 
 $PYTHON_EXE doc/plots/layout_png.py build/layout doc/layout.png
-Reads funl_esd.gds, funl_core.gds and funl_bank.gds (make layout), places them in a row 20 um apart in one
-scratch layout (funl_esd, funl_core, funl_bank from left to right), and draws it with the kit's KLayout layer colours into a small PNG.
+Reads funl_esd.gds, funl_core.gds, funl_bank.gds and funl_clamp.gds (make layout), places them in a row 20 um apart
+in one scratch layout (funl_esd, funl_core, funl_bank, funl_clamp from left to right; about 800 x 134 um), and draws
+it with the kit's KLayout layer colours into a small PNG.
 Fails if a file (the kit's layer properties too) is missing or a cell is not found.
 """
 import os
@@ -11,7 +12,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-LEAVES = ["funl_esd", "funl_core", "funl_bank"]
+LEAVES = ["funl_esd", "funl_core", "funl_bank", "funl_clamp"]
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 
@@ -52,7 +53,7 @@ def main(argv):
     view.load_layer_props(LYP)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(out, 1200, 420)
+    view.save_image(out, 1800, 340)
     print(f"layout_png: wrote {out}")
     return 0
 

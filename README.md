@@ -167,7 +167,7 @@ failure met, with its cause and fix.
   extraction, the d_cosim library), runs the project's own tests (measurement code, the logic's Icarus tests,
   synthesis count, d_cosim smoke test), then `signoff run` on each configuration in signoff/, and prints
   signoff/pending.
-- `make layout`: the three drawn leaves into build/layout (layout/funl_core.tcl); `make layout-png` redraws
+- `make layout`: the four drawn leaves into build/layout (layout/funl_core.tcl); `make layout-png` redraws
   doc/layout.png from them.
 - `make plots RUN=build/signoff/funl`: the datasheet's curves (doc/plots/) from a signoff run's folders
   (needs matplotlib); `make record-r10`, `make tone-tolerance`, `make supply-ripple`, `make crossings`: the
@@ -178,7 +178,7 @@ Verilator, Icarus Verilog, Yosys, KLayout's Python module and the sky130A kit un
 is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 signoff/pending, the list of what is not met or not built yet, with its reason.
 
-![the three drawn leaves: funl_esd, funl_core, funl_bank](doc/layout.png)
+![the four drawn leaves: funl_esd, funl_core, funl_bank, funl_clamp](doc/layout.png)
 
 ## Layout of the project
 

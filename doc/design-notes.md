@@ -460,6 +460,54 @@ Open points when the cell was first drawn, and where each went:
   in series with the gate, plus about 0.5 ohm from MCX's bars. Where it went: funl_analog's RG estimate, 6.7 ohm
   of fingers and 1.5 ohm of bars, 8.2 ohm.
 
+## funl_clamp, drawn (the supply clamp)
+
+The funl_clamp section of layout/funl_core.tcl draws xschem/funl_clamp.sch (RT 400 um, MNC 0.42/3) in one proc,
+`funl_clamp_draw`. MCL is drawn finger by finger, because the kit's generator puts the drain contacts as near the
+gate as the source's. The inverters, RT and CT come from the kit's generators. Floorplan, left to right:
+- a VSS join (m2 and m3, 5 um wide);
+- MCL in its two rings. It is two rows of 64 fingers of 20 um at L 0.18 (138.5 um long): row B with its drains
+  up, row A above it with its drains down;
+- the inverters' column (INVC, INVB, MFB, INVA: pfets above, nfets below), with RT above it;
+- CT (50 x 50 um), whose bottom plate (m3) joins the two VSS sheets on the right.
+
+**Drain ballast.** Each drain is 3.67 um wide with one contact column in its middle, 1.75 um from both gate edges.
+The sources' contacts sit at the rule's 0.06 um. A finger's drain current crosses 1.75 um of n+ diffusion, 20 um
+wide: 0.0875 squares, about 10 ohm at the kit's 120 ohm/sq (res_generic_nd's rdn). That is 0.1 V at a finger's
+10 mA share of 1.33 A; over all 128 fingers it is 0.08 ohm, about 0.1 V on the clamp's voltage (estimate: the
+extraction has no R).
+
+**Buses and rings.** Every drain and every source has its own m2 strip over its whole 20 um finger. The strip runs
+into its m2 bus and goes through via2 into its m3 sheet over the finger's half nearer that bus.
+- VDD: an m2 bus 10.4 um wide between the rows, and an m3 sheet 30 um wide over both drain halves.
+- VSS: m2 buses of 10.4 and 9.4 um under and over the rows, and m3 sheets of 20.5 and 19.5 um over the source halves.
+- Both nets' buses run the whole length of MCL and on over the inverters: VDD over the pfets, VSS under the nfets.
+- A p+ ring (VSS) runs round MCL, with a p+ bar between the rows so that every n+ of MCL is within 15 um of a tap
+  (Magic's LU.2).
+- Outside the p+ ring, an n-well ring (VDD) collects what MCL's drain junctions inject into the substrate when a
+  negative strike on VDD forward-biases them.
+- GCL: poly bars join the gates at both ends of each row, with contacts over every drain to an m1 bar. The four
+  bars meet m1 risers at both ends, and GCL leaves on the right in m1, over the rings' li, to MPC and MNC.
+
+**Figures.** `signoff run signoff/funl_clamp.toml` gave SIGNOFF PASS: KLayout and Magic DRC clean, LVS match, and
+clamp_leak met. The area is 17,056 um2 (236.9 x 72.0 um).
+- MCL's line in build/extracted/funl_clamp.merged.spice is w=640 l=0.18 nf=32 m=4; RT extracts as l=400.01.
+- clamp_leak (uA at 40 us): tt 0.0047, ss_hot 0.079, ss_cold 0.00044, ff_cold 0.0015.
+- The ramp's peak current is 2.3 to 2.6 uA. It is the charge of CT through RT and of MCL's drain junctions.
+- Wiring capacitance (funl_clamp.wiring_fF 1626 fF): VDD to VSS 946 fF, VSS to GCL 291 fF, VSS to TRG 227 fF,
+  VDD to GCL 139 fF.
+- VDD's capacitance at tt, 1.8 V, 100 MHz (scratch .ac): 5.50 pF extracted against 1.07 pF for the schematic.
+  About 3.4 pF of the difference is the ballasted drains' junction: their area is 36.7 um2 a finger, against the
+  schematic's 5.8 um2.
+
+**Failures met, with cause and fix.**
+- **RT extracted as 397.2 um with 20 segments of 20 um.** Cause: Magic counts the snake's bends shorter than their
+  centre line. Fix: segments of 20.14 um (400.01 um), on the 0.01 um grid.
+- **Magic m1.6 (least area) on MPB's, MPA's, MNB's and MNA's unused gate contacts** (0.29 x 0.23 um of m1 each).
+  Fix: each contact's m1 is grown to 0.29 x 0.325 um.
+- **Magic capm.11: the TRG stack's m3 stood 1.0 um from CT's capm.** Fix: the stack moved left, so the gap is now
+  1.7 um.
+
 ## The trim bench: residual, stored code, EN step (review S2; second review, cases 2 and 3)
 
 1. **The trim deck's filled tokens broke its own comment lines.** Cause: the driver replaced its tokens
