@@ -783,8 +783,8 @@ proc funl_clamp_row {x0 y0 nf yd ys} {
 
 proc funl_clamp_draw {} {
     # the two sizes that move shapes here (the schematic's reasons): MNC's length, and RT's segment length
-    set lnc 3.0      ;# MNC 0.42/3: its ring is lnc + 1.6 um wide, its drain strip lnc + 0.86 um from its origin
-    set rl 20.14     ;# RT: 20 segments of rl extract as 20 rl - 2.79 um (400.0 um)
+    set lnc 5.0      ;# MNC 0.42/5: its ring is lnc + 1.6 um wide, its drain strip lnc + 0.86 um from its origin
+    set rl 21.14     ;# RT: 20 segments of rl extract as 20 rl - 2.79 um (420.0 um)
     load funl_clamp -silent
     drc off
     # ---- MCL: rows B (drains up to the VDD bus) and A (drains down) ----
@@ -878,8 +878,8 @@ proc funl_clamp_draw {} {
     funl_clamp_r [expr {$xa - 0.7}] 9.6 [expr {$xct + 1.0}] 10.4 m4
 
     # ---- RT: res_high_po 0.69 um wide, a snake of 20 segments with both heads at its foot (VDD left, TRG right).
-    # Segments of 20.14 um: Magic extracts the snake as 400.0 um (397.2 um with 20 um segments: the bends count
-    # less than their centre line); keep rl on the 0.01 um grid.
+    # Segments of 21.14 um: Magic extracts the snake as 420.0 um (20 rl - 2.79 um: the bends count less than their
+    # centre line; 20 um segments gave 397.2 um); keep rl on the 0.01 um grid.
     set xr [expr {$XS + 0.1}]; set yr 31.585
     funl_clamp_dev RT $xr $yr sky130_fd_pr__res_high_po_0p69 w 0.69 l $rl nx 20 snake 1 guard 1 viagt 100
     foreach hx [list [expr {$xr + 0.565}] [expr {$xr + 22.795}]] {

@@ -462,7 +462,7 @@ Open points when the cell was first drawn, and where each went:
 
 ## funl_clamp, drawn (the supply clamp)
 
-The funl_clamp section of layout/funl_core.tcl draws xschem/funl_clamp.sch (RT 400 um, MNC 0.42/3) in one proc,
+The funl_clamp section of layout/funl_core.tcl draws xschem/funl_clamp.sch (RT 420 um, MNC 0.42/5) in one proc,
 `funl_clamp_draw`. MCL is drawn finger by finger, because the kit's generator puts the drain contacts as near the
 gate as the source's. The inverters, RT and CT come from the kit's generators. Floorplan, left to right:
 - a VSS join (m2 and m3, 5 um wide);
@@ -489,9 +489,9 @@ into its m2 bus and goes through via2 into its m3 sheet over the finger's half n
 - GCL: poly bars join the gates at both ends of each row, with contacts over every drain to an m1 bar. The four
   bars meet m1 risers at both ends, and GCL leaves on the right in m1, over the rings' li, to MPC and MNC.
 
-**Figures.** `signoff run signoff/funl_clamp.toml` gave SIGNOFF PASS: KLayout and Magic DRC clean, LVS match, and
+**Figures** (RT 400 um and MNC 0.42/3, as first drawn; the run at the final sizes is in the README). `signoff run signoff/funl_clamp.toml` gave SIGNOFF PASS: KLayout and Magic DRC clean, LVS match, and
 clamp_leak met. The area is 17,056 um2 (236.9 x 72.0 um).
-- MCL's line in build/extracted/funl_clamp.merged.spice is w=640 l=0.18 nf=32 m=4; RT extracts as l=400.01.
+- MCL's line in build/extracted/funl_clamp.merged.spice is w=640 l=0.18 nf=32 m=4; RT extracts as l=420.01 (400.01 when it was drawn at 400 um).
 - clamp_leak (uA at 40 us): tt 0.0047, ss_hot 0.079, ss_cold 0.00044, ff_cold 0.0015.
 - The ramp's peak current is 2.3 to 2.6 uA. It is the charge of CT through RT and of MCL's drain junctions.
 - Wiring capacitance (funl_clamp.wiring_fF 1626 fF): VDD to VSS 946 fF, VSS to GCL 291 fF, VSS to TRG 227 fF,
@@ -502,7 +502,8 @@ clamp_leak met. The area is 17,056 um2 (236.9 x 72.0 um).
 
 **Failures met, with cause and fix.**
 - **RT extracted as 397.2 um with 20 segments of 20 um.** Cause: Magic counts the snake's bends shorter than their
-  centre line. Fix: segments of 20.14 um (400.01 um), on the 0.01 um grid.
+  centre line. Fix: segments of 20.14 um (400.01 um), on the 0.01 um grid; 21.14 um (420.01 um) since RT
+  was lengthened to 420 um.
 - **Magic m1.6 (least area) on MPB's, MPA's, MNB's and MNA's unused gate contacts** (0.29 x 0.23 um of m1 each).
   Fix: each contact's m1 is grown to 0.29 x 0.325 um.
 - **Magic capm.11: the TRG stack's m3 stood 1.0 um from CT's capm.** Fix: the stack moved left, so the gap is now
