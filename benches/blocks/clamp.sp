@@ -4,7 +4,7 @@
 * node fed through the VDD bondwire of benches/board.spice (1 nH, Q 30 at f0: 0.257 ohm); the clamp's own current
 * is read in a 0 V source in series with its VDD pin, apart from funl_decap's.
 *   step   a 2 ns step of 2 V at the board (10 ns to 12 ns): MCL must stay on for 500 ns or more (review C5), then
-*          let go without ringing. on_ns: from the step's start to GCL falling through half of VDD. step_end_ua:
+*          let go without ringing. on_ns: how long GCL stays above half of VDD after the step. step_end_ua:
 *          the clamp's current 4 us after the step (its magnitude, as for every current read at one instant). step_vdd_max_v: VDD's peak from 100 ns on (a clamp that lets
 *          go at once rings VDD through the bond against funl_decap and retriggers; 2 V is the supply).
 *   ramp   a 10 us power-up ramp to 1.98 V at the board (from 1 us to 11 us), held to 40 us: the clamp must not
@@ -59,9 +59,11 @@ tran 1n 40u uic
 let icl1 = i(vp1)
 let icl2 = i(vp2)
 let icl3 = i(vp3)
-let gdiff1 = v(xcl1.gcl) - v(vdd1) / 2
-meas tran t_off when gdiff1=0 fall=1 from=12n
-let on_ns = (t_off - 10n) * 1e9
+* the time GCL spends above half of VDD in the 4 us from the step (an integral, so that a clamp that never lets
+* go still gives a figure: the rows on its end current then fail, not the run)
+let gon1 = v(xcl1.gcl) gt (v(vdd1) / 2)
+meas tran t_on integ gon1 from=10n to=4.01u
+let on_ns = t_on * 1e9
 echo "on_ns = $&on_ns"
 meas tran i_step_end find icl1 at=4.01u
 let step_end_ua = abs(i_step_end) * 1e6
