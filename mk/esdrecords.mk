@@ -14,7 +14,7 @@ HBM_JOBS ?= 2
 # pair number (the deck's parameter pair) : name : the pin pair, struck against grounded
 HBM_PAIRS := 1:vdd_vss:VDD/VSS 2:rfin_vssi:RFIN/VSSI 3:vss_vssi:VSS/VSSI
 HBM_DEPS := $(if $(filter --schematic,$(HBM_FLAGS)),$(NET),all)
-.PHONY: record-hbm
+.PHONY: record-hbm hbm-table
 
 # hbm_figure LINE NAME: the value of NAME on the line signoff sim prints for the run
 # ("hbm_strike CORNER pair=P pol=S: name=value, name=value, ...").
@@ -33,6 +33,10 @@ record-hbm: $(HBM_DEPS)
 	    echo $$(( $$(date +%s) - t0 )) > build/records/hbm_$$id.sec; \
 	    echo "record-hbm: $$id done in $$(cat build/records/hbm_$$id.sec) s (exit $$(cat build/records/hbm_$$id.rc))" ) & \
 	done; done; done; done; wait
+	@$(MAKE) --no-print-directory hbm-table HBM_FLAGS='$(HBM_FLAGS)'
+
+# hbm-table: doc/records/hbm.md from the runs' logs in build/records/ (record-hbm runs it last)
+hbm-table:
 	@{ echo "# HBM strikes on the pin pairs (review C2)"; echo; \
 	  echo "Written by \`make record-hbm$(if $(HBM_FLAGS), HBM_FLAGS=$(HBM_FLAGS))\` (mk/esdrecords.mk) on $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/records' || echo ' with uncommitted changes'):"; \
 	  echo "\`signoff sim benches/records/records.toml hbm_strike --corner C --at pair=P --at pol=S --at jdiode=J$(if $(HBM_FLAGS), $(HBM_FLAGS))\`"; \
@@ -53,7 +57,7 @@ record-hbm: $(HBM_DEPS)
 	@fail=0; for q in $(HBM_PAIRS); do IFS=: read p n pins <<< "$$q"; for s in 1 -1; do for c in $(HBM_CORNERS); do for j in 0 1; do \
 	  pol=$$( [ $$s = 1 ] && echo pos || echo neg ); id=$$n\_$$pol\_$$c\_j$$j; l=build/records/hbm_$$id.line; \
 	  jn=$$( [ $$j = 1 ] && echo diodes || echo BSIM ); sg=$$( [ $$s = 1 ] && echo + || echo - ); \
-	  grep -m1 "^hbm_strike $$c pair=[^:]*:" build/records/hbm_$$id.log > $$l 2>/dev/null || echo "no output" > $$l; \
+	  grep -m1 "^hbm_strike $$c [^:]*pair=[^:]*:" build/records/hbm_$$id.log > $$l 2>/dev/null || echo "no output" > $$l; \
 	  if [ "$$(cat build/records/hbm_$$id.rc 2>/dev/null)" != 0 ] || ! grep -q "istrike_peak_a=" $$l; then \
 	    why=$$(sed -e 's/^[^:]*: //' -e 's/; see .*//' -e 's/|/ /g' $$l | cut -c1-160); fail=1; \
 	    echo "record-hbm: no figures for $$id (build/records/hbm_$$id.log)"; \

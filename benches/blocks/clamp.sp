@@ -8,7 +8,7 @@
 *          the clamp's current 4 us after the step (its magnitude, as for every current read at one instant). step_vdd_max_v: VDD's peak from 100 ns on (a clamp that lets
 *          go at once rings VDD through the bond against funl_decap and retriggers; 2 V is the supply).
 *   ramp   a 10 us power-up ramp to 1.98 V at the board (from 1 us to 11 us), held to 40 us: the clamp must not
-*          fire. ramp_pk_ma: the clamp's peak current; ramp_after_ua: its largest current from 5 us after the ramp
+*          fire. ramp_pk_ua: the clamp's peak current; ramp_after_ua: its largest current from 5 us after the ramp
 *          (16 us) to 40 us; leak_ua: its current at 40 us, 29 us after the ramp, at 1.98 V (the leakage, taken
 *          from a transient: a failed operating point in ngspice silently becomes a transient one).
 *   strike the standard HBM network (100 pF at 2 kV, 1.5 kohm, 5 uH: about 7 ns of rise into a short) closed at
@@ -70,8 +70,8 @@ let step_end_ua = abs(i_step_end) * 1e6
 echo "step_end_ua = $&step_end_ua"
 meas tran step_vdd_max_v max v(vdd1) from=100n to=4u
 meas tran i_ramp_pk max icl2 from=0 to=40u
-let ramp_pk_ma = i_ramp_pk * 1e3
-echo "ramp_pk_ma = $&ramp_pk_ma"
+let ramp_pk_ua = i_ramp_pk * 1e6
+echo "ramp_pk_ua = $&ramp_pk_ua"
 meas tran i_ramp_after max icl2 from=16u to=40u
 let ramp_after_ua = i_ramp_after * 1e6
 echo "ramp_after_ua = $&ramp_after_ua"

@@ -460,6 +460,61 @@ Open points when the cell was first drawn, and where each went:
   in series with the gate, plus about 0.5 ohm from MCX's bars. Where it went: funl_analog's RG estimate, 6.7 ohm
   of fingers and 1.5 ohm of bars, 8.2 ohm.
 
+## The supply clamp (funl_clamp) and the ground diodes (reviews C2, C5)
+
+funl_clamp (xschem/funl_clamp.sch) is an RC-triggered clamp between VDD and VSS: RT (res_high_po, 420 um at
+0.69 um, 198 kohm) from VDD to TRG, CT (one 50 x 50 um MIM, 5.03 pF) from TRG to VSS, three inverters (INVA,
+INVB, INVC) and MCL, 2.56 mm of nfet_01v8 at L 0.18, gate GCL. It sits in spice/funl_analog.spice and so in every
+bench. The strike path for a positive strike on RFIN against VSSI runs through MP1's diode, this clamp and
+funl_esd's DD; the path the other way between the grounds through DN. Both diodes are new (funl_esd, 864 um of
+edge each). The short rows (benches/blocks/clamp.sp: a 2 V step, a 10 us ramp to 1.98 V and a strike on the
+powered clamp, each with the 1 nH VDD bond and funl_decap) are rows of the project's own in signoff/funl.toml;
+the strikes between pins of the whole macro are a record (make record-hbm, doc/records/hbm.md). Every strike
+figure is an estimate: the kit's BSIM4 models have no snapback and no heating, and its diode model no series
+resistance that limits it at an ampere.
+
+Sizes, from scratch runs of 2026-12-25 (funl_clamp and funl_decap behind the 1 nH bond):
+- MCL: the kit's model in a DC sweep with Vgs = Vds gives 0.42 A per mm at 2 V and 0.62 A at 2.5 V at ss_hot
+  (0.53 and 0.78 at tt). 2 mm held a 2 kV strike between VDD and VSS to 2.48 V at ss_hot, against the 2.5 V aim:
+  no room for RFIN's path, where MP1's diode and DD take about 1 V each of RFIN's 4.5 V. At 2.5 mm it was 2.18 V.
+  2.56 mm is four devices of 32 fingers of 20 um.
+- RT x CT 1.0 us at tt (0.75 us with res and cap low, 1.27 us with both high).
+
+Failures met, each with its cause and fix:
+
+1. **The clamp rang and retriggered after a 2 V step.** With INVC 40/20 um and no feedback, MCL drew 0.85 A from
+   the step through the 1 nH bond; as TRG crossed INVA's threshold GCL fell slowly through the middle, VDD's
+   ripple moved INVA's threshold (INVA runs from VDD), and VDD rang between 1.4 and 2.7 V for a microsecond
+   against funl_decap with GCL near 1 V. Cause: the RC trigger reads VDD's rate of change, so in the window where
+   TRG sits at the threshold any ringing on VDD turns MCL on again, and a fast cut of 0.85 A in 1 nH kicks VDD by
+   I (L/C)^0.5, about 1.5 V. Fix: MFB (0.42/1, N1 to VSS, gate N2) makes the decision one edge, and MNC weak
+   (0.42/5) lets GCL fall over about 200 ns, so L di/dt stays at millivolts. Rows clamp_step_ring (VDD's peak
+   after the step) and clamp_step_end.
+2. **A hot power-up ramp fired the clamp.** With INVA 2/0.42 (trip high, for a long on-time), a 10 us ramp
+   drew 9.5 mA at ss_hot: near VDD = 0.5 V, TRG's lag of RT CT times the slope (about 0.2 V) is almost half of
+   VDD, and hot subthreshold currents let INVA read it as a strike. A balanced INVA (1/1) still drew 2 mA. Fix:
+   INVA 0.5/4 (nfet 8 times the pfet): 2 uA at ss_hot and 4 uA at tt and 105 C (scratch runs, RT 400 um).
+   Row clamp_ramp_peak.
+3. **The on-time at ff_cold was 0.46 us**, under the 0.5 us aim, with RT x CT 0.95 us and MNC 0.42/3: res and cap
+   low shorten RT x CT by a quarter, and INVA's low trip (from 2.) takes 0.4 of it. The scratch runs had used the
+   typical res and cap. Fix: RT 420 um (RT x CT 1.0 us, the top of the 0.75 to 1 us that review C5 allows) and
+   MNC 0.42/5: 0.59 us at ff_cold (row clamp_on_time).
+4. **The kit's model found no bin for MCL as one device** ("could not find a valid modelname"): an instance of
+   nfet_01v8 takes at most about 1000 um of total width (1000 um simulated, 1020 did not, whatever the finger
+   count). Fix: MCL as mult 4 of 640 um in the schematic; layout/merge_fingers.py splits a merged group wider than
+   1000 um into equal instances (m = 4 here), with tests.
+5. **The ground diodes took mu under 1.** DD and DN first had 800 um2 each (stripes 2 um wide): 1.8 pF between
+   VSS and VSSI, and at ff_cold the sp bench's least mu fell from 1.0032 to 0.951 near 3.7 GHz (DN alone: with
+   DD only, 0.68 pF, mu stayed 1.0032). Cause: the capacitance between the grounds closes a loop through the two
+   grounds' bondwires near 3.7 GHz. Fix: stripes 0.5 um wide with the same edge (864 um each): 269 and 212 um2,
+   about 0.6 pF in all; mu 1.0032 again. The edge, not the area, sets the forward current of the kit's diode model
+   at these currents (1.33 A at 1.01 V at tt with 800 um2 or with 200 um2, the same edge) and carries a strike's
+   current in the junction.
+6. **detcomp's mismatch runs stopped in ngspice.** With funl_clamp in the macro, 7 of detcomp's 120 runs (tt, ss_hot
+   and ss_cold samples) stopped at the sample's edge at 150 ns (time step too small, in the first CI run with the
+   clamp). Fix: the first transient's largest step from 20 to 10 ps; the failed samples then ran (tt 23, ss_hot 4,
+   ss_cold 27 rerun by hand; Gear integration also worked, and was not taken).
+
 ## funl_clamp, drawn (the supply clamp)
 
 The funl_clamp section of layout/funl_core.tcl draws xschem/funl_clamp.sch (RT 420 um, MNC 0.42/5) in one proc,
