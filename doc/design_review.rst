@@ -322,10 +322,17 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - A positive strike on RFIN with VSS floating has one safe path, across the ground split on undersized
        devices.
      - serious
-     - Belongs to the supply clamp, not built yet: the clamp's aim derived from RFIN's, the VSS-VSSI path
-       sized for 1.33 A both ways.
-     - none yet
-     - open: not built yet.
+     - funl_clamp, an RC-triggered clamp between VDD and VSS with MCL 2.56 mm at L 0.18, sized so that a strike
+       between VDD and VSS stays near 2.2 V at ss_hot and leaves RFIN's path its room; funl_esd's ground diodes DD
+       (VSS to VSSI) and DN (VSSI to VSS), 864 um of junction edge each, narrow stripes (0.6 pF between the
+       grounds: 1.8 pF took mu to 0.95 at ff_cold). Both drawn (funl_clamp.toml, funl_esd.toml).
+     - make record-hbm (doc/records/hbm.md): each pin pair struck with the other supply pins floating, tt and
+       ss_hot; row clamp_strike_end (the powered clamp ends off after a strike)
+     - partly met: funl_clamp and the ground diodes are built, drawn and in every bench (run C14); the strike
+       record (make record-hbm, doc/records/hbm.md) gave VDD - VSS 1.99 V (tt) and 2.08 V (ss_hot) for +2 kV,
+       under the 2.5 V aim, but most of its runs stop in ngspice, so RFIN's and the grounds' aims have no figure
+       on the drawn leaves; with the kit's transistor models alone MP1's drain conducts through their fixed
+       50 ohm body network (RFIN 39.9 V in a run on the schematics). Open: signoff/pending hbm_strike_record.
    * - C3
      - A 15 to 18.5 dB gain window is narrower than one die's temperature spread (3.87 dB from ss_hot to
        ss_cold).
@@ -343,9 +350,12 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
    * - C5
      - A 0.3 us trigger holds the clamp on for about 0.21 us.
      - minor
-     - Belongs to the supply clamp, not built yet (R_T C_T 0.75 to 1 us).
-     - none yet
-     - open: not built yet.
+     - R_T C_T 1.0 us at tt (198 kohm x 5.03 pF; 0.75 us with res and cap low); INVA skewed low so that the
+       10 us ramp does not fire the clamp hot; MNC weak and MFB's feedback so that MCL lets go over about 200 ns
+       without ringing VDD through the bond.
+     - rows clamp_on_time, clamp_step_end, clamp_step_ring, clamp_ramp_peak, clamp_ramp_after, clamp_leakage
+       (benches/blocks/clamp.sp) at the locked corners
+     - met in run C14: MCL on for 591 to 1115 ns after a 2 V step (at least 500), clamp current 4 us later under 0.63 uA, VDD's peak after the step 2.00 V; the 10 us ramp's peak 3.3 uA at most; the leakage at 1.98 V 0.00617 uA at tt and 0.000976 uA at ff_cold (signoff sim signoff/funl.toml clamp, commit 3dfdbb7, the commit of run C14).
    * - C6
      - At 60% core current the low-power mode exceeds 7.5 mW.
      - minor

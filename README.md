@@ -15,8 +15,9 @@ level and a StrongARM comparator let a small SystemVerilog search pick the code 
 ```
  board and package (benches/board.spice)              | macro funl_analog
  50 ohm src - 25 pF -- 33 nH (Q30) - 1 nH bond (Q30) --+- RFIN -+- funl_esd: GGNMOS + gate-tied PMOS clamps, pad,
-                                                       |        |  ground clamps and a 9 ohm / 5 pF snubber VSSI-VSS
+                                                       |        |  ground clamps and diodes, a 9 ohm / 5 pF snubber VSSI-VSS
  VDD 1.8 V - 1 nH bond (Q30) --------------------------+- VDD   +- RB 40 kohm - VG <- funl_bias (IREF, BT[3:0], EN)
+                                                       |        +- funl_clamp, VDD to VSS: RC-triggered (1 us) rail clamp, MCL 2.56 mm
  board ground - 3 x 1 nH bonds (Q30) ------------------+- VSSI  +- RG 6.5 ohm (estimate) - M1 gate   VCAS, VBD ->
  board ground - 4 x 1 nH bonds (Q30) ------------------+- VSS   |  funl_core: M1 108 um / L 0.15, Ls 0.20 nH (Q12) to
  IREF 100 uA (|| 1 Mohm) ------------------------------+- IREF  |  VSSI, M2 cascode (L 0.25), C1/C2 divider; Ld 1.88 nH
@@ -39,7 +40,7 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 |---|---|---|---|
 | RFIN | in | antenna port, behind the off-chip 33 nH gate coil and a 25 pF DC block | 1 |
 | RFOUT | out | 50 ohm RF port, DC-free (C1 in series) | none: the port is at the pin |
-| VDD | supply | 1.8 V (1.62 to 1.98 V) | 1 |
+| VDD | supply | 1.8 V (1.62 to 1.98 V); funl_clamp holds it against VSS in a strike (RC-triggered, on for 0.59 us or more) | 1 |
 | VSSI | ground | the input's ground: Ls's return (its wires are part of the degeneration), the RF pad and clamps, RB, the bodies of M1, MCX and M2, M2's gate decoupling | 3 |
 | VSS | ground | the output's ground and the rest (bank, decoupling, bias, detector, comparator, logic) | 4 |
 | IREF | in | 100 uA reference current | none (ideal source, 1 Mohm) |
@@ -52,11 +53,41 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 
 ## Results
 
+**Run C14, with the supply clamp.** `bash .ci/run` on a clean clone of commit 3dfdbb7 (2026-12-25, from 08:17 UTC), beside the
+shared lock, empty HOME, 8 cores: exit 0 in 1903 s (31.7 minutes, over the 30-minute aim). funl SIGNOFF OPEN (spec 39 of 40: rs_prime, on signoff/pending; the lock compared; the five faults caught), funl_bank, funl_clamp, funl_core and funl_esd SIGNOFF PASS. It is the first run with funl_clamp (drawn, between VDD and VSS)
+and funl_esd's ground diodes DD and DN (drawn) in every bench. The clamp's rows (benches/blocks/clamp.sp, at the
+four corners):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | row |
+|---|---|---|---|---|---|
+| MCL on after a 2 ns step of 2 V (ns) | 821 | 1115 | 931 | 591 | clamp_on_time: ≥ 500 ns |
+| clamp current 4 us after the step (uA) | 0.257 | 0.631 | 0.449 | 0.0848 | clamp_step_end: ≤ 1 uA |
+| VDD's peak from 100 ns after the step (V) | 2.000 | 2.000 | 2.000 | 2.000 | clamp_step_ring: ≤ 2.1 V |
+| peak clamp current, 10 us ramp to 1.98 V (uA) | 2.82 | 3.27 | 2.92 | 2.3 | clamp_ramp_peak: ≤ 1000 uA |
+| largest clamp current from 5 us after the ramp (uA) | 0.015 | 0.138 | 0.0228 | 0.00258 | clamp_ramp_after: ≤ 1 uA |
+| clamp current at 1.98 V, 29 us after the ramp (uA) | 0.00617 | 0.107 | 3.81e-05 | 0.000976 | clamp_leakage: ≤ 1 uA, tt and ff_cold |
+| VDD's peak during a 2 kV strike on the powered pin (V) | 2.43 | 2.25 | 2.25 | 2.62 | (none) |
+| clamp current 4 us after that strike (uA) | 0.0138 | 0.00042 | 0.0494 | 0.0118 | clamp_strike_end: ≤ 1 uA |
+
+From `signoff sim signoff/funl.toml clamp --corner C`, commit 3dfdbb7, the commit of run C14.
+
+Run C13 (commit fe49bb1, the same circuit; it failed on three bench slips fixed in 3dfdbb7: detcomp's time step, the ramp
+figure's unit and a fault patch's context) gave from the sp bench, tt / ss_hot / ss_cold / ff_cold: worst S11
+-14.38 / -12.95 / -15.24 / -14.60 dB, least mu 1.0043 / 1.0056 / 1.0041 / 1.0032, R'S at the best code 38.5 / 34.1 /
+39.4 / 43.2 ohm (rs_prime still missed at ff_cold), and the best code's S21 17.19 / 15.15 / 19.05 / 19.37 dB.
+The tables further below are from run C12, before the clamp and the ground diodes, on commit 023bdbe.
+Every strike figure is an estimate: the kit's models are outside their range at a strike's current, and the
+record of strikes between pins (doc/records/hbm.md, `make record-hbm`) is incomplete: most of its runs stop in
+ngspice (signoff/pending: hbm_strike_record); where it gave figures, VDD - VSS peaked at 1.99 V (tt) and 2.08 V
+(ss_hot) for a 2 kV strike, under the 2.5 V aim. The planted fault on the clamp (tests/faults/clamp_even_inverters.patch: an even
+number of inverters, drawn and in the schematic alike, so LVS passes) is caught by clamp_ramp_after at every corner
+in run C14.
+
 Every figure below is from run **C12**: `bash .ci/run` (so `make test`, then `signoff run` on each configuration
 in signoff/) on a clean clone of commit 023bdbe, 2026-12-25 (01:57 to 02:15 UTC), with an empty HOME, on an 8-core
 machine: exit 0 in 1093 s (18.2 minutes), within the 30-minute aim. The clone did not sit beside the shared lock,
 so signoff's lock comparison read N/A in that run.
-Transistor figures come from the three drawn leaves (funl_esd, funl_core, funl_bank) as their **extraction**
+Transistor figures come from the three drawn leaves of run C12 (funl_esd, funl_core, funl_bank) as their **extraction**
 (Magic, capacitance only, parallel fingers merged), the other leaves as schematics under the hand-SPICE top,
 lumped coils, and the bondwires of the pin table; the compression, IIP3 and agreement rows come from the
 **model** (model/funl_model.sv) with parameters from block runs at the same corner, on the same extracted core.
@@ -108,7 +139,7 @@ and 3; review of the landed macro, T2 and T3; review of the plan's extension, C1
 
 signoff prints each transistor row as "met on the schematic", its words for a run in which some leaves have no
 layout: funl_decap, funl_bias, funl_det, funl_sh, funl_cmp and the kit's buffers are simulated from their
-schematics, while the three drawn leaves of the RF core are their extraction in every bench.
+schematics, while the drawn leaves (three in run C12, four with funl_clamp since) are their extraction in every bench.
 
 Corners (locked): tt 1.8 V 27 C; ss_hot 1.62 V 105 C, res/cap high; ss_cold 1.62 V -40 C, high; ff_cold 1.98 V
 -40 C, low. The search chose code 3 at tt, 1 at ss_hot and ss_cold, 6 at ff_cold, the best of the eight each

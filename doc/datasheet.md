@@ -9,7 +9,7 @@ detector, a held sample and a StrongARM comparator, driven by SystemVerilog logi
 
 This is an engineering datasheet of a design that has not been fabricated. Every figure comes from simulation and
 names where it comes from:
-- **extraction**: transistors in ngspice with the three drawn leaves (funl_esd, funl_core, funl_bank) as their
+- **extraction**: transistors in ngspice with the four drawn leaves (funl_esd, funl_core, funl_bank, funl_clamp) as their
   Magic extraction (capacitance only). The other leaves are schematics with estimated wire loads. The coils are
   lumped, and the package's bondwires are on every pin.
 - **model**: the real-number SystemVerilog model (model/funl_model.sv), with parameters from block runs at the
@@ -129,8 +129,8 @@ model's figure is beside it.
 
 | corner, code | P1dB, transistors (record) | P1dB, model | compression at -22 dBm, transistors | IIP3, model |
 |---|---|---|---|---|
-| ss_cold, 1 | -17.66 dBm | -18.69 dBm | 0.32 dB | @IIP3SC@ dBm |
-| ff_cold, 6 | -18.28 dBm | -19.38 dBm | 0.39 dB | @IIP3FC@ dBm |
+| ss_cold, 1 | -17.66 dBm | -18.69 dBm | 0.32 dB | -9.06 dBm |
+| ff_cold, 6 | -18.28 dBm | -19.38 dBm | 0.39 dB | -10.09 dBm |
 
 The model fits the core's transfer as a DC sweep into the tank's resistance. It compresses about 1.0 to 1.1 dB
 earlier than the transistors' transient, so the p1db row, judged on the model, is the conservative figure.
@@ -158,7 +158,50 @@ ss_hot, ss_cold and ff_cold, worst over codes 0 to 6 (bank_off bench, `signoff s
 | RF input level at RFIN | -22 dBm | See the text below. |
 | IREF | 100 uA | The design value. No higher level was simulated. |
 | junction temperature | -40 to 105 C | The operating range. |
-| ESD | not characterised | The pad has grounded-gate nfet and gate-tied pfet clamps, and the ground pins have clamps between them. No zap test was run on the drawn pad beyond a DC sweep of ±200 mA (esd_cap bench). |
+| ESD | not characterised | See "Supply clamp and ESD" below: funl_clamp between VDD and VSS, the pad's grounded-gate nfet and gate-tied pfet clamps, and diodes between the ground pins; every strike figure is a simulation estimate, and the record of strikes between pins is incomplete. |
+
+## Supply clamp and ESD
+
+funl_clamp is an RC-triggered clamp between VDD and VSS at the VDD pad (RT x CT 1.0 us at tt, MCL 2.56 mm at
+L 0.18, drawn). funl_esd carries the pad's clamps and, between the ground pins, DD (VSS to VSSI) and DN (VSSI to
+VSS), 864 um of junction edge each. The kit's BSIM and diode models are outside their range at strike currents
+(no snapback, no heating, no series resistance in the diode model; the transistors' junctions sit behind a fixed
+50 ohm body network): **every strike figure here is an estimate.**
+
+The clamp with funl_decap behind the 1 nH VDD bond (benches/blocks/clamp.sp, rows of the project's own; run
+`signoff sim signoff/funl.toml clamp --corner C`, commit 3dfdbb7, the commit of run C14):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | row |
+|---|---|---|---|---|---|
+| MCL on after a 2 ns step of 2 V (ns) | 821 | 1115 | 931 | 591 | clamp_on_time: ≥ 500 ns |
+| clamp current 4 us after the step (uA) | 0.257 | 0.631 | 0.449 | 0.0848 | clamp_step_end: ≤ 1 uA |
+| VDD's peak from 100 ns after the step (V) | 2.000 | 2.000 | 2.000 | 2.000 | clamp_step_ring: ≤ 2.1 V |
+| peak clamp current, 10 us ramp to 1.98 V (uA) | 2.82 | 3.27 | 2.92 | 2.3 | clamp_ramp_peak: ≤ 1000 uA |
+| largest clamp current from 5 us after the ramp (uA) | 0.015 | 0.138 | 0.0228 | 0.00258 | clamp_ramp_after: ≤ 1 uA |
+| clamp current at 1.98 V, 29 us after the ramp (uA) | 0.00617 | 0.107 | 3.81e-05 | 0.000976 | clamp_leakage: ≤ 1 uA, tt and ff_cold |
+| VDD's peak during a 2 kV strike on the powered pin (V) | 2.43 | 2.25 | 2.25 | 2.62 | (none) |
+| clamp current 4 us after that strike (uA) | 0.0138 | 0.00042 | 0.0494 | 0.0118 | clamp_strike_end: ≤ 1 uA |
+
+At 105 C with the tt process the clamp's current at 1.98 V is 0.41 uA (`signoff sim signoff/funl.toml clamp
+--corner tt --at temp=105`, commit fe49bb1).
+
+Strikes between pins of the whole macro, unpowered, the other supply pins floating (make record-hbm,
+doc/records/hbm.md, 2 kV HBM: 1.25 A peak):
+
+| strike | path | peak voltage, tt / ss_hot | aim |
+|---|---|---|---|
+| VDD against VSS, +2 kV | funl_clamp's MCL | 1.99 / 2.08 V (VDD - VSS), forward junctions as the kit's diodes; no figure with the transistor models alone | ≤ 2.5 V |
+| VDD against VSS, -2 kV | MCL's drain junctions, forward | -0.85 V at tt (junctions as diodes); no figure at ss_hot | (none in the plan) |
+| RFIN against VSSI, +2 kV | MP1's drain junction into VDD, funl_clamp, DD into VSSI | no figure on the drawn leaves | ≤ 4.5 V |
+| RFIN against VSSI, -2 kV | MN1's drain junction | no figure | ≥ -2 V |
+| VSS against VSSI, ±2 kV | DD, DN | no figure | within ±1.5 V |
+
+Most runs of the record stop in ngspice at the strike's first nanoseconds, so the table is incomplete
+(signoff/pending: hbm_strike_record). An earlier version of the record, run on the schematics of this circuit
+with the transistor models alone (not committed), put RFIN at 39.9 V above VSSI for +2 kV at tt, with VDD - VSS at
+1.92 V and VSS - VSSI at 1.01 V on the way: the kit's transistor models put every drain junction behind a fixed
+50 ohm body network, so MP1's drain conducts an ampere through about 30 ohm. The pad's own diodes, within the input
+match's ±40 fF, are the next step.
 
 **RF input level.** The ceiling is the level of the compression specification (-22 dBm), and it is not a
 reliability rating. At -22 dBm and 1.98 V, M2's drain-source peaks at 2.16 V (ff_cold), above the 1.8 V devices'
