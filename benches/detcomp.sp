@@ -94,7 +94,8 @@ alter vb2 dc = $bb2 * $vh
 * ---- part 1b: the tone at -30 dBm, then -31 dBm from T1 = 300 ns; DETI over 40 carrier cycles ----
 save v(xdut.deti) v(det) v(xdut.xdet.f)
 * a 10 ps step at most: with funl_clamp in the macro, 7 of the 120 mismatch runs stopped at the sample's 150 ns
-* edge at 20 ps (time step too small); at 10 ps those runs went through (run C13 and the failed samples rerun)
+* edge at 20 ps (time step too small, run C13); at 10 ps three of them rerun by hand went through, and all 120 ran
+* in run C14
 tran 10p 600n 0 10p
 let d30 = -1
 let d30e = -1

@@ -16,11 +16,11 @@ HBM_PAIRS := 1:vdd_vss:VDD/VSS 2:rfin_vssi:RFIN/VSSI 3:vss_vssi:VSS/VSSI
 HBM_DEPS := $(if $(filter --schematic,$(HBM_FLAGS)),$(NET),all)
 .PHONY: record-hbm hbm-table
 
-# hbm_figure LINE NAME: the value of NAME on the line signoff sim prints for the run
-# ("hbm_strike CORNER pair=P pol=S: name=value, name=value, ...").
-define hbm_figure
-sed -n "1s/.*[:,] $(2)=\([^,]*\).*/\1/p" $(1)
-endef
+# A run's figures are read from the line signoff sim prints for it ("hbm_strike CORNER ...: name=value, ...")
+# with rf_figure (mk/rfrecords.mk). hbm-table reads the runs' logs from HBM_RUNS and writes HBM_DOC (tests point
+# both elsewhere: tests/test_hbm_table.py).
+HBM_RUNS ?= build/records
+HBM_DOC ?= doc/records/hbm.md
 
 record-hbm: $(HBM_DEPS)
 	@rm -rf build/records/hbm_* && mkdir -p build/records doc/records
@@ -53,21 +53,21 @@ hbm-table:
 	  echo "The kit's BSIM and diode models are outside their range at these currents: no snapback, no series"; \
 	  echo "resistance in the kit's diode model, no heating. Every figure is an estimate."; echo; \
 	  echo "| pin pair | strike | corner | junctions | peak current (A) | peak voltages, largest / least (V) | aim | met | run (s) |"; \
-	  echo "|---|---|---|---|---|---|---|---|---|"; } > build/records/hbm.md
+	  echo "|---|---|---|---|---|---|---|---|---|"; } > $(HBM_RUNS)/hbm.md
 	@fail=0; for q in $(HBM_PAIRS); do IFS=: read p n pins <<< "$$q"; for s in 1 -1; do for c in $(HBM_CORNERS); do for j in 0 1; do \
-	  pol=$$( [ $$s = 1 ] && echo pos || echo neg ); id=$$n\_$$pol\_$$c\_j$$j; l=build/records/hbm_$$id.line; \
+	  pol=$$( [ $$s = 1 ] && echo pos || echo neg ); id=$$n\_$$pol\_$$c\_j$$j; l=$(HBM_RUNS)/hbm_$$id.line; \
 	  jn=$$( [ $$j = 1 ] && echo diodes || echo BSIM ); sg=$$( [ $$s = 1 ] && echo + || echo - ); \
-	  grep -m1 "^hbm_strike $$c [^:]*pair=[^:]*:" build/records/hbm_$$id.log > $$l 2>/dev/null || echo "no output" > $$l; \
-	  if [ "$$(cat build/records/hbm_$$id.rc 2>/dev/null)" != 0 ] || ! grep -q "istrike_peak_a=" $$l; then \
+	  grep -m1 "^hbm_strike $$c [^:]*pair=[^:]*:" $(HBM_RUNS)/hbm_$$id.log > $$l 2>/dev/null || echo "no output" > $$l; \
+	  if [ "$$(cat $(HBM_RUNS)/hbm_$$id.rc 2>/dev/null)" != 0 ] || ! grep -q "istrike_peak_a=" $$l; then \
 	    why=$$(sed -e 's/^[^:]*: //' -e 's/; see .*//' -e 's/|/ /g' $$l | cut -c1-160); fail=1; \
-	    echo "record-hbm: no figures for $$id (build/records/hbm_$$id.log)"; \
-	    echo "| $$pins | $${sg}2 kV | $$c | $$jn | - | **no figure**: $$why | - | **not run** | $$(cat build/records/hbm_$$id.sec) |" >> build/records/hbm.md; \
+	    echo "record-hbm: no figures for $$id ($(HBM_RUNS)/hbm_$$id.log)"; \
+	    echo "| $$pins | $${sg}2 kV | $$c | $$jn | - | **no figure**: $$why | - | **not run** | $$(cat $(HBM_RUNS)/hbm_$$id.sec) |" >> $(HBM_RUNS)/hbm.md; \
 	    continue; fi; \
 	  case $$p in 1) figs="vdd_vss";; 2) figs="rfin_vssi vdd_vss vss_vssi";; 3) figs="vss_vssi";; esac; \
-	  ia=$$($(call hbm_figure,$$l,istrike_peak_a)); \
+	  ia=$$($(call rf_figure,$$l,istrike_peak_a)); \
 	  echo "$$ia" | grep -Eq '^-?[0-9.]+([eE][-+]?[0-9]+)?$$' || { echo "record-hbm: istrike_peak_a missing for $$id"; exit 1; }; \
 	  cell=""; for f in $$figs; do \
-	    hi=$$($(call hbm_figure,$$l,$${f}_max_v)); lo=$$($(call hbm_figure,$$l,$${f}_min_v)); \
+	    hi=$$($(call rf_figure,$$l,$${f}_max_v)); lo=$$($(call rf_figure,$$l,$${f}_min_v)); \
 	    for v in "$$hi" "$$lo"; do echo "$$v" | grep -Eq '^-?[0-9.]+([eE][-+]?[0-9]+)?$$' \
 	      || { echo "record-hbm: $$f missing for $$id"; exit 1; }; done; \
 	    name=$$(echo $$f | tr a-z A-Z | sed 's/_/ - /'); \
@@ -82,7 +82,13 @@ hbm-table:
 	    3) aim="-1.5 V <= VSS - VSSI <= 1.5 V"; \
 	       met=$$(awk -v a=$$hi_vss_vssi -v b=$$lo_vss_vssi 'BEGIN { print (a <= 1.5 && b >= -1.5) ? "yes" : "no" }');; \
 	  esac; \
-	  echo "| $$pins | $${sg}2 kV | $$c | $$jn | $$(printf '%.3g' $$ia) | $$cell | $$aim | $$met | $$(cat build/records/hbm_$$id.sec) |" >> build/records/hbm.md; \
+	  echo "| $$pins | $${sg}2 kV | $$c | $$jn | $$(printf '%.3g' $$ia) | $$cell | $$aim | $$met | $$(cat $(HBM_RUNS)/hbm_$$id.sec) |" >> $(HBM_RUNS)/hbm.md; \
 	done; done; done; done; \
-	cp build/records/hbm.md doc/records/hbm.md; cat doc/records/hbm.md; \
-	test $$fail = 0 || { echo "record-hbm: some strikes gave no figure (marked in doc/records/hbm.md)"; exit 1; }
+	cp $(HBM_RUNS)/hbm.md $(HBM_DOC); cat $(HBM_DOC); \
+	test $$fail = 0 || { echo "record-hbm: some strikes gave no figure (marked in $(HBM_DOC))"; exit 1; }
+
+# the table's own test (stand-in logs: known figures, both sides of an aim, runs that stopped or left no log)
+TESTS += test-hbm-table
+.PHONY: test-hbm-table
+test-hbm-table:
+	$(PYTHON) -m pytest -q tests/test_hbm_table.py

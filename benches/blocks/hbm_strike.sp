@@ -45,8 +45,10 @@ xdut vdd_c vss_c vssi_c rfin rfout det iref en encal bt0 bt1 bt2 bt3 b0 b1 b2 sa
 * Nothing outside the macro has capacitance to ground, so where node 0 sits moves no current; it sets where
 * ngspice's relative tolerances fall (0.1% of each node's voltage). With node 0 on the tester's ground, the
 * unpowered VDD-VSS domain sat near 1 V in pairs 2 and 3, its tolerance of about 1 mV swamped the few mV across
-* funl_decap, and ngspice stepped in femtoseconds (pair 3 at tt: 1 us of transient unfinished after 15 minutes,
-* 850 ns after 5; with VSS as node 0, 850 ns in 4.9 s with the same peaks).
+* funl_decap, and ngspice stepped in femtoseconds (pair 3 at tt, in scratch runs: 1 us of transient unfinished
+* after 15 minutes, 850 ns after 5; with VSS as node 0, 850 ns in 4.9 s with the same peaks). On the drawn leaves
+* (doc/records/hbm.md) pair 3 still stops near 1.1 ns, just after the switch closes (on vref's branch, or
+* once on the clamp's GCL), at tt and ss_hot.
 vref vss_c 0 0
 
 * ---- the pin pair: the struck pin to the network (hbm), the ground pin to the tester's ground (tgnd), each

@@ -54,7 +54,7 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 ## Results
 
 **Run C14, with the supply clamp.** `bash .ci/run` on a clean clone of commit 3dfdbb7 (2026-12-25, from 08:17 UTC), beside the
-shared lock, empty HOME, 8 cores: exit 0 in 1903 s (31.7 minutes, over the 30-minute aim). funl SIGNOFF OPEN (spec 39 of 40: rs_prime, on signoff/pending; the lock compared; the five faults caught), funl_bank, funl_clamp, funl_core and funl_esd SIGNOFF PASS. It is the first run with funl_clamp (drawn, between VDD and VSS)
+shared lock, empty HOME, 8 cores: exit 0 in 1903 s (31.7 minutes, over the 30-minute aim). funl SIGNOFF OPEN (spec 39 of 40: rs_prime, on signoff/pending; the lock compared; its four faults caught, funl_core's one too), funl_bank, funl_clamp, funl_core and funl_esd SIGNOFF PASS. It is the first run with funl_clamp (drawn, between VDD and VSS)
 and funl_esd's ground diodes DD and DN (drawn) in every bench. The clamp's rows (benches/blocks/clamp.sp, at the
 four corners):
 

@@ -476,7 +476,7 @@ resistance that limits it at an ampere.
 Sizes, from scratch runs of 2026-12-25 (funl_clamp and funl_decap behind the 1 nH bond):
 - MCL: the kit's model in a DC sweep with Vgs = Vds gives 0.42 A per mm at 2 V and 0.62 A at 2.5 V at ss_hot
   (0.53 and 0.78 at tt). 2 mm held a 2 kV strike between VDD and VSS to 2.48 V at ss_hot, against the 2.5 V aim:
-  no room for RFIN's path, where MP1's diode and DD take about 1 V each of RFIN's 4.5 V. At 2.5 mm it was 2.18 V.
+  no room for RFIN's path, where MP1's diode and DD take about 1 V each of RFIN's 4.5 V. At 2.5 mm it was 2.17 V.
   2.56 mm is four devices of 32 fingers of 20 um.
 - RT x CT 1.0 us at tt (0.75 us with res and cap low, 1.27 us with both high).
 
@@ -504,8 +504,9 @@ Failures met, each with its cause and fix:
    count). Fix: MCL as mult 4 of 640 um in the schematic; layout/merge_fingers.py splits a merged group wider than
    1000 um into equal instances (m = 4 here), with tests.
 5. **The ground diodes took mu under 1.** DD and DN first had 800 um2 each (stripes 2 um wide): 1.8 pF between
-   VSS and VSSI, and at ff_cold the sp bench's least mu fell from 1.0032 to 0.951 near 3.7 GHz (DN alone: with
-   DD only, 0.68 pF, mu stayed 1.0032). Cause: the capacitance between the grounds closes a loop through the two
+   VSS and VSSI, and at ff_cold the sp bench's least mu fell from 1.0032 to 0.960 near 3.6 GHz (extracted funl_esd,
+   with funl_clamp as its schematic). With funl_esd's schematic in scratch variants: both diodes 0.951 near 3.7
+   GHz; DD alone (0.68 pF) or both at 80 um2, 1.0032; so DN was the one. Cause: the capacitance between the grounds closes a loop through the two
    grounds' bondwires near 3.7 GHz. Fix: stripes 0.5 um wide with the same edge (864 um each): 269 and 212 um2,
    about 0.6 pF in all; mu 1.0032 again. The edge, not the area, sets the forward current of the kit's diode model
    at these currents (1.33 A at 1.01 V at tt with 800 um2 or with 200 um2, the same edge) and carries a strike's
