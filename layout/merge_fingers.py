@@ -10,14 +10,19 @@ perimeters that the fingers put on each of the two nets, which is what the kit's
 device. The kit's model finds no bin for an instance wider than about 1000 um in all (funl_clamp's MCL, 2.56 mm), so
 a group wider than WMAX becomes k to 2k instances, k = ceil(width / WMAX), written as one device with m when the
 fingers divide evenly among them (else k devices of nearly equal counts), each with its share of the areas and
-perimeters. Everything else (capacitors, resistors, parasitic capacitances, comments) passes through unchanged.
-A line that it cannot read fails the run.
+perimeters. A kit diode (sky130_fd_pr__diode_*) gets rs_int=0: the kit's diode subcircuits put a series resistance
+of 981 pohm (rs_int) in the diode model, which ngspice builds as an internal node behind a conductance of 1e9 S
+and more; at an HBM strike's ampere (benches/blocks/hbm_strike.sp) the time step collapsed on one of funl_esd's
+diodes. The kit's own ESD diode subcircuits (sky130_fd_pr__diode_pw2nd_05v5_esd) pass rs_int = 0 the same way;
+1 nohm left out moves no figure. Everything else (capacitors, resistors, parasitic capacitances, comments) passes
+through unchanged. A line that it cannot read fails the run.
 """
 import math
 import re
 import sys
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
+DIODE = re.compile(r"^sky130_fd_pr__diode_")
 # the widest instance (um, all fingers) that the kit's model bins take: 1000 um simulated, 1020 um did not
 WMAX = 1000.0
 
@@ -85,6 +90,11 @@ def merge(text):
                 gr["area"][s] += p["as"]
                 gr["perim"][d] += p["pd"]
                 gr["perim"][s] += p["ps"]
+        elif tok and tok[0][0] in "Xx" and len(tok) > 3 and DIODE.search(tok[3]):
+            if any(t.lower().startswith("rs_int=") for t in tok[4:]):
+                raise MergeError(f"a diode with rs_int already set: {ln}")
+            _params(tok[4:], ln)
+            out.append(ln + " rs_int=0")
         else:
             out.append(ln)
     text_out = []

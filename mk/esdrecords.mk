@@ -50,6 +50,8 @@ hbm-table:
 	  echo "a fixed 50 ohm body network (rbodymod 1, whatever the device's size: about 30 ohm through a 140 um"; \
 	  echo "clamp's drain at an ampere); \"diodes\" adds the strike's forward junctions (MP1's and MN1's drains at the"; \
 	  echo "pad, MCL's drains) as the kit's diodes of their extracted area and edge (jdiode = 1)."; echo; \
+	  echo "Runs that stop: the kit's diode_pw2nd_05v5 steps its charge where its forward bias crosses 0.1 V, and"; \
+	  echo "where a floating net drifts slowly across it ngspice's step collapses (benches/blocks/hbm_strike.sp)."; echo; \
 	  echo "The kit's BSIM and diode models are outside their range at these currents: no snapback, no series"; \
 	  echo "resistance in the kit's diode model, no heating. Every figure is an estimate."; echo; \
 	  echo "| pin pair | strike | corner | junctions | peak current (A) | peak voltages, largest / least (V) | aim | met | run (s) |"; \

@@ -131,3 +131,33 @@ def test_a_group_of_exactly_the_widest_instance_stays_one():
     out, _, _ = mf.merge(_wide(50))   # 1000 um
     _, p = dev(out, "X0")
     assert p["nf"] == 50 and "m" not in p
+
+
+DIODES = """.subckt esd PAD VSS VSSI
+X11 VSS VSSI sky130_fd_pr__diode_pd2nw_05v5 perim=64 area=15.75
+X100 VSSI VSS sky130_fd_pr__diode_pw2nd_05v5 perim=54
++ area=13.25
+X42 snb VSSI sky130_fd_pr__cap_mim_m3_1 l=50 w=50
+X124 snb VSS sky130_fd_pr__res_generic_po w=38 l=7.1
+.ends esd
+"""
+
+
+def test_kit_diodes_get_no_series_node_and_keep_their_size():
+    out, n_in, n_out = mf.merge(DIODES)
+    assert (n_in, n_out) == (0, 0)
+    assert "X11 VSS VSSI sky130_fd_pr__diode_pd2nw_05v5 perim=64 area=15.75 rs_int=0" in out
+    assert "X100 VSSI VSS sky130_fd_pr__diode_pw2nd_05v5 perim=54 area=13.25 rs_int=0" in out
+    # neither the capacitor nor the resistor takes it
+    assert "X42 snb VSSI sky130_fd_pr__cap_mim_m3_1 l=50 w=50\n" in out
+    assert "X124 snb VSS sky130_fd_pr__res_generic_po w=38 l=7.1\n" in out
+    assert out.count("rs_int") == 2
+
+
+@pytest.mark.parametrize("bad, why", [
+    (DIODES.replace("area=15.75", "area=15.75 rs_int=1"), "rs_int already set"),
+    (DIODES.replace("perim=64", "perim=6x4"), "not a number"),
+])
+def test_garbled_diodes_fail(bad, why):
+    with pytest.raises(mf.MergeError, match=why):
+        mf.merge(bad)

@@ -13,10 +13,11 @@
 * stepped in femtoseconds (a run took over 20 minutes); at 1 Mohm they settle to VSS within about 10 ns and
 * draw a few uA against the strike's 1.33 A. A floating supply pin reaches the rest only through the macro's own
 * devices (and 1 Gohm to the network and to ground, a few nA at these voltages).
-* The network (the standard HBM one): 100 pF charged to pol x 2 kV (an initial condition), a switch that closes
-* at 1 ns, 1.5 kohm, and 5 uH of series inductance (L/R = 3.3 ns: about 7 ns from 10 to 90% into a short,
-* inside the standard's 2 to 10 ns); 2 kV / 1.5 kohm = 1.33 A peak into a short, 150 ns of decay. The tester's
-* stray capacitances are left out.
+* The network (the standard HBM one): 100 pF charged to pol x 2 kV, closed onto the pin at 1 ns, 1.5 kohm, and
+* 5 uH of series inductance (L/R = 3.3 ns: about 7 ns from 10 to 90% into a short, inside the standard's 2 to
+* 10 ns); 2 kV / 1.5 kohm = 1.33 A peak into a short, 150 ns of decay. The charged capacitor and its switch stand
+* as their equal, a pol x 2 kV step in series with the 100 pF uncharged (below). The tester's stray capacitances
+* are left out.
 * The struck pin's and the ground pin's bondwires are those of benches/board.spice (below, in the loop).
 * Prints, all in V at the macro's side of the bonds and in A: istrike_peak_a (the strike current's peak, signed
 * as the strike), and the largest and least of each difference (_max_v, _min_v) over the run: pair 1 vdd_vss;
@@ -27,10 +28,15 @@
 * behind a body network of 50 ohm resistors (rbodymod 1, rbdb = rbsb = rbpb = 50 ohm a device, whatever its
 * size), so a junction of a 140 um clamp conducts an ampere through about 30 ohm (a DC sweep of funl_esd: PAD at
 * 34 V with 1.2 A into it, VDD at 0). With jdiode = 1 the three junctions that a strike forward-biases also stand
-* as the kit's diodes of their extracted area and edge, each through 1 mohm (else 1 Mohm: microamperes): MP1's drain (PAD to
+* as the kit's diodes of their extracted area and edge, with nothing in series: MP1's drain (PAD to
 * VDD, diode_pd2nw_05v5, 21 um2, 148.4 um), MN1's drain (VSSI to PAD, diode_pw2nd_05v5, 21 um2, 148.4 um) and
 * MCL's drains (VSS to VDD, diode_pw2nd_05v5, 4 x 1174.4 um2, 4 x 757.4 um), from build/extracted/*.merged.spice.
 * An estimate beside the first: what the paths give if those junctions conduct as the kit's diodes.
+* Runs that stop: the kit's diode_pw2nd_05v5 (php 0.2 V) steps its charge where its forward bias crosses 0.1 V
+* (a one-diode deck of 13.25 um2 driven from 0.09 to 0.11 V in 100 ns: the current jumps from -4.2 nA to
+* +-12.4 uA, alternating, at 0.1 V; diode_pd2nw_05v5 driven across 0.37 V shows no step). Where a floating net
+* drifts slowly across it (VSSI against VSS in pair 2 with a negative strike, funl_esd's DN; RFIN against VSSI
+* in pair 1 with jdiode = 1) ngspice's step collapses and the run gives no figure.
 .include $ROOT/spice/funl_analog.spice
 
 * pair and pol have no default here: a run without both --at fails on the undefined parameter.
@@ -46,9 +52,7 @@ xdut vdd_c vss_c vssi_c rfin rfout det iref en encal bt0 bt1 bt2 bt3 b0 b1 b2 sa
 * ngspice's relative tolerances fall (0.1% of each node's voltage). With node 0 on the tester's ground, the
 * unpowered VDD-VSS domain sat near 1 V in pairs 2 and 3, its tolerance of about 1 mV swamped the few mV across
 * funl_decap, and ngspice stepped in femtoseconds (pair 3 at tt, in scratch runs: 1 us of transient unfinished
-* after 15 minutes, 850 ns after 5; with VSS as node 0, 850 ns in 4.9 s with the same peaks). On the drawn leaves
-* (doc/records/hbm.md) pair 3 still stops near 1.1 ns, just after the switch closes (on vref's branch, or
-* once on the clamp's GCL), at tt and ss_hot.
+* after 15 minutes, 850 ns after 5; with VSS as node 0, 850 ns in 4.9 s with the same peaks).
 vref vss_c 0 0
 
 * ---- the pin pair: the struck pin to the network (hbm), the ground pin to the tester's ground (tgnd), each
@@ -65,21 +69,19 @@ rgnd_vssi vssi_c tgnd {pair == 1 ? roff_sel : ron_sel}
 * ---- the HBM network and the two bondwires, one series loop ----
 * The bondwires of the struck and the ground pin are those of benches/board.spice: 1 nH at Q 30 (at f0) a wire,
 * VSS 4 in parallel, VSSI 3, VDD and RFIN one. Nothing outside the macro has capacitance to ground, so the loop
-* is one series circuit and each bond sits in it where ngspice steps it best: the struck pin's after the switch,
+* is one series circuit and each bond sits in it where ngspice steps it best: the struck pin's after the 100 pF,
 * the ground pin's on the capacitor's return. The macro carries the same current and the pins' differences are
 * read across it. (With the bonds at the pins, the macro hung on the ground pin's coil alone and a coil met the
 * network's 5 uH at a node with no capacitance: ngspice stopped on a time step too small.)
 .param nb_hit = {pair == 3 ? 4 : 1}
 .param nb_gnd = {pair == 1 ? 4 : 3}
-* chbm: 100 pF at pol x 2 kV (.ic holds it through the operating point, where the switch is open)
-chbm hbmc hret 100p
-.ic v(hbmc) = {2000 * pol}
 lbg  hret hret_m {1n/nb_gnd}
 rbg  hret_m tgnd {w0*1n/30/nb_gnd}
-* the switch: closes at 1 ns (1e12 ohm open, 10 mohm closed)
-vsw swc 0 pwl(0 0 1n 0 1.01n 1)
-shbm hbmc hbms swc 0 hbmsw
-.model hbmsw sw vt=0.5 vh=0.1 ron=10m roff=1e12
+* 100 pF charged to pol x 2 kV and closed onto the rest at 1 ns, stood in for by its equal: a pol x 2 kV step
+* (0.1 ns edge at 1 ns, well inside the 5 uH's 3.3 ns) in series with the 100 pF uncharged. The operating point
+* is then the unpowered macro at 0 V, with no switch and no initial condition.
+vhbm hbmv hret pwl(0 0 1n 0 1.1n {2000 * pol})
+chbm hbmv hbms 100p
 lbh  hbms hbmb {1n/nb_hit}
 rbh  hbmb hbmr {w0*1n/30/nb_hit}
 rhbm hbmr hbml 1.5k
@@ -88,13 +90,13 @@ lhbm hbml hbmi 5u
 vis hbmi hbm 0
 
 * ---- jdiode: the strike's forward junctions as the kit's diodes (see the header) ----
+* With jdiode = 0 each shrinks to 1e-6 um2 and 1e-6 um of edge (femtoamperes, attofarads). Left at full size
+* behind 1 Mohm instead, the node between stopped the runs of negative strikes (time step too small there,
+* pairs 1 and 2 at tt and ss_hot); ngspice's .if would drop them, but it broke the kit's own parameters.
 .param jdiode = 0
-rjp  rfin   jp_a {jdiode > 0.5 ? ron_sel : 1meg}
-xjp  jp_a   vdd_c sky130_fd_pr__diode_pd2nw_05v5 area=21 perim=148.4
-rjn  vssi_c jn_a {jdiode > 0.5 ? ron_sel : 1meg}
-xjn  jn_a   rfin  sky130_fd_pr__diode_pw2nd_05v5 area=21 perim=148.4
-rjc  vss_c  jc_a {jdiode > 0.5 ? ron_sel : 1meg}
-xjc  jc_a   vdd_c sky130_fd_pr__diode_pw2nd_05v5 area=4697.6 perim=3029.8
+xjp  rfin   vdd_c sky130_fd_pr__diode_pd2nw_05v5 area={jdiode > 0.5 ? 21 : 1e-6} perim={jdiode > 0.5 ? 148.4 : 1e-6} rs_int=0
+xjn  vssi_c rfin  sky130_fd_pr__diode_pw2nd_05v5 area={jdiode > 0.5 ? 21 : 1e-6} perim={jdiode > 0.5 ? 148.4 : 1e-6} rs_int=0
+xjc  vss_c  vdd_c sky130_fd_pr__diode_pw2nd_05v5 area={jdiode > 0.5 ? 4697.6 : 1e-6} perim={jdiode > 0.5 ? 3029.8 : 1e-6} rs_int=0
 
 * ---- the signal pins: open but for 1 Mohm to the macro's VSS ----
 rop_rfout  rfout  vss_c 1meg
