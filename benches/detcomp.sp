@@ -93,10 +93,17 @@ alter vb1 dc = $bb1 * $vh
 alter vb2 dc = $bb2 * $vh
 * ---- part 1b: the tone at -30 dBm, then -31 dBm from T1 = 300 ns; DETI over 40 carrier cycles ----
 save v(xdut.deti) v(det) v(xdut.xdet.f)
-* a 10 ps step at most: with funl_clamp in the macro, 7 of the 120 mismatch runs stopped at the sample's 150 ns
-* edge at 20 ps (time step too small, run C13); at 10 ps three of them rerun by hand went through, and all 120 ran
-* in run C14
-tran 10p 600n 0 10p
+* Gear integration at a 20 ps step at most. Trapezoidal at 20 ps: with funl_clamp in the macro, 7 of the 120
+* mismatch runs stopped (time step too small, run C13); at 10 ps all 120 ran (run C14), but each run took about
+* 95 s against 58 s, and detcomp's 120 runs were CI's longest path. det_step_mv of one deck (tt sample 1's, run in
+* ngspice outside signoff, which drew other mismatch) read 40.1 (trapezoidal, 10 ps), 45.5 (5 ps), 41.8 (15 ps), 42.3 (20 ps), 40.4 (Gear, 10 ps) and 42.0 mV
+* (Gear, 20 ps): a spread of about 10% over the integration; offset_mv 4.70 mV in all but the 5 ps run (4.32 mV).
+* With Gear at 20 ps the 120 runs took 16 min on 8 cores and the row detector_step read 0.74 of a step at ss_hot,
+* its largest (signoff sim signoff/funl.toml detcomp --samples 30, 2026-12-25), and the offsets' means and sigmas
+* were those of run C14 to 0.1 mV.
+option method=gear
+tran 10p 600n 0 20p
+option method=trap
 let d30 = -1
 let d30e = -1
 let d31 = -1

@@ -90,13 +90,14 @@ lhbm hbml hbmi 5u
 vis hbmi hbm 0
 
 * ---- jdiode: the strike's forward junctions as the kit's diodes (see the header) ----
-* With jdiode = 0 each shrinks to 1e-6 um2 and 1e-6 um of edge (femtoamperes, attofarads). Left at full size
-* behind 1 Mohm instead, the node between stopped the runs of negative strikes (time step too small there,
-* pairs 1 and 2 at tt and ss_hot); ngspice's .if would drop them, but it broke the kit's own parameters.
+* m = jdiode: with 0 ngspice leaves each out (gmin alone). Not shrunk instead: with no series resistance a diode
+* of 1e-6 um2 and 1e-6 um of edge still carried most of 1.24 A at 1.75 V forward (pair 2, +2 kV). Not behind
+* 1 Mohm: the node between drifted across the diodes' 0.1 V step (below) and stopped negative strikes. ngspice's
+* .if would drop them, but it broke the kit's own parameters.
 .param jdiode = 0
-xjp  rfin   vdd_c sky130_fd_pr__diode_pd2nw_05v5 area={jdiode > 0.5 ? 21 : 1e-6} perim={jdiode > 0.5 ? 148.4 : 1e-6} rs_int=0
-xjn  vssi_c rfin  sky130_fd_pr__diode_pw2nd_05v5 area={jdiode > 0.5 ? 21 : 1e-6} perim={jdiode > 0.5 ? 148.4 : 1e-6} rs_int=0
-xjc  vss_c  vdd_c sky130_fd_pr__diode_pw2nd_05v5 area={jdiode > 0.5 ? 4697.6 : 1e-6} perim={jdiode > 0.5 ? 3029.8 : 1e-6} rs_int=0
+xjp  rfin   vdd_c sky130_fd_pr__diode_pd2nw_05v5 area=21 perim=148.4 rs_int=0 m={jdiode}
+xjn  vssi_c rfin  sky130_fd_pr__diode_pw2nd_05v5 area=21 perim=148.4 rs_int=0 m={jdiode}
+xjc  vss_c  vdd_c sky130_fd_pr__diode_pw2nd_05v5 area=4697.6 perim=3029.8 rs_int=0 m={jdiode}
 
 * ---- the signal pins: open but for 1 Mohm to the macro's VSS ----
 rop_rfout  rfout  vss_c 1meg
@@ -119,8 +120,9 @@ rop_cmp    cmp    vss_c 1meg
 * the parameters as nodes, for the control section
 vpair pair_n 0 {pair}
 vpol pol_n 0 {pol}
+vjd jd_n 0 {jdiode}
 
-.save v(vdd_c) v(vss_c) v(vssi_c) v(rfin) i(vis) v(pair_n) v(pol_n)
+.save v(vdd_c) v(vss_c) v(vssi_c) v(rfin) i(vis) v(pair_n) v(pol_n) v(jd_n)
 .control
 set num_threads=1
 * 600 ns: four of the strike's 150 ns decays, past every peak; later, as the last junctions let go, ngspice's
@@ -139,6 +141,11 @@ if (pr ne 1) & (pr ne 2) & (pr ne 3)
 end
 if (sg ne 1) & (sg ne -1)
   echo "hbm_strike: pol must be 1 or -1"
+  quit 1
+end
+let jd = v(jd_n)[0]
+if (jd ne 0) & (jd ne 1)
+  echo "hbm_strike: jdiode must be 0 or 1 (it is the diodes' m)"
   quit 1
 end
 let ist = sg * vecmax(sg * i(vis))

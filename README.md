@@ -77,9 +77,10 @@ figure's unit and a fault patch's context) gave from the sp bench, tt / ss_hot /
 39.4 / 43.2 ohm (rs_prime still missed at ff_cold), and the best code's S21 17.19 / 15.15 / 19.05 / 19.37 dB.
 The tables further below are from run C12, before the clamp and the ground diodes, on commit 023bdbe.
 Every strike figure is an estimate: the kit's models are outside their range at a strike's current, and the
-record of strikes between pins (doc/records/hbm.md, `make record-hbm`) is incomplete: most of its runs stop in
-ngspice (signoff/pending: hbm_strike_record); where it gave figures, VDD - VSS peaked at 1.99 V (tt) and 2.08 V
-(ss_hot) for a 2 kV strike, under the 2.5 V aim. The planted fault on the clamp (tests/faults/clamp_even_inverters.patch: an even
+record of strikes between pins (doc/records/hbm.md, `make record-hbm`, commit COMMIT) is incomplete: 15 of its
+24 runs stop in ngspice (signoff/pending: hbm_strike_record). With the strike's forward junctions as the kit's
+diodes, RFIN - VSSI peaked at 4.05 V (tt) and 3.84 V (ss_hot) for +2 kV, under the 4.5 V aim, and VSS - VSSI at
+1.01 / 0.85 V and -0.94 / -0.84 V, inside ±1.5 V; the datasheet's "Supply clamp and ESD" has the table. The planted fault on the clamp (tests/faults/clamp_even_inverters.patch: an even
 number of inverters, drawn and in the schematic alike, so LVS passes) is caught by clamp_ramp_after at every corner
 in run C14.
 
@@ -195,9 +196,9 @@ failure met, with its cause and fix.
   with the logic in ngspice's d_cosim through Verilator), then the noise figure and the supply power; each prints
   its figures.
 - `make test`: what CI runs (.ci/run): builds from source (xschem netlists, the drawn leaves with Magic and their
-  extraction, the d_cosim library), runs the project's own tests (measurement code, the logic's Icarus tests,
-  synthesis count, d_cosim smoke test), then `signoff run` on each configuration in signoff/, and prints
-  signoff/pending.
+  extraction, the d_cosim library), then runs the project's own tests (measurement code, the logic's Icarus tests,
+  synthesis count, d_cosim smoke test), one after another, beside `signoff run` on each configuration in
+  signoff/, all at once (logs in build/ci/, printed in turn at the end), and prints signoff/pending.
 - `make layout`: the four drawn leaves into build/layout (layout/funl_core.tcl); `make layout-png` redraws
   doc/layout.png from them.
 - `make plots RUN=build/signoff/funl`: the datasheet's curves (doc/plots/) from a signoff run's folders

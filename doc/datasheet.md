@@ -186,22 +186,25 @@ At 105 C with the tt process the clamp's current at 1.98 V is 0.41 uA (`signoff 
 --corner tt --at temp=105`, commit fe49bb1).
 
 Strikes between pins of the whole macro, unpowered, the other supply pins floating (make record-hbm,
-doc/records/hbm.md, 2 kV HBM: 1.25 A peak):
+doc/records/hbm.md, commit COMMIT; 2 kV HBM: 1.25 A peak). "Diodes": the strike's forward junctions (MP1's and
+MN1's drains, MCL's drains) also stand as the kit's diodes of their extracted size; the kit's transistor models
+alone put each drain junction behind a fixed 50 ohm body network.
 
 | strike | path | peak voltage, tt / ss_hot | aim |
 |---|---|---|---|
-| VDD against VSS, +2 kV | funl_clamp's MCL | 1.99 / 2.08 V (VDD - VSS), forward junctions as the kit's diodes; no figure with the transistor models alone | ≤ 2.5 V |
-| VDD against VSS, -2 kV | MCL's drain junctions, forward | -0.85 V at tt (junctions as diodes); no figure at ss_hot | (none in the plan) |
-| RFIN against VSSI, +2 kV | MP1's drain junction into VDD, funl_clamp, DD into VSSI | no figure on the drawn leaves | ≤ 4.5 V |
+| VDD against VSS, +2 kV | funl_clamp's MCL | no figure in this record (the first record, commit fe49bb1, with the charged capacitor behind a switch: 1.99 / 2.08 V, diodes) | ≤ 2.5 V |
+| VDD against VSS, -2 kV | MCL's drain junctions, forward | no figure / -0.76 V (diodes); -3.24 / -3.58 V (transistor models alone) | (none in the plan) |
+| RFIN against VSSI, +2 kV | MP1's drain junction into VDD, funl_clamp, DD into VSSI | 4.05 / 3.84 V (diodes; on the way VDD - VSS 2.00 / 2.07 V, VSS - VSSI 1.01 / 0.85 V); no figure with the transistor models alone | ≤ 4.5 V |
 | RFIN against VSSI, -2 kV | MN1's drain junction | no figure | ≥ -2 V |
-| VSS against VSSI, ±2 kV | DD, DN | no figure | within ±1.5 V |
+| VSS against VSSI, +2 kV | DD | 1.01 / 0.85 V (diodes) | ≤ 1.5 V |
+| VSS against VSSI, -2 kV | DN | -0.94 / -0.84 V (diodes) | ≥ -1.5 V |
 
-Most runs of the record stop in ngspice at the strike's first nanoseconds, so the table is incomplete
-(signoff/pending: hbm_strike_record). An earlier version of the record, run on the schematics of this circuit
-with the transistor models alone (not committed), put RFIN at 39.9 V above VSSI for +2 kV at tt, with VDD - VSS at
-1.92 V and VSS - VSSI at 1.01 V on the way: the kit's transistor models put every drain junction behind a fixed
-50 ohm body network, so MP1's drain conducts an ampere through about 30 ohm. The pad's own diodes, within the input
-match's ±40 fF, are the next step.
+15 of the record's 24 runs stop in ngspice, so the table is incomplete (signoff/pending: hbm_strike_record). The
+kit's diode_pw2nd_05v5 steps its charge at 0.1 V forward, and where a floating net drifts across it slowly no
+time step converges; with the transistor models alone, RFIN runs to tens of volts in a positive strike's first
+nanosecond (MP1's drain junction behind the 50 ohm body network) and the run stops there. In silicon VSS and VSSI
+also meet through the p-substrate (funl_esd taps it at VSSI, funl_clamp and funl_bank at VSS), a path that no
+netlist holds yet (signoff/pending: substrate_between_grounds).
 
 **RF input level.** The ceiling is the level of the compression specification (-22 dBm), and it is not a
 reliability rating. At -22 dBm and 1.98 V, M2's drain-source peaks at 2.16 V (ff_cold), above the 1.8 V devices'

@@ -515,6 +515,32 @@ Failures met, each with its cause and fix:
    and ss_cold samples) stopped at the sample's edge at 150 ns (time step too small, in the first CI run with the
    clamp). Fix: the first transient's largest step from 20 to 10 ps; the failed samples then ran (tt 23, ss_hot 4,
    ss_cold 27 rerun by hand; Gear integration also worked, and was not taken).
+7. **The strike record's runs stopped in ngspice** (21 of its 24 runs in the first record, commit fe49bb1). Found
+   one cause at a time in scratch copies of a run's deck (pair 2, +2 kV, tt), then in the whole record:
+   - The charged 100 pF, held by .ic behind a switch, failed the operating point in several runs. Fix: a 2 kV
+     step in series with the 100 pF uncharged, the same circuit from the switch's closing on.
+   - The kit's diode subcircuits set rs_int (981 pohm for diode_pw2nd_05v5, 600 pohm for diode_pd2nw_05v5), which
+     ngspice builds as an internal node behind 1e9 S or more. With funl_esd alone in the macro the step still
+     collapsed at 1.06 ns; with rs_int = 0 on every diode (as the kit's own ESD diode subcircuits set it) the whole
+     macro ran the 600 ns in 4 s. Fix: layout/merge_fingers.py writes rs_int=0 on every kit diode of an
+     extraction (funl_esd's 32), and the bench's own diodes carry it.
+   - The bench's own diodes (jdiode), left behind 1 Mohm when off, put a node between that drifted and stopped
+     negative strikes. A first fix shrank them to 1e-6 um2 instead; with no series resistance they still carried
+     most of the strike at 1.75 V forward: ammeters in a scratch copy (pair 2, +2 kV, tt) read 56 mA in MP1, 6 mA
+     into M1's gate and 0.2 mA in RB, of 1.24 A, and the record's "transistor models alone" rows read 4.8 V on RFIN.
+     Fix: m = jdiode, which leaves them out (0) or in (1).
+   - Left as it is: the kit's diode_pw2nd_05v5 (php 0.2 V) steps its charge where its forward bias crosses 0.1 V.
+     A one-diode deck (13.25 um2, 54 um, driven from 0.09 to 0.11 V in 100 ns at a 0.1 ns step) reads -4.2 nA
+     and then +-12.4 uA alternating from 0.1 V on; diode_pd2nw_05v5 driven across its 0.37 V shows no step.
+     Where a floating net drifts across it slowly (VSSI against VSS with a negative strike on RFIN, DN; RFIN
+     with the diodes in a VDD strike), no time step converges. With the transistor models alone RFIN runs to
+     tens of volts in the first nanosecond (MP1's drain behind the models' fixed 50 ohm body network) and the
+     step collapses there. The record (commit in doc/records/hbm.md) has figures for 7 of the 12 runs with the
+     diodes and 2 of the 12 without; signoff/pending, hbm_strike_record.
+   - Not in any netlist: funl_esd taps the p-substrate at VSSI, funl_clamp and funl_bank at VSS, so in silicon
+     the two grounds meet through the substrate's resistance, which the leaves' separate extractions leave out.
+     It would hold the floating ground in these strikes and adds a path between the grounds; it is listed on
+     signoff/pending (substrate_between_grounds).
 
 ## funl_clamp, drawn (the supply clamp)
 
