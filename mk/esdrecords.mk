@@ -63,7 +63,7 @@ hbm-table:
 	  if [ "$$(cat $(HBM_RUNS)/hbm_$$id.rc 2>/dev/null)" != 0 ] || ! grep -q "istrike_peak_a=" $$l; then \
 	    why=$$(sed -e 's/^[^:]*: //' -e 's/; see .*//' -e 's/|/ /g' $$l | cut -c1-160); fail=1; \
 	    echo "record-hbm: no figures for $$id ($(HBM_RUNS)/hbm_$$id.log)"; \
-	    echo "| $$pins | $${sg}2 kV | $$c | $$jn | - | **no figure**: $$why | - | **not run** | $$(cat $(HBM_RUNS)/hbm_$$id.sec) |" >> $(HBM_RUNS)/hbm.md; \
+	    echo "| $$pins | $${sg}2 kV | $$c | $$jn | - | **no figure**: $$why | - | **stopped, unjudged** | $$(cat $(HBM_RUNS)/hbm_$$id.sec) |" >> $(HBM_RUNS)/hbm.md; \
 	    continue; fi; \
 	  case $$p in 1) figs="vdd_vss";; 2) figs="rfin_vssi vdd_vss vss_vssi";; 3) figs="vss_vssi";; esac; \
 	  ia=$$($(call rf_figure,$$l,istrike_peak_a)); \

@@ -81,6 +81,6 @@ def test_a_run_that_stopped_or_left_no_log_is_marked_and_fails(tmp_path):
     rc, text = run_table(str(tmp_path))
     assert rc != 0
     r = row(text, "VSS/VSSI", "-2 kV", "tt", "BSIM")
-    assert "no figure" in r[5] and "Timestep" in r[5] and r[7] == "**not run**"
+    assert "no figure" in r[5] and "Timestep" in r[5] and r[7] == "**stopped, unjudged**"
     r = row(text, "RFIN/VSSI", "-2 kV", "ss_hot", "diodes")
     assert "no figure" in r[5] and "no output" in r[5]
