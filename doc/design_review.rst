@@ -328,11 +328,14 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
        grounds: 1.8 pF took mu to 0.95 at ff_cold). Both drawn (funl_clamp.toml, funl_esd.toml).
      - make record-hbm (doc/records/hbm.md): each pin pair struck with the other supply pins floating, tt and
        ss_hot; row clamp_strike_end (the powered clamp ends off after a strike)
-     - partly met: funl_clamp and the ground diodes are built, drawn and in every bench (run C14); the strike
-       record (make record-hbm, doc/records/hbm.md) gave VDD - VSS 1.99 V (tt) and 2.08 V (ss_hot) for +2 kV,
-       under the 2.5 V aim, but most of its runs stop in ngspice, so RFIN's and the grounds' aims have no figure
-       on the drawn leaves; with the kit's transistor models alone MP1's drain conducts through their fixed
-       50 ohm body network (RFIN 39.9 V in a run on the schematics). Open: signoff/pending hbm_strike_record.
+     - partly met: funl_clamp and the ground diodes are built, drawn and in every bench (run C14). The strike
+       record (make record-hbm, doc/records/hbm.md, commit 76b1f4a), with the strike's forward junctions as the
+       kit's diodes: RFIN - VSSI 4.05 V (tt) and 3.84 V (ss_hot) for +2 kV (aim 4.5 V), VSS - VSSI 1.01 / 0.85 V
+       and -0.94 / -0.84 V (aim +-1.5 V). No figure for RFIN -2 kV or for VDD +2 kV against VSS (the first record,
+       commit fe49bb1: 1.99 / 2.08 V): 15 of its 24 runs stop in ngspice (the kit's diode_pw2nd_05v5 steps its
+       charge at 0.1 V forward). With the kit's transistor models alone MP1's drain conducts through their fixed
+       50 ohm body network and RFIN runs to tens of volts. Open: signoff/pending hbm_strike_record and
+       substrate_between_grounds.
    * - C3
      - A 15 to 18.5 dB gain window is narrower than one die's temperature spread (3.87 dB from ss_hot to
        ss_cold).

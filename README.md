@@ -77,7 +77,7 @@ figure's unit and a fault patch's context) gave from the sp bench, tt / ss_hot /
 39.4 / 43.2 ohm (rs_prime still missed at ff_cold), and the best code's S21 17.19 / 15.15 / 19.05 / 19.37 dB.
 The tables further below are from run C12, before the clamp and the ground diodes, on commit 023bdbe.
 Every strike figure is an estimate: the kit's models are outside their range at a strike's current, and the
-record of strikes between pins (doc/records/hbm.md, `make record-hbm`, commit COMMIT) is incomplete: 15 of its
+record of strikes between pins (doc/records/hbm.md, `make record-hbm`, commit 76b1f4a) is incomplete: 15 of its
 24 runs stop in ngspice (signoff/pending: hbm_strike_record). With the strike's forward junctions as the kit's
 diodes, RFIN - VSSI peaked at 4.05 V (tt) and 3.84 V (ss_hot) for +2 kV, under the 4.5 V aim, and VSS - VSSI at
 1.01 / 0.85 V and -0.94 / -0.84 V, inside ±1.5 V; the datasheet's "Supply clamp and ESD" has the table. The planted fault on the clamp (tests/faults/clamp_even_inverters.patch: an even

@@ -186,7 +186,7 @@ At 105 C with the tt process the clamp's current at 1.98 V is 0.41 uA (`signoff 
 --corner tt --at temp=105`, commit fe49bb1).
 
 Strikes between pins of the whole macro, unpowered, the other supply pins floating (make record-hbm,
-doc/records/hbm.md, commit COMMIT; 2 kV HBM: 1.25 A peak). "Diodes": the strike's forward junctions (MP1's and
+doc/records/hbm.md, commit 76b1f4a; 2 kV HBM: 1.25 A peak). "Diodes": the strike's forward junctions (MP1's and
 MN1's drains, MCL's drains) also stand as the kit's diodes of their extracted size; the kit's transistor models
 alone put each drain junction behind a fixed 50 ohm body network.
 

@@ -1,6 +1,6 @@
 # HBM strikes on the pin pairs (review C2)
 
-Written by `make record-hbm` (mk/esdrecords.mk) on 2026-12-25, commit 3f7a3f2 with uncommitted changes:
+Written by `make record-hbm` (mk/esdrecords.mk) on 2026-12-25, commit 76b1f4a:
 `signoff sim benches/records/records.toml hbm_strike --corner C --at pair=P --at pol=S --at jdiode=J`
 (benches/blocks/hbm_strike.sp), the drawn leaves extracted.
 The whole macro, unpowered, takes the standard HBM network (100 pF at +-2 kV, 1.5 kohm, 5 uH: 1.25 A peak
@@ -22,27 +22,27 @@ resistance in the kit's diode model, no heating. Every figure is an estimate.
 
 | pin pair | strike | corner | junctions | peak current (A) | peak voltages, largest / least (V) | aim | met | run (s) |
 |---|---|---|---|---|---|---|---|---|
-| VDD/VSS | +2 kV | tt | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.35276e-09, timestep = 6.25e-22: trouble with node "xdut.xesd.snb", tran simulation(s) aborted | - | **not run** | 17 |
-| VDD/VSS | +2 kV | tt | diodes | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.42243e-08, timestep = 6.25e-22: trouble with node "hbm", tran simulation(s) aborted | - | **not run** | 29 |
-| VDD/VSS | +2 kV | ss_hot | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.46739e-09, timestep = 6.25e-22: trouble with node "vref#branch", tran simulation(s) aborted | - | **not run** | 15 |
-| VDD/VSS | +2 kV | ss_hot | diodes | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.83353e-08, timestep = 2.74706e-22: trouble with node "hbm", tran simulation(s) aborted | - | **not run** | 25 |
-| VDD/VSS | -2 kV | tt | BSIM | -1.25 | VDD - VSS 0 / -3.24 | -2.5 V <= VDD - VSS <= 2.5 V | no | 24 |
-| VDD/VSS | -2 kV | tt | diodes | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.21702e-08, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **not run** | 21 |
-| VDD/VSS | -2 kV | ss_hot | BSIM | -1.25 | VDD - VSS 0 / -3.58 | -2.5 V <= VDD - VSS <= 2.5 V | no | 28 |
-| VDD/VSS | -2 kV | ss_hot | diodes | -1.25 | VDD - VSS -2.04e-21 / -0.762 | -2.5 V <= VDD - VSS <= 2.5 V | yes | 27 |
-| RFIN/VSSI | +2 kV | tt | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.02092e-09, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **not run** | 19 |
-| RFIN/VSSI | +2 kV | tt | diodes | 1.24 | RFIN - VSSI 4.05 / -3.42e-19; VDD - VSS 2 / -1.68e-17; VSS - VSSI 1.01 / 8.24e-18 | -2 V <= RFIN - VSSI <= 4.5 V | yes | 21 |
-| RFIN/VSSI | +2 kV | ss_hot | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.02092e-09, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **not run** | 14 |
-| RFIN/VSSI | +2 kV | ss_hot | diodes | 1.24 | RFIN - VSSI 3.84 / -1.13e-18; VDD - VSS 2.07 / -5.72e-19; VSS - VSSI 0.848 / -5.52e-19 | -2 V <= RFIN - VSSI <= 4.5 V | yes | 18 |
-| RFIN/VSSI | -2 kV | tt | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.02092e-09, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **not run** | 17 |
-| RFIN/VSSI | -2 kV | tt | diodes | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.1389e-08, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **not run** | 16 |
-| RFIN/VSSI | -2 kV | ss_hot | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.02092e-09, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **not run** | 14 |
-| RFIN/VSSI | -2 kV | ss_hot | diodes | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.72253e-08, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **not run** | 17 |
-| VSS/VSSI | +2 kV | tt | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.07912e-09, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **not run** | 14 |
-| VSS/VSSI | +2 kV | tt | diodes | 1.25 | VSS - VSSI 1.01 / -3.74e-18 | -1.5 V <= VSS - VSSI <= 1.5 V | yes | 17 |
-| VSS/VSSI | +2 kV | ss_hot | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.07751e-09, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **not run** | 14 |
-| VSS/VSSI | +2 kV | ss_hot | diodes | 1.25 | VSS - VSSI 0.848 / -6.79e-18 | -1.5 V <= VSS - VSSI <= 1.5 V | yes | 20 |
-| VSS/VSSI | -2 kV | tt | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.34521e-08, timestep = 6.25e-22: trouble with node "xdut.xesd.snb", tran simulation(s) aborted | - | **not run** | 17 |
-| VSS/VSSI | -2 kV | tt | diodes | -1.25 | VSS - VSSI 1.55e-19 / -0.94 | -1.5 V <= VSS - VSSI <= 1.5 V | yes | 16 |
-| VSS/VSSI | -2 kV | ss_hot | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.55687e-08, timestep = 6.25e-22: trouble with node "vref#branch", tran simulation(s) aborted | - | **not run** | 16 |
-| VSS/VSSI | -2 kV | ss_hot | diodes | -1.25 | VSS - VSSI 4.46e-18 / -0.84 | -1.5 V <= VSS - VSSI <= 1.5 V | yes | 17 |
+| VDD/VSS | +2 kV | tt | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.35276e-09, timestep = 6.25e-22: trouble with node "xdut.xesd.snb", tran simulation(s) aborted | - | **stopped, unjudged** | 12 |
+| VDD/VSS | +2 kV | tt | diodes | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.42243e-08, timestep = 6.25e-22: trouble with node "hbm", tran simulation(s) aborted | - | **stopped, unjudged** | 19 |
+| VDD/VSS | +2 kV | ss_hot | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.46739e-09, timestep = 6.25e-22: trouble with node "vref#branch", tran simulation(s) aborted | - | **stopped, unjudged** | 10 |
+| VDD/VSS | +2 kV | ss_hot | diodes | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.83353e-08, timestep = 2.74706e-22: trouble with node "hbm", tran simulation(s) aborted | - | **stopped, unjudged** | 18 |
+| VDD/VSS | -2 kV | tt | BSIM | -1.25 | VDD - VSS 0 / -3.24 | -2.5 V <= VDD - VSS <= 2.5 V | no | 16 |
+| VDD/VSS | -2 kV | tt | diodes | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.21702e-08, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **stopped, unjudged** | 14 |
+| VDD/VSS | -2 kV | ss_hot | BSIM | -1.25 | VDD - VSS 0 / -3.58 | -2.5 V <= VDD - VSS <= 2.5 V | no | 19 |
+| VDD/VSS | -2 kV | ss_hot | diodes | -1.25 | VDD - VSS -2.04e-21 / -0.762 | -2.5 V <= VDD - VSS <= 2.5 V | yes | 21 |
+| RFIN/VSSI | +2 kV | tt | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.02092e-09, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **stopped, unjudged** | 11 |
+| RFIN/VSSI | +2 kV | tt | diodes | 1.24 | RFIN - VSSI 4.05 / -3.42e-19; VDD - VSS 2 / -1.68e-17; VSS - VSSI 1.01 / 8.24e-18 | -2 V <= RFIN - VSSI <= 4.5 V | yes | 13 |
+| RFIN/VSSI | +2 kV | ss_hot | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.02092e-09, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **stopped, unjudged** | 10 |
+| RFIN/VSSI | +2 kV | ss_hot | diodes | 1.24 | RFIN - VSSI 3.84 / -1.13e-18; VDD - VSS 2.07 / -5.72e-19; VSS - VSSI 0.848 / -5.52e-19 | -2 V <= RFIN - VSSI <= 4.5 V | yes | 14 |
+| RFIN/VSSI | -2 kV | tt | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.02092e-09, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **stopped, unjudged** | 12 |
+| RFIN/VSSI | -2 kV | tt | diodes | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.1389e-08, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **stopped, unjudged** | 13 |
+| RFIN/VSSI | -2 kV | ss_hot | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.02092e-09, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **stopped, unjudged** | 10 |
+| RFIN/VSSI | -2 kV | ss_hot | diodes | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.72253e-08, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **stopped, unjudged** | 12 |
+| VSS/VSSI | +2 kV | tt | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.07912e-09, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **stopped, unjudged** | 11 |
+| VSS/VSSI | +2 kV | tt | diodes | 1.25 | VSS - VSSI 1.01 / -3.74e-18 | -1.5 V <= VSS - VSSI <= 1.5 V | yes | 11 |
+| VSS/VSSI | +2 kV | ss_hot | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.07751e-09, timestep = 6.25e-22: trouble with node "rfin", tran simulation(s) aborted | - | **stopped, unjudged** | 12 |
+| VSS/VSSI | +2 kV | ss_hot | diodes | 1.25 | VSS - VSSI 0.848 / -6.79e-18 | -1.5 V <= VSS - VSSI <= 1.5 V | yes | 14 |
+| VSS/VSSI | -2 kV | tt | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.34521e-08, timestep = 6.25e-22: trouble with node "xdut.xesd.snb", tran simulation(s) aborted | - | **stopped, unjudged** | 10 |
+| VSS/VSSI | -2 kV | tt | diodes | -1.25 | VSS - VSSI 1.55e-19 / -0.94 | -1.5 V <= VSS - VSSI <= 1.5 V | yes | 10 |
+| VSS/VSSI | -2 kV | ss_hot | BSIM | - | **no figure**: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.55687e-08, timestep = 6.25e-22: trouble with node "vref#branch", tran simulation(s) aborted | - | **stopped, unjudged** | 11 |
+| VSS/VSSI | -2 kV | ss_hot | diodes | -1.25 | VSS - VSSI 4.46e-18 / -0.84 | -1.5 V <= VSS - VSSI <= 1.5 V | yes | 13 |
