@@ -53,6 +53,17 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 
 ## Results
 
+**Run C15, the supply clamp's last run.** `bash .ci/run` on a clean clone of commit 721aae0 (2026-12-25, from 11:07
+UTC), beside the shared lock, empty HOME, 8 cores: exit 0 in 1741 s (29.0 minutes, under the 30-minute aim; run C14
+took 1903 s: since then detcomp's first transient runs with Gear at a 20 ps step, and the project's own tests and
+the four leaves' signoff runs go beside the whole macro's). funl SIGNOFF OPEN (spec 39 of 40: rs_prime, on
+signoff/pending; the lock compared; its four faults caught, funl_core's one too), funl_bank, funl_clamp, funl_core
+and funl_esd SIGNOFF PASS. The clamp's figures below are run C14's, and C15 gave the same to the digits shown. C15's
+sp bench, tt / ss_hot / ss_cold / ff_cold: worst S11 -14.39 / -12.95 / -15.24 / -14.60 dB, least mu 1.0043 / 1.0056
+/ 1.0041 / 1.0032, R'S at the best code 38.5 / 34.1 / 39.4 / 43.2 ohm, S21 there 17.19 / 15.15 / 19.05 / 19.37 dB;
+the detector_step row read 0.36 / 0.74 / 0.19 / 0.20 of a step (mean + 3 sigma; tt / ss_hot / ss_cold / ff_cold),
+with the offsets' means and sigmas of C14.
+
 **Run C14, with the supply clamp.** `bash .ci/run` on a clean clone of commit 3dfdbb7 (2026-12-25, from 08:17 UTC), beside the
 shared lock, empty HOME, 8 cores: exit 0 in 1903 s (31.7 minutes, over the 30-minute aim). funl SIGNOFF OPEN (spec 39 of 40: rs_prime, on signoff/pending; the lock compared; its four faults caught, funl_core's one too), funl_bank, funl_clamp, funl_core and funl_esd SIGNOFF PASS. It is the first run with funl_clamp (drawn, between VDD and VSS)
 and funl_esd's ground diodes DD and DN (drawn) in every bench. The clamp's rows (benches/blocks/clamp.sp, at the
