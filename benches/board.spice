@@ -12,7 +12,7 @@
 .param nbond_vss = 4
 * the strap between Ld's return and funl_decap at its estimate (kstrap 1; the record of review S5 sets 2)
 .param strap_scale = 1
-xdut vdd_c vss_c vssi_c rfin rfout det iref en encal bt0 bt1 bt2 bt3 b0 b1 b2 sample swap strobe cmp funl_analog
+xdut vdd_c vss_c vssi_c rfin rfout det iref en encal bt0 bt1 bt2 bt3 b0 b1 b2 sample swap strobe cmp lp funl_analog
 + kstrap={strap_scale}
 
 * antenna side: the 25 pF DC block (-j5.2 ohm at f0 against the coil's +j262; with RB 40 kohm it keeps RB Cdc at
@@ -39,6 +39,10 @@ rbgo vss_m vss_c {w0*1n/30/nbond_vss}
 * -40 and +40 fF, review S3): the input match must hold with the drawn pad and clamps off their value
 .param drfin = 0
 cdrfin rfin vssi_c {drfin}
+* LP, the low-power mode's static pin: lp = 1 drives it to VDD (0 in every bench but the low-power rows', which
+* set it with at = {lp = 1}; the trim bench's mode-change run alters vlp)
+.param lp = 0
+vlp lp 0 dc {lp*vdd}
 * the reference current (100 uA, 1 Mohm source) and a probe and pad on the DET pin (2 pF, review R6)
 iref 0 iref 100u
 rref iref 0 1meg

@@ -144,6 +144,11 @@ alterparam ton = 0
 alterparam flev = $fl30
 reset
 save v(xdut.deti) v(xdut.smp) v(cmp)
+* the run stops once CMP has risen past 0.9 VDD after the first strobe: nothing after the flip is read, and the
+* 2600 ns end is kept for an offset near the ramp's top (a tt run: part 2 took 18.5 of the run's 62 s, CMP rose
+* at about 1.8 us)
+let vstop = 0.9*$vh
+stop when v(cmp) > $&vstop when time > 225n
 tran 20p 2600n 0 400p
 let c0 = -1
 let tflip = -1

@@ -3,7 +3,8 @@
 * then .noise at f0 from the antenna port's EMF to RFOUT. The 50 ohm source resistor and the 50 ohm load are
 * noiseless (noisy=0), so inoise is the circuit's own noise referred to the EMF, at the corner's temperature;
 * the post script (funl_meas.nf_post) adds the source's own 4 k T0 Rs at T0 = 290 K:
-* NF = 10 log10(1 + inoise^2 / (4 k 290 K 50 ohm)). Writes nf.dat and nf_code.dat.
+* NF = 10 log10(1 + inoise^2 / (4 k 290 K 50 ohm)). Writes nf.dat and nf_code.dat, nf4.dat (code 4) and
+* nf_all0.dat .. nf_all7.dat (every code).
 .include $ROOT/spice/funl_analog.spice
 .include $ROOT/benches/board.spice
 
@@ -75,5 +76,19 @@ alter vb1 dc = 0
 alter vb2 dc = $vh
 noise v(p2) vs1 lin 1 1.2276e9 1.2276e9
 wrdata nf4.dat inoise_spectrum onoise_spectrum
+* every code (the low-power mode's row takes the worst: the normal mode's stored code is one of the eight)
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      let code = 4*$b2 + 2*$b1 + $b0
+      set k = $&code
+      alter vb0 dc = $b0 * $vh
+      alter vb1 dc = $b1 * $vh
+      alter vb2 dc = $b2 * $vh
+      noise v(p2) vs1 lin 1 1.2276e9 1.2276e9
+      wrdata nf_all{$k}.dat inoise_spectrum onoise_spectrum
+    end
+  end
+end
 .endc
 .end

@@ -316,8 +316,10 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - An R'S floor of 28 ohm fails the -8 dB row with the input resonance 3.5% low.
      - serious
      - R'S 32 to 40 ohm and the input resonance within +/-2% of f0, as rows of the project's own.
-     - rows rs_prime and input_resonance at every corner (sp bench); the low-power mode is not built yet
-     - partly met in run C12: input_resonance within -0.21% to +1.21% at the best code (+1.68% at most over the codes, ff_cold); rs_prime over 40 ohm at ff_cold (pending: rs_prime). The low-power mode is not built yet.
+     - rows rs_prime and input_resonance at every corner (sp bench); in the low-power mode lp_rs_prime (26.5 to
+       40 ohm: S11 reaches -8 dB at 1.25 GHz with R'S 26.5 ohm and the resonance 2% low) and
+       lp_input_resonance (sp bench with LP high), lp_s11
+     - partly met in run C12: input_resonance within -0.21% to +1.21% at the best code (+1.68% at most over the codes, ff_cold); rs_prime over 40 ohm at ff_cold (pending: rs_prime). The low-power mode (signoff sim signoff/funl.toml sp --at lp=1 on the modes' first commit): R'S 33.9 / 31.3 / 34.7 / 36.1 ohm (tt / ss_hot / ss_cold / ff_cold), 0.84 to 0.92 of the normal mode's; the resonance -0.20% to +1.32%; worst S11 -11.63 dB. With RFIN 40 fF off its value the low-power mode misses -8 dB at three corners (pending: lp_rfin_tolerance).
    * - C2
      - A positive strike on RFIN with VSS floating has one safe path, across the ground split on undersized
        devices.
@@ -362,6 +364,8 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
    * - C6
      - At 60% core current the low-power mode exceeds 7.5 mW.
      - minor
-     - Belongs to the low-power mode, not built yet (the core at most about 57% there).
-     - none yet
-     - open: not built yet.
+     - LP on funl_bias puts MRL, a twin of the replica finger, beside MR through a drain switch: the replica's
+       width ratio halves and the core takes 54% of its current at tt; BT trims around it.
+     - row lp_power (power bench with LP high, tt); lp_s21, lp_s21_loss, lp_nf, lp_s11 at every corner;
+       mode_change_settle, mode_change_code (tt); model_s21_lp
+     - met (signoff sim signoff/funl.toml power --at lp=1 on the modes' first commit): 6.26 mW at tt (5.65 to 6.14 mW at the other corners), against 7.5 mW; S21 at the normal mode's stored code 14.06 dB or more, loss 0 dB, NF 1.83 dB at most.

@@ -5,6 +5,8 @@
 - fill_root: a template's ROOT (the folder its `.include` lines start from) filled; comment lines keep theirs.
 - run_deck: one deck in ngspice in the run folder ($SIGNOFF_DIR), the corner's header and the cells in front.
 - ac_s21, ac_all, at_code: S21 at 1.2276 GHz at the eight tank codes from benches/trim/ac.sp, and at one code.
+- with_lp: a deck in the low-power mode (LP high): `.param lp = 1` as its last line before `.end`, as signoff's
+  `at = {lp = 1}` writes it (a later .param wins in ngspice).
 """
 import os
 import re
@@ -71,11 +73,23 @@ def ac_all(text):
     return [fig[f"s21_code{k}_db"] for k in range(NCODES)]
 
 
-def ac_s21(env, root, name="ac"):
-    """Run benches/trim/ac.sp (as NAME.sp, on the run's snapshot) and return ac_all of its output."""
+def with_lp(text):
+    """text with `.param lp = 1` inserted before its last `.end` line (benches/board.spice and the model's decks
+    drive LP from the parameter lp). A deck with no `.end` line fails."""
+    lines = text.split("\n")
+    ends = [i for i, x in enumerate(lines) if x.strip().lower() == ".end"]
+    if not ends:
+        raise MeasError("the deck has no .end line to put the low-power mode's .param before")
+    lines.insert(ends[-1], ".param lp = 1")
+    return "\n".join(lines)
+
+
+def ac_s21(env, root, name="ac", lp=False):
+    """Run benches/trim/ac.sp (as NAME.sp, on the run's snapshot) and return ac_all of its output; lp: in the
+    low-power mode (with_lp)."""
     with open(os.path.join(root, AC_DECK)) as f:
         text = fill_root(f.read(), snapshot(env["SIGNOFF_DIR"], root))
-    return ac_all(run_deck(name, text, env))
+    return ac_all(run_deck(name, with_lp(text) if lp else text, env))
 
 
 def at_code(s21, code):

@@ -15,6 +15,9 @@ front, so the drawn leaves are their extraction.
 4. benches/model/transfer.sp: the core's drain current against the gate, with D fed through that load from
    VDD + R I_D0; a polynomial of degree 5 fitted over twice the -22 dBm swing (6 dB above it).
 5. The parameters to $SIGNOFF_DIR/params.txt, and the model's second pass: S21 per code, NF, P1dB, IIP3.
+The low-power mode (LP high): with SIGNOFF_LP = 1 (signoff's `at = {lp = 1}`) every deck of 1., 2. and 4. runs
+with `.param lp = 1` (funl_meas.decks.with_lp), so the model's bias point and the transistors' S21 are the
+low-power mode's at the corner; unset, empty or 0 is the normal mode, any other value fails.
 Prints ip1db_dbm, iip3_dbm (at the best code on the transistors' S21), s21_err_db (the largest |model -
 transistors| over the eight codes), nf_db, best_code, s21_model_best_db, s21_tr_best_db and the parameters, each
 "name = number". Exits non-zero, printing no figure, when a simulation or a measurement fails, or when the
@@ -29,7 +32,7 @@ import sys
 import numpy as np
 
 from .ngdata import MeasError, read_figures, read_wrdata
-from .decks import ac_s21, fill_root, run_deck, snapshot
+from .decks import ac_s21, fill_root, run_deck, snapshot, with_lp
 
 F0 = 1.2276e9
 W0 = 2 * math.pi * F0
@@ -155,12 +158,26 @@ def fill(template, vals):
     return "\n".join(x if x.lstrip().startswith("*") else _WORD.sub(sub, x) for x in template.split("\n"))
 
 
-def run_text(name, template_path, vals, env):
+def run_text(name, template_path, vals, env, lp=False):
     """Fill a template's words and its ROOT (the run's snapshot), run it with decks.run_deck (header and cells in
-    front), return the log."""
+    front), return the log; lp: in the low-power mode (decks.with_lp)."""
     with open(template_path) as f:
         filled = fill_root(fill(f.read(), vals), snapshot(env["SIGNOFF_DIR"], os.getcwd()))
-    return run_deck(name, filled, env)
+    return run_deck(name, with_lp(filled) if lp else filled, env)
+
+
+def lp_mode(env):
+    """The low-power mode from SIGNOFF_LP: False when unset, empty or 0; True when 1; anything else fails."""
+    tok = env.get("SIGNOFF_LP", "").strip()
+    if not tok:
+        return False
+    try:
+        x = float(tok)
+    except ValueError:
+        raise MeasError(f"SIGNOFF_LP={tok!r} is not 0 or 1") from None
+    if x not in (0.0, 1.0):
+        raise MeasError(f"SIGNOFF_LP={tok!r} is not 0 or 1")
+    return x == 1.0
 
 
 # ---- the parameters from the block runs ----
@@ -288,15 +305,16 @@ def bench(env):
         analog = f.read()
     with open(os.path.join(snap, "benches/board.spice")) as f:
         board = f.read()
+    lp = lp_mode(env)
     # 1. the blocks
-    log = run_text("core", os.path.join(root, "benches/model/core.sp"), deck_values(analog, board), env)
+    log = run_text("core", os.path.join(root, "benches/model/core.sp"), deck_values(analog, board), env, lp)
     fig = read_figures(log, CORE_FIGS)
     p, bank_sum_err = block_params(fig)
     p.update(board_values(analog, board))
     p["temp_c"] = float(env["SIGNOFF_TEMP"])
     p["vdd_v"] = float(env["SIGNOFF_VDD"])
     # 2. the transistors' S21
-    s21_tr = ac_s21(env, root)
+    s21_tr = ac_s21(env, root, lp=lp)
     best, s21_tr_best = transistor_best(s21_tr)
     # 3. the model's first pass
     p1 = dict(p, a1_s=1.0, a2_a_v2=0.0, a3_a_v3=0.0, a4_a_v4=0.0, a5_a_v5=0.0, fit_v=1.0)
@@ -308,14 +326,15 @@ def bench(env):
     span = 1.1 * fit_v
     vals = {"RD_V": f"{m1['rd_ohm']:.6g}", "ID0_V": f"{p['id_a']:.6g}", "VLO_V": f"{-span:.6g}",
             "VHI_V": f"{span:.6g}", "VSTEP_V": f"{2 * span / (N_SWEEP - 1):.6g}"}
-    log = run_text("transfer", os.path.join(root, "benches/model/transfer.sp"), vals, env)
+    log = run_text("transfer", os.path.join(root, "benches/model/transfer.sp"), vals, env, lp)
     tf = read_figures(log, ["vg_v", "id_bias_a", "vd_bias_v", "vd_min_v"])
     vg, (idr,) = read_wrdata(os.path.join(d, "transfer.dat"), 1, cplx=False)
     a = fit_transfer(vg - tf["vg_v"], idr, fit_v)
     p.update(a1_s=a[0], a2_a_v2=a[1], a3_a_v3=a[2], a4_a_v4=a[3], a5_a_v5=a[4], fit_v=fit_v)
     # 5. the model
     path = os.path.join(d, "params.txt")
-    write_params(path, p, f"written by python3 -m funl_meas.model_bench at {env.get('SIGNOFF_CORNER', '?')}")
+    where = env.get("SIGNOFF_CORNER", "?") + (", LP high" if lp else "")
+    write_params(path, p, f"written by python3 -m funl_meas.model_bench at {where}")
     out = run_model(path, best)
     m = read_figures(out, [f"s21_model_code{k}_db" for k in range(NCODES)] +
                      ["nf_db", "ip1db_dbm", "iip3_dbm", "rin_ohm", "req_ohm", "leq_h", "f_in_hz",
@@ -327,7 +346,7 @@ def bench(env):
             ("q_loaded_best", m[f"q_loaded_code{best}"]), ("rd_best_ohm", m["rd_ohm"]),
             ("swing22_v", m["swing22_v"]), ("vd_min_v", tf["vd_min_v"]), ("rin_ohm", m["rin_ohm"]),
             ("req_ohm", m["req_ohm"]), ("leq_h", m["leq_h"]), ("f_in_hz", m["f_in_hz"]),
-            ("bank_sum_err_f", bank_sum_err)]
+            ("bank_sum_err_f", bank_sum_err), ("lp_mode", int(lp))]
     figs += [(f"s21_model_code{k}_db", s21_m[k]) for k in range(NCODES)]
     figs += [(f"s21_tr_code{k}_db", s21_tr[k]) for k in range(NCODES)]
     figs += [(k, p[k]) for k in PARAM_ORDER]

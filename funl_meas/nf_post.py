@@ -5,7 +5,9 @@ referred to the source EMF) and nf_code.dat (one line, the code the deck chose).
 resistor and the load noiseless (noisy=0), so inoise holds only the circuit's own noise at the corner's
 temperature, and the source's own contribution is 4 k T0 Rs with T0 = 290 K whatever that temperature:
 nf_db = 10log10(1 + inoise^2 / (4 k 290 K 50 ohm)) at 1.2276 GHz (the point within 1 kHz). nf4.dat holds the
-same at tank code 4 (the stored code before any trim): nf_code4_db.
+same at tank code 4 (the stored code before any trim): nf_code4_db. nf_all0.dat .. nf_all7.dat hold it at every
+code: nf_max_db, the worst of the eight, and nf_max_code (the low-power mode's row: the normal mode's stored
+code is one of the eight).
 (An instance temp= on a resistor does not give 290 K noise in ngspice 45: Funl design notes, "Benches and
 measurement".)
 It prints nothing and exits 1 if a file is missing, short or garbled.
@@ -27,8 +29,14 @@ def nf_figures(folder):
     read_code(os.path.join(folder, "nf_code.dat"))  # the deck must say which code it measured
     f4, (inoise4, _) = read_wrdata(os.path.join(folder, "nf4.dat"), 2, cplx=False)
     i4 = index_at(f4, F0)
+    every = []
+    for k in range(8):
+        fk, (inoise_k, _) = read_wrdata(os.path.join(folder, f"nf_all{k}.dat"), 2, cplx=False)
+        every.append(float(nf_db_from_added_inoise(inoise_k[index_at(fk, F0)], RS)))
+    worst = max(range(8), key=lambda k: every[k])
     return [("nf_db", float(nf_db_from_added_inoise(inoise[i], RS))),
-            ("nf_code4_db", float(nf_db_from_added_inoise(inoise4[i4], RS)))]
+            ("nf_code4_db", float(nf_db_from_added_inoise(inoise4[i4], RS))),
+            ("nf_max_db", every[worst]), ("nf_max_code", worst)]
 
 
 def main():
@@ -38,7 +46,7 @@ def main():
         print(f"nf_post: {e}", file=sys.stderr)
         return 1
     for name, v in figs:
-        print(f"{name} = {v:.6g}")
+        print(f"{name} = {v}" if isinstance(v, int) else f"{name} = {v:.6g}")
     return 0
 
 

@@ -1,4 +1,5 @@
-"""Driver of the trim benches: python3 -m funl_meas.trim_bench [--en-step | [--en-step-at C1,C2] [--no-tone-at C1]]
+"""Driver of the trim benches: python3 -m funl_meas.trim_bench [--en-step | [--en-step-at C1,C2] [--no-tone-at C1]
+[--mode-change-at C1]]
 (signoff command
 benches, from the project root). One corner (and mismatch sample) a call, in $SIGNOFF_DIR; every deck gets a header (the corner's,
 $SIGNOFF_HEADER, or the nominal one below) and the cells ($SIGNOFF_NETLIST) in front.
@@ -18,18 +19,41 @@ Prints: code, done_us (RST_N release to DONE), tone_gain_db (the search's tone p
 available), tone_gain_stored_db, rfout_resid_dbc, code_nominal, s21_search_db and loss_search_db (S21 at the
 searched code, and the best of the eight codes less it), s21_stored_db and loss_stored_db (the same at
 code_nominal), and s21_db, s21_loss_db: the worse of the search and the stored code.
+5. The low-power mode (the plan's "Power-down and low-power modes"): ac.sp again with LP high (.param lp = 1);
+   the normal mode's codes of 1. and 3. there: lp_s21_search_db, lp_loss_search_db, lp_s21_stored_db,
+   lp_loss_stored_db, and lp_s21_db, lp_s21_loss_db, the worse of the two (the loss against the best of the
+   eight codes in the low-power mode).
 
 The EN-step bench (--en-step; second review, case 2): EN low at the start and high at 20 ns, RST_N held low
-until 10 RB Cdc = 10 us after EN (RB 10 kohm, Cdc 100 pF), then the search as in 1., and 2. Prints code,
-done_us, tone_gain_db, rfout_resid_dbc, s21_db, s21_loss_db.
+until 10 RB Cdc = 10 us after EN (RB 40 kohm, Cdc 25 pF), TC = the stored code (code_nominal of 3.; 4 when the
+bench runs alone), then the search as in 1., and 2. Prints code, done_us, tone_gain_db, rfout_resid_dbc, s21_db,
+s21_loss_db, and the wake-up (the plan's "Power-down and low-power modes"), read from the hold, where CODE is
+TC: the tone's gain in windows of WAKE_PERIODS periods from EN's edge to RST_N's release against its final value
+(the last N_PERIODS periods before the release, 10 RB Cdc after EN): wake_us, from EN's edge to the end of the
+last window more than 0.5 dB from it; wake_final_db, that final gain; wake_5us_err_db, the largest deviation in
+the windows that start 5 us or more after EN's edge.
 
 Review S7 (--no-tone-at C1,C2, at the corners named): the search run of 1. with no tone and TC = 5; every
 comparison ties, so CODE must stay TC and DONE low. Prints notone_code_err (1 when CODE is not TC at ENCAL's fall
 or at the end), notone_done (1 when DONE rose above VDD/2) and notone_code, after the other figures.
 
+The mode change (--mode-change-at C1, at the corners named; the plan's "Power-down and low-power modes"): the
+stored-code transient of 3. (TC = code_nominal, ENCAL low, RST_N pulsed) with LP high from T_LP_UP to T_LP_DOWN
+and low again to T_LP_END. The tone's gain in windows of WAKE_PERIODS periods after each edge against its final
+value in that mode: one exponential fitted to the windows of the last T_TAIL before the next edge or the end and
+extrapolated (tail_final; 3 us is about three of RB Cdc, and the end value alone would read about 0.15 dB short).
+Prints mode_up_us, mode_down_us (from the edge to the end of the last window more than 0.5 dB from the final
+value), mode_settle_us (the larger), mode_lp_gain_db and mode_normal_gain_db (the final values),
+mode_up_tau_us and mode_down_tau_us (the fitted time constants; 0 for a tail flat within 0.01 dB), and
+mode_code_moved: 1 when a bank pin left its rail (10% of VDD) from RST_N's release to the end or CODE is not TC,
+else 0.
+
 Both in one call (--en-step-at C1,C2): the trim bench, then, at the corners named (SIGNOFF_CORNER), the EN-step
 bench on the same .ac, its figures printed after the trim bench's with the prefix en_. One bench that starts
-with the first rows, so that signoff does not hold the EN-step runs back until the mismatch runs are done.
+with the first rows, so that signoff does not hold the EN-step runs back until the mismatch runs are done. The
+EN step, the run with no tone and the mode change, where named, run at once after the trim bench (beside), each
+in a folder of its own in the run folder (en/, notone/, mode/), one ngspice each; their figures follow in that
+order.
 
 ngspice runs each deck in $SIGNOFF_DIR with the deck's own `set num_threads=1` and no .spiceinit of signoff's
 (a command bench gets none): the trim bench's .ac gave the sp bench's S21 at the searched code to the printed
@@ -52,7 +76,9 @@ Exits non-zero, printing no figure, when a simulation or a measurement fails, or
 import math
 import os
 import re
+import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 
 from .decks import ac_s21, at_code, run_deck, snapshot
@@ -76,6 +102,23 @@ NOTONE_TC = 5             # review S7's run: a stored code that is neither code 
 RB, CDC = 10e3, 100e-12
 T_EN = 20e-9
 T_HOLD = 10 * RB * CDC    # 10 us
+# The wake-up and the mode change: the tone's gain in windows of WAKE_PERIODS periods (16.3 ns), against the
+# final value, must come within WAKE_DB.
+WAKE_PERIODS = 20
+WAKE_DB = 0.5
+T_WAKE_LATE = 5e-6        # wake_5us_err_db: the windows that start this long after EN's edge or later
+# The mode change: LP rises at T_LP_UP and falls at T_LP_DOWN; the run ends at T_LP_END (3 us in each mode, the
+# 2 us aim with 1 us for the final value).
+T_LP_UP = 0.3e-6
+T_LP_DOWN = 3.3e-6
+T_LP_END = 6.3e-6
+T_LP_EDGE = 1e-9
+# Each mode's final gain in the mode change: one exponential fitted to the windows of the last T_TAIL of its 3 us
+# (RB Cdc is 1 us, so 3 us leaves about 5% of the step; a scratch run at tt settled with tau about 1.2 us).
+T_TAIL = 1.5e-6
+TAU_GRID = (0.05e-6, 20e-6, 600)   # tau from 0.05 to 20 us, 600 steps on a log scale
+TAIL_FLAT_DB = 0.01
+TAIL_RMS_DB = 0.02
 # The stored-code run: RST_N low from 20 to 60 ns with ENCAL low; the tone window starts T_STORED_SETTLE later.
 # The operating point already holds CODE = TC (the logic's idle state); the tone at RFOUT settled within 40 ns
 # at tt (0.001 dB from 42 ns to 560 ns), and 200 ns is five times that.
@@ -177,6 +220,11 @@ class Run:
     search: bool
     tone_dbm: float = P_TONE_DBM
     ripple: Ripple = None
+    lp_high: float = None     # the mode-change run: LP toggled to this level in V (MODE_ALTER, MODE_MEAS)
+
+    @property
+    def mode(self):
+        return self.lp_high is not None
 
     @property
     def tone(self):
@@ -205,21 +253,41 @@ SEARCH = Run(en="{vdd}", rst=pwl_step(T_RST - 0.2e-9), encal=f"pwl(0 {{vdd}} {T_
              f"{T_OFF + T_EDGE:.6g} 0)", tc=4, t_rst=T_RST, t_off=T_OFF, search=True)
 
 
-def en_step_run():
-    """The EN-step search: EN rises at T_EN; RST_N is released T_HOLD after EN's edge; the rest as SEARCH."""
+def _check_code(tc):
+    if isinstance(tc, bool) or not (isinstance(tc, int) and 0 <= tc < NCODES):
+        raise MeasError(f"stored code {tc!r} is not 0..{NCODES - 1}")
+
+
+def en_step_run(tc=4):
+    """The EN-step search: EN rises at T_EN; RST_N is released T_HOLD after EN's edge; TC = tc (the stored code,
+    CODE during the hold); the rest as SEARCH."""
+    _check_code(tc)
     t_rst = T_EN + 0.2e-9 + T_HOLD + 0.2e-9
     t_off = t_rst + (T_OFF - T_RST)
     return Run(en=pwl_step(T_EN), rst=pwl_step(t_rst - 0.2e-9),
                encal=f"pwl(0 {{vdd}} {t_off:.6g} {{vdd}} {t_off + T_EDGE:.6g} 0)",
-               tc=4, t_rst=t_rst, t_off=t_off, search=True)
+               tc=tc, t_rst=t_rst, t_off=t_off, search=True)
 
 
 def stored_run(tc):
     """The stored-code transient: TC = tc, ENCAL low, RST_N pulsed low from 20 to 60 ns."""
-    if isinstance(tc, bool) or not (isinstance(tc, int) and 0 <= tc < NCODES):
-        raise MeasError(f"stored code {tc!r} is not 0..{NCODES - 1}")
+    _check_code(tc)
     return Run(en="{vdd}", rst="pwl(0 {vdd} 20n {vdd} 20.2n 0 60n 0 60.2n {vdd})", encal="0", tc=tc,
                t_rst=T_STORED_RST, t_off=T_STORED_RST + T_STORED_SETTLE, search=False)
+
+
+def mode_run(tc, vdd):
+    """The mode change: the stored-code transient (TC = tc) with LP high (vdd) from T_LP_UP to T_LP_DOWN, low
+    again to T_LP_END; its tone window (for stored_figures) is the last N_PERIODS periods before T_LP_END."""
+    if not (isinstance(vdd, (int, float)) and 0 < vdd < 5):
+        raise MeasError(f"LP's high level {vdd!r} V")
+    return replace(stored_run(tc), t_off=T_LP_END - N_PERIODS / F0 - 2e-9, lp_high=float(vdd))
+
+
+MODE_ALTER = (f"alter @vlp[pwl] = [ 0 0 {T_LP_UP:.6g} 0 {T_LP_UP + T_LP_EDGE:.6g} VDD_NUM "
+              f"{T_LP_DOWN:.6g} VDD_NUM {T_LP_DOWN + T_LP_EDGE:.6g} 0 ]")
+MODE_MEAS = "\n".join(f"meas tran m_b{k}_{w} {w} v(b{k}) from=T_RST to=T_END\necho \"b{k}_{w} = $&m_b{k}_{w}\""
+                      for k in range(3) for w in ("min", "max"))
 
 
 def notone_run(tc=NOTONE_TC):
@@ -258,6 +326,90 @@ def resid_dbc(t, v, t0, t1):
     if not (math.isfinite(res) and res > 0):
         raise MeasError(f"residual {res!r}: not a finite positive RMS")
     return amp, 20.0 * math.log10(math.sqrt(2.0) * res / amp)
+
+
+def window_gains(t, v, t0, t1, tone_dbm, periods=WAKE_PERIODS):
+    """The tone's gain (dB) in consecutive windows of periods periods from t0 while they end by t1: a list of
+    (window end, gain)."""
+    out = []
+    w = periods / F0
+    k = 0
+    while t0 + (k + 1) * w <= t1:
+        a, _, _ = tone(t, v, F0, t0 + k * w, t0 + (k + 1) * w, nharm=NHARM)
+        if not (math.isfinite(a) and a > 0):
+            raise MeasError(f"no tone in the window at {t0 + k * w:.6g} s")
+        out.append((t0 + (k + 1) * w, tone_gain_db(a, R_LOAD, tone_dbm)))
+        k += 1
+    if len(out) < 2:
+        raise MeasError(f"{t0:.6g} .. {t1:.6g} s holds fewer than two windows of {periods} periods")
+    return out
+
+
+def tail_final(gains, t_from):
+    """The final value of a gain that settles as one exponential, from the windows (end, gain) that end at t_from
+    or later: g = g_inf + A exp(-(t - t_from) / tau) fitted by least squares (tau on a log grid of TAU_GRID, g_inf
+    and A linear). Returns (g_inf, tau in s, or None when the tail is flat within TAIL_FLAT_DB and its mean is
+    taken). Fails on fewer than 8 windows, a tau at the grid's end (not one exponential) or an RMS misfit over
+    TAIL_RMS_DB."""
+    tail = [(te, g) for te, g in gains if te >= t_from]
+    if len(tail) < 8:
+        raise MeasError(f"{len(tail)} windows after {t_from:.6g} s: too few to fit the tail")
+    te = [x[0] - t_from for x in tail]
+    g = [x[1] for x in tail]
+    if max(g) - min(g) < TAIL_FLAT_DB:
+        return sum(g) / len(g), None
+    best = None
+    for k in range(TAU_GRID[2] + 1):
+        tau = TAU_GRID[0] * (TAU_GRID[1] / TAU_GRID[0]) ** (k / TAU_GRID[2])
+        e = [math.exp(-x / tau) for x in te]
+        n, se, see = len(e), sum(e), sum(x * x for x in e)
+        sg, seg = sum(g), sum(a * b for a, b in zip(e, g))
+        det = n * see - se * se
+        if det <= 0:
+            continue
+        g_inf = (see * sg - se * seg) / det
+        amp = (n * seg - se * sg) / det
+        rss = sum((gi - g_inf - amp * ei) ** 2 for gi, ei in zip(g, e))
+        if best is None or rss < best[0]:
+            best = (rss, k, g_inf, tau)
+    rss, k, g_inf, tau = best
+    if k in (0, TAU_GRID[2]):
+        raise MeasError(f"the tail after {t_from:.6g} s fits tau at the grid's end ({tau:.3g} s): not one exponential")
+    if math.sqrt(rss / len(g)) > TAIL_RMS_DB:
+        raise MeasError(f"the tail after {t_from:.6g} s leaves {math.sqrt(rss / len(g)):.3g} dB RMS off one "
+                        "exponential")
+    return g_inf, tau
+
+
+def settling(t, v, t_edge, t_next, tone_dbm, late=None, tail=None):
+    """After an edge at t_edge (its end), up to t_next: (settling time in s from t_edge to the end of the last
+    window more than WAKE_DB from the final gain, the final gain in dB, the largest deviation in the windows that
+    start at t_edge + late or after, or None, and the tail's tau in s or None). The final gain: with tail None,
+    the tone in the last N_PERIODS periods ending 2 ns before t_next; with tail (s), tail_final over the windows
+    of the last tail seconds before it."""
+    t_fin1 = t_next - 2e-9
+    t_fin0 = t_fin1 - N_PERIODS / F0
+    if t_fin0 < t_edge:
+        raise MeasError(f"the final window starts at {t_fin0:.6g} s, before the edge at {t_edge:.6g} s")
+    gains = window_gains(t, v, t_edge, t_fin1, tone_dbm)
+    tau = None
+    if tail is None:
+        a, _, _ = tone(t, v, F0, t_fin0, t_fin1, nharm=NHARM)
+        if not (math.isfinite(a) and a > 0):
+            raise MeasError(f"no tone in the final window before {t_next:.6g} s")
+        final = tone_gain_db(a, R_LOAD, tone_dbm)
+    else:
+        final, tau = tail_final(gains, t_fin1 - tail)
+    off = [te for te, g in gains if abs(g - final) > WAKE_DB]
+    settle = (max(off) - t_edge) if off else 0.0
+    late_err = None
+    if late is not None:
+        w = WAKE_PERIODS / F0
+        errs = [abs(g - final) for te, g in gains if te - w >= t_edge + late]
+        if not errs:
+            raise MeasError(f"no window starts {late:.3g} s after the edge at {t_edge:.6g} s")
+        late_err = max(errs)
+    return settle, final, late_err, tau
 
 
 def tran_figures(text, rfout_path, vdd, run=SEARCH):
@@ -307,6 +459,33 @@ def notone_figures(text, vdd, tc):
     err = 0 if codes == [tc, tc] else 1
     done = 1 if max(fig["done_max"], fig["done_end"]) > 0.5 * vdd else 0
     return err, done
+
+
+def mode_figures(text, rfout_path, vdd, tc, run):
+    """The mode change's figures as (name, value): see the module's docstring."""
+    gain_end, _ = stored_figures(text, rfout_path, vdd, tc, run)   # CODE = TC at the window and the end, DONE low
+    fig = read_figures(text, [f"b{k}_{w}" for k in range(3) for w in ("min", "max")])
+    moved = 0
+    for k in range(3):
+        lo, hi = fig[f"b{k}_min"], fig[f"b{k}_max"]
+        bit = tc >> k & 1
+        if (bit and lo < 0.9 * vdd) or (not bit and hi > 0.1 * vdd):
+            moved = 1
+    t, (v,) = read_wrdata(rfout_path, 1, cplx=False, increasing="nondecreasing")
+    up, g_lp, _, tau_up = settling(t, v, T_LP_UP + T_LP_EDGE, T_LP_DOWN, run.tone_dbm, tail=T_TAIL)
+    down, g_nm, _, tau_dn = settling(t, v, T_LP_DOWN + T_LP_EDGE, T_LP_END, run.tone_dbm, tail=T_TAIL)
+    return [("mode_up_us", up * 1e6), ("mode_down_us", down * 1e6), ("mode_settle_us", max(up, down) * 1e6),
+            ("mode_lp_gain_db", g_lp), ("mode_normal_gain_db", g_nm),
+            ("mode_up_tau_us", tau_up * 1e6 if tau_up else 0.0), ("mode_down_tau_us", tau_dn * 1e6 if tau_dn else 0.0),
+            ("mode_code_moved", moved)]
+
+
+def mode_change(env, root, vdd, tc, opts=None):
+    """The mode-change transient at this corner (TC = tc): mode_figures."""
+    opts = Options() if opts is None else opts
+    run = replace(mode_run(tc, vdd), tone_dbm=opts.tone_dbm)
+    log = run_template("tran_mode", os.path.join(root, "benches/trim/tran.sp"), env, root, run=run)
+    return mode_figures(log, os.path.join(env["SIGNOFF_DIR"], "tran_mode_rfout.dat"), vdd, tc, run)
 
 
 def notone(env, root, vdd):
@@ -359,7 +538,7 @@ def nominal_header(text, temp=T_NOM, vdd=VDD_NOM):
 
 
 _TOKEN = re.compile(r"\b(ROOT|TONE_AMP|COSIM_LINES|SEARCH_MEAS|EN_WAVE|RST_WAVE|ENCAL_WAVE|TC[012]_V|T_RST|T_OFF_E|T_OFF|"
-                    r"TSTOP|T_END|RFOUT_DAT|WAVE_DAT|T_WAVE0|RIPPLE_ALTER)\b")
+                    r"TSTOP|T_END|RFOUT_DAT|WAVE_DAT|T_WAVE0|RIPPLE_ALTER|MODE_ALTER|MODE_MEAS)\b")
 
 
 def fill(template, root, run=SEARCH, rfout="rfout.dat", src=None, wave="wave.dat"):
@@ -369,13 +548,17 @@ def fill(template, root, run=SEARCH, rfout="rfout.dat", src=None, wave="wave.dat
     ripple's alter line, or is dropped when the run has no ripple (the deck is then the bench's of old)."""
     if run.ripple is None:
         template = "\n".join(x for x in template.split("\n") if x.strip() != "RIPPLE_ALTER")
+    if not run.mode:
+        template = "\n".join(x for x in template.split("\n") if x.strip() not in ("MODE_ALTER", "MODE_MEAS"))
     vals = {"RIPPLE_ALTER": run.ripple.alter_line(run.t_rst) if run.ripple else "* (no ripple)",
             "ROOT": src or root, "RFOUT_DAT": rfout, "WAVE_DAT": wave,
             "T_WAVE0": f"{max(0.0, run.t_rst - WAVE_PRE):.6g}", "COSIM_LINES": COSIM_LINES.replace("ROOT", root),
             "SEARCH_MEAS": SEARCH_MEAS if run.search else "* (no search in this run)",
             "EN_WAVE": run.en, "RST_WAVE": run.rst, "ENCAL_WAVE": run.encal,
             "T_RST": f"{run.t_rst:.6g}", "T_OFF_E": f"{run.t_off + T_EDGE:.6g}", "T_OFF": f"{run.t_off:.6g}",
-            "TSTOP": f"{run.tstop():.6g}", "T_END": f"{run.t_end():.6g}", "TONE_AMP": run.tone}
+            "TSTOP": f"{run.tstop():.6g}", "T_END": f"{run.t_end():.6g}", "TONE_AMP": run.tone,
+            "MODE_ALTER": MODE_ALTER.replace("VDD_NUM", f"{run.lp_high:.6g}") if run.mode else "* (no mode change)",
+            "MODE_MEAS": MODE_MEAS if run.mode else "* (no mode change)"}
     for k in range(3):
         vals[f"TC{k}_V"] = "{vdd}" if run.tc >> k & 1 else "0"
     def sub(text):
@@ -468,22 +651,55 @@ def trim(env, root, vdd, with_ac=False, opts=Options()):
             ("s21_search_db", search[0]), ("loss_search_db", search[1]),
             ("s21_stored_db", stored[0]), ("loss_stored_db", stored[1]),
             ("s21_db", s21_w), ("s21_loss_db", loss_w)]
+    # 5. the low-power mode at the normal mode's codes
+    s21_lp = ac_s21(env, root, name="ac_lp", lp=True)
+    lp_search, lp_stored = at_code(s21_lp, code), at_code(s21_lp, code_nom)
+    lp_w, lp_loss_w = worse(lp_search, lp_stored)
+    figs += [("lp_s21_search_db", lp_search[0]), ("lp_loss_search_db", lp_search[1]),
+             ("lp_s21_stored_db", lp_stored[0]), ("lp_loss_stored_db", lp_stored[1]),
+             ("lp_s21_db", lp_w), ("lp_s21_loss_db", lp_loss_w)]
     return (figs, s21) if with_ac else figs
 
 
-def en_step(env, root, vdd, s21_all=None, opts=Options()):
+def en_step(env, root, vdd, s21_all=None, opts=Options(), tc=4):
     """The EN-step bench: the figures, in print order, as (name, value). s21_all: the corner's S21 at the eight
     codes when the trim bench has just run .ac at the same corner (else .ac runs here). opts: the tone's level
-    and the ripple."""
-    run = opts.search(en_step_run())
+    and the ripple. tc: TC, the stored code, CODE during the hold."""
+    run = opts.search(en_step_run(tc))
     log = run_template("tran_en", os.path.join(root, "benches/trim/tran.sp"), env, root, run=run)
-    code, done_us, gain, resid = tran_figures(log, os.path.join(env["SIGNOFF_DIR"], "tran_en_rfout.dat"), vdd,
-                                              run)
+    rfout = os.path.join(env["SIGNOFF_DIR"], "tran_en_rfout.dat")
+    code, done_us, gain, resid = tran_figures(log, rfout, vdd, run)
     if s21_all is None:
         s21_all = ac_s21(env, root)
     s21, loss = at_code(s21_all, code)
+    t, (v,) = read_wrdata(rfout, 1, cplx=False, increasing="nondecreasing")
+    wake, final, late, _ = settling(t, v, T_EN + 0.2e-9, run.t_rst - 0.2e-9, run.tone_dbm, late=T_WAKE_LATE)
     return [("code", code), ("done_us", done_us), ("tone_gain_db", gain), ("rfout_resid_dbc", resid),
-            ("s21_db", s21), ("s21_loss_db", loss)]
+            ("s21_db", s21), ("s21_loss_db", loss), ("wake_us", wake * 1e6), ("wake_final_db", final),
+            ("wake_5us_err_db", late)]
+
+
+def beside(env, root, tasks):
+    """Run tasks, [(name, fn)] with fn(env) giving figures, at once, each in a folder NAME/ of its own in the run
+    folder with the run's snapshot of the hand-SPICE files copied in (one ngspice each: at tt the EN step, the
+    run with no tone and the mode change would take 21 minutes one after another). The figures in the tasks'
+    order; a task that fails fails the whole, with the first failure in that order, after all have ended."""
+    if not tasks:
+        return []
+    d = env["SIGNOFF_DIR"]
+    snap = snapshot(d, root)
+    envs = []
+    for name, _ in tasks:
+        sub = os.path.join(d, name)
+        os.makedirs(sub, exist_ok=True)
+        shutil.copytree(snap, os.path.join(sub, "src"), dirs_exist_ok=True)
+        envs.append(dict(env, SIGNOFF_DIR=sub))
+    with ThreadPoolExecutor(max_workers=len(tasks)) as ex:
+        futures = [ex.submit(fn, e) for (_, fn), e in zip(tasks, envs)]
+    figs = []
+    for f in futures:
+        figs += f.result()
+    return figs
 
 
 def main(argv=None):
@@ -492,22 +708,25 @@ def main(argv=None):
     try:
         en_at = None
         notone_at = []
+        mode_at = []
         kv = dict(zip(argv[0::2], argv[1::2])) if len(argv) % 2 == 0 else None
         if argv in ([], ["--en-step"]):
             pass
-        elif kv and set(kv) <= {"--en-step-at", "--no-tone-at"} and len(kv) * 2 == len(argv):
+        elif kv and set(kv) <= {"--en-step-at", "--no-tone-at", "--mode-change-at"} and len(kv) * 2 == len(argv):
             for k, v in kv.items():
                 cs = [c for c in v.split(",") if c]
                 if not cs:
                     raise MeasError(f"{k} needs at least one corner")
                 if k == "--en-step-at":
                     en_at = cs
+                elif k == "--mode-change-at":
+                    mode_at = cs
                 else:
                     notone_at = cs
             en_at = en_at or []
         else:
             raise MeasError("usage: python3 -m funl_meas.trim_bench [--en-step | [--en-step-at C1,C2] "
-                            f"[--no-tone-at C1,C2]] (got {' '.join(argv)})")
+                            f"[--no-tone-at C1,C2] [--mode-change-at C1,C2]] (got {' '.join(argv)})")
         for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
             if not env.get(k):
                 raise MeasError(f"{k} is not set")
@@ -522,10 +741,16 @@ def main(argv=None):
             if not env.get("SIGNOFF_CORNER"):
                 raise MeasError("SIGNOFF_CORNER is not set")
             figs, s21_all = trim(env, root, vdd, with_ac=True, opts=opts)
+            code_nom = dict(figs)["code_nominal"]
+            tasks = []
             if env["SIGNOFF_CORNER"] in en_at:
-                figs += [("en_" + n, v) for n, v in en_step(env, root, vdd, s21_all, opts)]
+                tasks.append(("en", lambda e: [("en_" + n, v) for n, v in
+                                               en_step(e, root, vdd, s21_all, opts, tc=code_nom)]))
             if env["SIGNOFF_CORNER"] in notone_at:
-                figs += notone(env, root, vdd)
+                tasks.append(("notone", lambda e: notone(e, root, vdd)))
+            if env["SIGNOFF_CORNER"] in mode_at:
+                tasks.append(("mode", lambda e: mode_change(e, root, vdd, code_nom, opts)))
+            figs += beside(env, root, tasks)
     except (MeasError, OSError, ValueError) as e:
         print(f"trim_bench: {e}", file=sys.stderr)
         return 1

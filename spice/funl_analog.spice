@@ -1,5 +1,6 @@
 * funl_analog: the analog top of the Funl LNA macro (hand-written SPICE).
-* Pins: VDD VSS VSSI RFIN RFOUT DET IREF EN ENCAL BT0 BT1 BT2 BT3 B0 B1 B2 SAMPLE SWAP STROBE CMP
+* Pins: VDD VSS VSSI RFIN RFOUT DET IREF EN ENCAL BT0 BT1 BT2 BT3 B0 B1 B2 SAMPLE SWAP STROBE CMP LP
+* LP (static, high: the low-power mode) goes to funl_bias alone, which halves the replica ratio.
 * Two ground pins (review S1): VSSI returns the input loop alone (Ls, the pad and clamps, RB, the bodies of M1,
 * MCX and M2, and CVC, M2's gate decoupling); VSS returns the output (C2, the bank, the decoupling) and every other block. Each is bonded to the
 * board on its own (benches/board.spice); funl_esd clamps one to the other.
@@ -7,7 +8,7 @@
 * Ld and Ls are lumped coils (Q 12 at f0 at 27 C, a series loss resistor with the thick metal's temperature
 * coefficient), outside the drawn core. Nets that are not drawn carry estimated wire loads (cw_*).
 * f0 = 1.2276 GHz, w0 = 7.7133e9 rad/s.
-.subckt funl_analog VDD VSS VSSI RFIN RFOUT DET IREF EN ENCAL BT0 BT1 BT2 BT3 B0 B1 B2 SAMPLE SWAP STROBE CMP
+.subckt funl_analog VDD VSS VSSI RFIN RFOUT DET IREF EN ENCAL BT0 BT1 BT2 BT3 B0 B1 B2 SAMPLE SWAP STROBE CMP LP
 + params: kstrap=1
 
 * ---- RF path ----
@@ -53,8 +54,10 @@ xdec  VDC VSS funl_decap
 * DD into VSSI. The bus from funl_esd's VDD to the clamp is not in this netlist (an estimate of its drop belongs
 * with the strike figures, which are estimates).
 xclamp VDD VSS funl_clamp
-xbank D B0A B1A B2A VDD VSS funl_bank
-xbias IREF EN BT0 BT1 BT2 BT3 VG VCAS VBD VDD VSS funl_bias
+* funl_bank's VDD pin feeds only its three VDD/2 dividers of the off switches' drains (30 to 40 uA); it takes VBK,
+* which funl_bias's MPK lets go with EN low (the power-down current).
+xbank D B0A B1A B2A VBK VSS funl_bank
+xbias IREF EN BT0 BT1 BT2 BT3 VG VCAS VBD VDD VSS VBK LP funl_bias
 
 * ---- detector, sample and comparator (the trim loop) ----
 * DETR: funl_det's replica chain with no tone, the bottom plate of funl_sh's C_H, so that the held sample rides

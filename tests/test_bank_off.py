@@ -15,7 +15,7 @@ from funl_meas.ngdata import MeasError, read_figures
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.98
 VMID = 0.99
-PINS = "VDD VSS VSSI RFIN RFOUT DET IREF EN ENCAL BT0 BT1 BT2 BT3 B0 B1 B2 SAMPLE SWAP STROBE CMP"
+PINS = "VDD VSS VSSI RFIN RFOUT DET IREF EN ENCAL BT0 BT1 BT2 BT3 B0 B1 B2 SAMPLE SWAP STROBE CMP LP"
 NAMES = ["vds_max_x0", "vds_max_x1", "vds_max_x2", "off_vds_max", "off_vds_code", "off_vdg_max", "off_vd_min",
          "d_pk_max"]
 

@@ -92,3 +92,27 @@ def test_ac_s21_runs_the_ac_deck_on_the_snapshot(monkeypatch, tmp_path):
     monkeypatch.setattr(decks.subprocess, "run", lambda cmd, **k: Proc(out=ac_text(range(8))))
     assert decks.ac_s21(env_for(run), str(root)) == [0, 1, 2, 3, 4, 5, 6, 7]
     assert f".include {run}/src/spice/funl_analog.spice" in (run / "ac.sp").read_text()
+
+
+def test_with_lp_puts_the_param_before_the_last_end():
+    text = "title\n.include a\n.control\nop\n.endc\n.end\n"
+    out = decks.with_lp(text)
+    assert out.split("\n") == ["title", ".include a", ".control", "op", ".endc", ".param lp = 1", ".end", ""]
+    # the last .end of two (a deck's .end is its last one); .endc and .ends are not .end
+    assert decks.with_lp("t\n.end\nx\n .END \n").split("\n") == ["t", ".end", "x", ".param lp = 1", " .END ", ""]
+    with pytest.raises(MeasError, match=".end"):
+        decks.with_lp("t\n.subckt a\n.ends\n.endc\n")
+
+
+def test_ac_s21_in_the_low_power_mode(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_run(name, text, env, header=None):
+        seen[name] = text
+        return "\n".join(f"s21_code{k}_db = {k}" for k in range(8))
+    monkeypatch.setattr(decks, "run_deck", fake_run)
+    env = {"SIGNOFF_DIR": str(tmp_path)}
+    assert decks.ac_s21(env, ".", name="ac_lp", lp=True) == [float(k) for k in range(8)]
+    assert decks.ac_s21(env, ".") == [float(k) for k in range(8)]
+    assert ".param lp = 1" in seen["ac_lp"] and ".param lp = 1" not in seen["ac"]
+    assert seen["ac_lp"].replace(".param lp = 1\n", "") == seen["ac"]

@@ -373,10 +373,16 @@ def test_nf_bad_inputs_fail():
 DIV_ADDED = math.sqrt((DIV_ONOISE / DIV_H) ** 2 - 4 * KT0 * 50)
 
 
-def write_nf_case(folder, f=F0, inoise=DIV_ADDED, code="3\n", inoise4=2 * DIV_ADDED, nf4=True):
+def write_nf_case(folder, f=F0, inoise=DIV_ADDED, code="3\n", inoise4=2 * DIV_ADDED, nf4=True, every=None):
+    """every: the added noise of codes 0..7 (nf_all*.dat; None: DIV_ADDED times 1 + code / 10); a None in it
+    leaves that code's file out."""
     write_wrdata(os.path.join(folder, "nf.dat"), [f], [np.array([inoise]), np.array([DIV_ONOISE])])
     if nf4:
         write_wrdata(os.path.join(folder, "nf4.dat"), [f], [np.array([inoise4]), np.array([DIV_ONOISE])])
+    every = [DIV_ADDED * (1 + k / 10) for k in range(8)] if every is None else every
+    for k, x in enumerate(every):
+        if x is not None:
+            write_wrdata(os.path.join(folder, f"nf_all{k}.dat"), [f], [np.array([x]), np.array([DIV_ONOISE])])
     if code is not None:
         (folder / "nf_code.dat").write_text(code)
 
@@ -390,6 +396,10 @@ def test_nf_post_known(tmp_path, monkeypatch, capsys):
     # code 4's file holds twice the added noise voltage: four times the added power
     added = 10 ** (DIV_NF_DB / 10) - 1
     assert figs["nf_code4_db"] == pytest.approx(10 * math.log10(1 + 4 * added), abs=1e-4)
+    # every code: the worst is code 7's, 1.7 times the added noise voltage
+    figs = read_figures(out, ["nf_max_db", "nf_max_code"])
+    assert figs["nf_max_code"] == 7 and "nf_max_code = 7\n" in out
+    assert figs["nf_max_db"] == pytest.approx(10 * math.log10(1 + 1.7 ** 2 * added), abs=1e-4)
 
 
 @pytest.mark.parametrize("case, why", [
@@ -400,6 +410,8 @@ def test_nf_post_known(tmp_path, monkeypatch, capsys):
     (dict(inoise=-1e-9), "inoise"),
     (dict(nf4=False), "nf4.dat"),
     (dict(inoise4=-1e-9), "inoise"),
+    (dict(every=[DIV_ADDED] * 7 + [None]), "nf_all7.dat"),
+    (dict(every=[DIV_ADDED] * 3 + [-1e-9] + [DIV_ADDED] * 4), "inoise"),
 ])
 def test_nf_post_fails_without_printing(tmp_path, monkeypatch, capsys, case, why):
     write_nf_case(tmp_path, **case)
@@ -531,6 +543,8 @@ def test_ngspice_sp_against_impedances(ngspice_case):
 def test_ngspice_nf_divider(ngspice_case, monkeypatch, capsys):
     # the same divider stands for code 4's run too
     shutil.copy(ngspice_case / "nf.dat", ngspice_case / "nf4.dat")
+    for k in range(8):
+        shutil.copy(ngspice_case / "nf.dat", ngspice_case / f"nf_all{k}.dat")
     rc, out, err = run_post(nf_post, ngspice_case, monkeypatch, capsys)
     assert rc == 0, err
     figs = read_figures(out, ["nf_db", "nf_code4_db"])

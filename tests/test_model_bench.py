@@ -182,3 +182,12 @@ def test_runner_rejects_bad_params(tmp_path, edit):
         mb.run_model(str(p), 3, binary=BIN)
     with pytest.raises(MeasError):
         mb.run_model(str(tmp_path / "missing.txt"), 3, binary=BIN)
+
+
+def test_lp_mode_from_the_environment():
+    assert mb.lp_mode({}) is False and mb.lp_mode({"SIGNOFF_LP": ""}) is False
+    assert mb.lp_mode({"SIGNOFF_LP": "0"}) is False and mb.lp_mode({"SIGNOFF_LP": "0.0"}) is False
+    assert mb.lp_mode({"SIGNOFF_LP": "1"}) is True and mb.lp_mode({"SIGNOFF_LP": "1.0"}) is True
+    for bad in ("2", "0.5", "yes", "nan"):
+        with pytest.raises(MeasError, match="SIGNOFF_LP"):
+            mb.lp_mode({"SIGNOFF_LP": bad})

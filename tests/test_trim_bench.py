@@ -1,5 +1,6 @@
 """Tests of the trim bench's driver (funl_meas.trim_bench): known answers, both orders, missing or garbled input."""
 import math
+import os
 
 import numpy as np
 import pytest
@@ -297,11 +298,11 @@ def test_en_step_at_runs_where_named(monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.62")
     s21 = [10.0 + k for k in range(8)]
     monkeypatch.setattr(tb, "trim", lambda env, root, vdd, with_ac=False, opts=None:
-                        ([("code", 7), ("s21_db", 17.0)], s21))
+                        ([("code", 7), ("code_nominal", 3), ("s21_db", 17.0)], s21))
     seen = []
 
-    def fake_en(env, root, vdd, s21_all=None, opts=None):
-        seen.append(s21_all)
+    def fake_en(env, root, vdd, s21_all=None, opts=None, tc=4):
+        seen.append((s21_all, tc))
         return [("code", 6), ("s21_loss_db", 1.0)]
     monkeypatch.setattr(tb, "en_step", fake_en)
     # no corner in the environment: fails, printing nothing
@@ -311,14 +312,14 @@ def test_en_step_at_runs_where_named(monkeypatch, capsys, tmp_path):
     # a corner not named: the trim bench's figures alone
     monkeypatch.setenv("SIGNOFF_CORNER", "ff_cold")
     assert tb.main(["--en-step-at", "tt,ss_hot"]) == 0
-    assert capsys.readouterr().out.split("\n")[:-1] == ["code = 7", "s21_db = 17"]
+    assert capsys.readouterr().out.split("\n")[:-1] == ["code = 7", "code_nominal = 3", "s21_db = 17"]
     assert seen == []
     # a corner named: both, the EN step's prefixed, on the trim bench's .ac
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
     assert tb.main(["--en-step-at", "tt,ss_hot"]) == 0
-    assert capsys.readouterr().out.split("\n")[:-1] == ["code = 7", "s21_db = 17", "en_code = 6",
-                                                         "en_s21_loss_db = 1"]
-    assert seen == [s21]
+    assert capsys.readouterr().out.split("\n")[:-1] == ["code = 7", "code_nominal = 3", "s21_db = 17",
+                                                         "en_code = 6", "en_s21_loss_db = 1"]
+    assert seen == [(s21, 3)]        # the EN step holds the stored code on TC
 
 
 # ---- review S7: the search with no tone ----
@@ -363,16 +364,17 @@ def test_no_tone_at_runs_where_named(monkeypatch, capsys, tmp_path):
     for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(k, str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(tb, "trim", lambda env, root, vdd, with_ac=False, opts=None: ([("code", 3)], [0.0] * 8))
-    monkeypatch.setattr(tb, "en_step", lambda env, root, vdd, s21_all=None, opts=None: [("code", 3)])
+    monkeypatch.setattr(tb, "trim", lambda env, root, vdd, with_ac=False, opts=None:
+                        ([("code", 3), ("code_nominal", 3)], [0.0] * 8))
+    monkeypatch.setattr(tb, "en_step", lambda env, root, vdd, s21_all=None, opts=None, tc=4: [("code", 3)])
     monkeypatch.setattr(tb, "notone", lambda env, root, vdd: [("notone_code_err", 0), ("notone_done", 0)])
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert tb.main(["--en-step-at", "tt,ss_hot", "--no-tone-at", "tt"]) == 0
-    assert capsys.readouterr().out.split("\n")[:-1] == ["code = 3", "en_code = 3", "notone_code_err = 0",
-                                                         "notone_done = 0"]
+    assert capsys.readouterr().out.split("\n")[:-1] == ["code = 3", "code_nominal = 3", "en_code = 3",
+                                                         "notone_code_err = 0", "notone_done = 0"]
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
     assert tb.main(["--no-tone-at", "tt", "--en-step-at", "tt,ss_hot"]) == 0
-    assert capsys.readouterr().out.split("\n")[:-1] == ["code = 3", "en_code = 3"]
+    assert capsys.readouterr().out.split("\n")[:-1] == ["code = 3", "code_nominal = 3", "en_code = 3"]
     assert tb.main(["--no-tone-at", ","]) == 1
     assert tb.main(["--no-tone-at", "tt", "--bogus", "x"]) == 1
     assert "=" not in capsys.readouterr().out
@@ -508,7 +510,12 @@ def test_trim_puts_the_options_in_the_searches_only(monkeypatch, tmp_path):
     monkeypatch.setattr(tb, "tran_figures", lambda log, path, vdd, run=tb.SEARCH:
                         (2 if log == "tran" else 3, 1.0, 15.0, -60.0))
     monkeypatch.setattr(tb, "stored_figures", lambda log, path, vdd, tc, run=None: (14.0, -61.0))
-    monkeypatch.setattr(tb, "ac_s21", lambda env, root: [10.0, 12.0, 14.0, 14.5, 13.0, 11.0, 9.0, 8.0])
+    acs = []
+
+    def fake_ac(env, root, name="ac", lp=False):
+        acs.append((name, lp))
+        return [10.0, 12.0, 14.0, 14.5, 13.0, 11.0, 9.0, 8.0] if not lp else [9.0, 10.0, 12.0, 11.0, 12.5, 8, 7, 6]
+    monkeypatch.setattr(tb, "ac_s21", fake_ac)
     rip = tb.Ripple(0.02, 1e6, 90.0)
     figs = dict(tb.trim(env, ".", 1.62, opts=tb.Options(-32.0, rip)))
     assert runs["tran"].ripple == rip and runs["tran_nominal"].ripple == rip
@@ -516,6 +523,10 @@ def test_trim_puts_the_options_in_the_searches_only(monkeypatch, tmp_path):
     assert runs["tran_stored"].ripple is None and runs["tran_stored"].tc == 3
     assert (figs["code"], figs["code_nominal"]) == (2, 3)
     assert figs["loss_search_db"] == pytest.approx(0.5) and figs["loss_stored_db"] == 0.0
+    # the low-power mode's .ac, at the normal mode's codes (search 2, stored 3), against its own best (code 4)
+    assert acs == [("ac", False), ("ac_lp", True)]
+    assert (figs["lp_s21_search_db"], figs["lp_s21_stored_db"], figs["lp_s21_db"]) == (12.0, 11.0, 11.0)
+    assert figs["lp_loss_search_db"] == pytest.approx(0.5) and figs["lp_s21_loss_db"] == pytest.approx(1.5)
     # with no option, the runs of old
     runs.clear()
     tb.trim(env, ".", 1.62)
@@ -538,3 +549,157 @@ def test_main_reads_the_options(monkeypatch, capsys, tmp_path):
     monkeypatch.delenv("SIGNOFF_RIPPLE_HZ")
     assert tb.main([]) == 1                                   # a ripple with no frequency: fails, no figure
     assert capsys.readouterr().out == "code = 3\n"
+
+
+# ---- the plan's "Power-down and low-power modes": the wake-up and the mode change ----
+
+def write_envelope(path, t0, t1, env_of_t, dt=20e-12):
+    """A tone at f0 whose peak is env_of_t(t), sampled every dt from t0 to t1."""
+    t = np.arange(t0, t1, dt)
+    np.savetxt(path, np.column_stack([t, env_of_t(t) * np.cos(2 * np.pi * tb.F0 * t)]), fmt="%.12e")
+    return t
+
+
+def test_settling_known(tmp_path):
+    # the gain rises as 1 - exp(-t / 1 us) in amplitude from an edge at 0.1 us; the final value is 1 V peak
+    tau, te = 1e-6, 0.1e-6
+    env = lambda t: np.where(t < te, 0.01, 1.0 - 0.99 * np.exp(-(t - te) / tau))
+    write_envelope(tmp_path / "r.dat", 0.0, 8e-6, env)
+    t, (v,) = tb.read_wrdata(str(tmp_path / "r.dat"), 1, cplx=False)
+    settle, final, late, tail_tau = tb.settling(t, v, te, 8e-6 - 1e-9, -30.0, late=5e-6)
+    assert tail_tau is None
+    # within 0.5 dB (amplitude 0.944) once 0.99 exp(-x / tau) < 0.0559: x = 2.87 us, to a window's length
+    assert settle == pytest.approx(tau * math.log(0.99 / (1 - 10 ** (-0.5 / 20))), abs=2 * 20 / tb.F0)
+    assert final == pytest.approx(tb.tone_gain_db(1.0 - 0.99 * math.exp(-7.85), 50.0, -30.0), abs=0.01)
+    # the first window that starts 5 us after the edge (x = 5 us) is the farthest of the late ones
+    assert late == pytest.approx(20 * math.log10((1 - 0.99 * math.exp(-7.85)) / (1 - 0.99 * math.exp(-5.0))),
+                                 abs=0.002)
+    # settled from the start: 0
+    write_envelope(tmp_path / "c.dat", 0.0, 1e-6, lambda t: np.full_like(t, 0.5))
+    t, (v,) = tb.read_wrdata(str(tmp_path / "c.dat"), 1, cplx=False)
+    assert tb.settling(t, v, 0.1e-6, 0.9e-6, -30.0)[0] == 0.0
+
+
+def test_settling_too_short_fails(tmp_path):
+    write_envelope(tmp_path / "c.dat", 0.0, 0.3e-6, lambda t: np.full_like(t, 0.5))
+    t, (v,) = tb.read_wrdata(str(tmp_path / "c.dat"), 1, cplx=False)
+    with pytest.raises(MeasError, match="before the edge"):
+        tb.settling(t, v, 0.25e-6, 0.29e-6, -30.0)
+    with pytest.raises(MeasError, match="no window starts"):
+        tb.settling(t, v, 0.0, 0.29e-6, -30.0, late=5e-6)
+
+
+def test_en_step_holds_the_stored_code():
+    assert tb.en_step_run(6).tc == 6 and tb.en_step_run().tc == 4
+    with pytest.raises(MeasError):
+        tb.en_step_run(8)
+
+
+def test_mode_run_and_fill():
+    r = tb.mode_run(5, 1.8)
+    assert r.mode and r.tc == 5 and not r.search and r.encal == "0"
+    t0, t1 = r.window()
+    assert t1 == pytest.approx(tb.T_LP_END - 2e-9) and t1 - t0 == pytest.approx(tb.N_PERIODS / tb.F0)
+    live = live_lines(tb.fill(template(), "/r", r))
+    k = live.index("set num_threads=1")
+    assert live[k + 1] == ("alter @vlp[pwl] = [ 0 0 3e-07 0 3.01e-07 1.8 3.3e-06 1.8 3.301e-06 0 ]")
+    assert live[k + 2].startswith("tran 20p ")
+    assert "meas tran m_b2_max max v(b2) from=6.02e-08 to=" + f"{r.t_end():.6g}" in live
+    assert not tb._TOKEN.search("\n".join(live))
+    # no other run has the mode's lines
+    for run in (tb.SEARCH, tb.stored_run(5), tb.notone_run(), tb.en_step_run()):
+        d = "\n".join(live_lines(tb.fill(template(), "/r", run)))
+        assert "vlp" not in d and "m_b0_min" not in d
+    with pytest.raises(MeasError):
+        tb.mode_run(5, None)
+
+
+def mode_text(tc=5, moved_bit=None):
+    lines = ["done_end = 0.0", "done_max = 0.01"] + bit_lines(tc, tc)
+    for k in range(3):
+        hi = VDD if tc >> k & 1 else 0.0
+        lo = hi
+        if moved_bit == k:
+            lo, hi = 0.0, VDD
+        lines += [f"b{k}_min = {lo}", f"b{k}_max = {hi}"]
+    return "x\n" + "\n".join(lines) + "\n"
+
+
+def test_mode_figures_known(tmp_path):
+    r = tb.mode_run(5, VDD)
+    tau = 0.3e-6
+    def env(t):
+        up = 0.5 + 0.5 * np.exp(-(t - tb.T_LP_UP) / tau)     # LP's gain 6 dB down, settling from the edge
+        down = 1.0 - 0.5 * np.exp(-(t - tb.T_LP_DOWN) / tau)
+        return np.where(t < tb.T_LP_UP, 1.0, np.where(t < tb.T_LP_DOWN, up, down))
+    write_envelope(tmp_path / "m.dat", 0.0, r.tstop(), env)
+    figs = dict(tb.mode_figures(mode_text(), str(tmp_path / "m.dat"), VDD, 5, r))
+    # 0.5 dB of 0.5 V: 0.5 exp(-x / tau) < 0.5 (10^(0.5/20) - 1) -> x = tau ln(1 / 0.0593)
+    assert figs["mode_up_us"] == pytest.approx(tau * math.log(1 / (10 ** (0.5 / 20) - 1)) * 1e6, abs=0.04)
+    assert figs["mode_down_us"] == pytest.approx(tau * math.log(0.5 / (1 - 10 ** (-0.5 / 20))) * 1e6, abs=0.04)
+    assert figs["mode_settle_us"] == max(figs["mode_up_us"], figs["mode_down_us"])
+    assert figs["mode_normal_gain_db"] - figs["mode_lp_gain_db"] == pytest.approx(6.02, abs=0.01)
+    assert figs["mode_code_moved"] == 0
+    assert figs["mode_up_tau_us"] == pytest.approx(0.3, rel=0.05) and figs["mode_down_tau_us"] == pytest.approx(0.3, rel=0.05)
+    # a bank pin that left its rail: moved
+    assert dict(tb.mode_figures(mode_text(moved_bit=1), str(tmp_path / "m.dat"), VDD, 5, r))["mode_code_moved"] == 1
+    # CODE not TC at the window: fails
+    with pytest.raises(MeasError):
+        tb.mode_figures(mode_text(tc=4), str(tmp_path / "m.dat"), VDD, 5, r)
+
+
+def test_mode_change_at_runs_where_named(monkeypatch, capsys, tmp_path):
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(k, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(tb, "trim", lambda env, root, vdd, with_ac=False, opts=None:
+                        ([("code", 3), ("code_nominal", 2)], [0.0] * 8))
+    seen = []
+    monkeypatch.setattr(tb, "mode_change", lambda env, root, vdd, tc, opts=None:
+                        seen.append(tc) or [("mode_settle_us", 1.5)])
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert tb.main(["--mode-change-at", "tt"]) == 0
+    assert capsys.readouterr().out.split("\n")[:-1] == ["code = 3", "code_nominal = 2", "mode_settle_us = 1.5"]
+    assert seen == [2]
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    assert tb.main(["--mode-change-at", "tt"]) == 0
+    assert capsys.readouterr().out.split("\n")[:-1] == ["code = 3", "code_nominal = 2"]
+
+
+def test_tail_final_known_flat_and_bad():
+    # a gain 1.5 dB above its end value, settling with tau = 1.2 us; the fit over the last 1.5 us of 3 us
+    te = [k * 16.3e-9 for k in range(1, 185)]
+    g = [15.74 + 1.5 * math.exp(-t / 1.2e-6) for t in te]
+    g_inf, tau = tb.tail_final(list(zip(te, g)), te[-1] - 1.5e-6)
+    assert g_inf == pytest.approx(15.74, abs=0.002) and tau == pytest.approx(1.2e-6, rel=0.02)
+    # flat within 0.01 dB: the mean, no tau
+    assert tb.tail_final([(t, 17.0 + 0.001 * (t > 1e-6)) for t in te], 1.0e-6) == (pytest.approx(17.0, abs=0.002), None)
+    # a ramp is no exponential tail: tau runs to the grid's end
+    with pytest.raises(MeasError, match="grid's end|RMS"):
+        tb.tail_final([(t, 15.0 + 0.1 * t / 1e-6) for t in te], 1.0e-6)
+    # a step inside the tail: not one exponential
+    with pytest.raises(MeasError):
+        tb.tail_final([(t, 15.0 + 0.5 * (t > 2.2e-6)) for t in te], 1.0e-6)
+    with pytest.raises(MeasError, match="too few"):
+        tb.tail_final(list(zip(te, g))[:5], 0.0)
+
+
+def test_beside_runs_in_folders_of_their_own_in_order(tmp_path):
+    env = {"SIGNOFF_DIR": str(tmp_path)}
+    seen = {}
+
+    def task(name, figs):
+        def fn(e):
+            seen[name] = e["SIGNOFF_DIR"]
+            assert os.path.exists(os.path.join(e["SIGNOFF_DIR"], "src", "spice", "funl_analog.spice"))
+            return figs
+        return fn
+    out = tb.beside(env, ".", [("en", task("en", [("en_code", 3)])), ("mode", task("mode", [("mode_settle_us", 1.5)]))])
+    assert out == [("en_code", 3), ("mode_settle_us", 1.5)]
+    assert seen == {"en": str(tmp_path / "en"), "mode": str(tmp_path / "mode")}
+    assert tb.beside(env, ".", []) == []
+
+    def bad(e):
+        raise MeasError("no tone")
+    with pytest.raises(MeasError, match="no tone"):
+        tb.beside(env, ".", [("en", task("en", [])), ("mode", bad)])

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {funl_bias: mirror bias of the core from IREF, with a 4-bit binary trim} -400 -820 0 0 0.6 0.6 {}
-T {Ports: IREF EN BT0 BT1 BT2 BT3 VG VCAS VBD VDD VSS. IREF (100 uA into the pin) is the only reference.
+T {Ports: IREF EN BT0 BT1 BT2 BT3 VG VCAS VBD VDD VSS VBK LP. IREF (100 uA into the pin) is the only reference.
 VG: a one-finger replica of M1 (2.25 um x 0.15, ratio 48 in width) fed 129.4 uA + BT x 4.2 uA from a PMOS
 mirror of 12.5 uA units (4/0.5): code 8 gives 163 uA by ratio, less at tt (the outputs sit at lower VDS than
 the diode). M1 sits at VDS 0.39 V and the replica at about 1 V, so the current ratio is about 35, not 48: code 8
@@ -13,7 +13,10 @@ gives I_D 5.7 mA at tt (model bench); codes 0..15 span about -21% .. +18%. The f
 units with the core's redesign: it brings S21 at ff_cold under the 19.5 dB ceiling (19.43 dB); the power at
 tt is 11.00 mW after the redesign, 11.86 mW before (run C12).
 VCAS = VGS(replica of M2) + 30 uA x 13.3 kohm = VGS2 + 0.40 V. VBD: 5 uA into the detector's diode.
-EN low: PB to VDD (all mirrors off), IREF, VG, VCAS and VBD to VSS. About 0.27 mA from VDD at code 8.} -400 -780 0 0 0.3 0.3 {}
+EN low: PB to VDD (all mirrors off), IREF, VG, VCAS and VBD to VSS, and VBK (funl_bank's dividers) let go.
+About 0.27 mA from VDD at code 8.
+LP high (the low-power mode): MRL, MR's twin, joins the replica through MSL, so the same feed sets VG for half
+the width ratio; the core takes 54% of its current at tt (power 6.26 mW against 11.00), BT's steps scale with it.} -400 -780 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -380 -640 0 0 {name=p1 lab=IREF}
 C {devices/ipin.sym} -380 -610 0 0 {name=p2 lab=EN}
 C {devices/ipin.sym} -380 -580 0 0 {name=p3 lab=BT0}
@@ -25,6 +28,8 @@ C {devices/opin.sym} -380 -430 0 0 {name=p8 lab=VCAS}
 C {devices/opin.sym} -380 -400 0 0 {name=p9 lab=VBD}
 C {devices/iopin.sym} -380 -370 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -380 -340 0 0 {name=p11 lab=VSS}
+C {devices/opin.sym} -380 -310 0 0 {name=p12 lab=VBK}
+C {devices/ipin.sym} -380 -280 0 0 {name=p13 lab=LP}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 L=2 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -223,6 +228,26 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=lMRt lab=VG}
 C {devices/lab_pin.sym} 580 0 0 0 {name=lMRg lab=VG}
 C {devices/lab_pin.sym} 620 30 0 1 {name=lMRs lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=lMRb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MRL L=0.15 W=2.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MRL: LP's replica finger, MR's twin (a finger of M1), beside MR: LP high puts it in parallel with MR, the replica
+ratio falls from 48 to 24 in width and the core takes about half its current (BT's steps scale with it)} 940 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=lMRLt lab=XL}
+C {devices/lab_pin.sym} 880 0 0 0 {name=lMRLg lab=VG}
+C {devices/lab_pin.sym} 920 30 0 1 {name=lMRLs lab=VSS}
+C {devices/lab_pin.sym} 920 0 0 1 {name=lMRLb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -150 0 0 {name=MSL L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MSL: LP's switch in MRL's drain (2/0.15, VGS about 0.9 V: tens of mV at MRL's current, which leaves MRL
+saturated; in the drain, not the source, so it does not degenerate MRL). LP low: MRL's drain floats to VSS} 940 -110 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 -180 0 1 {name=lMSLt lab=VG}
+C {devices/lab_pin.sym} 880 -150 0 0 {name=lMSLg lab=LP}
+C {devices/lab_pin.sym} 920 -120 0 1 {name=lMSLs lab=XL}
+C {devices/lab_pin.sym} 920 -150 0 1 {name=lMSLb lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CVG W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {CVG: 2 pF on VG: with RB 10 kohm the replica's noise is filtered far below f0 (8 MHz).} 640 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 170 0 1 {name=lcvg1 lab=VG}
@@ -389,3 +414,13 @@ C {devices/lab_pin.sym} 5220 -530 0 1 {name=lMOFP2t lab=VDD}
 C {devices/lab_pin.sym} 5180 -500 0 0 {name=lMOFP2g lab=EN}
 C {devices/lab_pin.sym} 5220 -470 0 1 {name=lMOFP2s lab=PBC}
 C {devices/lab_pin.sym} 5220 -500 0 1 {name=lMOFP2b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 5500 -500 0 0 {name=MPK L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MPK: VBK, the supply of funl_bank's three VDD/2 dividers (30 to 40 uA), on with EN high (its gate is ENB);
+4/0.15 drops about 25 mV at 40 uA, 12 mV on the off drains. EN low: the dividers let go, X falls to VSS.} 5540 -460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5520 -530 0 1 {name=lMPKt lab=VDD}
+C {devices/lab_pin.sym} 5480 -500 0 0 {name=lMPKg lab=ENB}
+C {devices/lab_pin.sym} 5520 -470 0 1 {name=lMPKs lab=VBK}
+C {devices/lab_pin.sym} 5520 -500 0 1 {name=lMPKb lab=VDD}

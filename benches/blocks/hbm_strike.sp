@@ -45,7 +45,7 @@
 .param roff_sel = 1g
 .param w0 = 7.7133e9
 
-xdut vdd_c vss_c vssi_c rfin rfout det iref en encal bt0 bt1 bt2 bt3 b0 b1 b2 sample swap strobe cmp funl_analog
+xdut vdd_c vss_c vssi_c rfin rfout det iref en encal bt0 bt1 bt2 bt3 b0 b1 b2 sample swap strobe cmp lp funl_analog
 
 * ---- the reference: the macro's VSS pin is the deck's node 0 ----
 * Nothing outside the macro has capacitance to ground, so where node 0 sits moves no current; it sets where
@@ -109,6 +109,7 @@ rop_bt0    bt0    vss_c 1meg
 rop_bt1    bt1    vss_c 1meg
 rop_bt2    bt2    vss_c 1meg
 rop_bt3    bt3    vss_c 1meg
+rop_lp     lp     vss_c 1meg
 rop_b0     b0     vss_c 1meg
 rop_b1     b1     vss_c 1meg
 rop_b2     b2     vss_c 1meg

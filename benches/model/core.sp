@@ -42,8 +42,11 @@ vbt0 bt0 0 0
 vbt1 bt1 0 0
 vbt2 bt2 0 0
 vbt3 bt3 0 {vdd}
-xb iref en bt0 bt1 bt2 bt3 vgb vcasb vbdb vdd 0 funl_bias
-xb3 iref3 en bt0 bt1 bt2 bt3 vgb3 vcasb3 vbdb3 vdd 0 funl_bias
+* LP: lp = 1 (the low-power mode's bias point; 0, the normal mode, unless the bench sets it)
+.param lp = 0
+vlp lp 0 {lp*vdd}
+xb iref en bt0 bt1 bt2 bt3 vgb vcasb vbdb vdd 0 vbkb lp funl_bias
+xb3 iref3 en bt0 bt1 bt2 bt3 vgb3 vcasb3 vbdb3 vdd 0 vbkb lp funl_bias
 * 1. the core with S grounded, the detector on OUT
 vg g 0 dc 0.9 ac 0
 vs s 0 dc 0 ac 0
@@ -80,7 +83,7 @@ rbd4 vddm4 vddp4 RBD_V
 * 4. the drain node in place
 iref5 0 iref5 100u
 rref5 iref5 0 1meg
-xb5 iref5 en bt0 bt1 bt2 bt3 vgb5 vcasb5 vbdb5 vdd 0 funl_bias
+xb5 iref5 en bt0 bt1 bt2 bt3 vgb5 vcasb5 vbdb5 vdd 0 vbkb lp funl_bias
 vd5 d5 0 dc {vdd} ac 0
 rs5 0 src5 50
 cdc5 src5 n5a CDC_V

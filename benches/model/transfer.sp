@@ -14,7 +14,10 @@ vbt0 bt0 0 0
 vbt1 bt1 0 0
 vbt2 bt2 0 0
 vbt3 bt3 0 {vdd}
-xb iref en bt0 bt1 bt2 bt3 vgb vcasb vbdb vdd 0 funl_bias
+* LP: lp = 1 (the low-power mode's bias point; 0, the normal mode, unless the bench sets it)
+.param lp = 0
+vlp lp 0 {lp*vdd}
+xb iref en bt0 bt1 bt2 bt3 vgb vcasb vbdb vdd 0 vbkb lp funl_bias
 vg g 0 dc 0.9
 vdr dr 0 dc {vdd + RD_V * ID0_V}
 rd dr d RD_V

@@ -4,13 +4,18 @@
 * SEARCH_MEAS, the cosim lines and RFOUT_DAT (the file of v(p2)), and puts the corner's header and the cells
 * (signoff's $SIGNOFF_HEADER, $SIGNOFF_NETLIST) in front. A search run's SEARCH_MEAS also writes WAVE_DAT
 * (NAME_wave.dat: the search's waveforms on a 1 ns grid from T_WAVE0, 40 ns before RST_N's release, to
-* T_OFF_E, for the datasheet's plot). Three runs use it:
+* T_OFF_E, for the datasheet's plot). Four runs use it:
 *   search:  EN and ENCAL high from the start, RST_N released at 40 ns; the search; ENCAL low at T_OFF
 *   stored:  ENCAL low throughout, TC = the stored code, RST_N pulsed low from 20 to 60 ns (second review,
 *            case 3): CODE must stay TC and DONE low; T_OFF is then the tone window's start
-*   en-step: EN low until 20 ns, RST_N held low 10 RB Cdc = 10 us after EN (second review, case 2); the search
+*   en-step: EN low until 20 ns, RST_N held low 10 RB Cdc = 10 us after EN (second review, case 2), TC = the
+*            stored code (the wake-up is read from the hold); the search
+*   mode:    as stored, with LP high from 0.3 to 3.3 us and low again to the end (the mode change)
 * RIPPLE_ALTER, with a ripple on VDD (the trim bench's options), turns vkick (benches/board.spice, in series
 * with the supply) into a sine before the transient; with none, the line is dropped and the deck is as before.
+* MODE_ALTER and MODE_MEAS, in the mode-change run only (the plan's "Power-down and low-power modes"): vlp
+* (benches/board.spice) made a PWL that toggles LP, and the bank pins' least and largest values from RST_N's
+* release to the end (CODE must not move); in every other run both lines are dropped.
 * TONE_AMP is the tone's EMF peak: 20m at -30 dBm, another level when the bench's option sets one.
 .include ROOT/spice/funl_analog.spice
 .include ROOT/benches/board.spice
@@ -56,8 +61,10 @@ vbt3 bt3 0 {vdd}
 .control
 set num_threads=1
 RIPPLE_ALTER
+MODE_ALTER
 tran 20p TSTOP 0 25p
 SEARCH_MEAS
+MODE_MEAS
 meas tran m_b0_end find v(b0) at=T_END
 meas tran m_b1_end find v(b1) at=T_END
 meas tran m_b2_end find v(b2) at=T_END

@@ -31,7 +31,8 @@ f0; parallel wires are lumped as one coil, with no mutual coupling counted.
 | VSSI | ground | The input's ground: Ls's return, the RF pad and its clamps, the bias resistor RB, the core's bodies and the cascode gate's decoupling. Its wires are part of the source degeneration (0.33 nH of the 0.53 nH). | 3 |
 | VSS | ground | The output's ground and everything else: bank, decoupling, bias, detector, comparator, logic. | 4 |
 | IREF | in | 100 uA reference current into the macro. Every bias mirrors it. | none |
-| EN | in | High enables the bias. Low pulls the gate to VSS and turns the core off. | none |
+| EN | in | High enables the bias. Low is the power-down: the gate, VCAS and VBD at VSS, the bank's dividers off; with ENCAL low the detector, sample and comparator are off too. | none |
+| LP | in | High selects the low-power mode: the bias replica's ratio halves, the core runs at about 54% of its current, BT still trims around it. Static. | none |
 | BT[3:0] | in | Bias trim, binary: 8 nominal, about ±20% of drain current over 0 to 15. Static. | none |
 | DET | out | Detector voltage, buffered, for a probe (benches load it with 2 pF). | none |
 | TCLK | in | Trim clock, 50 MHz. | none |
@@ -105,6 +106,33 @@ The logic has been through the kit's stock OpenROAD flow (sky130hd, slow and fas
 routed with 0 violations, with setup slack 3.34 ns and hold slack 0.11 ns at 50 MHz, and has 120 cells after
 Yosys synthesis. Its Verilator bench around the model ran 171 cases with 0 failures, together with the Icarus
 reset test.
+
+## Power-down and low-power mode
+
+EN low powers the macro down (ENCAL low too); LP high selects the low-power mode, in which the bias replica's
+ratio halves. The trim runs once per part, in the normal mode: the low-power mode uses the code it stored.
+Figures from `signoff sim signoff/funl.toml BENCH` (with `--at lp=1` for the low-power mode) on the tree of
+commit MODES_COMMIT, extraction; the trim bench's with the logic in the loop.
+
+| parameter | tt | ss_hot | ss_cold | ff_cold | limit (project) | from |
+|---|---|---|---|---|---|---|
+| VDD current, EN and ENCAL low, IREF driven | 0.0065 uA | 0.095 uA | 0.00087 uA | 0.0020 uA | ≤ 1 uA at tt, ≤ 10 uA | pd |
+| S21 with EN low, 1.21 to 1.25 GHz, worst of 8 codes | -38.3 dB | -40.7 dB | -37.2 dB | -36.3 dB | ≤ -20 dB | pd |
+| wake-up: EN's edge to the tone's gain within 0.5 dB of its final value, stored code on TC | 3.26 us | | 3.80 us | | ≤ 5 us (tt, ss_cold) | trim (EN step) |
+| supply power, LP high | 6.26 mW | 6.12 mW | 5.65 mW | 6.14 mW | ≤ 7.5 mW at tt | power |
+| S21, LP high, at the normal mode's stored code | 15.76 dB | | 17.72 dB | | ≥ 12 dB | trim (.ac) |
+| the best of the 8 codes, LP high | 15.76 dB (code 3) | 14.06 dB (code 1) | 17.72 dB (code 1) | 17.57 dB (code 6) | | sp |
+| NF, LP high, worst of 8 codes | 1.43 dB | 1.83 dB | 1.12 dB | 1.12 dB | ≤ 4.5 dB | nf |
+| worst S11, LP high, 1.21 to 1.25 GHz, all 8 codes | -12.05 dB | -11.63 dB | -13.15 dB | -12.00 dB | ≤ -8 dB | sp |
+| the same with RFIN's capacitance -40 / +40 fF | -7.61 / -8.91 dB | -7.88 / -7.81 dB | -8.97 / -8.30 dB | -7.29 / -9.94 dB | (none; pending lp_rfin_tolerance) | sp |
+| R'S at the best code, LP high (normal mode beside it) | 33.9 (38.5) ohm | 31.3 (34.1) ohm | 34.7 (39.4) ohm | 36.1 (43.2) ohm | 26.5 to 40 ohm | sp |
+| input resonance against f0, LP high (normal mode) | +0.77% (+0.50%) | +0.20% | -0.20% | +1.32% | within ±2% | sp |
+| model S21 against transistors, LP high, worst of 8 codes | 0.077 dB | 0.089 dB | 0.109 dB | 0.075 dB | ≤ 1 dB | model |
+| mode change, LP up / LP down: settling to 0.5 dB | 1.55 / 0.70 us | | | | ≤ 2 us at tt | trim (mode change) |
+
+In the mode change (tt, the -30 dBm tone on, TC = 3, ENCAL low) the tone's gain moved from 17.21 to 15.74 dB and
+back (each mode's final value one exponential fitted to its last 1.5 us: tau 1.20 us going down, 0.90 us going
+up); the bank pins did not leave their rails. The normal mode's R'S in brackets are run C15's.
 
 ## Main curves
 

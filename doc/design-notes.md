@@ -1290,3 +1290,50 @@ The price: 25 uA more in funl_det while ENCAL is high (none after the trim): 54.
 (det_levels in the crossings record of commit 460e971; 59.98 uA at ss_hot), at the plan's 60 uA budget for
 funl_det with no margin left. The block decks and the model bench's core deck take funl_det's new port. The whole search with the ripple is in the record of the search over
 supply (doc/records/supply_ripple.md).
+
+## Power-down and the low-power mode (EN low, LP high; reviews C1, C6)
+
+The plan's "Power-down and low-power modes". EN low is the power-down: funl_bias holds VG, VCAS and VBD at VSS
+and turns every mirror off; with ENCAL low the detector, sample and comparator are off. LP, a new static pin,
+selects the low-power mode in funl_bias alone: MRL, a twin of the replica finger MR (one finger of M1), joins MR
+through the drain switch MSL, so the same feed current sets VG for half the width ratio. BT's steps feed the same
+node, so they scale with it. The benches: benches/pd.sp (the supply current from a transient with IREF still
+driven, and S21 at every code with EN low), the power, sp and nf benches with `at = {lp = 1}`, the trim bench's
+.ac with LP high at the normal mode's codes, the wake-up read from its EN step, and its mode-change run (LP
+toggled with the tone on, the stored code on TC).
+
+Figures from `signoff sim signoff/funl.toml BENCH` on the tree that became the modes' first commit (2026-12-25),
+tt / ss_hot / ss_cold / ff_cold:
+- power-down: VDD current 0.0065 / 0.095 / 0.00087 / 0.0020 uA (funl_clamp and funl_decap in), S21 with EN low
+  -38.3 / -40.7 / -37.2 / -36.3 dB at most over the codes and the band; 5.98 / 6.28 / 5.73 / 5.55 mA before EN
+  fell;
+- low-power mode: power 6.26 / 6.12 / 5.65 / 6.14 mW (11.00 mW in the normal mode at tt; the core takes 54% of
+  its current at tt, under review C6's 57%); the best code 3 / 1 / 1 / 6, the normal mode's; its S21 15.76 /
+  14.06 / 17.72 / 17.57 dB (1.4 to 1.8 dB below the normal mode's); worst S11 -12.05 / -11.63 / -13.15 / -12.00
+  dB; R'S 33.9 / 31.3 / 34.7 / 36.1 ohm (0.88 / 0.92 / 0.88 / 0.84 of the normal mode's, review C1's 0.8 to
+  0.9), the input resonance +0.77 / +0.20 / -0.20 / +1.32%; the worst NF over the codes 1.43 / 1.83 / 1.12 / 1.12
+  dB; the model's S21 within 0.077 / 0.089 / 0.109 / 0.075 dB of the transistors';
+- wake-up, from EN's edge until the tone's gain stays within 0.5 dB of its value 10 us later: 3.26 us at tt and
+  3.80 us at ss_cold (the first microsecond passes below -30 dB while RB charges the 25 pF DC block to M1's
+  threshold);
+- mode change at tt: LP up settles in 1.55 us (tau 1.20 us, to 15.74 dB), LP down in 0.70 us (tau 0.90 us, to
+  17.21 dB); the bank pins never left their rails.
+
+Failures met, each with its cause and fix:
+
+1. **The first power-down drew 39.9 uA at tt** (benches/pd.sp, against the 1 uA aim). Found with an ammeter on
+   each leaf's supply in a scratch copy: funl_bank's three VDD/2 dividers (RH + RL, 90 kohm each, the off
+   switches' drain bias of "The bank's off switches biased below VDD") hang on VDD with nothing to turn them off,
+   30 to 40 uA over the corners. Fix: funl_bank's supply pin is VBK, which funl_bias's MPK (pfet 4/0.15, gate ENB)
+   feeds from VDD with EN high (25 mV at 40 uA, 12 mV on the off drains' bias) and lets go with EN low: 0.0065 uA
+   at tt. The slip is planted as a fault (tests/faults/bank_dividers_on_vdd.patch, row pd_current).
+2. **The mode change's end value was not its final one.** The first reading took each mode's gain over the last
+   100 periods of its 3 us; at tt LP up read 1.21 us to a gain of 15.90 dB while the windows were still falling
+   0.03 dB every 0.2 us (RB Cdc with M1's input, tau 1.2 us: 3 us leaves about 8% of the 1.5 dB step). Fix: the
+   final value of each mode is one exponential fitted to its last 1.5 us and extrapolated (15.74 dB, within
+   0.02 dB of the .ac's 15.76 at code 3 with LP high): LP up 1.55 us.
+
+Not a row, found on the way: with LP high the input match does not hold review S3's ±40 fF on RFIN at every
+corner: worst S11 -7.61 / -8.91 dB (tt, -40 / +40 fF), -7.88 / -7.81 (ss_hot), -8.97 / -8.30 (ss_cold), -7.29 /
+-9.94 dB (ff_cold); the normal mode holds -8 dB there (rows s11_rfin_low and s11_rfin_high). The lower gm lowers
+R'S, and with RFIN's capacitance off its value the resonance moves 3 to 5%.
