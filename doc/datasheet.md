@@ -112,7 +112,7 @@ reset test.
 EN low powers the macro down (ENCAL low too); LP high selects the low-power mode, in which the bias replica's
 ratio halves. The trim runs once per part, in the normal mode: the low-power mode uses the code it stored.
 Figures from `signoff sim signoff/funl.toml BENCH` (with `--at lp=1` for the low-power mode) on the tree of
-commit MODES_COMMIT, extraction; the trim bench's with the logic in the loop.
+commit 05b5291, extraction; the trim bench's with the logic in the loop.
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | limit (project) | from |
 |---|---|---|---|---|---|---|

@@ -1302,7 +1302,7 @@ driven, and S21 at every code with EN low), the power, sp and nf benches with `a
 .ac with LP high at the normal mode's codes, the wake-up read from its EN step, and its mode-change run (LP
 toggled with the tone on, the stored code on TC).
 
-Figures from `signoff sim signoff/funl.toml BENCH` on the tree that became the modes' first commit (2026-12-25),
+Figures from `signoff sim signoff/funl.toml BENCH` on the tree of commit 05b5291 (2026-12-25),
 tt / ss_hot / ss_cold / ff_cold:
 - power-down: VDD current 0.0065 / 0.095 / 0.00087 / 0.0020 uA (funl_clamp and funl_decap in), S21 with EN low
   -38.3 / -40.7 / -37.2 / -36.3 dB at most over the codes and the band; 5.98 / 6.28 / 5.73 / 5.55 mA before EN
