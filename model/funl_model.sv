@@ -9,6 +9,9 @@
 // transfer with the drain's headroom ((11)).
 // Every parameter comes from block runs at the corner (python3 -m funl_meas.model_bench, benches/model/) or from
 // the element values of the hand-written top and board; params_t says which, with its unit.
+// The two modes are two parameter sets of the same equations: the low-power mode (LP high: funl_bias's replica
+// ratio halved, so M1's current, gm, Cgs and the drain's headroom move) is the set from block runs with LP high
+// at the corner (the model bench with SIGNOFF_LP = 1); nothing in the equations depends on the mode.
 // Complex small-signal arithmetic is done on cpx_t (Verilator 5.046 returns unpacked structs from functions).
 package funl_model_pkg;
   localparam real F0 = 1.2276e9;

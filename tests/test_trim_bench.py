@@ -360,12 +360,17 @@ def test_notone_figures_bad_fail():
         tb.notone_figures(notone_text().replace("b1_end = 0.0", "b1_end = 0.9"), VDD, 5)
 
 
-def test_no_tone_at_runs_where_named(monkeypatch, capsys, tmp_path):
+def fake_bench(monkeypatch, tmp_path, code_nominal):
+    """The bench's environment in tmp_path at 1.8 V, and a trim bench that gives code 3 and code_nominal."""
     for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(k, str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setattr(tb, "trim", lambda env, root, vdd, with_ac=False, opts=None:
-                        ([("code", 3), ("code_nominal", 3)], [0.0] * 8))
+                        ([("code", 3), ("code_nominal", code_nominal)], [0.0] * 8))
+
+
+def test_no_tone_at_runs_where_named(monkeypatch, capsys, tmp_path):
+    fake_bench(monkeypatch, tmp_path, 3)
     monkeypatch.setattr(tb, "en_step", lambda env, root, vdd, s21_all=None, opts=None, tc=4: [("code", 3)])
     monkeypatch.setattr(tb, "notone", lambda env, root, vdd: [("notone_code_err", 0), ("notone_done", 0)])
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
@@ -649,11 +654,7 @@ def test_mode_figures_known(tmp_path):
 
 
 def test_mode_change_at_runs_where_named(monkeypatch, capsys, tmp_path):
-    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.setenv(k, str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(tb, "trim", lambda env, root, vdd, with_ac=False, opts=None:
-                        ([("code", 3), ("code_nominal", 2)], [0.0] * 8))
+    fake_bench(monkeypatch, tmp_path, 2)
     seen = []
     monkeypatch.setattr(tb, "mode_change", lambda env, root, vdd, tc, opts=None:
                         seen.append(tc) or [("mode_settle_us", 1.5)])

@@ -54,6 +54,37 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 
 ## Results
 
+**Run C16, with the power-down and the low-power mode.** `bash .ci/run` on a clean clone of commit c1780c9
+(2026-12-25, from 13:20 UTC), beside the shared lock, empty HOME, 8 cores: exit 0 in 1561 s (26.0 minutes, under
+the 30-minute aim; since C15 the trim bench runs its EN step, its run with no tone and its mode change at once,
+and detcomp's second transient stops once CMP has risen). funl SIGNOFF OPEN (spec 53 of 54: rs_prime, on
+signoff/pending, 43.16 ohm at ff_cold as in C15; the lock compared; its five faults caught), funl_bank,
+funl_clamp, funl_core and funl_esd SIGNOFF PASS. Every locked row is met at the four corners in the normal mode;
+the detector_step row read 0.32 / 0.64 / 0.16 / 0.18 of a step (tt / ss_hot / ss_cold / ff_cold; the new devices
+in funl_bias move the mismatch draws). The new rows of the project's own (signoff/funl.toml; the plan's
+"Power-down and low-power modes", reviews C1 and C6), all met:
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| VDD current with EN and ENCAL low (pd_current_tt, pd_current) | <= 1 uA at tt, <= 10 uA | 0.0065 | 0.095 | 0.00087 | 0.0020 |
+| S21 with EN low, 1.21-1.25 GHz, all eight codes (pd_isolation) | <= -20 dB | -38.3 | -40.7 | -37.2 | -36.3 |
+| wake-up after EN rises, the stored code on TC (wake_up) | <= 5 us | 3.26 | (3.41) | 3.80 | - |
+| supply power with LP high (lp_power) | <= 7.5 mW | 6.26 | - | - | - |
+| S21 with LP high at the normal mode's stored code (lp_s21) | >= 12 dB | 15.76 | 14.06 | 17.72 | 17.57 |
+| the same below the best code with LP high (lp_s21_loss) | <= 1 dB | 0.00 | 0.00 | 0.00 | 0.00 |
+| NF with LP high, the worst of the eight codes (lp_nf) | <= 4.5 dB | 1.43 | 1.83 | 1.12 | 1.12 |
+| worst S11 with LP high (lp_s11) | <= -8 dB | -12.05 | -11.63 | -13.15 | -12.00 |
+| R'S with LP high at its best code (lp_rs_prime) | 26.5 to 40 ohm | 33.9 | 31.3 | 34.7 | 36.1 |
+| input resonance with LP high (lp_input_resonance) | within +/- 2% | +0.77 | +0.20 | -0.20 | +1.32 |
+| mode change at tt: settling, the worse edge; CODE moved (mode_change_settle, mode_change_code) | <= 2 us; 0 | 1.55; 0 | - | - | - |
+| model S21 against transistors with LP high (model_s21_lp) | <= 1 dB | 0.077 | 0.089 | 0.109 | 0.075 |
+
+The EN step's rows (en_step_function, en_step_search) now hold at ss_cold too (19.09 dB, loss 0 dB). The new fault
+(tests/faults/bank_dividers_on_vdd.patch: funl_bank's dividers on VDD, not on the feed that EN turns off) is caught
+by pd_current at every corner (31 to 51 uA). With LP high and RFIN's capacitance 40 fF off its value, S11 misses
+-8 dB at three corners (signoff/pending: lp_rfin_tolerance). The datasheet's "Power-down and low-power mode" has
+every figure.
+
 **Run C15, the supply clamp's last run.** `bash .ci/run` on a clean clone of commit 721aae0 (2026-12-25, from 11:07
 UTC), beside the shared lock, empty HOME, 8 cores: exit 0 in 1741 s (29.0 minutes, under the 30-minute aim; run C14
 took 1903 s: since then detcomp's first transient runs with Gear at a 20 ps step, and the project's own tests and

@@ -1302,8 +1302,8 @@ driven, and S21 at every code with EN low), the power, sp and nf benches with `a
 .ac with LP high at the normal mode's codes, the wake-up read from its EN step, and its mode-change run (LP
 toggled with the tone on, the stored code on TC).
 
-Figures from `signoff sim signoff/funl.toml BENCH` on the tree of commit 05b5291 (2026-12-25),
-tt / ss_hot / ss_cold / ff_cold:
+Figures from `signoff sim signoff/funl.toml BENCH` on the tree of commit 05b5291 (2026-12-25); run C16 (commit
+c1780c9) gave the same to the digits shown, and the wake-up at ss_hot, 3.41 us. tt / ss_hot / ss_cold / ff_cold:
 - power-down: VDD current 0.0065 / 0.095 / 0.00087 / 0.0020 uA (funl_clamp and funl_decap in), S21 with EN low
   -38.3 / -40.7 / -37.2 / -36.3 dB at most over the codes and the band; 5.98 / 6.28 / 5.73 / 5.55 mA before EN
   fell;
@@ -1337,3 +1337,11 @@ Not a row, found on the way: with LP high the input match does not hold review S
 corner: worst S11 -7.61 / -8.91 dB (tt, -40 / +40 fF), -7.88 / -7.81 (ss_hot), -8.97 / -8.30 (ss_cold), -7.29 /
 -9.94 dB (ff_cold); the normal mode holds -8 dB there (rows s11_rfin_low and s11_rfin_high). The lower gm lowers
 R'S, and with RFIN's capacitance off its value the resonance moves 3 to 5%.
+
+CI's time with the modes (run C16, 1561 s against C15's 1741 s): the EN step at a third corner (13.6 us of tone
+transient) and the mode change at tt (6.3 us) would have put the trim bench's chain at tt at about 25 minutes, one
+run after another (a scratch signoff sim of the trim bench at tt: 12:24 to 12:49 with other runs beside it). The
+trim bench now runs the EN step, the run with no tone and the mode change at once, each in a folder of its own
+(tt: 17.7 minutes in C16), and detcomp's second transient stops once CMP has risen past 0.9 VDD: a tt run took
+18.5 of its 62 s there, CMP rises at about 1.8 of the 2.6 us, and two samples run before and after gave the same
+figures to the digits printed.
