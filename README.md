@@ -54,6 +54,11 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 
 ## Results
 
+**Run C17** (`bash .ci/run` on a clean clone of commit bd7b5ae, the documents of C16 since c1780c9; 2026-12-25
+from 13:54 UTC, beside the shared lock, empty HOME, 8 cores): exit 0 in 1465 s (24.4 minutes), the same verdicts
+as C16, and the same figures where compared (the locked rows S21, NF, S11 and detector_step, and the new rows
+below).
+
 **Run C16, with the power-down and the low-power mode.** `bash .ci/run` on a clean clone of commit c1780c9
 (2026-12-25, from 13:20 UTC), beside the shared lock, empty HOME, 8 cores: exit 0 in 1561 s (26.0 minutes, under
 the 30-minute aim; since C15 the trim bench runs its EN step, its run with no tone and its mode change at once,
