@@ -319,7 +319,7 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - rows rs_prime and input_resonance at every corner (sp bench); in the low-power mode lp_rs_prime (26.5 to
        40 ohm: S11 reaches -8 dB at 1.25 GHz with R'S 26.5 ohm and the resonance 2% low) and
        lp_input_resonance (sp bench with LP high), lp_s11
-     - partly met in run C12: input_resonance within -0.21% to +1.21% at the best code (+1.68% at most over the codes, ff_cold); rs_prime over 40 ohm at ff_cold (pending: rs_prime). In run C16 (commit c1780c9): input_resonance -0.33% to +1.06%, rs_prime 43.16 ohm at ff_cold (pending); the low-power mode's rows met: R'S 33.9 / 31.3 / 34.7 / 36.1 ohm (tt / ss_hot / ss_cold / ff_cold), 0.84 to 0.92 of the normal mode's; the resonance -0.20% to +1.32%; worst S11 -11.63 dB. With RFIN 40 fF off its value the low-power mode misses -8 dB at three corners (signoff sim signoff/funl.toml sp --at lp=1 on commit 05b5291; pending: lp_rfin_tolerance).
+     - partly met in run C12: input_resonance within -0.21% to +1.21% at the best code (+1.68% at most over the codes, ff_cold); rs_prime over 40 ohm at ff_cold (pending: rs_prime). In run C16 (commit c1780c9): input_resonance -0.33% to +1.06%, rs_prime 43.16 ohm at ff_cold (pending); the low-power mode's rows met. Since MRL is switched at its gate (run C18): R'S with LP high 33.6 / 30.9 / 34.0 / 35.9 ohm (tt / ss_hot / ss_cold / ff_cold), 0.83 to 0.91 of the normal mode's; the resonance -0.17% to +1.33%; worst S11 -11.45 dB. With RFIN 40 fF off its value the low-power mode misses -8 dB at three corners (signoff sim signoff/funl.toml sp --at lp=1; pending: lp_rfin_tolerance).
    * - C2
      - A positive strike on RFIN with VSS floating has one safe path, across the ground split on undersized
        devices.
@@ -364,8 +364,9 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
    * - C6
      - At 60% core current the low-power mode exceeds 7.5 mW.
      - minor
-     - LP on funl_bias puts MRL, a twin of the replica finger, beside MR through a drain switch: the replica's
-       width ratio halves and the core takes 54% of its current at tt; BT trims around it.
+     - LP on funl_bias puts MRL, a twin of the replica finger, beside MR, switched at its gate by a transmission
+       gate (a drain switch first, which dropped up to 0.37 V: design notes, failure 3): the replica's width
+       ratio halves and the core takes about 52% of its current at tt; BT trims around it.
      - row lp_power (power bench with LP high, tt); lp_s21, lp_s21_loss, lp_nf, lp_s11 at every corner;
        mode_change_settle, mode_change_code (tt); model_s21_lp
-     - met in run C16 (commit c1780c9): 6.26 mW at tt, against 7.5 mW (5.65 to 6.14 mW at the other corners, signoff sim signoff/funl.toml power --at lp=1 on commit 05b5291); S21 at the normal mode's stored code 14.06 dB or more, loss 0 dB at every corner, NF 1.83 dB at most; the mode change settles in 1.55 us, CODE unmoved; the model within 0.109 dB.
+     - met in run C18: 6.08 mW at tt, against 7.5 mW (5.25 to 6.05 mW at the other corners); S21 at the normal mode's stored code 13.91 dB or more, loss 0 dB at every corner, NF 1.85 dB at most; the mode change settles in 1.65 us, CODE unmoved; the model within 0.110 dB (run C16, with the drain switch: 6.26 mW, 14.06 dB, 1.55 us).

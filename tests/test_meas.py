@@ -402,6 +402,18 @@ def test_nf_post_known(tmp_path, monkeypatch, capsys):
     assert figs["nf_max_db"] == pytest.approx(10 * math.log10(1 + 1.7 ** 2 * added), abs=1e-4)
 
 
+
+def test_nf_post_worst_in_both_orders(tmp_path, monkeypatch, capsys):
+    # the worst code first (falling noise over the codes): code 0 is the worst
+    write_nf_case(tmp_path, every=[DIV_ADDED * (1.7 - k / 10) for k in range(8)])
+    rc, out, err = run_post(nf_post, tmp_path, monkeypatch, capsys)
+    assert rc == 0, err
+    figs = read_figures(out, ["nf_max_db", "nf_max_code"])
+    added = 10 ** (DIV_NF_DB / 10) - 1
+    assert figs["nf_max_code"] == 0
+    assert figs["nf_max_db"] == pytest.approx(10 * math.log10(1 + 1.7 ** 2 * added), abs=1e-4)
+
+
 @pytest.mark.parametrize("case, why", [
     (dict(f=F0 + 2e3), "no point within"),
     (dict(code=None), "nf_code.dat"),

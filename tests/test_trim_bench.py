@@ -651,6 +651,16 @@ def test_mode_figures_known(tmp_path):
     # CODE not TC at the window: fails
     with pytest.raises(MeasError):
         tb.mode_figures(mode_text(tc=4), str(tmp_path / "m.dat"), VDD, 5, r)
+    # a bank pin's least or largest value missing from the log: fails
+    with pytest.raises(MeasError, match="missing"):
+        tb.mode_figures(mode_text().replace("b2_min", "b2_lo"), str(tmp_path / "m.dat"), VDD, 5, r)
+    # no RFOUT file: fails
+    with pytest.raises((MeasError, OSError)):
+        tb.mode_figures(mode_text(), str(tmp_path / "none.dat"), VDD, 5, r)
+    # a run that ends before the mode's final window: fails
+    write_envelope(tmp_path / "short.dat", 0.0, 2.0e-6, env)
+    with pytest.raises(MeasError):
+        tb.mode_figures(mode_text(), str(tmp_path / "short.dat"), VDD, 5, r)
 
 
 def test_mode_change_at_runs_where_named(monkeypatch, capsys, tmp_path):

@@ -15,8 +15,8 @@ tt is 11.00 mW after the redesign, 11.86 mW before (run C12).
 VCAS = VGS(replica of M2) + 30 uA x 13.3 kohm = VGS2 + 0.40 V. VBD: 5 uA into the detector's diode.
 EN low: PB to VDD (all mirrors off), IREF, VG, VCAS and VBD to VSS, and VBK (funl_bank's dividers) let go.
 About 0.27 mA from VDD at code 8.
-LP high (the low-power mode): MRL, MR's twin, joins the replica through MSL, so the same feed sets VG for half
-the width ratio; the core takes 54% of its current at tt (power 6.26 mW against 11.00), BT's steps scale with it.} -400 -780 0 0 0.3 0.3 {}
+LP high (the low-power mode): MRL, MR's twin, joins the replica (its gate put on VG through MSLN and MSLP),
+so the same feed sets VG for half the width ratio; BT's steps scale with it.} -400 -780 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -380 -640 0 0 {name=p1 lab=IREF}
 C {devices/ipin.sym} -380 -610 0 0 {name=p2 lab=EN}
 C {devices/ipin.sym} -380 -580 0 0 {name=p3 lab=BT0}
@@ -232,24 +232,61 @@ C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MRL L=0.15 W=2.25 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MRL: LP's replica finger, MR's twin (a finger of M1), beside MR: LP high puts it in parallel with MR, the replica
-ratio falls from 48 to 24 in width and the core takes about half its current (BT's steps scale with it)} 940 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=lMRLt lab=XL}
-C {devices/lab_pin.sym} 880 0 0 0 {name=lMRLg lab=VG}
+T {MRL: LP's replica finger, MR's twin (a finger of M1) and diode-connected beside it, so at the same VDS: LP high
+puts its gate on VG, the replica ratio falls from 48 to 24 in width and the core takes about half its current
+(BT's steps scale with it). Switched at its gate, which carries no current, not in its drain or source} 940 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=lMRLt lab=VG}
+C {devices/lab_pin.sym} 880 0 0 0 {name=lMRLg lab=GL}
 C {devices/lab_pin.sym} 920 30 0 1 {name=lMRLs lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 1 {name=lMRLb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -150 0 0 {name=MSL L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -500 0 0 {name=MSLN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MSL: LP's switch in MRL's drain (2/0.15, VGS about 0.9 V: tens of mV at MRL's current, which leaves MRL
-saturated; in the drain, not the source, so it does not degenerate MRL). LP low: MRL's drain floats to VSS} 940 -110 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 -180 0 1 {name=lMSLt lab=VG}
-C {devices/lab_pin.sym} 880 -150 0 0 {name=lMSLg lab=LP}
-C {devices/lab_pin.sym} 920 -120 0 1 {name=lMSLs lab=XL}
-C {devices/lab_pin.sym} 920 -150 0 1 {name=lMSLb lab=VSS}
+T {MSLN, MSLP: the transmission gate from VG to MRL's gate GL with LP high (no DC current: GL settles to VG);
+both, since an nfet alone passes VG only to about LP - VT, under VG at ss_cold} 940 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5820 -530 0 1 {name=lMSLNt lab=VG}
+C {devices/lab_pin.sym} 5780 -500 0 0 {name=lMSLNg lab=LP}
+C {devices/lab_pin.sym} 5820 -470 0 1 {name=lMSLNs lab=GL}
+C {devices/lab_pin.sym} 5820 -500 0 1 {name=lMSLNb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 6000 -500 0 0 {name=MSLP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MSLP: the transmission gate's pfet (its source side on VG, about 0.9 V)} 6040 -460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 6020 -530 0 1 {name=lMSLPt lab=VG}
+C {devices/lab_pin.sym} 5980 -500 0 0 {name=lMSLPg lab=LPB}
+C {devices/lab_pin.sym} 6020 -470 0 1 {name=lMSLPs lab=GL}
+C {devices/lab_pin.sym} 6020 -500 0 1 {name=lMSLPb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 -300 0 0 {name=MSLD L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MSLD: holds GL at VSS with LP low, so MRL is off} 6040 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 6020 -330 0 1 {name=lMSLDt lab=GL}
+C {devices/lab_pin.sym} 5980 -300 0 0 {name=lMSLDg lab=LPB}
+C {devices/lab_pin.sym} 6020 -270 0 1 {name=lMSLDs lab=VSS}
+C {devices/lab_pin.sym} 6020 -300 0 1 {name=lMSLDb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 6200 -500 0 0 {name=MILP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MILP: inverter for LP} 6240 -460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 6220 -530 0 1 {name=lMILPt lab=VDD}
+C {devices/lab_pin.sym} 6180 -500 0 0 {name=lMILPg lab=LP}
+C {devices/lab_pin.sym} 6220 -470 0 1 {name=lMILPs lab=LPB}
+C {devices/lab_pin.sym} 6220 -500 0 1 {name=lMILPb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 -300 0 0 {name=MILN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MILN: inverter for LP} 6240 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 6220 -330 0 1 {name=lMILNt lab=LPB}
+C {devices/lab_pin.sym} 6180 -300 0 0 {name=lMILNg lab=LP}
+C {devices/lab_pin.sym} 6220 -270 0 1 {name=lMILNs lab=VSS}
+C {devices/lab_pin.sym} 6220 -300 0 1 {name=lMILNb lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CVG W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {CVG: 2 pF on VG: with RB 10 kohm the replica's noise is filtered far below f0 (8 MHz).} 640 180 0 0 0.2 0.2 {}
+T {CVG: 2 pF on VG: with RB 40 kohm the replica's noise is filtered far below f0 (2 MHz).} 640 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 170 0 1 {name=lcvg1 lab=VG}
 C {devices/lab_pin.sym} 600 230 0 1 {name=lcvg2 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -300 0 0 {name=MPC L=0.5 W=4 nf=1 mult=12 model=pfet_01v8 spiceprefix=X

@@ -45,7 +45,7 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 | VSS | ground | the output's ground and the rest (bank, decoupling, bias, detector, comparator, logic) | 4 |
 | IREF | in | 100 uA reference current | none (ideal source, 1 Mohm) |
 | EN | in | enables the bias; low is the power-down: VG, VCAS and VBD at VSS, the bank's dividers off, with ENCAL low the detector, sample and comparator off too | none |
-| LP | in | low-power mode (static): high halves the bias replica's ratio, the core at about 54% of its current | none |
+| LP | in | low-power mode (static): high halves the bias replica's ratio, the core at about 52% of its current | none |
 | BT[3:0] | in | bias trim, binary (8 = nominal) | none |
 | DET | out | detector voltage, for a probe (2 pF in the benches) | none |
 | TCLK, RST_N, ENCAL | in | trim clock (50 MHz), reset (low active), trim enable | none |

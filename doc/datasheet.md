@@ -32,7 +32,7 @@ f0; parallel wires are lumped as one coil, with no mutual coupling counted.
 | VSS | ground | The output's ground and everything else: bank, decoupling, bias, detector, comparator, logic. | 4 |
 | IREF | in | 100 uA reference current into the macro. Every bias mirrors it. | none |
 | EN | in | High enables the bias. Low is the power-down: the gate, VCAS and VBD at VSS, the bank's dividers off; with ENCAL low the detector, sample and comparator are off too. | none |
-| LP | in | High selects the low-power mode: the bias replica's ratio halves, the core runs at about 54% of its current, BT still trims around it. Static. | none |
+| LP | in | High selects the low-power mode: the bias replica's ratio halves, the core runs at about 52% of its current, BT still trims around it. Static. | none |
 | BT[3:0] | in | Bias trim, binary: 8 nominal, about ±20% of drain current over 0 to 15. Static. | none |
 | DET | out | Detector voltage, buffered, for a probe (benches load it with 2 pF). | none |
 | TCLK | in | Trim clock, 50 MHz. | none |
@@ -111,32 +111,33 @@ reset test.
 
 EN low powers the macro down (ENCAL low too); LP high selects the low-power mode, in which the bias replica's
 ratio halves. The trim runs once per part, in the normal mode: the low-power mode uses the code it stored.
-Figures from run **C16** (`bash .ci/run` on a clean clone of commit c1780c9, 2026-12-25, from 13:20 UTC, beside
-the shared lock, empty HOME, 8 cores: exit 0 in 1561 s), extraction; the trim bench's with the logic in the loop. The rows with no
-limit of their own (mu, P1dB and IIP3 with LP high) are from the same run's sp and model folders with LP high.
+Figures from run **C18**, defined under Results in the README (`bash .ci/run` on a clean clone), extraction; the
+trim bench's with the logic in the loop. The rows with no limit of their own (mu, P1dB and IIP3 with LP high) are
+from the same run's sp and model folders with LP high; RFIN's capacitance off its value with LP high is from
+`signoff sim signoff/funl.toml sp --at lp=1` on the same circuit.
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | limit (project) | from |
 |---|---|---|---|---|---|---|
 | VDD current, EN and ENCAL low, IREF driven | 0.0065 uA | 0.095 uA | 0.00087 uA | 0.0020 uA | ≤ 1 uA at tt, ≤ 10 uA | pd |
 | S21 with EN low, 1.21 to 1.25 GHz, worst of 8 codes | -38.3 dB | -40.7 dB | -37.2 dB | -36.3 dB | ≤ -20 dB | pd |
 | wake-up: EN's edge to the tone's gain within 0.5 dB of its final value, stored code on TC | 3.26 us | 3.41 us | 3.80 us | | ≤ 5 us (tt, ss_cold) | trim (EN step) |
-| supply power, LP high | 6.26 mW | 6.12 mW | 5.65 mW | 6.14 mW | ≤ 7.5 mW at tt | power |
-| S21, LP high, at the normal mode's stored code | 15.76 dB | 14.06 dB | 17.72 dB | 17.57 dB | ≥ 12 dB | trim (.ac) |
+| supply power, LP high | 6.08 mW | 5.83 mW | 5.25 mW | 6.05 mW | ≤ 7.5 mW at tt | power |
+| S21, LP high, at the normal mode's stored code | 15.65 dB | 13.91 dB | 17.46 dB | 17.51 dB | ≥ 12 dB | trim (.ac) |
 | the same below the best of the 8 codes, LP high | 0 dB | 0 dB | 0 dB | 0 dB | ≤ 1 dB | trim (.ac) |
-| the best of the 8 codes, LP high | 15.76 dB (code 3) | 14.06 dB (code 1) | 17.72 dB (code 1) | 17.57 dB (code 6) | | sp |
-| NF, LP high, worst of 8 codes | 1.43 dB | 1.83 dB | 1.12 dB | 1.12 dB | ≤ 4.5 dB | nf |
-| worst S11, LP high, 1.21 to 1.25 GHz, all 8 codes | -12.05 dB | -11.63 dB | -13.15 dB | -12.00 dB | ≤ -8 dB | sp |
-| the same with RFIN's capacitance -40 / +40 fF (not in C16: `signoff sim signoff/funl.toml sp --at lp=1`, tree of commit 05b5291) | -7.61 / -8.91 dB | -7.88 / -7.81 dB | -8.97 / -8.30 dB | -7.29 / -9.94 dB | (none; pending lp_rfin_tolerance) | sp |
-| R'S at the best code, LP high (normal mode beside it) | 33.9 (38.5) ohm | 31.3 (34.1) ohm | 34.7 (39.4) ohm | 36.1 (43.2) ohm | 26.5 to 40 ohm | sp |
-| input resonance against f0, LP high (normal mode beside it) | +0.77% (+0.50%) | +0.20% (-0.11%) | -0.20% (-0.33%) | +1.32% (+1.06%) | within ±2% | sp |
-| model S21 against transistors, LP high, worst of 8 codes | 0.077 dB | 0.089 dB | 0.109 dB | 0.075 dB | ≤ 1 dB | model |
+| the best of the 8 codes, LP high | 15.65 dB (code 3) | 13.91 dB (code 1) | 17.46 dB (code 1) | 17.51 dB (code 6) | | sp |
+| NF, LP high, worst of 8 codes | 1.43 dB | 1.85 dB | 1.13 dB | 1.12 dB | ≤ 4.5 dB | nf |
+| worst S11, LP high, 1.21 to 1.25 GHz, all 8 codes | -11.91 dB | -11.45 dB | -12.81 dB | -11.92 dB | ≤ -8 dB | sp |
+| the same with RFIN's capacitance -40 / +40 fF (signoff sim) | -7.55 / -8.85 dB | -7.77 / -7.75 dB | -8.78 / -8.15 dB | -7.25 / -9.89 dB | (none; pending lp_rfin_tolerance) | sp |
+| R'S at the best code, LP high (normal mode beside it) | 33.6 (38.5) ohm | 30.9 (34.1) ohm | 34.0 (39.4) ohm | 35.9 (43.2) ohm | 26.5 to 40 ohm | sp |
+| input resonance against f0, LP high (normal mode beside it) | +0.79% (+0.50%) | +0.23% (-0.11%) | -0.17% (-0.33%) | +1.33% (+1.06%) | within ±2% | sp |
+| model S21 against transistors, LP high, worst of 8 codes | 0.077 dB | 0.090 dB | 0.110 dB | 0.075 dB | ≤ 1 dB | model |
 | least mu, 0.1 to 6 GHz, all codes, LP high | 1.0043 | 1.0056 | 1.0041 | 1.0032 | (none) | sp |
-| input P1dB at the best code, LP high | -18.17 dBm | -18.50 dBm | -17.99 dBm | -17.21 dBm | (none) | model |
-| IIP3 at the best code, LP high | -9.18 dBm | -9.41 dBm | -8.29 dBm | -8.13 dBm | (none) | model |
-| mode change, LP up / LP down: settling to 0.5 dB | 1.55 / 0.70 us | | | | ≤ 2 us at tt | trim (mode change) |
+| input P1dB at the best code, LP high | -18.02 dBm | -18.39 dBm | -17.63 dBm | -17.05 dBm | (none) | model |
+| IIP3 at the best code, LP high | -9.06 dBm | -9.34 dBm | -7.77 dBm | -7.97 dBm | (none) | model |
+| mode change, LP up / LP down: settling to 0.5 dB | 1.65 / 0.75 us | | | | ≤ 2 us at tt | trim (mode change) |
 
-In the mode change (tt, the -30 dBm tone on, TC = 3, ENCAL low) the tone's gain moved from 17.21 to 15.74 dB and
-back (each mode's final value one exponential fitted to its last 1.5 us: tau 1.20 us going down, 0.90 us going
+In the mode change (tt, the -30 dBm tone on, TC = 3, ENCAL low) the tone's gain moved from 17.21 to 15.63 dB and
+back (each mode's final value one exponential fitted to its last 1.5 us: tau 1.21 us going down, 0.89 us going
 up); the bank pins did not leave their rails. The normal mode's R'S and resonance in brackets are run C16's. Not run with LP
 high: the ring-down after a supply step (kick), the detector and comparator (the search runs in the normal mode
 only) and the compression record.
@@ -297,7 +298,7 @@ presence independently.
 Items that stand open are on signoff/pending, each with its reason and figure:
 - The project's row rs_prime: R'S at the best code is 42.9 ohm at ff_cold, over the row's 40 ohm (43.16 ohm in
   run C16).
-- The low-power mode's input match with RFIN's capacitance 40 fF off its value: S11 -7.29 to -7.88 dB at three
+- The low-power mode's input match with RFIN's capacitance 40 fF off its value: S11 -7.25 to -7.77 dB at three
   corners, against -8 dB (no row; lp_rfin_tolerance).
 - The strike record, incomplete (15 of its 24 runs stop in ngspice), and the substrate between the two grounds,
   in no netlist.

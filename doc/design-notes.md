@@ -1296,27 +1296,30 @@ supply (doc/records/supply_ripple.md).
 The plan's "Power-down and low-power modes". EN low is the power-down: funl_bias holds VG, VCAS and VBD at VSS
 and turns every mirror off; with ENCAL low the detector, sample and comparator are off. LP, a new static pin,
 selects the low-power mode in funl_bias alone: MRL, a twin of the replica finger MR (one finger of M1), joins MR
-through the drain switch MSL, so the same feed current sets VG for half the width ratio. BT's steps feed the same
+with its gate put on VG by a transmission gate (MSLN, MSLP), so the same feed current sets VG for half the width
+ratio. BT's steps feed the same
 node, so they scale with it. The benches: benches/pd.sp (the supply current from a transient with IREF still
 driven, and S21 at every code with EN low), the power, sp and nf benches with `at = {lp = 1}`, the trim bench's
 .ac with LP high at the normal mode's codes, the wake-up read from its EN step, and its mode-change run (LP
 toggled with the tone on, the stored code on TC).
 
-Figures from `signoff sim signoff/funl.toml BENCH` on the tree of commit 05b5291 (2026-12-25); run C16 (commit
-c1780c9) gave the same to the digits shown, and the wake-up at ss_hot, 3.41 us. tt / ss_hot / ss_cold / ff_cold:
+Figures from `signoff sim signoff/funl.toml BENCH` on the tree of commit 05b5291 (2026-12-25) for the power-down
+and the wake-up, which run C16 (commit c1780c9) gave to the digits shown, with the wake-up at ss_hot, 3.41 us; the
+low-power mode's from `signoff sim` (power, sp, nf, model with `--at lp=1`; trim at tt) on the circuit of failure
+3's fix (MRL switched at its gate). tt / ss_hot / ss_cold / ff_cold:
 - power-down: VDD current 0.0065 / 0.095 / 0.00087 / 0.0020 uA (funl_clamp and funl_decap in), S21 with EN low
   -38.3 / -40.7 / -37.2 / -36.3 dB at most over the codes and the band; 5.98 / 6.28 / 5.73 / 5.55 mA before EN
   fell;
-- low-power mode: power 6.26 / 6.12 / 5.65 / 6.14 mW (11.00 mW in the normal mode at tt; the core takes 54% of
-  its current at tt, under review C6's 57%); the best code 3 / 1 / 1 / 6, the normal mode's; its S21 15.76 /
-  14.06 / 17.72 / 17.57 dB (1.4 to 1.8 dB below the normal mode's); worst S11 -12.05 / -11.63 / -13.15 / -12.00
-  dB; R'S 33.9 / 31.3 / 34.7 / 36.1 ohm (0.88 / 0.92 / 0.88 / 0.84 of the normal mode's, review C1's 0.8 to
-  0.9), the input resonance +0.77 / +0.20 / -0.20 / +1.32%; the worst NF over the codes 1.43 / 1.83 / 1.12 / 1.12
-  dB; the model's S21 within 0.077 / 0.089 / 0.109 / 0.075 dB of the transistors';
+- low-power mode: power 6.08 / 5.83 / 5.25 / 6.05 mW (11.00 mW in the normal mode at tt; the core takes about 52%
+  of its current at tt, under review C6's 57%); the best code 3 / 1 / 1 / 6, the normal mode's; its S21 15.65 /
+  13.91 / 17.46 / 17.51 dB (1.2 to 1.9 dB below the normal mode's); worst S11 -11.91 / -11.45 / -12.81 / -11.92
+  dB; R'S 33.6 / 30.9 / 34.0 / 35.9 ohm (0.87 / 0.91 / 0.86 / 0.83 of the normal mode's, review C1's 0.8 to
+  0.9), the input resonance +0.79 / +0.23 / -0.17 / +1.33%; the worst NF over the codes 1.43 / 1.85 / 1.13 / 1.12
+  dB; the model's S21 within 0.077 / 0.090 / 0.110 / 0.075 dB of the transistors';
 - wake-up, from EN's edge until the tone's gain stays within 0.5 dB of its value 10 us later: 3.26 us at tt and
   3.80 us at ss_cold (the first microsecond passes below -30 dB while RB charges the 25 pF DC block to M1's
   threshold);
-- mode change at tt: LP up settles in 1.55 us (tau 1.20 us, to 15.74 dB), LP down in 0.70 us (tau 0.90 us, to
+- mode change at tt: LP up settles in 1.65 us (tau 1.21 us, to 15.63 dB), LP down in 0.75 us (tau 0.89 us, to
   17.21 dB); the bank pins never left their rails.
 
 Failures met, each with its cause and fix:
@@ -1331,11 +1334,20 @@ Failures met, each with its cause and fix:
    100 periods of its 3 us; at tt LP up read 1.21 us to a gain of 15.90 dB while the windows were still falling
    0.03 dB every 0.2 us (RB Cdc with M1's input, tau 1.2 us: 3 us leaves about 8% of the 1.5 dB step). Fix: the
    final value of each mode is one exponential fitted to its last 1.5 us and extrapolated (15.74 dB, within
-   0.02 dB of the .ac's 15.76 at code 3 with LP high): LP up 1.55 us.
+   0.02 dB of the .ac's 15.76 at code 3 with LP high, on the circuit of before failure 3's fix): LP up 1.55 us.
+3. **LP's switch in MRL's drain dropped up to 0.37 V** (found at review: its note claimed tens of mV). MSL (nfet
+   2/0.15) between VG and MRL's drain, gate on LP, sees VGS of only about 1.05 V (its source sits at VG less the
+   drop) and carries MRL's 63 to 76 uA: an operating point with LP high read 149 / 313 / 372 / 61 mV across it
+   (tt / ss_hot / ss_cold / ff_cold), and MRL carried 93 / 89 / 83 / 96% of MR's current, so the ratio moved with
+   the corner. Five times wider it still dropped 264 mV at ss_cold. Fix: MRL diode-connected beside MR (drain on
+   VG) and switched at its gate, which carries no current: a transmission gate (MSLN, MSLP, 1/0.15) puts GL on
+   VG with LP high and MSLD holds it at VSS with LP low, with an inverter for LPB. MRL is then MR's exact twin;
+   the core's share at tt went from 54% to 52% and S21 with LP high from 15.76 to 15.65 dB at tt, 14.06 to 13.91
+   dB at ss_hot.
 
 Not a row, found on the way: with LP high the input match does not hold review S3's ±40 fF on RFIN at every
-corner: worst S11 -7.61 / -8.91 dB (tt, -40 / +40 fF), -7.88 / -7.81 (ss_hot), -8.97 / -8.30 (ss_cold), -7.29 /
--9.94 dB (ff_cold); the normal mode holds -8 dB there (rows s11_rfin_low and s11_rfin_high). The lower gm lowers
+corner: worst S11 -7.55 / -8.85 dB (tt, -40 / +40 fF), -7.77 / -7.75 (ss_hot), -8.78 / -8.15 (ss_cold), -7.25 /
+-9.89 dB (ff_cold; failure 3's circuit); the normal mode holds -8 dB there (rows s11_rfin_low and s11_rfin_high). The lower gm lowers
 R'S, and with RFIN's capacitance off its value the resonance moves 3 to 5%.
 
 CI's time with the modes (run C16, 1561 s against C15's 1741 s): the EN step at a third corner (13.6 us of tone
