@@ -369,4 +369,4 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
        ratio halves and the core takes about 52% of its current at tt; BT trims around it.
      - row lp_power (power bench with LP high, tt); lp_s21, lp_s21_loss, lp_nf, lp_s11 at every corner;
        mode_change_settle, mode_change_code (tt); model_s21_lp
-     - met in run C18: 6.08 mW at tt, against 7.5 mW (5.25 to 6.05 mW at the other corners); S21 at the normal mode's stored code 13.91 dB or more, loss 0 dB at every corner, NF 1.85 dB at most; the mode change settles in 1.65 us, CODE unmoved; the model within 0.110 dB (run C16, with the drain switch: 6.26 mW, 14.06 dB, 1.55 us).
+     - met in run C18: 6.08 mW at tt, against 7.5 mW (5.25 to 6.05 mW at the other corners, signoff sim signoff/funl.toml power --at lp=1 on the same circuit); S21 at the normal mode's stored code 13.91 dB or more, loss 0 dB at every corner, NF 1.85 dB at most; the mode change settles in 1.65 us, CODE unmoved; the model within 0.110 dB (run C16, with the drain switch: 6.26 mW, 14.06 dB, 1.55 us).

@@ -54,10 +54,35 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 
 ## Results
 
+**Run C18, the modes after review.** `bash .ci/run` on a clean clone of commit 51a6f31 in a temporary folder
+(2026-12-25, from 14:51 UTC; not beside the shared lock, so the lock check read N/A), empty HOME, 8 cores: exit 0 in
+1547 s (25.8 minutes). funl SIGNOFF OPEN (spec 53 of 54: rs_prime, on signoff/pending, 43.16 ohm at ff_cold; its five
+faults caught), funl_bank, funl_clamp, funl_core and funl_esd SIGNOFF PASS. Since C16, LP's replica finger is
+switched at its gate (the drain switch of C16 dropped up to 0.37 V: design notes, power-down and the low-power
+mode, failure 3). Every locked row is met at the four corners in the normal mode, with the normal mode's figures
+of C16 (S21 after trim 17.19 / 15.15 / 19.05 / 19.37 dB, R'S 38.5 / 34.1 / 39.4 / 43.2 ohm); detector_step read
+0.32 / 0.64 / 0.18 / 0.17 of a step (tt / ss_hot / ss_cold / ff_cold; the new devices in funl_bias move the mismatch
+draws, and at ss_cold 6 of the 30 offsets fall under the dead band's 1.5 mV: signoff/pending, s7_dead_band). The
+rows of the project's own for the plan's "Power-down and low-power modes" (reviews C1 and C6), all met:
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| VDD current with EN and ENCAL low (pd_current_tt, pd_current) | <= 1 uA at tt, <= 10 uA | 0.0065 | 0.095 | 0.00088 | 0.0020 |
+| S21 with EN low, 1.21-1.25 GHz, all eight codes (pd_isolation) | <= -20 dB | -38.3 | -40.7 | -37.2 | -36.3 |
+| wake-up after EN rises, the stored code on TC (wake_up) | <= 5 us | 3.26 | (3.41) | 3.80 | - |
+| supply power with LP high (lp_power) | <= 7.5 mW | 6.08 | - | - | - |
+| S21 with LP high at the normal mode's stored code (lp_s21) | >= 12 dB | 15.65 | 13.91 | 17.46 | 17.51 |
+| the same below the best code with LP high (lp_s21_loss) | <= 1 dB | 0.00 | 0.00 | 0.00 | 0.00 |
+| NF with LP high, the worst of the eight codes (lp_nf) | <= 4.5 dB | 1.43 | 1.85 | 1.13 | 1.12 |
+| worst S11 with LP high (lp_s11) | <= -8 dB | -11.91 | -11.45 | -12.81 | -11.92 |
+| R'S with LP high at its best code (lp_rs_prime) | 26.5 to 40 ohm | 33.6 | 30.9 | 34.0 | 35.9 |
+| input resonance with LP high (lp_input_resonance) | within +/- 2% | +0.79 | +0.23 | -0.17 | +1.33 |
+| mode change at tt: settling, the worse edge; CODE moved (mode_change_settle, mode_change_code) | <= 2 us; 0 | 1.65; 0 | - | - | - |
+| model S21 against transistors with LP high (model_s21_lp) | <= 1 dB | 0.077 | 0.090 | 0.110 | 0.075 |
+
 **Run C17** (`bash .ci/run` on a clean clone of commit bd7b5ae, the documents of C16 since c1780c9; 2026-12-25
 from 13:54 UTC, beside the shared lock, empty HOME, 8 cores): exit 0 in 1465 s (24.4 minutes), the same verdicts
-as C16, and the same figures where compared (the locked rows S21, NF, S11 and detector_step, and the new rows
-below).
+as C16, and the same figures where compared (the locked rows S21, NF, S11 and detector_step, and the new rows).
 
 **Run C16, with the power-down and the low-power mode.** `bash .ci/run` on a clean clone of commit c1780c9
 (2026-12-25, from 13:20 UTC), beside the shared lock, empty HOME, 8 cores: exit 0 in 1561 s (26.0 minutes, under
@@ -67,22 +92,8 @@ signoff/pending, 43.16 ohm at ff_cold as in C15; the lock compared; its five fau
 funl_clamp, funl_core and funl_esd SIGNOFF PASS. Every locked row is met at the four corners in the normal mode;
 the detector_step row read 0.32 / 0.64 / 0.16 / 0.18 of a step (tt / ss_hot / ss_cold / ff_cold; the new devices
 in funl_bias move the mismatch draws). The new rows of the project's own (signoff/funl.toml; the plan's
-"Power-down and low-power modes", reviews C1 and C6), all met:
-
-| row | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| VDD current with EN and ENCAL low (pd_current_tt, pd_current) | <= 1 uA at tt, <= 10 uA | 0.0065 | 0.095 | 0.00087 | 0.0020 |
-| S21 with EN low, 1.21-1.25 GHz, all eight codes (pd_isolation) | <= -20 dB | -38.3 | -40.7 | -37.2 | -36.3 |
-| wake-up after EN rises, the stored code on TC (wake_up) | <= 5 us | 3.26 | (3.41) | 3.80 | - |
-| supply power with LP high (lp_power) | <= 7.5 mW | 6.26 | - | - | - |
-| S21 with LP high at the normal mode's stored code (lp_s21) | >= 12 dB | 15.76 | 14.06 | 17.72 | 17.57 |
-| the same below the best code with LP high (lp_s21_loss) | <= 1 dB | 0.00 | 0.00 | 0.00 | 0.00 |
-| NF with LP high, the worst of the eight codes (lp_nf) | <= 4.5 dB | 1.43 | 1.83 | 1.12 | 1.12 |
-| worst S11 with LP high (lp_s11) | <= -8 dB | -12.05 | -11.63 | -13.15 | -12.00 |
-| R'S with LP high at its best code (lp_rs_prime) | 26.5 to 40 ohm | 33.9 | 31.3 | 34.7 | 36.1 |
-| input resonance with LP high (lp_input_resonance) | within +/- 2% | +0.77 | +0.20 | -0.20 | +1.32 |
-| mode change at tt: settling, the worse edge; CODE moved (mode_change_settle, mode_change_code) | <= 2 us; 0 | 1.55; 0 | - | - | - |
-| model S21 against transistors with LP high (model_s21_lp) | <= 1 dB | 0.077 | 0.089 | 0.109 | 0.075 |
+"Power-down and low-power modes", reviews C1 and C6) were all met, with LP's first switch (6.26 mW, S21 with LP high
+14.06 dB or more, mode change 1.55 us; run C18 has the figures of the switch at MRL's gate).
 
 The EN step's rows (en_step_function, en_step_search) now hold at ss_cold too (19.09 dB, loss 0 dB). The new fault
 (tests/faults/bank_dividers_on_vdd.patch: funl_bank's dividers on VDD, not on the feed that EN turns off) is caught

@@ -121,7 +121,7 @@ from the same run's sp and model folders with LP high; RFIN's capacitance off it
 | VDD current, EN and ENCAL low, IREF driven | 0.0065 uA | 0.095 uA | 0.00087 uA | 0.0020 uA | ≤ 1 uA at tt, ≤ 10 uA | pd |
 | S21 with EN low, 1.21 to 1.25 GHz, worst of 8 codes | -38.3 dB | -40.7 dB | -37.2 dB | -36.3 dB | ≤ -20 dB | pd |
 | wake-up: EN's edge to the tone's gain within 0.5 dB of its final value, stored code on TC | 3.26 us | 3.41 us | 3.80 us | | ≤ 5 us (tt, ss_cold) | trim (EN step) |
-| supply power, LP high | 6.08 mW | 5.83 mW | 5.25 mW | 6.05 mW | ≤ 7.5 mW at tt | power |
+| supply power, LP high (off tt: signoff sim) | 6.08 mW | 5.83 mW | 5.25 mW | 6.05 mW | ≤ 7.5 mW at tt | power |
 | S21, LP high, at the normal mode's stored code | 15.65 dB | 13.91 dB | 17.46 dB | 17.51 dB | ≥ 12 dB | trim (.ac) |
 | the same below the best of the 8 codes, LP high | 0 dB | 0 dB | 0 dB | 0 dB | ≤ 1 dB | trim (.ac) |
 | the best of the 8 codes, LP high | 15.65 dB (code 3) | 13.91 dB (code 1) | 17.46 dB (code 1) | 17.51 dB (code 6) | | sp |
