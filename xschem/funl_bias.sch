@@ -6,15 +6,15 @@ S {}
 E {}
 T {funl_bias: mirror bias of the core from IREF, with a 4-bit binary trim} -400 -820 0 0 0.6 0.6 {}
 T {Ports: IREF EN BT0 BT1 BT2 BT3 VG VCAS VBD VDD VSS VBK LP. IREF (100 uA into the pin) is the only reference.
-VG: a one-finger replica of M1 (2.25 um x 0.15, ratio 48 in width) fed 129.4 uA + BT x 4.2 uA from a PMOS
-mirror of 12.5 uA units (4/0.5): code 8 gives 163 uA by ratio, less at tt (the outputs sit at lower VDS than
-the diode). M1 sits at VDS 0.39 V and the replica at about 1 V, so the current ratio is about 35, not 48: code 8
-gives I_D 5.7 mA at tt (model bench); codes 0..15 span about -21% .. +18%. The feed base was cut from 11 to 10
-units with the core's redesign: it brings S21 at ff_cold under the 19.5 dB ceiling (19.43 dB); the power at
-tt is 11.00 mW after the redesign, 11.86 mW before (run C12).
+VG: a one-finger replica of M1 (2.25 um x 0.15, ratio 48 in width) fed from a PMOS mirror of 12.5 uA units
+(4/0.5) on PB: a base of 9 units and MPR2, and BT's binary trim of 1, 2, 4 and 8 fingers of 1.35/0.5, each finger
+with its own 2/0.15 switch. At tt the base is 112.8 uA and a finger 4.68 uA, so code 8 feeds 150.2 uA. M1 sits
+at VDS 0.39 V and the replica at about 1 V, so the current ratio is about 38, not 48: code 8 gives I_D 5.70 mA at
+tt, where S21 at ff_cold stays under the 19.5 dB ceiling; codes 0..15 span -24.5% .. +21.0% of it in steps of
+3.0% (bias_trim bench).
 VCAS = VGS(replica of M2) + 30 uA x 13.3 kohm = VGS2 + 0.40 V. VBD: 5 uA into the detector's diode.
 EN low: PB to VDD (all mirrors off), IREF, VG, VCAS and VBD to VSS, and VBK (funl_bank's dividers) let go.
-About 0.27 mA from VDD at code 8.
+About 0.26 mA from VDD at code 8, IREF's 100 uA and VBK's load apart.
 LP high (the low-power mode): MRL, MR's twin, joins the replica (its gate put on VG through MSLN and MSLP),
 so the same feed sets VG for half the width ratio; BT's steps scale with it.} -400 -780 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -380 -640 0 0 {name=p1 lab=IREF}
@@ -57,20 +57,21 @@ C {devices/lab_pin.sym} 320 -330 0 1 {name=lMPDt lab=VDD}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=lMPDg lab=PB}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=lMPDs lab=PB}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=lMPDb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPR L=0.5 W=4 nf=1 mult=10 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPR L=0.5 W=4 nf=1 mult=9 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPR: replica feed base, 10 units (125 uA)} 640 -260 0 0 0.2 0.2 {}
+T {MPR: replica feed base, 9 units (108.5 uA at tt: 12.1 uA a unit, at lower VDS than the diode's)} 640 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -330 0 1 {name=lMPRt lab=VDD}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=lMPRg lab=PB}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=lMPRs lab=VG}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=lMPRb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPR2 L=0.5 W=1.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPR2 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPR2: 0.35 unit (4.4 uA): base 129.4 uA = 0.79 of code 8} 940 -260 0 0 0.2 0.2 {}
+T {MPR2: 1/0.5 (4.3 uA at tt): with MPR the base, 112.8 uA at tt (0.75 of code 8's feed), for I_D 5.70 mA
+at code 8} 940 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=lMPR2t lab=VDD}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=lMPR2g lab=PB}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=lMPR2s lab=VG}
@@ -79,7 +80,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=MS0 L=0.15 W=2 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MS0: switch of trim bit 0, on when BT0 is high (2 um: 40 mV drop at most)} 1240 -460 0 0 0.2 0.2 {}
+T {MS0: switch of trim bit 0, on when BT0 is high: one 2/0.15 for MT0's one finger, as every finger has,
+so every branch drops the same: 9.4 mV at tt (8.4 to 10.9 mV over the corners), and the weights stay binary} 1240 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -530 0 1 {name=lMS0t lab=VDD}
 C {devices/lab_pin.sym} 1180 -500 0 0 {name=lMS0g lab=BTB0}
 C {devices/lab_pin.sym} 1220 -470 0 1 {name=lMS0s lab=T0}
@@ -88,7 +90,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MT0 L=0.5 W=1.35 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MT0: trim bit 0: 1 finger(s) of 1.35/0.5, 0.34 unit (4.2 uA, 2.6% of I_D) each} 1240 -260 0 0 0.2 0.2 {}
+T {MT0: trim bit 0: 1 finger(s) of 1.35/0.5, 0.34 unit in width (4.68 uA at tt, 3.0% of I_D) each} 1240 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -330 0 1 {name=lMT0t lab=T0}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=lMT0g lab=PB}
 C {devices/lab_pin.sym} 1220 -270 0 1 {name=lMT0s lab=VG}
@@ -111,11 +113,12 @@ C {devices/lab_pin.sym} 1220 -680 0 1 {name=lMIN0t lab=BTB0}
 C {devices/lab_pin.sym} 1180 -650 0 0 {name=lMIN0g lab=BT0}
 C {devices/lab_pin.sym} 1220 -620 0 1 {name=lMIN0s lab=VSS}
 C {devices/lab_pin.sym} 1220 -650 0 1 {name=lMIN0b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -500 0 0 {name=MS1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -500 0 0 {name=MS1 L=0.15 W=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MS1: switch of trim bit 1, on when BT1 is high (2 um: 40 mV drop at most)} 1540 -460 0 0 0.2 0.2 {}
+T {MS1: switch of trim bit 1, on when BT1 is high: 2 x 2/0.15, one for each of MT1's 2 fingers, so it drops
+what MS0 drops (9.4 mV at tt, 8.4 to 10.9 mV over the corners) and bit 1 weighs 2 LSB} 1540 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -530 0 1 {name=lMS1t lab=VDD}
 C {devices/lab_pin.sym} 1480 -500 0 0 {name=lMS1g lab=BTB1}
 C {devices/lab_pin.sym} 1520 -470 0 1 {name=lMS1s lab=T1}
@@ -124,7 +127,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=MT1 L=0.5 W=1.35 nf=1 mult=2 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MT1: trim bit 1: 2 finger(s) of 1.35/0.5, 0.34 unit (4.2 uA, 2.6% of I_D) each} 1540 -260 0 0 0.2 0.2 {}
+T {MT1: trim bit 1: 2 finger(s) of 1.35/0.5, 0.34 unit in width (4.68 uA at tt, 3.0% of I_D) each} 1540 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -330 0 1 {name=lMT1t lab=T1}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=lMT1g lab=PB}
 C {devices/lab_pin.sym} 1520 -270 0 1 {name=lMT1s lab=VG}
@@ -147,11 +150,12 @@ C {devices/lab_pin.sym} 1520 -680 0 1 {name=lMIN1t lab=BTB1}
 C {devices/lab_pin.sym} 1480 -650 0 0 {name=lMIN1g lab=BT1}
 C {devices/lab_pin.sym} 1520 -620 0 1 {name=lMIN1s lab=VSS}
 C {devices/lab_pin.sym} 1520 -650 0 1 {name=lMIN1b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -500 0 0 {name=MS2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -500 0 0 {name=MS2 L=0.15 W=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MS2: switch of trim bit 2, on when BT2 is high (2 um: 40 mV drop at most)} 1840 -460 0 0 0.2 0.2 {}
+T {MS2: switch of trim bit 2, on when BT2 is high: 4 x 2/0.15, one for each of MT2's 4 fingers, so it drops
+what MS0 drops (9.4 mV at tt, 8.4 to 10.9 mV over the corners) and bit 2 weighs 4 LSB} 1840 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 -530 0 1 {name=lMS2t lab=VDD}
 C {devices/lab_pin.sym} 1780 -500 0 0 {name=lMS2g lab=BTB2}
 C {devices/lab_pin.sym} 1820 -470 0 1 {name=lMS2s lab=T2}
@@ -160,7 +164,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MT2 L=0.5 W=1.35 nf=1 mult=4 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MT2: trim bit 2: 4 finger(s) of 1.35/0.5, 0.34 unit (4.2 uA, 2.6% of I_D) each} 1840 -260 0 0 0.2 0.2 {}
+T {MT2: trim bit 2: 4 finger(s) of 1.35/0.5, 0.34 unit in width (4.68 uA at tt, 3.0% of I_D) each} 1840 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 -330 0 1 {name=lMT2t lab=T2}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=lMT2g lab=PB}
 C {devices/lab_pin.sym} 1820 -270 0 1 {name=lMT2s lab=VG}
@@ -183,11 +187,12 @@ C {devices/lab_pin.sym} 1820 -680 0 1 {name=lMIN2t lab=BTB2}
 C {devices/lab_pin.sym} 1780 -650 0 0 {name=lMIN2g lab=BT2}
 C {devices/lab_pin.sym} 1820 -620 0 1 {name=lMIN2s lab=VSS}
 C {devices/lab_pin.sym} 1820 -650 0 1 {name=lMIN2b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -500 0 0 {name=MS3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -500 0 0 {name=MS3 L=0.15 W=2 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MS3: switch of trim bit 3, on when BT3 is high (2 um: 40 mV drop at most)} 2140 -460 0 0 0.2 0.2 {}
+T {MS3: switch of trim bit 3, on when BT3 is high: 8 x 2/0.15, one for each of MT3's 8 fingers, so it drops
+what MS0 drops (9.4 mV at tt, 8.4 to 10.9 mV over the corners) and bit 3 weighs 8 LSB} 2140 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2120 -530 0 1 {name=lMS3t lab=VDD}
 C {devices/lab_pin.sym} 2080 -500 0 0 {name=lMS3g lab=BTB3}
 C {devices/lab_pin.sym} 2120 -470 0 1 {name=lMS3s lab=T3}
@@ -196,7 +201,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=MT3 L=0.5 W=1.35 nf=1 mult=8 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MT3: trim bit 3: 8 finger(s) of 1.35/0.5, 0.34 unit (4.2 uA, 2.6% of I_D) each} 2140 -260 0 0 0.2 0.2 {}
+T {MT3: trim bit 3: 8 finger(s) of 1.35/0.5, 0.34 unit in width (4.68 uA at tt, 3.0% of I_D) each} 2140 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2120 -330 0 1 {name=lMT3t lab=T3}
 C {devices/lab_pin.sym} 2080 -300 0 0 {name=lMT3g lab=PB}
 C {devices/lab_pin.sym} 2120 -270 0 1 {name=lMT3s lab=VG}
