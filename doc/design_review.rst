@@ -370,3 +370,9 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - row lp_power (power bench with LP high, tt); lp_s21, lp_s21_loss, lp_nf, lp_s11 at every corner;
        mode_change_settle, mode_change_code (tt); model_s21_lp
      - met in run C18: 6.08 mW at tt, against 7.5 mW (5.25 to 6.05 mW at the other corners, signoff sim signoff/funl.toml power --at lp=1 on the same circuit); S21 at the normal mode's stored code 13.91 dB or more, loss 0 dB at every corner, NF 1.85 dB at most; the mode change settles in 1.65 us, CODE unmoved; the model within 0.110 dB (run C16, with the drain switch: 6.26 mW, 14.06 dB, 1.55 us).
+   * - F1
+     - BT 7 to 8 lowered the core's current 152 uA (tt); bits weighed 1.84, 3.21, 5.15 LSB.
+     - moderate
+     - One 2/0.15 switch a trim finger; base recentred.
+     - row bias_trim_monotonic
+     - met (commit 196c88a): least step 159 uA, bits 2.00, 3.99, 7.93.

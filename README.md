@@ -46,7 +46,7 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 | IREF | in | 100 uA reference current | none (ideal source, 1 Mohm) |
 | EN | in | enables the bias; low is the power-down: VG, VCAS and VBD at VSS, the bank's dividers off, with ENCAL low the detector, sample and comparator off too | none |
 | LP | in | low-power mode (static): high halves the bias replica's ratio, the core at about 52% of its current | none |
-| BT[3:0] | in | bias trim, binary (8 = nominal) | none |
+| BT[3:0] | in | bias trim, binary (8 = nominal; 0 and 15 give -24.5% and +21.0% of the core's current at tt, 3.0% a step: bias_trim bench, signoff sim at commit 196c88a) | none |
 | DET | out | detector voltage, for a probe (2 pF in the benches) | none |
 | TCLK, RST_N, ENCAL | in | trim clock (50 MHz), reset (low active), trim enable | none |
 | TC[2:0] | in | stored tank code, applied while no search runs | none |

@@ -1357,3 +1357,42 @@ trim bench now runs the EN step, the run with no tone and the mode change at onc
 (tt: 17.7 minutes in C16), and detcomp's second transient stops once CMP has risen past 0.9 VDD: a tt run took
 18.5 of its 62 s there, CMP rises at about 1.8 of the 2.6 us, and two samples run before and after gave the same
 figures to the digits printed.
+
+## The bias trim made binary (funl_bias's trim switches)
+
+The specification names a current-mirror bias with a 4-bit binary trim of its ratio: BT[3:0] adds 1, 2, 4 and 8
+fingers of MT (1.35/0.5 on PB) to the replica's feed, 8 the nominal. The bench: benches/bias_trim.sp (bench
+bias_trim, row bias_trim_monotonic), the whole macro on the board at an operating point for each code 0 to 15,
+which reads the core's current in Ld, the bits' weights and the range. Before it, every bench drove BT = 8 and
+none stepped it. Figures from `signoff sim signoff/funl.toml bias_trim --corner C` (tt / ss_hot / ss_cold /
+ff_cold); the switches' drops from an operating point of funl_bias alone (IREF 100 uA, a scratch deck). The
+circuit of the fix is commit 196c88a's.
+
+1. **BT 8 drew less current than BT 7, and the trim was not binary** (commit 6a0abf6's circuit): the core's
+   current fell 152 / 151 / 187 / 158 uA from code 7 to code 8, against a mean step of 129 / 122 / 117 / 133 uA,
+   and bits 1 to 3 weighed 1.84, 3.21 and 5.15 LSB at tt (4.71 for bit 3 at ss_cold); codes 0 to 15 spanned
+   -15.9% to +18.3% of code 8's current at tt. Cause: MS0 to MS3 were the same 2/0.15 pfet, each in series with
+   the source of a branch of 1, 2, 4 or 8 fingers, so each switch dropped in proportion to its branch's current:
+   9.4, 17.3, 30.4 and 49.4 mV at tt (MS3 44 to 57 mV over the corners), and the drop degenerates the wide
+   branches most. The note beside the switches ("40 mV drop at most") was not checked against the branch
+   currents. Fix: one 2/0.15 switch for each finger (MS_k is 2^k of them in parallel), so every branch drops the
+   same, 9.4 mV at tt and 8.4 to 10.9 mV over the corners, and the bits weigh 2.00, 3.99 and 7.93 LSB at tt
+   (7.86 to 8.03 for bit 3 over the corners).
+2. **With the switches alone, the core took 8 to 10% more current at code 8** (6.17 / 6.47 / 6.00 / 5.66 mA
+   against 5.69 / 6.00 / 5.45 / 5.16): bit 3 now gives its full 8 fingers. Fix: the feed's base recentred, MPR
+   from 10 units to 9 and MPR2 from 1.4/0.5 to 1/0.5 (9 units with MPR2 at 1.4/0.5 left 5.74 mA at tt): the core's
+   current at code 8 is 5.70 / 6.00 / 5.53 / 5.21 mA, +0.2 / 0.0 / +1.4 / +0.9% (ss_cold gains most because its
+   old MS3 dropped most; the base's cut tracks the corners a little differently from the fingers it stands for).
+
+Figures on the fix's circuit: the least step 169 / 159 / 163 / 177 uA (row bias_trim_monotonic, at least 0),
+codes 0 and 15 at -24.5 / -22.5 / -24.2 / -27.3% and +21.0 / +18.9 / +20.8 / +23.9% of code 8's current, 3.0% a
+step at tt; with LP high at tt the least step is 89 uA and the bits weigh 2.00, 4.00 and 7.99. The rows nearest
+their limits (sp at the four corners): S21 at the best code 17.20 / 15.15 / 19.08 / 19.39 dB (run C16: 17.19 /
+15.15 / 19.05 / 19.37), R'S 38.5 / 34.1 / 39.5 / 43.24 ohm (run C16: 38.5 / 34.1 / 39.4 / 43.16; ff_cold's is the
+listed miss rs_prime). The
+record's case at -22 dBm (`signoff sim benches/records/records.toml p1db_tran --at pin=-22`, best code): M2's
+drain-source peak 2.1575 V at ff_cold and 1.7417 V at ss_cold, against 2.1554 and 1.7383 V on the old circuit run
+beside it (s8_device_voltage). The comparator's offsets with mismatch at ss_cold (`signoff sim signoff/funl.toml
+detcomp --corner ss_cold --samples 30`, both circuits): 3.51 (sigma 2.39) mV with 6 of 30 under the 1.5 mV dead
+band, against 3.52 (2.40) mV and 6 of 30: the same draws, since no device was added (s7_dead_band). No listed
+miss moved by a tenth.
