@@ -5,14 +5,11 @@ The stand-in (written here) has funl_analog's pins; inside, behavioural sources 
 a tone whose amplitude grows with the tank code on the pins (1 + 0.05 code), each gate its pin less 50 mV, and a
 50 mA current at 3.1 GHz into VSS through the board's ground bonds, so that a drain measured against ground
 instead of VSS would read some 0.2 V off. The board (benches/board.spice) is the product's."""
-import os
-import subprocess
-
 import pytest
 
+from board_deck import run_board_deck
 from funl_meas.ngdata import MeasError, read_figures
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.98
 VMID = 0.99
 PINS = "VDD VSS VSSI RFIN RFOUT DET IREF EN ENCAL BT0 BT1 BT2 BT3 B0 B1 B2 SAMPLE SWAP STROBE CMP LP"
@@ -38,19 +35,8 @@ def stand_in(amps, drains=(0, 1, 2)):
 
 
 def run_deck(tmp_path, analog):
-    """The deck with its includes filled as signoff fills them: the stand-in for funl_analog, the real board."""
-    with open(os.path.join(ROOT, "benches", "bank_off.sp")) as f:
-        deck = f.read()
-    with open(os.path.join(ROOT, "benches", "board.spice")) as f:
-        board = f.read()
-    inc_a = ".include $ROOT/spice/funl_analog.spice\n"
-    inc_b = ".include $ROOT/benches/board.spice\n"
-    assert inc_a in deck and inc_b in deck
-    deck = deck.replace(inc_a, analog).replace(inc_b, board)
-    first, rest = deck.split("\n", 1)
-    (tmp_path / "run.sp").write_text(f"{first}\n.param vdd={VDD}\n.temp 27\n{rest}")
-    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    return r.stdout + r.stderr
+    """The deck with the stand-in for funl_analog and the real board (board_deck)."""
+    return run_board_deck(tmp_path, "bank_off.sp", analog, VDD)
 
 
 def want(amps):

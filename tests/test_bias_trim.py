@@ -5,14 +5,11 @@ The stand-in (written here) has funl_analog's pins; inside, the core's current i
 a coil named lld (as in funl_analog), I = I0 + U (w0 b0 + w1 b1 + w2 b2 + w3 b3) with b_k = BT_k / VDD, VG is
 0.9 V + 10 mV a code, and every other pin is loaded by 10 kohm to VSS. The board (benches/board.spice) is the
 product's."""
-import os
-import subprocess
-
 import pytest
 
+from board_deck import run_board_deck
 from funl_meas.ngdata import MeasError, read_figures
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.8
 I0 = 4.0e-3
 U = 100e-6
@@ -36,19 +33,8 @@ def stand_in(weights, coil="lld", i0=I0):
 
 
 def run_deck(tmp_path, analog):
-    """The deck with its includes filled as signoff fills them: the stand-in for funl_analog, the real board."""
-    with open(os.path.join(ROOT, "benches", "bias_trim.sp")) as f:
-        deck = f.read()
-    with open(os.path.join(ROOT, "benches", "board.spice")) as f:
-        board = f.read()
-    inc_a = ".include $ROOT/spice/funl_analog.spice\n"
-    inc_b = ".include $ROOT/benches/board.spice\n"
-    assert inc_a in deck and inc_b in deck
-    deck = deck.replace(inc_a, analog).replace(inc_b, board)
-    first, rest = deck.split("\n", 1)
-    (tmp_path / "run.sp").write_text(f"{first}\n.param vdd={VDD}\n.temp 27\n{rest}")
-    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    return r.stdout + r.stderr
+    """The deck with the stand-in for funl_analog and the real board (board_deck)."""
+    return run_board_deck(tmp_path, "bias_trim.sp", analog, VDD)
 
 
 def want(weights):
