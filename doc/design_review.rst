@@ -375,4 +375,4 @@ signoff/funl.toml; what stands open is on signoff/pending with its reason, under
      - moderate
      - One 2/0.15 switch a trim finger; base recentred.
      - row bias_trim_monotonic
-     - met (commit 196c88a): least step 159 uA, bits 2.00, 3.99, 7.93.
+     - met, run C19: least step 159 uA; bits 2.00, 3.99, 7.93.

@@ -46,13 +46,28 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 | IREF | in | 100 uA reference current | none (ideal source, 1 Mohm) |
 | EN | in | enables the bias; low is the power-down: VG, VCAS and VBD at VSS, the bank's dividers off, with ENCAL low the detector, sample and comparator off too | none |
 | LP | in | low-power mode (static): high halves the bias replica's ratio, the core at about 52% of its current | none |
-| BT[3:0] | in | bias trim, binary (8 = nominal; 0 and 15 give -24.5% and +21.0% of the core's current at tt, 3.0% a step: bias_trim bench, signoff sim at commit 196c88a) | none |
+| BT[3:0] | in | bias trim, binary (8 = nominal; 0 and 15 give -24.5% and +21.0% of the core's current at tt, 3.0% a step: bias_trim bench, run C19) | none |
 | DET | out | detector voltage, for a probe (2 pF in the benches) | none |
 | TCLK, RST_N, ENCAL | in | trim clock (50 MHz), reset (low active), trim enable | none |
 | TC[2:0] | in | stored tank code, applied while no search runs | none |
 | CODE[2:0], DONE | out | tank code in use; search done | none |
 
 ## Results
+
+**Run C19, the binary bias trim.** `bash .ci/run` on a clean clone of commit 568f3e8 beside the shared lock
+(2026-12-26, from 00:53 UTC), empty HOME, 8 cores: exit 0 in 3092 s (51.5 minutes, over the 30-minute aim: a
+detcomp sample at tt took 76 to 91 s alone on this day's machine, against 62 s when the design notes timed it
+under CI's load, and the trim bench's search at ss_hot took 339 s on the old funl_bias and 328 s on the new, run
+side by side, so the new circuit does not slow the decks). funl SIGNOFF OPEN
+(spec 54 of 55: rs_prime, on signoff/pending, 43.24 ohm at ff_cold; the lock compared; its five faults caught),
+funl_bank, funl_clamp, funl_core and funl_esd SIGNOFF PASS. funl_bias now has one trim switch a finger (design
+notes, "The bias trim made binary"). The new row bias_trim_monotonic (benches/bias_trim.sp: BT stepped over 0 to
+15 at operating points of the whole macro) is met at every corner: the least step of the core's current 169 /
+159 / 163 / 177 uA (tt / ss_hot / ss_cold / ff_cold), bits 1 to 3 at 2.00 / 3.99 / 7.93 LSB at tt, codes 0 and 15
+at -24.5 / -22.5 / -24.2 / -27.3% and +21.0 / +18.9 / +20.8 / +23.9% of code 8's current (5.70 / 6.00 / 5.53 /
+5.21 mA). Every locked row is met at the four corners: S21 after trim 17.19 / 15.15 / 19.08 / 19.39 dB, R'S 38.5 /
+34.1 / 39.5 / 43.2 ohm, power 11.02 mW at tt (6.10 mW with LP high), detector_step 0.32 / 0.63 / 0.19 / 0.17 of a
+step; every row of the project's own but rs_prime is met.
 
 **Run C18, the modes after review.** `bash .ci/run` on a clean clone of commit 51a6f31 in a temporary folder
 (2026-12-25, from 14:51 UTC; not beside the shared lock, so the lock check read N/A), empty HOME, 8 cores: exit 0 in

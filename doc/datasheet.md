@@ -33,7 +33,7 @@ f0; parallel wires are lumped as one coil, with no mutual coupling counted.
 | IREF | in | 100 uA reference current into the macro. Every bias mirrors it. | none |
 | EN | in | High enables the bias. Low is the power-down: the gate, VCAS and VBD at VSS, the bank's dividers off; with ENCAL low the detector, sample and comparator are off too. | none |
 | LP | in | High selects the low-power mode: the bias replica's ratio halves, the core runs at about 52% of its current, BT still trims around it. Static. | none |
-| BT[3:0] | in | Bias trim, binary: 8 nominal. Codes 0 and 15 give -24.5% and +21.0% of code 8's drain current at tt, 3.0% a step (-22.5 to -27.3% and +18.9 to +23.9% over the four corners; bias_trim bench, signoff sim at commit 196c88a). Static. | none |
+| BT[3:0] | in | Bias trim, binary: 8 nominal. Codes 0 and 15 give -24.5% and +21.0% of code 8's drain current at tt, 3.0% a step (-22.5 to -27.3% and +18.9 to +23.9% over the four corners; bias_trim bench, run C19: `bash .ci/run` on commit 568f3e8). Static. | none |
 | DET | out | Detector voltage, buffered, for a probe (benches load it with 2 pF). | none |
 | TCLK | in | Trim clock, 50 MHz. | none |
 | RST_N | in | Reset, active low, asynchronous assertion. Loads TC into CODE and clears DONE. | none |
