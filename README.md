@@ -57,7 +57,7 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 **Run C19, the binary bias trim.** `bash .ci/run` on a clean clone of commit 568f3e8 beside the shared lock
 (2026-12-26, from 00:53 UTC), empty HOME, 8 cores: exit 0 in 3092 s (51.5 minutes, over the 30-minute aim: one
 detcomp sample at tt took 76 to 91 s on this day's machine with one or two runs at a time, against the 62 s of a
-whole run in the design notes ("CI time and detcomp in place"), and the trim bench's search at ss_hot took 339 s on
+whole run in the design notes (power-down and the low-power mode, CI's time), and the trim bench's search at ss_hot took 339 s on
 the old funl_bias and 328 s on the new, run side by side, so the new circuit does not slow the decks). funl SIGNOFF OPEN
 (spec 54 of 55: rs_prime, on signoff/pending, 43.24 ohm at ff_cold; the lock compared; its five faults caught),
 funl_bank, funl_clamp, funl_core and funl_esd SIGNOFF PASS. funl_bias now has one trim switch a finger (design
