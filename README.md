@@ -54,6 +54,11 @@ f0, parallel wires lumped as one coil with no mutual coupling counted.
 
 ## Results
 
+**Run C20** (`bash .ci/run` on a clean clone of commit 4bb0903, which changes only documents since C19, in a
+temporary folder, so the lock check read N/A; 2026-12-26 from 01:58 UTC, empty HOME, 8 cores): exit 0 in 3374 s,
+the same verdicts as C19 and the same figures where compared (bias_trim_monotonic, S21 after trim, the search's
+loss, R'S, power).
+
 **Run C19, the binary bias trim.** `bash .ci/run` on a clean clone of commit 568f3e8 beside the shared lock
 (2026-12-26, from 00:53 UTC), empty HOME, 8 cores: exit 0 in 3092 s (51.5 minutes, over the 30-minute aim: one
 detcomp sample at tt took 76 to 91 s on this day's machine with one or two runs at a time, against the 62 s of a
